@@ -1,0 +1,57 @@
+# Ulrec cell library: cells, views, sign-off and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BUILD    := build
+CELLS    := ulrec_pfal_inv_1 ulrec_ipfal_inv_1 ulrec_mpfal_inv_1 ulrec_tap_1
+PACKAGE  := $(wildcard tcl/ulrec/*.tcl)
+CONFIG   := signoff/ulrec.toml
+
+# wall time of one stage, printed after it
+STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
+	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
+
+.PHONY: all cells views extract unit signoff test update-views clean
+.DELETE_ON_ERROR:
+
+all: cells views
+
+cells: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: tcl/ulrec/cells/%.tcl tcl/build_cell.tcl $(PACKAGE)
+	@mkdir -p $(BUILD)/log
+	@rm -f $(BUILD)/shapes/$*.tcl
+	@ULREC_CELL=$* ULREC_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		tcl/build_cell.tcl </dev/null >$(BUILD)/log/$*.log 2>&1 \
+		|| { tail -5 $(BUILD)/log/$*.log; exit 1; }
+	@test -s $(BUILD)/shapes/$*.tcl || { echo "$*: no shape record, see $(BUILD)/log/$*.log"; exit 1; }
+	@echo "cell $*"
+
+views: $(BUILD)/lef/ulrec.lef
+
+$(BUILD)/lef/ulrec.lef: $(CELLS:%=$(BUILD)/gds/%.gds) tcl/write_views.tcl $(PACKAGE)
+	tclsh tcl/write_views.tcl $(BUILD)
+
+# committed views, compared with the built ones by signoff's rebuilt check
+update-views: views
+	cp $(BUILD)/lef/ulrec.lef lef/ulrec.lef
+	cp $(BUILD)/verilog/ulrec.v verilog/ulrec.v
+
+extract: cells
+	signoff extract $(CONFIG)
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
+	$(call STAGE,views,$(MAKE) --no-print-directory views)
+	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
+	$(call STAGE,signoff,signoff run $(CONFIG))
+
+clean:
+	rm -rf $(BUILD)

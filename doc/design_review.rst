@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed once before any cell was drawn. Its findings R0 to R9
+are kept here with the test or run that covers each, or the part still to come
+that will. A finding is marked covered only where that test or run exists in
+this repository and passes; the rest name the part that is still to be built,
+which stands in ``signoff/pending`` under an ``ulrec-todo:`` key.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - covered by
+     - state
+   * - R0
+     - The PWR integral alone is not what a stage dissipates; the energy is
+       the sum over every terminal of stage 3.
+     - The chain bench figures energy_fj, energy_pwr_fj and energy_ref_fj.
+     - To come with the chain bench (``ulrec-todo:bench:chain``).
+   * - R1
+     - A loose legal key lets signoff drive both rails of an input high while
+       the latch holds, so a correct cell fails logic.
+     - ``legal = "A ^ A_N"`` on each adiabatic cell in
+       ``signoff/ulrec.toml``; signoff's logic check passes on all three
+       inverters at tt and ss.
+     - Covered.
+   * - R2
+     - A combinational PWR function leaves setup and hold unsimulated.
+     - The Verilog models store the data on the evaluating PWR edge and gate
+       the outputs with PWR (``tests/views.test``, verilog-1 to verilog-3);
+       the Liberty ff group and our own setup bench are still to come.
+     - Verilog covered; Liberty and the setup bench to come
+       (``ulrec-todo:view:liberty``, ``ulrec-todo:bench:setup``).
+   * - R3
+     - After recovery with idle inputs the outputs float near the PMOS
+       threshold.
+     - The chain bench's hold and energy figures, and the recover arc with
+       complementary inputs.
+     - To come with the chain bench and the characteriser.
+   * - R4
+     - At ss, 1.08 V and -40 C a stage can keep its old value while the hold
+       levels still pass.
+     - The evaluation devices were sized on a schematic chain with
+       pseudo-random data (``doc/template.md``, Cells); the errors rows of the
+       chain bench will hold every layout to it.
+     - Sizing done; the binding rows wait for the chain bench.
+   * - R5
+     - MPFAL's complementary output holds at the diode voltage.
+     - ``levels`` on ulrec_mpfal_inv_1; the mpfal_hold_low row stays listed
+       with the level the schematic sweep measured (0.27 to 0.46 V).
+     - Listed in ``signoff/pending``.
+   * - R6
+     - The 0.5 to 2.0 energy band catches neither a factor of 2 nor holds
+       across families.
+     - The RC calibration bench and the planted fault energy_evaluate_only.
+     - To come (``ulrec-todo:bench:energy-calibration``,
+       ``ulrec-todo:fault:energy_evaluate_only``).
+   * - R7
+     - Metal1 tracks 1 and 8 break spacing to the rails.
+     - ``ulrec::geometry::track_y`` refuses tracks 1 and 8
+       (``tests/geometry.test``, track-2 and track-3); signoff drc and
+       abutment pass on every cell.
+     - Covered.
+   * - R8
+     - CI does not close in 60 minutes on 2 cores.
+     - ``make test`` prints the wall time of each stage; one characterisation
+       process per cell, corner and side state is a rule for the
+       characteriser to come.
+     - Stage times printed; the 2-core measurement is listed
+       (``ulrec-todo:ci:two-core-budget``).
+   * - R9
+     - One combined adder block cannot give energy or area per family.
+     - blocks/showcase for the routed check, rca4_pfal and rca4_ipfal apart,
+       and the static reference adder.
+     - To come (``ulrec-todo:block:*``).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - case
+     - finding, in short
+     - rule for the part to come
+     - state
+   * - 1
+     - XOR2 and MAJ3 never see the pipeline's own sequence (both input rails
+       recovering in hold) nor -40 C: signoff's logic keeps inputs
+       complementary and its corners are 25 and 125 C, so a MAJ3 that keeps
+       its old value at ss and -40 C passes every check.
+     - Each XOR2 and MAJ3 runs as stage 3 of the chain bench over every input
+       transition, at tt and ss and at -40, 27 and 125 C, under the
+       inverters' errors and hold limits.
+     - Not built yet (``ulrec-todo:bench:xor2-maj3-chain``).

@@ -1,0 +1,1 @@
+ulrec::tap::cell ulrec_tap_1 3

@@ -1,0 +1,23 @@
+# Cells of the library.  kind picks the generator and the Verilog model.
+
+namespace eval ulrec::library {
+    variable cells [dict create \
+        ulrec_pfal_inv_1  {kind stage family pfal function inv} \
+        ulrec_ipfal_inv_1 {kind stage family ipfal function inv} \
+        ulrec_mpfal_inv_1 {kind stage family mpfal function inv} \
+        ulrec_tap_1       {kind tap} \
+    ]
+}
+
+proc ulrec::library::names {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+proc ulrec::library::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "library: unknown cell '$name'"
+    }
+    return [dict get $cells $name]
+}

@@ -1,0 +1,12 @@
+package ifneeded ulrec 0.1 [list apply {{dir} {
+    source [file join $dir template.tcl]
+    source [file join $dir geometry.tcl]
+    source [file join $dir library.tcl]
+    source [file join $dir views.tcl]
+    if {[info commands magic::gencell] ne ""} {
+        source [file join $dir layout.tcl]
+        source [file join $dir stage.tcl]
+        source [file join $dir tap.tcl]
+    }
+    package provide ulrec 0.1
+}} $dir]

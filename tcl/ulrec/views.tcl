@@ -1,0 +1,163 @@
+# LEF and Verilog writers.  Both read the shape records that tcl/build_cell.tcl
+# writes from the drawn layout, and the cell table in tcl/ulrec/library.tcl.
+
+namespace eval ulrec::views {
+    variable pin_use {signal SIGNAL clock CLOCK power POWER ground GROUND}
+    variable pin_dir {input INPUT output OUTPUT inout INOUT}
+}
+
+proc ulrec::views::number {value} {
+    if {![string is double -strict $value]} {
+        error "views: '$value' is not a number"
+    }
+    set text [format %.3f $value]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text eq "-0"} { set text 0 }
+    return $text
+}
+
+proc ulrec::views::read_shapes {path} {
+    if {![file exists $path]} {
+        error "views: no shape record $path"
+    }
+    set shapes {}
+    if {[catch {source $path} message]} {
+        error "views: $path is not a shape record: $message"
+    }
+    foreach key {name width height ports shapes} {
+        if {![dict exists $shapes $key]} {
+            error "views: $path has no '$key'"
+        }
+    }
+    return $shapes
+}
+
+proc ulrec::views::site {} {
+    set width [number [ulrec::template::get site_width]]
+    set height [number [ulrec::template::get height]]
+    return "SITE CoreSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE $width BY $height ;\nEND CoreSite\n"
+}
+
+proc ulrec::views::rects {shapes net} {
+    set text ""
+    foreach layer {Metal1 Metal2} {
+        set lines {}
+        foreach shape $shapes {
+            lassign $shape shape_layer shape_net x1 y1 x2 y2
+            if {$shape_layer ne $layer || $shape_net ne $net} { continue }
+            set line "        RECT [number $x1] [number $y1] [number $x2] [number $y2] ;"
+            if {$line ni $lines} { lappend lines $line }
+        }
+        if {[llength $lines]} {
+            append text "      LAYER $layer ;\n[join $lines \n]\n"
+        }
+    }
+    return $text
+}
+
+proc ulrec::views::macro {record} {
+    variable pin_use
+    variable pin_dir
+    set name [dict get $record name]
+    set shapes [dict get $record shapes]
+    set ports [dict get $record ports]
+    set width [number [dict get $record width]]
+    set height [number [dict get $record height]]
+    ulrec::geometry::sites_of $width
+    if {abs($height - [ulrec::template::get height]) > 1e-6} {
+        error "views: $name is $height high, not the row height"
+    }
+
+    set text "MACRO $name\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN $name 0 0 ;\n"
+    append text "  SIZE $width BY $height ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n"
+    dict for {net kind} $ports {
+        lassign $kind direction use
+        if {![dict exists $pin_dir $direction] || ![dict exists $pin_use $use]} {
+            error "views: $name pin $net has unknown kind '$kind'"
+        }
+        set body [rects $shapes $net]
+        if {$body eq ""} {
+            error "views: $name pin $net has no metal"
+        }
+        append text "  PIN $net\n    DIRECTION [dict get $pin_dir $direction] ;\n"
+        append text "    USE [dict get $pin_use $use] ;\n"
+        if {$use in {power ground clock}} {
+            append text "    SHAPE ABUTMENT ;\n"
+        }
+        append text "    PORT\n$body    END\n  END $net\n"
+    }
+
+    # metal of inner nets is blocked
+    set inner {}
+    foreach shape $shapes {
+        set net [lindex $shape 1]
+        if {![dict exists $ports $net] && $net ni $inner} { lappend inner $net }
+    }
+    if {[llength $inner]} {
+        append text "  OBS\n"
+        foreach net $inner {
+            append text [string map {"      LAYER" "    LAYER" "        RECT" "      RECT"} [rects $shapes $net]]
+        }
+        append text "  END\n"
+    }
+    append text "END $name\n"
+    return $text
+}
+
+proc ulrec::views::lef {records} {
+    set text "# written by tclsh tcl/write_views.tcl from the drawn layouts\n"
+    append text "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+    append text [site]
+    foreach record $records {
+        append text "\n[macro $record]"
+    }
+    append text "\nEND LIBRARY\n"
+    return $text
+}
+
+# Storage model of a stage: the latch takes the data on the evaluating PWR
+# edge and the outputs follow it only while PWR holds (pins named by voltage).
+proc ulrec::views::stage_model {name family function} {
+    switch -- $function {
+        inv { set data A_N; set inputs {A A_N} }
+        default { error "views: $name has unknown function '$function'" }
+    }
+    switch -- $family {
+        pfal - mpfal { set edge posedge; set gate "&" }
+        ipfal { set edge negedge; set gate "|" }
+        default { error "views: $name has unknown family '$family'" }
+    }
+    set ports [concat $inputs PWR Y Y_N]
+    set text "module $name ([join $ports {, }]);\n"
+    foreach input $inputs {
+        append text "  input $input;\n"
+    }
+    append text "  input PWR;\n  output Y;\n  output Y_N;\n  reg iq;\n\n"
+    append text "  always @($edge PWR)\n    iq <= $data;\n\n"
+    append text "  assign Y = iq $gate PWR;\n  assign Y_N = ~iq $gate PWR;\nendmodule\n"
+    return $text
+}
+
+proc ulrec::views::verilog_cell {name} {
+    set cell [ulrec::library::cell $name]
+    switch -- [dict get $cell kind] {
+        stage {
+            return [stage_model $name [dict get $cell family] [dict get $cell function]]
+        }
+        tap {
+            return "module $name (PWR);\n  input PWR;\nendmodule\n"
+        }
+        default {
+            error "views: $name has unknown kind '[dict get $cell kind]'"
+        }
+    }
+}
+
+proc ulrec::views::verilog {names} {
+    set text "// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl\n"
+    append text "`timescale 1ns/10ps\n"
+    foreach name $names {
+        append text "\n`celldefine\n[verilog_cell $name]`endcelldefine\n"
+    }
+    return $text
+}

@@ -1,0 +1,72 @@
+# Runs every tests/*.test in one tclsh.  A failing test named in tests/misses
+# is reported as a known miss and does not fail the run; a listed test that
+# passes does, so that the list stays true.
+
+package require tcltest 2
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require ulrec
+
+set misses [dict create]
+set list_file [file join $here misses]
+if {[file exists $list_file]} {
+    set in [open $list_file]
+    foreach line [split [read $in] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $in
+}
+
+# record which tests fail
+set failed {}
+set ran {}
+rename ::tcltest::test ::tcltest::test_original
+proc ::tcltest::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list ::tcltest::test_original $name {*}$args]
+    lappend ::ran $name
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failed $name
+    }
+}
+namespace import ::tcltest::*
+::tcltest::configure -verbose {}
+
+foreach file [lsort [glob -directory $here *.test]] {
+    source $file
+}
+
+set unexpected {}
+set known {}
+foreach name $failed {
+    if {[dict exists $misses $name]} {
+        lappend known $name
+    } else {
+        lappend unexpected $name
+    }
+}
+set stale {}
+dict for {name reason} $misses {
+    if {$name ni $ran} {
+        lappend stale "$name (not run)"
+    } elseif {$name ni $failed} {
+        lappend stale "$name (passes now)"
+    }
+}
+
+foreach name $known {
+    puts "known miss: $name: [dict get $misses $name]"
+}
+foreach name $stale {
+    puts "stale entry in tests/misses: $name"
+}
+set total $::tcltest::numTests(Total)
+set skipped $::tcltest::numTests(Skipped)
+puts "unit: [expr {$total - $skipped - [llength $failed]}] passed, [llength $unexpected] failed"
+if {[llength $unexpected] || [llength $stale] || $skipped} {
+    exit 1
+}

@@ -1,0 +1,46 @@
+# Cell builds in Magic: failures must stop the build with a message
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc magic_run {script args} {
+    set env_args {}
+    foreach {name value} $args { lappend env_args $name=$value }
+    set status 0
+    if {[catch {exec env {*}$env_args magic -dnull -noconsole -rcfile $::magicrc $script \
+            </dev/null 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+proc last_line {text} {
+    lindex [split [string trim $text] \n] end
+}
+
+test build-1 {an unknown cell stops the build with exit 1} -body {
+    lassign [magic_run [file join $root tcl build_cell.tcl] \
+        ULREC_CELL ulrec_nand9_1 ULREC_BUILD [file join $root build test]] status output
+    list $status [last_line $output]
+} -result {1 {build_cell: library: unknown cell 'ulrec_nand9_1'}}
+
+test build-2 {a build without its folder setting stops with exit 1} -body {
+    lassign [magic_run [file join $root tcl build_cell.tcl] ULREC_CELL ulrec_tap_1] status output
+    list $status [last_line $output]
+} -result {1 {build_cell: ULREC_BUILD is not set}}
+
+test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
+    lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
+    lmap line [split [string trim $output] \n] {
+        if {![regexp {^(missing|garbled|family|sites|diagonal|notch|device): } $line]} continue
+        set line
+    }
+} -result [list \
+    {missing: stage: case_cell_1 has no 'w_eval'} \
+    {garbled: stage: case_cell_1 w_two: '0.3u' is not a number} \
+    {family: stage: unknown family 'qfal'} \
+    {sites: cell_width: '0' is not a whole number of sites} \
+    {diagonal: layout: wire Y is neither horizontal nor vertical} \
+    {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
+    {device: layout: mos takes nmos or pmos, not jfet}]

@@ -1,0 +1,23 @@
+# Run in magic -dnull: each generator call below must fail, and its message
+# is printed for tests/build.test to compare.
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require ulrec
+
+set sizes {sites 7 x0 0.47 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.3 w_two 0.3}
+set calls [list \
+    missing   [list ulrec::stage::inverter case_cell_1 pfal [dict remove $sizes w_eval]] \
+    garbled   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes w_two 0.3u]] \
+    family    [list ulrec::stage::inverter case_cell_1 qfal $sizes] \
+    sites     [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes sites 0]] \
+    diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
+    notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
+    device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \
+]
+foreach {name call} $calls {
+    if {[catch $call message]} {
+        puts "$name: $message"
+    } else {
+        puts "$name: no error"
+    }
+}
+exit 0

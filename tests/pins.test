@@ -1,0 +1,75 @@
+# Pins and lines of the built cells, read from their shape records
+
+set build [file join [file dirname [file dirname [file normalize [info script]]]] build]
+
+proc built {name} {
+    set path [file join $::build shapes $name.tcl]
+    if {![file exists $path]} {
+        error "no shape record for $name: run make cells first"
+    }
+    ulrec::views::read_shapes $path
+}
+
+# Stretches of x covered by the net's Metal1 across the whole band y1..y2
+proc covered {record net y1 y2} {
+    set spans {}
+    foreach shape [dict get $record shapes] {
+        lassign $shape layer shape_net x1 sy1 x2 sy2
+        if {$layer eq "Metal1" && $shape_net eq $net && $sy1 <= $y1 + 1e-6 && $sy2 >= $y2 - 1e-6} {
+            lappend spans [list $x1 $x2]
+        }
+    }
+    set reach 0.0
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x1 x2
+        if {$x1 > $reach + 1e-6} { break }
+        set reach [expr {max($reach, $x2)}]
+    }
+    return $reach
+}
+
+test pins-1 {every signal pin has a Via1 landing on a Metal2 column and a pin track} -body {
+    set missing {}
+    foreach name [ulrec::library::names] {
+        set record [built $name]
+        dict for {net kind} [dict get $record ports] {
+            if {[lindex $kind 1] ne "signal"} { continue }
+            set found 0
+            foreach shape [dict get $record shapes] {
+                lassign $shape layer shape_net
+                if {$layer eq "Metal1" && $shape_net eq $net
+                        && [ulrec::geometry::landing [lrange $shape 2 5] [dict get $record width]] ne ""} {
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} { lappend missing $name/$net }
+        }
+    }
+    set missing
+} -result {}
+
+test pins-2 {rails and the PWR line run the full cell width} -body {
+    set short {}
+    foreach name [ulrec::library::names] {
+        set record [built $name]
+        set width [dict get $record width]
+        foreach {net y1 y2} {VSS -0.22 0.22 VDD 3.56 4.0 PWR 1.60 1.81} {
+            if {[covered $record $net $y1 $y2] < $width - 1e-6} {
+                lappend short $name/$net
+            }
+        }
+    }
+    set short
+} -result {}
+
+test pins-3 {every cell is a whole number of sites and the row height} -body {
+    lmap name [ulrec::library::names] {
+        set record [built $name]
+        list [ulrec::geometry::sites_of [dict get $record width]] [dict get $record height]
+    }
+} -result {{7 3.78} {7 3.78} {9 3.78} {3 3.78}}
+
+test pins-5 {a cell that is not built fails} -body {
+    built ulrec_nand9_1
+} -returnCodes error -result {no shape record for ulrec_nand9_1: run make cells first}

@@ -1,0 +1,59 @@
+// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl
+`timescale 1ns/10ps
+
+`celldefine
+module ulrec_pfal_inv_1 (A, A_N, PWR, Y, Y_N);
+  input A;
+  input A_N;
+  input PWR;
+  output Y;
+  output Y_N;
+  reg iq;
+
+  always @(posedge PWR)
+    iq <= A_N;
+
+  assign Y = iq & PWR;
+  assign Y_N = ~iq & PWR;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_ipfal_inv_1 (A, A_N, PWR, Y, Y_N);
+  input A;
+  input A_N;
+  input PWR;
+  output Y;
+  output Y_N;
+  reg iq;
+
+  always @(negedge PWR)
+    iq <= A_N;
+
+  assign Y = iq | PWR;
+  assign Y_N = ~iq | PWR;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_mpfal_inv_1 (A, A_N, PWR, Y, Y_N);
+  input A;
+  input A_N;
+  input PWR;
+  output Y;
+  output Y_N;
+  reg iq;
+
+  always @(posedge PWR)
+    iq <= A_N;
+
+  assign Y = iq & PWR;
+  assign Y_N = ~iq & PWR;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_tap_1 (PWR);
+  input PWR;
+endmodule
+`endcelldefine

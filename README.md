@@ -1,0 +1,48 @@
+# Ulrec
+
+Ulrec is a library of positive-feedback adiabatic logic cells (PFAL, IPFAL and
+MPFAL) for IHP SG13G2. It is built to answer one question for a sensor-node
+chip: is adiabatic logic worth its area on SG13G2 from -40 to 125 C? Each cell
+is drawn by Tcl that places Magic's device generators from the kit, signed off
+with the `signoff` command, and compared with the kit's sg13g2_stdcell.
+
+## Build and test
+
+```sh
+bash scripts/setup && make    # set up the machine, then build the cells and their views
+make test                     # build, run the unit tests and the sign-off
+```
+
+`scripts/setup` installs the Debian packages the project uses (make, Tcl with
+tcllib, patch, gawk, rsync, git) and checks that the EDA tools and the kit are
+there. `make` writes every layout and view into `build/`; `make update-views`
+copies the LEF and Verilog views over the committed ones in `lef/` and
+`verilog/`. CI runs `.ci/run`, which calls the same two steps, prints the open
+items of `signoff/pending` and the wall time of each stage.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| magic (with the kit's magicrc) | drawing the cells from `tcl/ulrec/cells/*.tcl` |
+| tclsh with tcllib | view writers and the tcltest unit tests in `tests/` |
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, spec rows, rebuilt views and planted faults |
+| netgen, klayout, ngspice | run by signoff |
+
+`signoff run signoff/ulrec.toml` prints one verdict on its last line. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending` with its reason; that list also holds every part
+of the plan that is not built yet (`ulrec-todo:` rows) and every stretch figure
+not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage and tap generators, LEF and Verilog writers |
+| `tcl/ulrec/cells/` | one generator call per cell |
+| `cells/` | schematics, written by hand as SPICE subcircuits |
+| `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest suite, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | row template, cell sizes and the design review table |
