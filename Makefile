@@ -1,6 +1,8 @@
 # Ulrec cell library: cells, views, sign-off and tests
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build

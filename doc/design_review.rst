@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before any cell was drawn. Its findings R0 to R9
-are kept here with the test or run that covers each, or the part still to come
+The plan went through one review before any cell was drawn. Its findings R0
+to R9 are kept here with the test or run that covers each, or the part still to come
 that will. A finding is marked covered only where that test or run exists in
 this repository and passes; the rest name the part that is still to be built,
 which stands in ``signoff/pending`` under an ``ulrec-todo:`` key.

@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|diagonal|notch|device): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|diagonal|notch|device|empty|twice|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -43,4 +43,7 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {sites: cell_width: '0' is not a whole number of sites} \
     {diagonal: layout: wire Y is neither horizontal nor vertical} \
     {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
-    {device: layout: mos takes nmos or pmos, not jfet}]
+    {device: layout: mos takes nmos or pmos, not jfet} \
+    {empty: layout: empty rectangle 1.000 1.000 1.000 2.000 in case_cell_2} \
+    {twice: layout: port A drawn twice in case_cell_3} \
+    {coverage: metal outside the recorded shapes: metal1}]

@@ -224,7 +224,7 @@ proc ulrec::layout::check_coverage {} {
     load $cell
     cellname delete $scratch
     if {[lindex $left 0] ne ""} {
-        error "metal outside the recorded shapes: $left"
+        error "metal outside the recorded shapes: [join [lindex $left 0] {, }]"
     }
 }
 

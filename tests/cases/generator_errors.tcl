@@ -12,6 +12,14 @@ set calls [list \
     diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
     notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
     device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \
+    empty     [list ulrec::layout::rect m1 Y 1 1 1 2] \
+    twice     [list apply {{} { ulrec::layout::begin case_cell_3 2
+        ulrec::layout::rect m1 A 0.3 2.3 0.6 2.7
+        ulrec::layout::pin A 0.3 2.3 0.6 2.7 input signal
+        ulrec::layout::pin A 0.3 2.3 0.6 2.7 input signal }}] \
+    coverage  [list apply {{} { ulrec::layout::begin case_cell_4 2
+        ulrec::layout::paint_box m1 0.3 1.0 0.7 1.3
+        ulrec::layout::check_coverage }}] \
 ]
 foreach {name call} $calls {
     if {[catch $call message]} {

@@ -13,6 +13,7 @@ bash scripts/setup && make    # set up the machine, then build the cells and the
 make test                     # build, run the unit tests and the sign-off
 ```
 
+`PDK_ROOT` must name the folder that holds the kit (`ihp-sg13g2`).
 `scripts/setup` installs the Debian packages the project uses (make, Tcl with
 tcllib, patch, gawk, rsync, git) and checks that the EDA tools and the kit are
 there. `make` writes every layout and view into `build/`; `make update-views`
@@ -41,7 +42,7 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 |---|---|
 | `tcl/ulrec/` | Tcl package: row template, drawing layer, stage and tap generators, LEF and Verilog writers |
 | `tcl/ulrec/cells/` | one generator call per cell |
-| `cells/` | schematics, written by hand as SPICE subcircuits |
+| `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
