@@ -69,11 +69,12 @@ Findings of the plan review
      - Covered.
    * - R8
      - CI does not close in 60 minutes on 2 cores.
-     - ``make test`` prints the wall time of each stage; one characterisation
-       process per cell, corner and side state is a rule for the
-       characteriser to come.
-     - Stage times printed; the 2-core measurement is listed
-       (``ulrec-todo:ci:two-core-budget``).
+     - ``make test`` prints the wall time of each stage. A clean clone ran
+       ``.ci/run`` in 28 s under ``taskset -c 0,1`` (two of this machine's
+       eight cores) and in 17 s on all eight. One characterisation process
+       per cell, corner and side state is a rule for the characteriser to
+       come.
+     - Covered for what is built; each later stage adds its own time.
    * - R9
      - One combined adder block cannot give energy or area per family.
      - blocks/showcase for the routed check, rca4_pfal and rca4_ipfal apart,

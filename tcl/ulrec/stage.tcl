@@ -14,12 +14,6 @@ namespace eval ulrec::stage {
             pins  {Y 0.84 Y_N 1.26}
             input {2.36 2.68}
         } \
-        mpfal {
-            four  {type nmos anchor 0.48 dir 1 near 1.00 far 1.34 source X}
-            two   {type pmos anchor 2.06 dir 1 near 2.60 far 3.02}
-            pins  {Y 0.84 Y_N 1.26}
-            input {2.36 2.68}
-        } \
         ipfal {
             four  {type pmos anchor 3.30 dir -1 near 2.52 far 2.10 source VDD}
             two   {type nmos anchor 1.38 dir -1 near 0.86 far 0.52}
@@ -27,6 +21,10 @@ namespace eval ulrec::stage {
             input {1.04 1.365}
         } \
     ]
+
+    # MPFAL is placed as PFAL, with its latch sources on X
+    dict set families mpfal [dict get $families pfal]
+    dict set families mpfal four source X
 }
 
 proc ulrec::stage::family {name} {
