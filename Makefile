@@ -14,7 +14,7 @@ CONFIG   := signoff/ulrec.toml
 STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
 
-.PHONY: all cells views extract unit signoff test update-views clean
+.PHONY: all cells views extract unit signoff test study update-views clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -54,6 +54,11 @@ test:
 	$(call STAGE,views,$(MAKE) --no-print-directory views)
 	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
 	$(call STAGE,signoff,signoff run $(CONFIG))
+
+# the studies stay out of CI; none is built yet (signoff/pending, ulrec-todo:study)
+study:
+	@echo "study: no study is built yet, see the ulrec-todo:study rows of signoff/pending" >&2
+	@exit 1
 
 clean:
 	rm -rf $(BUILD)

@@ -88,3 +88,16 @@ test overlap-1 {touching rectangles do not overlap, in either order} -body {
     list [ulrec::geometry::overlaps {0 0 1 1} {1 0 2 1}] [ulrec::geometry::overlaps {1 0 2 1} {0 0 1 1}] \
         [ulrec::geometry::overlaps {0 0 1 1} {0.5 0.5 2 2}] [ulrec::geometry::overlaps {0.5 0.5 2 2} {0 0 1 1}]
 } -result {0 0 1 1}
+
+test nearest-1 {the nearer column wins, on either side} -body {
+    list [ulrec::geometry::nearest_column 1.19 3.36] [ulrec::geometry::nearest_column 1.21 3.36] \
+        [ulrec::geometry::nearest_column 0.30 3.36] [ulrec::geometry::nearest_column 3.20 3.36]
+} -result {0.960 1.440 0.480 2.880}
+
+test nearest-2 {halfway between two columns the left one is taken} -body {
+    ulrec::geometry::nearest_column 1.20 3.36
+} -result 0.960
+
+test nearest-3 {a one-site cell has no inner column} -body {
+    ulrec::geometry::nearest_column 0.2 0.48
+} -returnCodes error -result {nearest_column: a cell 0.48 wide has no Metal2 column}

@@ -60,6 +60,21 @@ proc ulrec::geometry::m2_columns {width} {
     return $columns
 }
 
+# Metal2 column nearest to x; of two at the same distance, the left one
+proc ulrec::geometry::nearest_column {x width} {
+    number $x "nearest_column"
+    set best {}
+    foreach column [m2_columns $width] {
+        if {$best eq "" || abs($column - $x) < abs($best - $x) - 1e-9} {
+            set best $column
+        }
+    }
+    if {$best eq ""} {
+        error "nearest_column: a cell $width wide has no Metal2 column"
+    }
+    return $best
+}
+
 # Via1 landing on a Metal1 rectangle: the cut sits where a Metal2 column
 # crosses a pin track, with pin_width across and pin_length along the metal.
 # Returns the first such point as {x y}, or nothing.

@@ -57,16 +57,6 @@ proc ulrec::stage::pad_edge {span dir} {
     return [expr {$low + 0.07}]
 }
 
-proc ulrec::stage::nearest_column {x width} {
-    set best {}
-    foreach column [ulrec::geometry::m2_columns $width] {
-        if {$best eq "" || abs($column - $x) < abs($best - $x)} {
-            set best $column
-        }
-    }
-    return $best
-}
-
 # Cross-coupled pair [L] gate(R) [S] gate(L) [R]: L and R reach the gate
 # next to the other contact, on two levels so that the wires do not meet.
 # The near cut sits left of its gate to keep clear of the right contact.
@@ -215,7 +205,7 @@ proc ulrec::stage::inverter {name family sizes} {
 
     # output pins: a via landing on each node's wire beside its own contact
     foreach {net x} [list Y $c2 Y_N $c4] {
-        set px [nearest_column $x $width]
+        set px [ulrec::geometry::nearest_column $x $width]
         set y [dict get $place pins $net]
         set pin($net) [list [expr {$px - 0.145}] [expr {$y - $pin_w / 2.0}] \
             [expr {$px + 0.145}] [expr {$y + $pin_w / 2.0}]]
