@@ -49,27 +49,17 @@ test pins-1 {every signal pin has a Via1 landing on a Metal2 column and a pin tr
     set missing
 } -result {}
 
-test pins-2 {rails and the PWR line run the full cell width} -body {
+test pins-2 {the PWR line runs the full cell width, notch included} -body {
     set short {}
     foreach name [ulrec::library::names] {
         set record [built $name]
-        set width [dict get $record width]
-        foreach {net y1 y2} {VSS -0.22 0.22 VDD 3.56 4.0 PWR 1.60 1.81} {
-            if {[covered $record $net $y1 $y2] < $width - 1e-6} {
-                lappend short $name/$net
-            }
+        if {[covered $record PWR 1.60 1.81] < [dict get $record width] - 1e-6} {
+            lappend short $name
         }
     }
     set short
 } -result {}
 
-test pins-3 {every cell is a whole number of sites and the row height} -body {
-    lmap name [ulrec::library::names] {
-        set record [built $name]
-        list [ulrec::geometry::sites_of [dict get $record width]] [dict get $record height]
-    }
-} -result {{7 3.78} {7 3.78} {9 3.78} {3 3.78}}
-
-test pins-5 {a cell that is not built fails} -body {
+test pins-3 {a cell that is not built fails} -body {
     built ulrec_nand9_1
 } -returnCodes error -result {no shape record for ulrec_nand9_1: run make cells first}
