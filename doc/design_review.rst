@@ -101,3 +101,62 @@ Cases from the second review
        transition, at tt and ss and at -40, 27 and 125 C, under the
        inverters' errors and hold limits.
      - Not built yet (``ulrec-todo:bench:xor2-maj3-chain``).
+
+Review of the template changes
+------------------------------
+
+The changes to the row template listed at the end of ``doc/template.md`` went
+through one more review, which saw only the requirements and the plan and
+worked on a copy of the built project. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 32 24
+
+   * - id
+     - finding, with its failing case
+     - fix
+     - state
+   * - T1
+     - The narrowed part of the PWR line (y = 1.60 to 1.81) does not hold a
+       Via1 centred on track 4: a Via1 at y = 1.68 dropped inside it in a row
+       of PFAL cells failed V1.c1 in the kit's DRC, one outside it passed.
+     - ``doc/template.md`` gives the rule for PWR vias: centred at 1.68
+       where the line is 0.26 wide, at 1.705 inside a narrowed span. The
+       strap script of the showcase block has to follow it.
+     - Rule written; the block script is still to come.
+   * - T2
+     - The placement of the stage (diffusion anchors, crossover levels, pin
+       levels) was written in ``stage.tcl``, not read from the template, so
+       a changed NMOS region left the layout as it was without an error.
+     - The placement table moved into ``tcl/ulrec/template.tcl``, and every
+       device is checked against its NMOS or PMOS region; a changed region
+       now stops the build (``tests/build.test``, build-3, case region).
+     - Fixed.
+   * - T3
+     - The template said our cells abut kit cells. They do above and below,
+       but not side by side: the PWR line comes within 0.18 of Metal1 of
+       many kit cells (53 M1.b errors with all 84 kit cells placed beside
+       ours), and a kit filler would cut the PWR net without any error.
+     - ``doc/template.md`` now says that kit cells never sit in one of our
+       rows and that gaps take our own fill cells.
+     - Fixed in the document; the fill cells are still to come.
+   * - T4
+     - Two changes were missing from the table of changes: plain ties in
+       place of ntap1 and ptap1, and IPFAL input pads that are not centred
+       on track 3. The tap's schematic comment named devices it does not
+       hold.
+     - Both added to the table; the comment corrected.
+     - Fixed.
+
+Found sound in the same review: kit cells in the flipped rows above and below
+(all 84, both orientations, clean in the kit's DRC); NMOS active from 0.48 and
+PMOS active up to 3.30 against pSD.j, pSD enclosure and NWell spacing; taps
+38 um apart against LU.a and LU.b (gaps of 36.96 and 40.32 um passed, 67.2 um
+failed); the energy cost of the narrowed PWR line (about 11% more line
+resistance in PFAL; in an ngspice run of the extracted PFAL in a five-stage
+chain at tt, 100 MHz and fanout 1, 6, 60 and 480 ohm in series with PWR added
+0.02%, 0.25% and 2.1% to the stage's 0.544 fJ a cycle); Metal2 access to every
+pin; and the areas and pin landing sizes given in the template. Not looked at
+in that review: the slow corner and fanout 10, IPFAL and MPFAL energy,
+OpenROAD's detailed routing to the pins, and the kit's own LVS deck.

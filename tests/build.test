@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|diagonal|notch|device|empty|twice|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -46,4 +46,5 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {device: layout: mos takes nmos or pmos, not jfet} \
     {empty: layout: empty rectangle 1.000 1.000 1.000 2.000 in case_cell_2} \
     {twice: layout: port A drawn twice in case_cell_3} \
+    {region: layout: nmos active 0.480..0.930 of case_cell_5 lies outside the NMOS region 0.600..1.440} \
     {coverage: metal outside the recorded shapes: metal1}]

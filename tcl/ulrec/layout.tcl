@@ -142,6 +142,15 @@ proc ulrec::layout::mos {type x y w args} {
         pmos { set generator sg13g2::sg13_lv_pmos; set dx 0.31; set dy 0.31 }
         default { error "layout: mos takes nmos or pmos, not $type" }
     }
+    # the diffusion has to lie in its region of the template
+    set low [t ${type}_low]
+    set high [t ${type}_high]
+    set top [expr {$y + $w}]
+    if {$y < $low - 1e-6 || $top > $high + 1e-6} {
+        error [format "layout: %s active %.3f..%.3f of %s lies outside the %s region %.3f..%.3f" \
+            $type $y $top $ulrec::layout::cell [string toupper $type] $low $high]
+    }
+
     set left [expr {$x - 0.15 - $dx}]
     set bottom [expr {$y - $dy}]
     box_at $left $bottom [expr {$left + 0.01}] [expr {$bottom + 0.01}]

@@ -4,27 +4,9 @@
 # four in the NMOS half, IPFAL in the PMOS half.
 
 namespace eval ulrec::stage {
-    # Per half: device type, the diffusion edge that faces a rail or the PWR
-    # line, the direction in which the diffusion grows, and the levels of the
-    # two crossover wires.  pins gives the levels of the Y and Y_N landings.
-    variable families [dict create \
-        pfal {
-            four  {type nmos anchor 0.48 dir 1 near 1.00 far 1.34 source VSS}
-            two   {type pmos anchor 2.06 dir 1 near 2.60 far 3.02}
-            pins  {Y 0.84 Y_N 1.26}
-            input {2.36 2.68}
-        } \
-        ipfal {
-            four  {type pmos anchor 3.30 dir -1 near 2.52 far 2.10 source VDD}
-            two   {type nmos anchor 1.38 dir -1 near 0.86 far 0.52}
-            pins  {Y 2.52 Y_N 2.10}
-            input {1.04 1.365}
-        } \
-    ]
-
-    # MPFAL is placed as PFAL, with its latch sources on X
-    dict set families mpfal [dict get $families pfal]
-    dict set families mpfal four source X
+    # latch sources of each family; MPFAL is placed as PFAL
+    variable families {pfal {placed pfal source VSS} mpfal {placed pfal source X}
+        ipfal {placed ipfal source VDD}}
 }
 
 proc ulrec::stage::family {name} {
@@ -32,7 +14,10 @@ proc ulrec::stage::family {name} {
     if {![dict exists $families $name]} {
         error "stage: unknown family '$name'"
     }
-    return [dict get $families $name]
+    set placement [ulrec::template::get stage_placement]
+    set place [dict get $placement [dict get $families $name placed]]
+    dict set place four source [dict get $families $name source]
+    return $place
 }
 
 # Diffusion span of one device, bottom to top

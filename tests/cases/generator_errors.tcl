@@ -17,6 +17,12 @@ set calls [list \
         ulrec::layout::rect m1 A 0.3 2.3 0.6 2.7
         ulrec::layout::pin A 0.3 2.3 0.6 2.7 input signal
         ulrec::layout::pin A 0.3 2.3 0.6 2.7 input signal }}] \
+    region    [list apply {{sizes} {
+        set saved [ulrec::template::get nmos_low]
+        dict set ulrec::template::values nmos_low 0.60
+        set status [catch {ulrec::stage::inverter case_cell_5 pfal $sizes} message]
+        dict set ulrec::template::values nmos_low $saved
+        return -code $status $message }} $sizes] \
     coverage  [list apply {{} { ulrec::layout::begin case_cell_4 2
         ulrec::layout::paint_box m1 0.3 1.0 0.7 1.3
         ulrec::layout::check_coverage }}] \

@@ -1,10 +1,16 @@
 # Row template
 
 Every Ulrec cell sits on the kit's CoreSite, so our rows, tracks and rails are
-those of the ihp-sg13g2 platform and our cells abut the kit's sg13g2_stdcell
-cells. On top of the kit's row we add one thing: the power clock PWR, a Metal1
-line that runs through every cell, so that a row of abutted cells carries one
-unbroken PWR net. A row is therefore one clock phase.
+those of the ihp-sg13g2 platform, and a row of ours shares its rails, wells
+and implant bands with rows of sg13g2_stdcell cells above and below it. On top
+of the kit's row we add one thing: the power clock PWR, a Metal1 line that runs
+through every cell, so that a row of abutted cells carries one unbroken PWR
+net. A row is therefore one clock phase.
+
+Kit cells never sit inside one of our rows. They have no PWR line, so one would
+cut the row's PWR net, and many of them have Metal1 near track 4 that the PWR
+line of a neighbour comes within 0.18 of (M1.b). Gaps in our rows are filled
+with our own fill cells, never the platform's.
 
 The numbers below live in `tcl/ulrec/template.tcl`, and every generator reads
 them from there. Coordinates are in um from the cell's lower left corner.
@@ -15,11 +21,12 @@ them from there. Coordinates are in um from the cell's lower left corner.
 |---|---|
 | site | CoreSite, 0.48 x 3.78; cell widths are multiples of 0.48 |
 | VSS, VDD rails | Metal1, 0.44 wide, centred on the bottom and top edges |
-| PWR line | Metal1, 0.26 wide, centred on track 4 (y = 1.68), full cell width |
+| PWR line | Metal1, 0.26 wide, centred on track 4 (y = 1.68), full cell width; narrowed in PFAL and MPFAL (see Changes from the plan) |
+| PWR vias | a Via1 centred at y = 1.68 wherever the line is 0.26 wide; inside a narrowed span, centred at y = 1.705 |
 | Metal1 tracks | pitch 0.42 from y = 0 |
 | pin tracks | 2, 3, 5, 6 and 7 (y = 0.84, 1.26, 2.10, 2.52, 2.94) |
 | signal Metal1 | between y = 0.44 and 3.34 |
-| pins | Metal1, each with a Via1 landing of 0.29 x 0.21 centred on a Metal2 column (x = k * 0.48) |
+| pins | Metal1, each with a Via1 landing of 0.29 x 0.21 centred where a Metal2 column (x = k * 0.48) crosses a pin track |
 | NWell | from y = 1.75 to 4.17 (0.39 past the top edge), 0.24 past each side |
 | pSD | two bands, -0.18 to 0.18 and 1.76 to 3.60, each 0.07 past both sides |
 | NMOS active | between y = 0.48 and 1.44 |
@@ -114,5 +121,7 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | pSD | over P+ active and the tie strip | two full-width bands in every cell | A kit cell's band that ends beside our cell otherwise leaves a notch (pSD.b, 0.31) or an island under 0.25 um2 (pSD.k). |
 | crossover wires | on tracks 2, 3, 5, 6, 7 | two levels per half, partly between tracks (y = 1.00 and 1.34 over NMOS, 2.60 and 3.02 over PMOS in PFAL; 0.52 and 0.86 in IPFAL) | The cross-coupled pair needs two wire levels in each half, with cuts 0.14 from active; pins stay on the pin tracks. |
 | PWR line | 0.26 wide | 0.21 wide over 1.56 um of PFAL and MPFAL (x = 1.00 to 2.56), from below | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. It adds about 11% to the line's resistance inside those cells. |
-| width | estimated on tracks 2 and 3 | 7 sites for PFAL and IPFAL, 9 for MPFAL | Six sites hold the devices, but then no Metal2 column lands on both output wires clear of their neighbours. |
+| width | estimated on tracks 2 and 3 | 7 sites for PFAL and IPFAL, 9 for MPFAL | A six-site PFAL, built in a copy during the review of these changes, failed DRC at its A input: with both outputs landed (one of them moved to the PMOS half), no Metal2 column was left clear for A. Six sites would give 10.89 um2. |
 | MPFAL node X | Metal1 | Metal2 across the strip of four | See Stage layout. |
+| ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
+| IPFAL input pads | on track 3 | y = 1.04 to 1.365, so that the pad reaches the Metal1 minimum area below the PWR line | The Via1 landing at y = 1.26 lies inside the pad. |
