@@ -13,7 +13,7 @@ MACRO ulrec_pfal_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_pfal_inv_1 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  SIZE 2.88 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -21,8 +21,8 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.75 2.44 3.01 2.6 ;
-        RECT 2.735 2.36 3.025 2.68 ;
+        RECT 2.32 2.49 2.48 2.75 ;
+        RECT 2.295 2.45 2.505 3.085 ;
     END
   END A
   PIN A_N
@@ -30,8 +30,8 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 2.44 0.61 2.6 ;
-        RECT 0.335 2.36 0.625 2.68 ;
+        RECT 0.4 2.49 0.56 2.75 ;
+        RECT 0.375 2.45 0.585 3.085 ;
     END
   END A_N
   PIN PWR
@@ -40,15 +40,15 @@ MACRO ulrec_pfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.34 0.55 0.6 0.86 ;
-        RECT 2.68 0.55 2.94 0.86 ;
-        RECT 0.39 0.78 0.55 1.63 ;
-        RECT 2.73 0.78 2.89 1.63 ;
-        RECT 1.51 2.13 1.77 2.29 ;
-        RECT 1.56 1.73 1.72 2.21 ;
-        RECT 0 1.55 1 1.81 ;
-        RECT 1 1.6 2.56 1.81 ;
-        RECT 2.56 1.55 3.36 1.81 ;
+        RECT 0.22 0.55 0.48 0.86 ;
+        RECT 2.38 0.55 2.64 0.86 ;
+        RECT 0.27 0.78 0.43 1.63 ;
+        RECT 2.43 0.78 2.59 1.63 ;
+        RECT 1.3 2.13 1.56 2.29 ;
+        RECT 1.35 1.73 1.51 2.21 ;
+        RECT 0 1.55 0.69 1.81 ;
+        RECT 0.69 1.6 2.26 1.81 ;
+        RECT 2.26 1.55 2.88 1.81 ;
     END
   END PWR
   PIN Y
@@ -56,15 +56,15 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 0.55 1.11 0.86 ;
-        RECT 0.85 0.55 1.11 0.71 ;
-        RECT 0.85 0.86 1.11 1.08 ;
-        RECT 0.9 0.92 1.95 1.08 ;
-        RECT 1.74 0.92 2 1.08 ;
-        RECT 0.85 2.13 1.11 2.29 ;
-        RECT 0.85 2.29 1.11 2.68 ;
-        RECT 0.9 2.52 1.95 2.68 ;
-        RECT 1.74 2.52 2 2.68 ;
+        RECT 0.73 0.55 0.99 0.86 ;
+        RECT 0.73 0.55 0.99 0.71 ;
+        RECT 0.73 0.86 0.99 1.08 ;
+        RECT 0.78 0.92 1.65 1.08 ;
+        RECT 1.44 0.92 1.7 1.08 ;
+        RECT 0.73 2.13 0.99 2.29 ;
+        RECT 0.78 2.29 0.94 2.66 ;
+        RECT 0.78 2.5 1.65 2.66 ;
+        RECT 1.44 2.5 1.7 2.66 ;
         RECT 0.815 0.735 1.105 0.945 ;
     END
   END Y
@@ -73,16 +73,16 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.17 0.55 2.43 0.71 ;
-        RECT 2.17 0.55 2.43 0.86 ;
-        RECT 2.22 0.78 2.38 1.42 ;
-        RECT 1.23 1.26 2.38 1.42 ;
-        RECT 1.18 1.26 1.44 1.42 ;
-        RECT 2.17 2.13 2.43 2.29 ;
-        RECT 2.22 2.21 2.38 3.1 ;
-        RECT 1.23 2.94 2.38 3.1 ;
-        RECT 1.18 2.94 1.44 3.1 ;
-        RECT 2.255 1.155 2.545 1.365 ;
+        RECT 1.87 0.55 2.13 0.71 ;
+        RECT 1.87 0.55 2.13 0.86 ;
+        RECT 1.92 0.78 2.08 1.42 ;
+        RECT 0.92 1.26 2.08 1.42 ;
+        RECT 0.87 1.26 1.13 1.42 ;
+        RECT 1.87 2.13 2.13 2.29 ;
+        RECT 1.92 2.21 2.08 3.1 ;
+        RECT 0.92 2.94 2.08 3.1 ;
+        RECT 0.87 2.94 1.13 3.1 ;
+        RECT 1.775 2.835 2.065 3.045 ;
     END
   END Y_N
   PIN VDD
@@ -91,7 +91,7 @@ MACRO ulrec_pfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.36 4 ;
+        RECT 0 3.56 2.88 4 ;
     END
   END VDD
   PIN VSS
@@ -100,9 +100,9 @@ MACRO ulrec_pfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
-        RECT 1.51 0.55 1.77 0.71 ;
-        RECT 1.56 -0.08 1.72 0.63 ;
+        RECT 0 -0.22 2.88 0.22 ;
+        RECT 1.3 0.55 1.56 0.71 ;
+        RECT 1.35 -0.08 1.51 0.63 ;
     END
   END VSS
 END ulrec_pfal_inv_1
@@ -111,7 +111,7 @@ MACRO ulrec_ipfal_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_ipfal_inv_1 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  SIZE 2.88 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -119,8 +119,8 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.75 1.125 3.01 1.285 ;
-        RECT 2.735 1.04 3.025 1.365 ;
+        RECT 2.32 0.47 2.48 0.73 ;
+        RECT 2.295 0.44 2.505 0.99 ;
     END
   END A
   PIN A_N
@@ -128,8 +128,8 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 1.125 0.61 1.285 ;
-        RECT 0.335 1.04 0.625 1.365 ;
+        RECT 0.4 0.47 0.56 0.73 ;
+        RECT 0.375 0.44 0.585 0.99 ;
     END
   END A_N
   PIN PWR
@@ -138,13 +138,13 @@ MACRO ulrec_ipfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.34 2.77 0.6 3.23 ;
-        RECT 2.68 2.77 2.94 3.23 ;
-        RECT 0.39 1.73 0.55 2.85 ;
-        RECT 2.73 1.73 2.89 2.85 ;
-        RECT 1.51 1.15 1.77 1.31 ;
-        RECT 1.56 1.23 1.72 1.63 ;
-        RECT 0 1.55 3.36 1.81 ;
+        RECT 0.22 2.77 0.48 3.23 ;
+        RECT 2.38 2.77 2.64 3.23 ;
+        RECT 0.27 1.73 0.43 2.85 ;
+        RECT 2.43 1.73 2.59 2.85 ;
+        RECT 1.3 1.15 1.56 1.31 ;
+        RECT 1.35 1.23 1.51 1.63 ;
+        RECT 0 1.55 2.88 1.81 ;
     END
   END PWR
   PIN Y
@@ -152,15 +152,15 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 2.77 1.11 3.23 ;
-        RECT 0.85 3.07 1.11 3.23 ;
-        RECT 0.85 2.44 1.11 2.77 ;
-        RECT 0.9 2.44 1.95 2.6 ;
-        RECT 1.74 2.44 2 2.6 ;
-        RECT 0.85 1.15 1.11 1.31 ;
-        RECT 0.85 0.78 1.11 1.15 ;
-        RECT 0.9 0.78 1.95 0.94 ;
-        RECT 1.74 0.78 2 0.94 ;
+        RECT 0.73 2.77 0.99 3.23 ;
+        RECT 0.73 3.07 0.99 3.23 ;
+        RECT 0.73 2.44 0.99 2.77 ;
+        RECT 0.78 2.44 1.65 2.6 ;
+        RECT 1.44 2.44 1.7 2.6 ;
+        RECT 0.73 1.15 0.99 1.31 ;
+        RECT 0.78 0.78 0.94 1.15 ;
+        RECT 0.78 0.78 1.65 0.94 ;
+        RECT 1.44 0.78 1.7 0.94 ;
         RECT 0.815 2.415 1.105 2.625 ;
     END
   END Y
@@ -169,16 +169,16 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.17 3.07 2.43 3.23 ;
-        RECT 2.17 2.77 2.43 3.23 ;
-        RECT 2.22 2.02 2.38 2.85 ;
-        RECT 1.23 2.02 2.38 2.18 ;
-        RECT 1.18 2.02 1.44 2.18 ;
-        RECT 2.17 1.15 2.43 1.31 ;
-        RECT 2.22 0.44 2.38 1.23 ;
-        RECT 1.23 0.44 2.38 0.6 ;
-        RECT 1.18 0.44 1.44 0.6 ;
-        RECT 2.255 1.995 2.545 2.205 ;
+        RECT 1.87 3.07 2.13 3.23 ;
+        RECT 1.87 2.77 2.13 3.23 ;
+        RECT 1.92 2.02 2.08 2.85 ;
+        RECT 0.92 2.02 2.08 2.18 ;
+        RECT 0.87 2.02 1.13 2.18 ;
+        RECT 1.87 1.15 2.13 1.31 ;
+        RECT 1.92 0.44 2.08 1.23 ;
+        RECT 0.92 0.44 2.08 0.6 ;
+        RECT 0.87 0.44 1.13 0.6 ;
+        RECT 1.775 1.995 2.065 2.205 ;
     END
   END Y_N
   PIN VDD
@@ -187,9 +187,9 @@ MACRO ulrec_ipfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.36 4 ;
-        RECT 1.51 3.07 1.77 3.23 ;
-        RECT 1.56 3.15 1.72 3.86 ;
+        RECT 0 3.56 2.88 4 ;
+        RECT 1.3 3.07 1.56 3.23 ;
+        RECT 1.35 3.15 1.51 3.86 ;
     END
   END VDD
   PIN VSS
@@ -198,7 +198,7 @@ MACRO ulrec_ipfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
 END ulrec_ipfal_inv_1
@@ -207,7 +207,7 @@ MACRO ulrec_mpfal_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_mpfal_inv_1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -215,8 +215,8 @@ MACRO ulrec_mpfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.71 2.44 3.97 2.6 ;
-        RECT 3.695 2.36 3.985 2.68 ;
+        RECT 3.28 2.49 3.44 2.75 ;
+        RECT 3.255 2.45 3.465 3.085 ;
     END
   END A
   PIN A_N
@@ -224,8 +224,8 @@ MACRO ulrec_mpfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 2.44 0.61 2.6 ;
-        RECT 0.335 2.36 0.625 2.68 ;
+        RECT 0.4 2.49 0.56 2.75 ;
+        RECT 0.375 2.45 0.585 3.085 ;
     END
   END A_N
   PIN PWR
@@ -234,15 +234,15 @@ MACRO ulrec_mpfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.34 0.55 0.6 0.86 ;
-        RECT 2.68 0.55 2.94 0.86 ;
-        RECT 0.39 0.78 0.55 1.63 ;
-        RECT 2.73 0.78 2.89 1.63 ;
-        RECT 1.51 2.13 1.77 2.29 ;
-        RECT 1.56 1.73 1.72 2.21 ;
-        RECT 0 1.55 1 1.81 ;
-        RECT 1 1.6 2.56 1.81 ;
-        RECT 2.56 1.55 4.32 1.81 ;
+        RECT 0.22 0.55 0.48 0.86 ;
+        RECT 2.38 0.55 2.64 0.86 ;
+        RECT 0.27 0.78 0.43 1.63 ;
+        RECT 2.43 0.78 2.59 1.63 ;
+        RECT 1.3 2.13 1.56 2.29 ;
+        RECT 1.35 1.73 1.51 2.21 ;
+        RECT 0 1.55 0.69 1.81 ;
+        RECT 0.69 1.6 2.26 1.81 ;
+        RECT 2.26 1.55 3.84 1.81 ;
     END
   END PWR
   PIN Y
@@ -250,15 +250,15 @@ MACRO ulrec_mpfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 0.55 1.11 0.86 ;
-        RECT 0.85 0.55 1.11 0.71 ;
-        RECT 0.85 0.86 1.11 1.08 ;
-        RECT 0.9 0.92 1.95 1.08 ;
-        RECT 1.74 0.92 2 1.08 ;
-        RECT 0.85 2.13 1.11 2.29 ;
-        RECT 0.85 2.29 1.11 2.68 ;
-        RECT 0.9 2.52 1.95 2.68 ;
-        RECT 1.74 2.52 2 2.68 ;
+        RECT 0.73 0.55 0.99 0.86 ;
+        RECT 0.73 0.55 0.99 0.71 ;
+        RECT 0.73 0.86 0.99 1.08 ;
+        RECT 0.78 0.92 1.65 1.08 ;
+        RECT 1.44 0.92 1.7 1.08 ;
+        RECT 0.73 2.13 0.99 2.29 ;
+        RECT 0.78 2.29 0.94 2.66 ;
+        RECT 0.78 2.5 1.65 2.66 ;
+        RECT 1.44 2.5 1.7 2.66 ;
         RECT 0.815 0.735 1.105 0.945 ;
     END
   END Y
@@ -267,16 +267,16 @@ MACRO ulrec_mpfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.17 0.55 2.43 0.71 ;
-        RECT 2.17 0.55 2.43 0.86 ;
-        RECT 2.22 0.78 2.38 1.42 ;
-        RECT 1.23 1.26 2.38 1.42 ;
-        RECT 1.18 1.26 1.44 1.42 ;
-        RECT 2.17 2.13 2.43 2.29 ;
-        RECT 2.22 2.21 2.38 3.1 ;
-        RECT 1.23 2.94 2.38 3.1 ;
-        RECT 1.18 2.94 1.44 3.1 ;
-        RECT 2.255 1.155 2.545 1.365 ;
+        RECT 1.87 0.55 2.13 0.71 ;
+        RECT 1.87 0.55 2.13 0.86 ;
+        RECT 1.92 0.78 2.08 1.42 ;
+        RECT 0.92 1.26 2.08 1.42 ;
+        RECT 0.87 1.26 1.13 1.42 ;
+        RECT 1.87 2.13 2.13 2.29 ;
+        RECT 1.92 2.21 2.08 3.1 ;
+        RECT 0.92 2.94 2.08 3.1 ;
+        RECT 0.87 2.94 1.13 3.1 ;
+        RECT 1.775 2.835 2.065 3.045 ;
     END
   END Y_N
   PIN VDD
@@ -285,7 +285,7 @@ MACRO ulrec_mpfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
+        RECT 0 3.56 3.84 4 ;
     END
   END VDD
   PIN VSS
@@ -294,26 +294,26 @@ MACRO ulrec_mpfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-        RECT 3.7 0.55 3.96 0.71 ;
-        RECT 3.75 -0.08 3.91 0.63 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 3.4 0.55 3.66 0.71 ;
+        RECT 3.45 -0.08 3.61 0.63 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.51 0.55 1.77 0.71 ;
-      RECT 3.19 0.55 3.45 0.71 ;
-      RECT 3.24 0.63 3.4 1.08 ;
-      RECT 3.24 0.92 3.655 1.08 ;
-      RECT 3.445 0.92 3.705 1.08 ;
-      RECT 1.415 0.525 1.865 0.735 ;
-      RECT 1.54 0.53 1.74 0.73 ;
-      RECT 3.175 0.525 3.465 0.735 ;
-      RECT 3.22 0.53 3.42 0.73 ;
+      RECT 1.3 0.55 1.56 0.71 ;
+      RECT 2.89 0.55 3.15 0.71 ;
+      RECT 2.94 0.63 3.1 1.08 ;
+      RECT 2.94 0.92 3.355 1.08 ;
+      RECT 3.145 0.92 3.405 1.08 ;
+      RECT 1.285 0.42 1.575 0.735 ;
+      RECT 1.33 0.53 1.53 0.73 ;
+      RECT 2.875 0.525 3.165 0.735 ;
+      RECT 2.92 0.53 3.12 0.73 ;
     LAYER Metal2 ;
-      RECT 1.54 0.53 1.74 0.73 ;
-      RECT 3.22 0.53 3.42 0.73 ;
-      RECT 1.495 0.525 3.465 0.735 ;
+      RECT 1.33 0.53 1.53 0.73 ;
+      RECT 2.92 0.53 3.12 0.73 ;
+      RECT 1.285 0.525 3.165 0.735 ;
   END
 END ulrec_mpfal_inv_1
 

@@ -108,13 +108,19 @@ proc ulrec::layout::wire {net x1 y1 x2 y2 {width 0}} {
     }
 }
 
-# Poly contact centred at x y, with its poly and Metal1 pads
-proc ulrec::layout::poly_contact {net x y} {
+# Poly contact centred at x y, with its poly and Metal1 pads; the Metal1
+# reaches past the cut sideways, or up and down where it sits in a narrow pad
+proc ulrec::layout::poly_contact {net x y {endcap sideways}} {
     set cut 0.08
     set poly [expr {$cut + 0.07}]
     paint_box poly [expr {$x - $poly}] [expr {$y - $poly}] [expr {$x + $poly}] [expr {$y + $poly}]
     paint_box pc [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-    rect m1 $net [expr {$x - $cut - 0.05}] [expr {$y - $cut}] [expr {$x + $cut + 0.05}] [expr {$y + $cut}]
+    switch -- $endcap {
+        sideways { set dx 0.05; set dy 0 }
+        upright { set dx 0; set dy 0.05 }
+        default { error "layout: poly contact endcap '$endcap' is neither sideways nor upright" }
+    }
+    rect m1 $net [expr {$x - $cut - $dx}] [expr {$y - $cut - $dy}] [expr {$x + $cut + $dx}] [expr {$y + $cut + $dy}]
 }
 
 # Plain label of an inner net, for probes in the benches

@@ -44,26 +44,26 @@ proc ulrec::stage::pad_edge {span dir} {
 
 # Cross-coupled pair [L] gate(R) [S] gate(L) [R]: L and R reach the gate
 # next to the other contact, on two levels so that the wires do not meet.
-# The near cut sits left of its gate to keep clear of the right contact.
+# The near cut sits left of its gate to keep clear of the right contact, the
+# far cut just right of the left contact to keep clear of the near cut.
 proc ulrec::stage::crossover {half xl xr pitch spans nets} {
     lassign $nets left right
     set dir [dict get $half dir]
     set near [dict get $half near]
     set far [dict get $half far]
+    set riser [expr {[dict get $half riser] / 2.0}]
 
-    # the left node's riser is as wide as its pad, so that the pin landing
-    # beside it leaves no notch
     set gate [expr {$xr - $pitch / 2.0}]
     set cx [expr {$xr - 0.43}]
     set edge [pad_edge [lindex $spans 0] $dir]
     set top [expr {$near + $dir * 0.08}]
-    ulrec::layout::rect m1 $left [expr {$xl - 0.13}] [expr {min($edge, $top)}] \
-        [expr {$xl + 0.13}] [expr {max($edge, $top)}]
+    ulrec::layout::rect m1 $left [expr {$xl - $riser}] [expr {min($edge, $top)}] \
+        [expr {$xl + $riser}] [expr {max($edge, $top)}]
     ulrec::layout::wire $left $xl $near $cx $near
     ulrec::layout::poly_contact $left $cx $near
     ulrec::layout::poly $cx [expr {$near - 0.065}] $gate [expr {$near + 0.065}]
 
-    set cx [expr {$xl + $pitch / 2.0}]
+    set cx [expr {$xl + 0.14}]
     ulrec::layout::wire $right $xr [pad_edge [lindex $spans 2] $dir] $xr $far
     ulrec::layout::wire $right $xr $far $cx $far
     ulrec::layout::poly_contact $right $cx $far
@@ -172,8 +172,9 @@ proc ulrec::stage::inverter {name family sizes} {
     }
 
     # input gates cross the PWR line and take their pins in the other half
-    lassign [dict get $place input] pin_low pin_high
-    set pin_y [expr {($pin_low + $pin_high) / 2.0}]
+    set input [dict get $place input]
+    set half [expr {[dict get $input width] / 2.0}]
+    set cut [dict get $input cut]
     set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
     set columns [ulrec::geometry::m2_columns $width]
     foreach {net g px} [list A_N $g1 [lindex $columns 0] A $g4 [lindex $columns end]] {
@@ -181,17 +182,20 @@ proc ulrec::stage::inverter {name family sizes} {
             [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
         ulrec::layout::poly [expr {min($g, $px) - 0.065}] [expr {$line_y - 0.065}] \
             [expr {max($g, $px) + 0.065}] [expr {$line_y + 0.065}]
-        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $pin_y)}] \
-            [expr {$px + 0.065}] [expr {max($line_y, $pin_y)}]
-        ulrec::layout::poly_contact $net $px $pin_y
-        set pin($net) [list [expr {$px - 0.145}] $pin_low [expr {$px + 0.145}] $pin_high]
+        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
+            [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
+        ulrec::layout::poly_contact $net $px $cut upright
+        set pin($net) [list [expr {$px - $half}] [dict get $input low] \
+            [expr {$px + $half}] [dict get $input high]]
         ulrec::layout::rect m1 $net {*}$pin($net)
     }
 
-    # output pins: a via landing on each node's wire beside its own contact
+    # output pins: a via landing where a column crosses a pin track, on the
+    # node's wire beside its own contact
     foreach {net x} [list Y $c2 Y_N $c4] {
+        lassign [dict get $place pins $net] side track
         set px [ulrec::geometry::nearest_column $x $width]
-        set y [dict get $place pins $net]
+        set y [ulrec::geometry::track_y $track]
         set pin($net) [list [expr {$px - 0.145}] [expr {$y - $pin_w / 2.0}] \
             [expr {$px + 0.145}] [expr {$y + $pin_w / 2.0}]]
         ulrec::layout::rect m1 $net {*}$pin($net)
@@ -230,9 +234,9 @@ proc ulrec::stage::diode {xs x_last span w} {
 
     # Metal2 strap from the latch sources to the diode
     set y [expr {($low + $high) / 2.0}]
-    # the landing at the latch sources is widened to the Metal1 minimum area
-    foreach {x half} [list $xs 0.225 $c6 0.145] {
-        ulrec::layout::rect m1 X [expr {$x - $half}] [expr {$y - 0.105}] [expr {$x + $half}] [expr {$y + 0.105}]
+    # the landing at the latch sources reaches down to the Metal1 minimum area
+    foreach {x low} [list $xs [expr {$y - 0.21}] $c6 [expr {$y - 0.105}]] {
+        ulrec::layout::rect m1 X [expr {$x - 0.145}] $low [expr {$x + 0.145}] [expr {$y + 0.105}]
         ulrec::layout::rect via1 X [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
     }
     ulrec::layout::rect m2 X [expr {$xs - 0.145}] [expr {$y - 0.105}] [expr {$c6 + 0.145}] [expr {$y + 0.105}]

@@ -1,8 +1,9 @@
 # Row template of the Ulrec library, in um. doc/template.md explains each number.
 # stage_placement gives, for each half of a stage, the device type, the
 # diffusion edge that faces a rail or the PWR line, the direction in which the
-# diffusion grows and the levels of the two crossover wires; pins gives the
-# levels of the Y and Y_N landings and input the span of the input pads.
+# diffusion grows, the levels of the two crossover wires and the width of the
+# left node's riser; pins gives the half and track of the Y and Y_N landings,
+# and input the width and span of the input pads and the level of their cut.
 
 namespace eval ulrec::template {
     variable values [dict create \
@@ -35,16 +36,16 @@ namespace eval ulrec::template {
         tap_spacing_max 38.0 \
         stage_placement {
             pfal {
-                four  {type nmos anchor 0.48 dir 1 near 1.00 far 1.34}
-                two   {type pmos anchor 2.06 dir 1 near 2.60 far 3.02}
-                pins  {Y 0.84 Y_N 1.26}
-                input {2.36 2.68}
+                four  {type nmos anchor 0.48 dir 1 near 1.00 far 1.34 riser 0.26}
+                two   {type pmos anchor 2.06 dir 1 near 2.58 far 3.02 riser 0.16}
+                pins  {Y {four 2} Y_N {two 7}}
+                input {width 0.21 low 2.45 high 3.085 cut 2.62}
             }
             ipfal {
-                four  {type pmos anchor 3.30 dir -1 near 2.52 far 2.10}
-                two   {type nmos anchor 1.38 dir -1 near 0.86 far 0.52}
-                pins  {Y 2.52 Y_N 2.10}
-                input {1.04 1.365}
+                four  {type pmos anchor 3.30 dir -1 near 2.52 far 2.10 riser 0.26}
+                two   {type nmos anchor 1.38 dir -1 near 0.86 far 0.52 riser 0.16}
+                pins  {Y {four 6} Y_N {four 5}}
+                input {width 0.21 low 0.44 high 0.99 cut 0.60}
             }
         } \
     ]

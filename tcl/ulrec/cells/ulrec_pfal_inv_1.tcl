@@ -1,4 +1,4 @@
 ulrec::stage::inverter ulrec_pfal_inv_1 pfal {
-    sites 7 x0 0.47 pitch_eval 0.51 pitch_latch 0.66
+    sites 6 x0 0.35 pitch_eval 0.51 pitch_latch 0.57
     w_eval 0.45 w_latch 0.3 w_two 0.3
 }

@@ -71,8 +71,14 @@ MPFAL put the strip of four in the NMOS half and IPFAL in the PMOS half. Each
 latch output has to reach the gate beside the other output, so each half has
 two crossover wires, one above the other; the evaluation drains reach the PWR
 line at the ends of the strip. The input gates also cross under the PWR line
-and take their pins in the other half, where there is room for them (y = 2.52
-in PFAL and MPFAL, y = 1.26 in IPFAL, on the first and last Metal2 columns).
+and take their pins in the other half, on the first and last Metal2 columns,
+in pads 0.21 wide that land a Via1 on track 7 (PFAL, MPFAL) or track 2 (IPFAL).
+
+| pin | PFAL and MPFAL | IPFAL |
+|---|---|---|
+| A_N, A | tracks 7, first and last column | track 2, first and last column |
+| Y | track 2, over its contact in the NMOS half | track 6, over its contact in the PMOS half |
+| Y_N | track 7, on the far crossover of the PMOS half | track 5, on the far crossover of the PMOS half |
 
 MPFAL adds the diode NMOS from X to VSS beyond the strip of four. X crosses the
 strip on Metal2, because both crossover levels above the strip are in use; the
@@ -82,10 +88,14 @@ LEF blocks that Metal2 as an obstruction.
 
 | cell | sites | width | area (um2) | against sg13g2_inv_1 (5.44 um2) |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 7 | 3.36 | 12.70 | 2.33 |
-| ulrec_ipfal_inv_1 | 7 | 3.36 | 12.70 | 2.33 |
-| ulrec_mpfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
+| ulrec_pfal_inv_1 | 6 | 2.88 | 10.89 | 2.00 |
+| ulrec_ipfal_inv_1 | 6 | 2.88 | 10.89 | 2.00 |
+| ulrec_mpfal_inv_1 | 8 | 3.84 | 14.52 | 2.67 |
 | ulrec_tap_1 | 3 | 1.44 | 5.44 | 1.00 |
+
+Areas are the cells' boundaries, as the kit's 5.44 um2 of sg13g2_inv_1 is.
+PFAL and IPFAL meet the specification's stretch of twice sg13g2_inv_1
+(10.89 um2) with 0.004 um2 to spare; MPFAL misses it.
 
 Device widths, in um, at L = 0.13:
 
@@ -119,9 +129,9 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | NMOS active | from y = 0.30 | from y = 0.48 | A kit cell in the flipped row below puts its substrate-tie pSD band up to y = 0.18 in our cell, and pSD.j asks 0.30 from pSD to an NFET gate. |
 | PMOS active | up to y = 3.48 | up to y = 3.30 | Magic grows pSD 0.30 round a PMOS gate, and pSD has to stop at 3.60, where the kit's N+ well-tie strip starts. |
 | pSD | over P+ active and the tie strip | two full-width bands in every cell | A kit cell's band that ends beside our cell otherwise leaves a notch (pSD.b, 0.31) or an island under 0.25 um2 (pSD.k). |
-| crossover wires | on tracks 2, 3, 5, 6, 7 | two levels per half, partly between tracks (y = 1.00 and 1.34 over NMOS, 2.60 and 3.02 over PMOS in PFAL; 0.52 and 0.86 in IPFAL) | The cross-coupled pair needs two wire levels in each half, with cuts 0.14 from active; pins stay on the pin tracks. |
-| PWR line | 0.26 wide | 0.21 wide over 1.56 um of PFAL and MPFAL (x = 1.00 to 2.56), from below | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. It adds about 11% to the line's resistance inside those cells. |
-| width | estimated on tracks 2 and 3 | 7 sites for PFAL and IPFAL, 9 for MPFAL | A six-site PFAL, built in a copy during the review of these changes, failed DRC at its A input: with both outputs landed (one of them moved to the PMOS half), no Metal2 column was left clear for A. Six sites would give 10.89 um2. |
+| crossover wires | on tracks 2, 3, 5, 6, 7 | two levels per half, partly between tracks (y = 1.00 and 1.34 over NMOS, 2.58 and 3.02 over PMOS in PFAL; 0.52 and 0.86 in IPFAL) | The cross-coupled pair needs two wire levels in each half, with cuts 0.14 from active; pins stay on the pin tracks. |
+| PWR line | 0.26 wide | 0.21 wide over 1.57 um of PFAL and MPFAL (x = 0.69 to 2.26), from below | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. Counted in squares, it adds 13% to the line's resistance inside a PFAL cell and 10% inside an MPFAL cell. |
+| width | estimated on tracks 2 and 3 | 6 sites for PFAL and IPFAL, 8 for MPFAL | As estimated, once the latch pitch is 0.57, the input pads are 0.21 wide and PFAL's Y_N lands in the PMOS half. MPFAL adds its diode beyond the strip. |
 | MPFAL node X | Metal1 | Metal2 across the strip of four | See Stage layout. |
 | ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
-| IPFAL input pads | on track 3 | y = 1.04 to 1.365, so that the pad reaches the Metal1 minimum area below the PWR line | The Via1 landing at y = 1.26 lies inside the pad. |
+| input pins | on the pin tracks | pads 0.21 wide, from y = 2.45 to 3.085 (PFAL, MPFAL) or 0.44 to 0.99 (IPFAL) | A pad 0.21 wide has to be that long to reach the Metal1 minimum area; the Via1 landing sits on track 7 or track 2 inside it. |
