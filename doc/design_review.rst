@@ -70,8 +70,8 @@ Findings of the plan review
    * - R8
      - CI does not close in 60 minutes on 2 cores.
      - ``make test`` prints the wall time of each stage. A clean clone ran
-       ``.ci/run`` in 28 s under ``taskset -c 0,1`` (two of this machine's
-       eight cores) and in 17 s on all eight. One characterisation process
+       ``.ci/run`` in 31 s under ``taskset -c 0,1`` (two of this machine's
+       eight cores) and in 16 s on all eight. One characterisation process
        per cell, corner and side state is a rule for the characteriser to
        come.
      - Covered for what is built; each later stage adds its own time.
