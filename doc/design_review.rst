@@ -149,21 +149,23 @@ worked on a copy of the built project. Its findings and what was done:
      - Both added to the table; the comment corrected.
      - Fixed.
 
-Found sound in the same review: kit cells in the flipped rows above and below
-(all 84, both orientations, clean in the kit's DRC); NMOS active from 0.48 and
-PMOS active up to 3.30 against pSD.j, pSD enclosure and NWell spacing; taps
-38 um apart against LU.a and LU.b (gaps of 36.96 and 40.32 um passed, 67.2 um
-failed); the energy cost of the narrowed PWR line (in an ngspice run of the
-extracted seven-site PFAL in a five-stage chain at tt, 100 MHz and fanout 1,
-6, 60 and 480 ohm in series with PWR added 0.02%, 0.25% and 2.1% to the
-stage's 0.544 fJ a cycle, against some 2 ohm of line per cell); Metal2 access
-to every pin; and the areas and pin landing sizes given in the template.
+Found sound in the same review, on the seven-site cells it saw: kit cells in
+the flipped rows above and below (all 84, both orientations, clean in the
+kit's DRC); NMOS active from 0.48 and PMOS active up to 3.30 against pSD.j,
+pSD enclosure and NWell spacing; taps 38 um apart against LU.a and LU.b (gaps
+of 36.96 and 40.32 um passed, 67.2 um failed); the energy cost of the narrowed
+PWR line (in an ngspice run of the extracted seven-site PFAL in a five-stage
+chain at tt, 100 MHz and fanout 1, 6, 60 and 480 ohm in series with PWR added
+0.02%, 0.25% and 2.1% to the stage's 0.544 fJ a cycle, against some 2 ohm of
+line per cell); Metal2 access to every pin; and the areas and pin landing
+sizes given in the template. Not looked at in that review: the slow corner and
+fanout 10, IPFAL and MPFAL energy, OpenROAD's detailed routing to the pins, and
+the kit's own LVS deck.
 
 The same review built a six-site PFAL in a copy and found that, once Y_N lands
 in the PMOS half, only the A input lacks a clear column. The cells were then
 redrawn at six sites (PFAL, IPFAL) and eight (MPFAL) with a latch pitch of
 0.57, input pads 0.21 wide and a lower near crossover in PFAL's PMOS half
-(2.58); drc, abutment, lvs, lef and original pass on them in signoff. That
-redraw has not been reviewed again. Not looked at
-in that review: the slow corner and fanout 10, IPFAL and MPFAL energy,
-OpenROAD's detailed routing to the pins, and the kit's own LVS deck.
+(2.58); drc, abutment, lvs, lef and original pass on them in signoff, and
+``tests/pins.test`` finds a Via1 landing for every pin. The redraw itself has
+had no second review.
