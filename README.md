@@ -45,5 +45,5 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tcltest suite, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
 | `doc/` | row template, cell sizes and the design review table |

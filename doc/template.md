@@ -35,8 +35,8 @@ them from there. Coordinates are in um from the cell's lower left corner.
 
 Tracks 1 and 8 hold no wiring: a 0.16 wire there is 0.12 from a rail, where
 M1.b asks 0.18 and M1.e 0.22 beside wide metal. A pin landing takes a Via1 of
-0.19 with 0.01 and 0.05 of Metal1 around it, hence 0.29 by 0.21; the router
-reaches each pin from a Metal2 column without a jog.
+0.19 with 0.01 and 0.05 of Metal1 around it, hence 0.29 by 0.21, so that the
+router can reach each pin from a Metal2 column without a jog.
 
 ## Ties and taps
 
@@ -76,7 +76,7 @@ in pads 0.21 wide that land a Via1 on track 7 (PFAL, MPFAL) or track 2 (IPFAL).
 
 | pin | PFAL and MPFAL | IPFAL |
 |---|---|---|
-| A_N, A | tracks 7, first and last column | track 2, first and last column |
+| A_N, A | track 7, first and last column | track 2, first and last column |
 | Y | track 2, over its contact in the NMOS half | track 6, over its contact in the PMOS half |
 | Y_N | track 7, on the far crossover of the PMOS half | track 5, on the far crossover of the PMOS half |
 
