@@ -14,8 +14,8 @@ make test                     # build, run the unit tests and the sign-off
 ```
 
 `PDK_ROOT` must name the folder that holds the kit (`ihp-sg13g2`).
-`scripts/setup` installs the Debian packages the project uses (make, Tcl with
-tcllib, patch, gawk, rsync, git) and checks that the EDA tools and the kit are
+`scripts/setup` installs the Debian packages the project uses (make, Tcl,
+patch, gawk, git) and checks that the EDA tools and the kit are
 there. `make` writes every layout and view into `build/`; `make update-views`
 copies the LEF and Verilog views over the committed ones in `lef/` and
 `verilog/`. CI runs `.ci/run`, which calls the same two steps, prints the open
@@ -26,7 +26,7 @@ items of `signoff/pending` and the wall time of each stage.
 | tool | used for |
 |---|---|
 | magic (with the kit's magicrc) | drawing the cells from `tcl/ulrec/cells/*.tcl` |
-| tclsh with tcllib | view writers and the tcltest unit tests in `tests/` |
+| tclsh | view writers and the tcltest unit tests in `tests/` |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, spec rows, rebuilt views and planted faults |
 | netgen, klayout, ngspice | run by signoff |
 
