@@ -21,6 +21,15 @@ if {[file exists $list_file]} {
     close $in
 }
 
+# shape record of a built cell, for the tests that read the drawn layouts
+proc built {name} {
+    set path [file join $::root build shapes $name.tcl]
+    if {![file exists $path]} {
+        error "no shape record for $name: run make cells first"
+    }
+    ulrec::views::read_shapes $path
+}
+
 # record which tests fail
 set failed {}
 set ran {}

@@ -10,10 +10,6 @@ proc record {name width} {
     dict create name $name width $width height 3.78
 }
 
-proc built_record {name} {
-    ulrec::views::read_shapes [file join $::root build shapes $name.tcl]
-}
-
 test area-1 {a six-site cell meets a limit of 10.89 um2} -body {
     ulrec::limits::area [record case_cell_2 2.88] [file join $cases limits_case.toml]
 } -result {10.8864 10.89 1}
@@ -39,13 +35,13 @@ test area-6 {a missing limits file fails} -body {
 } -returnCodes error -match glob -result {limits: no file *no_such.toml}
 
 test area-pfal {ulrec_pfal_inv_1 within twice sg13g2_inv_1} -body {
-    lindex [ulrec::limits::area [built_record ulrec_pfal_inv_1] $limits] 2
+    lindex [ulrec::limits::area [built ulrec_pfal_inv_1] $limits] 2
 } -result 1
 
 test area-ipfal {ulrec_ipfal_inv_1 within twice sg13g2_inv_1} -body {
-    lindex [ulrec::limits::area [built_record ulrec_ipfal_inv_1] $limits] 2
+    lindex [ulrec::limits::area [built ulrec_ipfal_inv_1] $limits] 2
 } -result 1
 
 test area-mpfal {ulrec_mpfal_inv_1 within twice sg13g2_inv_1} -body {
-    lindex [ulrec::limits::area [built_record ulrec_mpfal_inv_1] $limits] 2
+    lindex [ulrec::limits::area [built ulrec_mpfal_inv_1] $limits] 2
 } -result 1

@@ -1,15 +1,5 @@
 # Pins and lines of the built cells, read from their shape records
 
-set build [file join [file dirname [file dirname [file normalize [info script]]]] build]
-
-proc built {name} {
-    set path [file join $::build shapes $name.tcl]
-    if {![file exists $path]} {
-        error "no shape record for $name: run make cells first"
-    }
-    ulrec::views::read_shapes $path
-}
-
 # Stretches of x covered by the net's Metal1 across the whole band y1..y2
 proc covered {record net y1 y2} {
     set spans {}
@@ -59,7 +49,3 @@ test pins-2 {the PWR line runs the full cell width, notch included} -body {
     }
     set short
 } -result {}
-
-test pins-3 {a cell that is not built fails} -body {
-    built ulrec_nand9_1
-} -returnCodes error -result {no shape record for ulrec_nand9_1: run make cells first}

@@ -193,9 +193,8 @@ proc ulrec::stage::inverter {name family sizes} {
     # output pins: a via landing where a column crosses a pin track, on the
     # node's wire beside its own contact
     foreach {net x} [list Y $c2 Y_N $c4] {
-        lassign [dict get $place pins $net] side track
         set px [ulrec::geometry::nearest_column $x $width]
-        set y [ulrec::geometry::track_y $track]
+        set y [ulrec::geometry::track_y [dict get $place pins $net]]
         set pin($net) [list [expr {$px - 0.145}] [expr {$y - $pin_w / 2.0}] \
             [expr {$px + 0.145}] [expr {$y + $pin_w / 2.0}]]
         ulrec::layout::rect m1 $net {*}$pin($net)

@@ -2,7 +2,7 @@
 # stage_placement gives, for each half of a stage, the device type, the
 # diffusion edge that faces a rail or the PWR line, the direction in which the
 # diffusion grows, the levels of the two crossover wires and the width of the
-# left node's riser; pins gives the half and track of the Y and Y_N landings,
+# left node's riser; pins gives the tracks of the Y and Y_N landings,
 # and input the width and span of the input pads and the level of their cut.
 
 namespace eval ulrec::template {
@@ -38,13 +38,13 @@ namespace eval ulrec::template {
             pfal {
                 four  {type nmos anchor 0.48 dir 1 near 1.00 far 1.34 riser 0.26}
                 two   {type pmos anchor 2.06 dir 1 near 2.58 far 3.02 riser 0.16}
-                pins  {Y {four 2} Y_N {two 7}}
+                pins  {Y 2 Y_N 7}
                 input {width 0.21 low 2.45 high 3.085 cut 2.62}
             }
             ipfal {
                 four  {type pmos anchor 3.30 dir -1 near 2.52 far 2.10 riser 0.26}
                 two   {type nmos anchor 1.38 dir -1 near 0.86 far 0.52 riser 0.16}
-                pins  {Y {four 6} Y_N {four 5}}
+                pins  {Y 6 Y_N 5}
                 input {width 0.21 low 0.44 high 0.99 cut 0.60}
             }
         } \
