@@ -14,10 +14,10 @@ CONFIG   := signoff/ulrec.toml
 STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
 
-.PHONY: all cells views extract unit signoff test study update-views clean
+.PHONY: all cells views benches extract unit signoff test study update-views clean
 .DELETE_ON_ERROR:
 
-all: cells views
+all: cells views benches
 
 cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -35,10 +35,16 @@ views: $(BUILD)/lef/ulrec.lef
 $(BUILD)/lef/ulrec.lef: $(CELLS:%=$(BUILD)/gds/%.gds) tcl/write_views.tcl $(PACKAGE)
 	tclsh tcl/write_views.tcl $(BUILD)
 
-# committed views, compared with the built ones by signoff's rebuilt check
-update-views: views
+benches: $(BUILD)/benches/chain_pfal.sp
+
+$(BUILD)/benches/chain_pfal.sp: tcl/write_benches.tcl $(PACKAGE)
+	tclsh tcl/write_benches.tcl $(BUILD)/benches
+
+# committed views and decks, compared with the built ones by signoff's rebuilt check
+update-views: views benches
 	cp $(BUILD)/lef/ulrec.lef lef/ulrec.lef
 	cp $(BUILD)/verilog/ulrec.v verilog/ulrec.v
+	cp $(BUILD)/benches/*.sp benches/
 
 extract: cells
 	signoff extract $(CONFIG)
@@ -51,9 +57,10 @@ signoff: all
 
 test:
 	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
-	$(call STAGE,views,$(MAKE) --no-print-directory views)
+	$(call STAGE,views,$(MAKE) --no-print-directory views benches)
 	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
 	$(call STAGE,signoff,signoff run $(CONFIG))
+	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec
 
 # the studies stay out of CI; none is built yet (signoff/pending, ulrec-todo:study)
 study:

@@ -21,8 +21,12 @@ Findings of the plan review
    * - R0
      - The PWR integral alone is not what a stage dissipates; the energy is
        the sum over every terminal of stage 3.
-     - The chain bench figures energy_fj, energy_pwr_fj and energy_ref_fj.
-     - To come with the chain bench (``ulrec-todo:bench:chain``).
+     - The chain bench prints energy_fj (the sum over all seven terminals of
+       stage 3) with its parts energy_pwr_fj, energy_ref_fj and
+       energy_ports_fj. ``tests/crosscheck.test`` compares them with ngspice's
+       own measures of the same PFAL chain at tt, 27 C, fanout 1 and 10, where
+       the PWR part is negative (-3.87 fJ) and the ports bring +6.26 fJ.
+     - Covered.
    * - R1
      - A loose legal key lets signoff drive both rails of an input high while
        the latch holds, so a correct cell fails logic.
@@ -40,21 +44,26 @@ Findings of the plan review
    * - R3
      - After recovery with idle inputs the outputs float near the PMOS
        threshold.
-     - The chain bench's hold and energy figures, and the recover arc with
-       complementary inputs.
-     - To come with the chain bench and the characteriser.
+     - The chain bench drives every stage in the pipeline's own sequence, so
+       its hold and energy figures include the floating residual; the recover
+       arc with complementary inputs comes with the characteriser.
+     - Chain part covered; the arc to come (``ulrec-todo:view:liberty``).
    * - R4
      - At ss, 1.08 V and -40 C a stage can keep its old value while the hold
        levels still pass.
-     - The evaluation devices were sized on a schematic chain with
-       pseudo-random data (``doc/template.md``, Cells); the errors rows of the
-       chain bench will hold every layout to it.
-     - Sizing done; the binding rows wait for the chain bench.
+     - The chain bench's pseudo-random stimulus and its errors figure, held to
+       0 at tt and ss by the rows pfal_errors, ipfal_errors and mpfal_errors.
+       On the drawn cells it shows the failure: at ss, -40 and 27 C, stage 1
+       of each chain keeps one state through all 32 judged bits, and stage 3
+       is wrong in 15 or 17 of them.
+     - Covered by the rows; they fail and are listed in ``signoff/pending``
+       until the cells are resized.
    * - R5
      - MPFAL's complementary output holds at the diode voltage.
-     - ``levels`` on ulrec_mpfal_inv_1; the mpfal_hold_low row stays listed
-       with the level the schematic sweep measured (0.27 to 0.46 V).
-     - Listed in ``signoff/pending``.
+     - ``levels`` on ulrec_mpfal_inv_1; the chain bench reads the
+       complementary output from VSS, 35.9 to 39.5 % of the amplitude at tt,
+       125 C, the one condition where MPFAL holds its data.
+     - Listed in ``signoff/pending`` (mpfal_hold_low).
    * - R6
      - The 0.5 to 2.0 energy band catches neither a factor of 2 nor holds
        across families.
@@ -80,6 +89,56 @@ Findings of the plan review
      - blocks/showcase for the routed check, rca4_pfal and rca4_ipfal apart,
        and the static reference adder.
      - To come (``ulrec-todo:block:*``).
+
+Findings of the second review
+-----------------------------
+
+A second review read the chains run on the first drawn cells. Its findings
+L1 to L5 and what covers each here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 34 24
+
+   * - id
+     - finding, in short
+     - covered by
+     - state
+   * - L1
+     - A hold level read at the first sample of the hold quarter hangs on the
+       step grid.
+     - Hold levels are read over a window from 10 % into the hold quarter to
+       its end, at interpolated times (``ulrec::measure::window``);
+       ``tests/measure.test`` hold-5 and hold-6 place a dip just before and
+       just inside the window, hold-7 reads the window start between two time
+       points.
+     - Covered.
+   * - L2
+     - Nothing checked the sign of the signal-port terms of energy_fj.
+     - ``tests/crosscheck.test`` compares energy_fj and its port part with a
+       second simulation at fanout 1 and 10, and crosscheck-4 shows that a
+       port part of the wrong sign is seen. The calibration case through a
+       port source comes with the calibration bench.
+     - Second simulation covered; calibration to come
+       (``ulrec-todo:bench:energy-calibration``).
+   * - L3
+     - MPFAL's node X as its reference would let mpfal_hold_low pass for the
+       wrong reason.
+     - The reference is VSS for PFAL and MPFAL and VDD for IPFAL;
+       ``tests/measure.test`` hold-8 reads 0.45 V at 1.2 V as 37.5 %.
+     - Covered.
+   * - L4
+     - Energy over a few cycles depends on their data.
+     - Energy is integrated over exactly the 32 judged periods of stage 3
+       (``ulrec::chain::energy_window``; ``tests/chain.test`` holds-3, and
+       figures-1 against the hand value of 6 fJ a period).
+     - Covered.
+   * - L5
+     - The estimate can only run inside the chain run, and a failing estimate
+       measure must not void the run's errors and hold figures.
+     - DC analyses after the transient in the same deck, their measures under
+       the bench's may_fail.
+     - To come with the energy estimate (``ulrec-todo:bench:energy-estimate``).
 
 Cases from the second review
 ----------------------------

@@ -4,6 +4,8 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir library.tcl]
     source [file join $dir views.tcl]
     source [file join $dir limits.tcl]
+    source [file join $dir measure.tcl]
+    source [file join $dir chain.tcl]
     if {[info commands magic::gencell] ne ""} {
         source [file join $dir layout.tcl]
         source [file join $dir stage.tcl]

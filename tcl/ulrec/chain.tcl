@@ -1,0 +1,375 @@
+# Five-stage chain bench: the pseudo-random stimulus, the holds it predicts and
+# the ngspice decks.  Stage k of the chain runs on power-clock phase k mod 4,
+# and the stimulus into stage 1 is phase 0, so stage k holds bit n from
+# n*T + (k+1)*T/4 to n*T + (k+2)*T/4.  Stage 3 is the cell under test.
+
+namespace eval ulrec::chain {
+    variable values [dict create \
+        polynomial      {7 6} \
+        seed            0x5b \
+        settle          2 \
+        judged          32 \
+        steps           400 \
+        stages          5 \
+        measured        3 \
+        window_start    0.1 \
+        min_transitions 4 \
+        data            chain.dat \
+    ]
+
+    # idle: the PWR level between recovery and evaluation, which is also the
+    # level of the outputs' reference rail (VSS or VDD)
+    variable families [dict create \
+        pfal  {cell ulrec_pfal_inv_1  idle low} \
+        ipfal {cell ulrec_ipfal_inv_1 idle high} \
+        mpfal {cell ulrec_mpfal_inv_1 idle low} \
+    ]
+}
+
+proc ulrec::chain::get {key} {
+    variable values
+    if {![dict exists $values $key]} {
+        error "chain: no value for '$key'"
+    }
+    return [dict get $values $key]
+}
+
+proc ulrec::chain::family {name} {
+    variable families
+    if {![dict exists $families $name]} {
+        error "chain: unknown family '$name'"
+    }
+    return [dict get $families $name]
+}
+
+proc ulrec::chain::family_names {} {
+    variable families
+    return [dict keys $families]
+}
+
+# Fibonacci LFSR: taps are the exponents of the feedback polynomial, and each
+# new bit is the XOR of the state bits at those taps
+proc ulrec::chain::sequence {count {taps ""} {seed ""}} {
+    if {$taps eq ""} { set taps [get polynomial] }
+    if {$seed eq ""} { set seed [get seed] }
+    set order [lindex [lsort -integer -decreasing $taps] 0]
+    set mask [expr {(1 << $order) - 1}]
+    set state [expr {$seed & $mask}]
+    if {$state == 0} {
+        error "chain: seed $seed leaves the LFSR stuck at zero"
+    }
+    set bits {}
+    for {set n 0} {$n < $count} {incr n} {
+        set bit 0
+        foreach tap $taps {
+            set bit [expr {$bit ^ (($state >> ($tap - 1)) & 1)}]
+        }
+        set state [expr {(($state << 1) | $bit) & $mask}]
+        lappend bits $bit
+    }
+    return $bits
+}
+
+proc ulrec::chain::bits {} {
+    sequence [expr {[get settle] + [get judged]}]
+}
+
+# Level of output Y of stage k for each bit: every stage inverts, and a bit of
+# 1 drives the A rail of stage 1 to its asserted level
+proc ulrec::chain::expected {bits stage} {
+    set values {}
+    foreach bit $bits {
+        lappend values [expr {$bit ^ ($stage % 2)}]
+    }
+    return $values
+}
+
+# Transitions of stage 3 between consecutive judged holds, as counts of
+# 00 01 10 11.  Each must occur min_transitions times.
+proc ulrec::chain::transitions {bits} {
+    set levels [expected $bits [get measured]]
+    set counts [dict create 00 0 01 0 10 0 11 0]
+    for {set n [get settle]} {$n < [llength $levels]} {incr n} {
+        dict incr counts [lindex $levels [expr {$n - 1}]][lindex $levels $n]
+    }
+    return $counts
+}
+
+proc ulrec::chain::check_stimulus {bits} {
+    set least [get min_transitions]
+    dict for {kind count} [transitions $bits] {
+        if {$count < $least} {
+            error "chain: the stimulus holds transition $kind $count times at stage [get measured], fewer than $least"
+        }
+    }
+}
+
+# Holds of stage k, one {bit mid start end level} a judged bit, in seconds.
+# The window starts window_start into the hold quarter.
+proc ulrec::chain::holds {freq stage} {
+    set bits [bits]
+    set period [expr {1.0 / $freq}]
+    set quarter [expr {$period / 4.0}]
+    set levels [expected $bits $stage]
+    set holds {}
+    for {set n [get settle]} {$n < [llength $levels]} {incr n} {
+        set begin [expr {$n * $period + ($stage + 1) * $quarter}]
+        lappend holds [list $n [expr {$begin + 0.5 * $quarter}] \
+            [expr {$begin + [get window_start] * $quarter}] \
+            [expr {$begin + $quarter}] [lindex $levels $n]]
+    }
+    return $holds
+}
+
+# Judged periods of stage 3, from the evaluation of the first judged bit
+proc ulrec::chain::energy_window {freq} {
+    set period [expr {1.0 / $freq}]
+    set start [expr {[get settle] * $period + [get measured] * $period / 4.0}]
+    return [list $start [expr {$start + [get judged] * $period}] [get judged]]
+}
+
+proc ulrec::chain::periods {} {
+    expr {[get settle] + [get judged] + 1}
+}
+
+# Deck writing
+
+# Levels of the PWR line and of an idle or asserted rail, as deck expressions
+proc ulrec::chain::levels {family} {
+    if {[dict get [family $family] idle] eq "low"} {
+        return [list 0 "{vdd}"]
+    }
+    return [list "{vdd}" 0]
+}
+
+# PWL source of one input rail of stage 1: a trapezoid in phase 0 for each bit
+# whose level on this rail differs from the idle level
+proc ulrec::chain::rail_source {name node family bits level_of_rail} {
+    lassign [levels $family] idle active
+    set idle_level [expr {[dict get [family $family] idle] eq "high"}]
+    set points [list "0 $idle"]
+    set n 0
+    foreach bit $bits {
+        set level [expr {$level_of_rail ? $bit : !$bit}]
+        if {$level != $idle_level} {
+            if {$n > 0} {
+                lappend points "{$n*period} $idle"
+            }
+            lappend points "{$n*period+quarter} $active" "{$n*period+2*quarter} $active" \
+                "{$n*period+3*quarter} $idle"
+        }
+        incr n
+    }
+    set lines [list "$name $node 0 PWL("]
+    foreach point $points {
+        lappend lines "+ $point"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+proc ulrec::chain::clock_source {name node family phase} {
+    lassign [levels $family] idle active
+    return "$name $node 0 PULSE($idle $active {$phase*quarter} {quarter} {quarter} {quarter} {period})"
+}
+
+# Voltage and current columns of stage 3's terminals for the energy sum, with
+# the sign that turns the source current into current into the cell
+proc ulrec::chain::terminals {} {
+    return {
+        pwr3 vpc3  -1
+        vdd3 vvdd3 -1
+        vss3 vvss3 -1
+        a3   va3   1
+        an3  van3  1
+        y3   vy3   1
+        yn3  vyn3  1
+    }
+}
+
+proc ulrec::chain::circuit {family} {
+    set cell [dict get [family $family] cell]
+    set bits [bits]
+    check_stimulus $bits
+    set last [get stages]
+    set measured [get measured]
+
+    set lines {}
+    lappend lines ".param vdd=1.2 fanout=1 freq=100e6"
+    lappend lines ".param period={1/freq} quarter={0.25/freq} step={1/([get steps]*freq)}"
+    lappend lines ""
+    lappend lines "* power clocks: stage k on phase k mod 4, a load stage after the last"
+    for {set stage 1} {$stage <= $last + 1} {incr stage} {
+        set node [expr {$stage == $measured ? "pwr$stage" : "pc$stage"}]
+        lappend lines [clock_source VPC$stage $node $family [expr {$stage % 4}]]
+    }
+    lappend lines ""
+    lappend lines "* stimulus into stage 1, phase 0"
+    lappend lines [rail_source VA0 y0 $family $bits 1]
+    lappend lines [rail_source VAN0 yn0 $family $bits 0]
+    lappend lines ""
+    lappend lines "* supplies; stage 3 has its own"
+    lappend lines "VVDD vdd 0 {vdd}" "VVSS vss 0 0" "VVDD3 vdd3 0 {vdd}" "VVSS3 vss3 0 0"
+    lappend lines ""
+    lappend lines "* stages; 0 V sources measure every signal terminal of stage 3"
+    for {set stage 1} {$stage <= $last + 1} {incr stage} {
+        set previous [expr {$stage - 1}]
+        set inputs [list y$previous yn$previous]
+        set outputs [list y$stage yn$stage]
+        set supplies {vdd vss}
+        set power pc$stage
+        set scale ""
+        if {$stage == $measured} {
+            lappend lines "VA$stage y$previous a$stage 0" "VAN$stage yn$previous an$stage 0"
+            set inputs [list a$stage an$stage]
+            set supplies [list vdd$stage vss$stage]
+            set power pwr$stage
+        } elseif {$stage == $measured + 1} {
+            set inputs [list y${previous}x yn${previous}x]
+        }
+        if {$stage > $measured} {
+            set scale " m={fanout}"
+        }
+        lappend lines "X$stage [join $inputs] $power [join $outputs] [join $supplies] $cell$scale"
+        if {$stage == $measured} {
+            lappend lines "VY$stage y${stage}x y$stage 0" "VYN$stage yn${stage}x yn$stage 0"
+        }
+    }
+    lappend lines ""
+    lappend lines ".tran {step} {[periods]*period} 0 {step}"
+    return [join $lines \n]
+}
+
+# Columns of the waveform file that the figures read
+proc ulrec::chain::columns {} {
+    set columns {}
+    foreach {node source sign} [terminals] {
+        lappend columns "v($node)" "i($source)"
+    }
+    for {set stage 1} {$stage <= [get stages]} {incr stage} {
+        if {$stage != [get measured]} {
+            lappend columns "v(y$stage)" "v(yn$stage)"
+        }
+    }
+    return $columns
+}
+
+proc ulrec::chain::deck {family command} {
+    set cell [dict get [family $family] cell]
+    set head "* chain_$family: written by $command\n"
+    append head "* five stages of $cell, stage [get measured] measured; stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]\n"
+    append head "\n"
+    set control ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata [get data] [join [columns]]\n.endc\n.end\n"
+    return "$head[circuit $family]\n\n$control"
+}
+
+# Figures
+
+proc ulrec::chain::figures {family data vdd freq} {
+    set idle [dict get [family $family] idle]
+    set sense [expr {$idle eq "low" ? 1 : -1}]
+    set reference [expr {$idle eq "low" ? 0.0 : $vdd}]
+    set measured [get measured]
+    foreach column [columns] {
+        ulrec::measure::column $data $column
+    }
+
+    set result [ulrec::measure::holds $data [holds $freq $measured] \
+        [list v(y$measured) v(yn$measured)] $reference $sense $vdd]
+    set figures [dict create errors [dict get $result errors] \
+        hold_high_pct [dict get $result hold_high_pct] hold_low_pct [dict get $result hold_low_pct]]
+
+    lassign [energy_window $freq] start end count
+    set parts [ulrec::measure::energy $data [energy_terms] $start $end]
+    dict set figures energy_fj [expr {1e15 * [dict get $parts total] / $count}]
+    dict set figures energy_pwr_fj [expr {1e15 * [dict get $parts i(vpc3)] / $count}]
+    dict set figures energy_ref_fj [expr {1e15 * [dict get $parts i(vvdd3)] / $count}]
+    set ports 0.0
+    foreach source {va3 van3 vy3 vyn3} {
+        set ports [expr {$ports + [dict get $parts i($source)]}]
+    }
+    dict set figures energy_ports_fj [expr {1e15 * $ports / $count}]
+
+    # where a wrong value first appears
+    for {set stage 1} {$stage <= [get stages]} {incr stage} {
+        if {$stage == $measured} { continue }
+        set result [ulrec::measure::holds $data [holds $freq $stage] \
+            [list v(y$stage) v(yn$stage)] $reference $sense $vdd]
+        dict set figures stage${stage}_errors [dict get $result errors]
+    }
+    return $figures
+}
+
+proc ulrec::chain::energy_terms {} {
+    set terms {}
+    foreach {node source sign} [terminals] {
+        lappend terms v($node) i($source) $sign
+    }
+    return $terms
+}
+
+# Second reading of the same chain: ngspice's own measures over the same
+# windows, for tests/crosscheck.test.  It shares no code with the figures
+# above beyond the circuit and the hold schedule.
+proc ulrec::chain::meas_control {family} {
+    set idle [dict get [family $family] idle]
+    set measured [get measured]
+    set judged [get judged]
+    set lines {}
+    lappend lines ".control" "run" "let period = chain_period" "let amplitude = chain_vdd" "let quarter = period/4"
+    lappend lines "let p_pwr = -v(pwr3)*i(vpc3)" "let p_ref = -v(vdd3)*i(vvdd3)" "let p_vss = -v(vss3)*i(vvss3)"
+    lappend lines "let p_ports = v(a3)*i(va3) + v(an3)*i(van3) + v(y3)*i(vy3) + v(yn3)*i(vyn3)"
+    lappend lines "let e_from = [get settle]*period + $measured*quarter" "let e_to = e_from + $judged*period"
+    foreach part {pwr ref vss ports} {
+        lappend lines "meas tran e_$part integ p_$part from=\$&e_from to=\$&e_to"
+    }
+    foreach part {pwr ref ports} {
+        lappend lines "let check_energy_${part}_fj = 1e15*e_$part/$judged"
+    }
+    lappend lines "let check_energy_fj = 1e15*(e_pwr + e_ref + e_vss + e_ports)/$judged"
+
+    # reference level and the sense in which an asserted output leaves it
+    if {$idle eq "low"} {
+        lappend lines "let reference = 0"
+    } else {
+        lappend lines "let reference = amplitude"
+    }
+    lappend lines "let high = 1e3" "let low = -1e3" "let wrong = 0"
+    foreach hold [holds 1.0 $measured] {
+        lassign $hold n - - - level
+        set asserted_is_y [expr {$level != ($idle eq "high")}]
+        set asserted [expr {$asserted_is_y ? "v(y$measured)" : "v(yn$measured)"}]
+        set other [expr {$asserted_is_y ? "v(yn$measured)" : "v(y$measured)"}]
+        set base "$n*period + [expr {$measured + 1}]*quarter"
+        lappend lines "let w_from = $base + [get window_start]*quarter" "let w_to = $base + quarter" \
+            "let w_mid = $base + 0.5*quarter"
+        lappend lines "meas tran t_min min $asserted from=\$&w_from to=\$&w_to" \
+            "meas tran t_max max $asserted from=\$&w_from to=\$&w_to" \
+            "meas tran o_min min $other from=\$&w_from to=\$&w_to" \
+            "meas tran o_max max $other from=\$&w_from to=\$&w_to" \
+            "meas tran t_mid find $asserted at=\$&w_mid" \
+            "meas tran o_mid find $other at=\$&w_mid"
+        if {$idle eq "low"} {
+            lappend lines "let t_level = (t_min - reference)/amplitude" "let t_at_mid = (t_mid - reference)/amplitude"
+        } else {
+            lappend lines "let t_level = (reference - t_max)/amplitude" "let t_at_mid = (reference - t_mid)/amplitude"
+        }
+        lappend lines "let o_level = abs(o_max - reference)/amplitude" \
+            "if abs(o_min - reference)/amplitude > o_level" "let o_level = abs(o_min - reference)/amplitude" "end" \
+            "if t_level < high" "let high = t_level" "end" \
+            "if o_level > low" "let low = o_level" "end" \
+            "if t_at_mid < 0.5 or abs(o_mid - reference)/amplitude > 0.5" "let wrong = wrong + 1" "end"
+    }
+    lappend lines "let check_hold_high_pct = 100*high" "let check_hold_low_pct = 100*low" "let check_errors = wrong"
+    foreach name {errors hold_high_pct hold_low_pct energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj} {
+        lappend lines "print check_$name"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc ulrec::chain::meas_deck {family command} {
+    set head "* chain_${family}_meas: written by $command\n"
+    append head "* the chain of chain_$family.sp, read by ngspice's own measures\n\n"
+    return "$head[circuit $family]\n.csparam chain_period={period}\n.csparam chain_vdd={vdd}\n\n[meas_control $family]\n"
+}

@@ -1,0 +1,164 @@
+# Chain bench: stimulus, hold schedule, decks and the figures script
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build test chain]
+file mkdir $scratch
+
+test stimulus-1 {the LFSR of x^7 + x^6 + 1 repeats after 127 bits with 64 ones} -body {
+    set bits [ulrec::chain::sequence 254]
+    list [expr [join [lrange $bits 0 126] +]] [expr {[lrange $bits 0 126] eq [lrange $bits 127 end]}] \
+        [expr {[lrange $bits 0 125] eq [lrange $bits 1 126]}]
+} -result {64 1 0}
+
+test stimulus-2 {a seed of zero is refused} -body {
+    ulrec::chain::sequence 10 {7 6} 0
+} -returnCodes error -result {chain: seed 0 leaves the LFSR stuck at zero}
+
+test stimulus-3 {the bench's own stimulus: 2 settling and 32 judged bits, every transition four times or more} -body {
+    set counts [ulrec::chain::transitions [ulrec::chain::bits]]
+    list [llength [ulrec::chain::bits]] [tcl::mathfunc::min {*}[dict values $counts]]
+} -result {34 5}
+
+# stage 3 inverts three times: its level is the complement of the bit
+test stimulus-4 {transitions are counted on stage 3 from the first judged bit} -body {
+    ulrec::chain::transitions {1 1 0 0 1 1}
+} -result {00 1 01 1 10 1 11 1}
+
+test stimulus-5 {a transition seen four times passes} -body {
+    ulrec::chain::check_stimulus {0 0 0 0 0 0 1 1 1 1 1 0 1 0 1 0 1 0 1 0 1}
+} -result {}
+
+test stimulus-6 {a transition seen three times is refused} -body {
+    ulrec::chain::check_stimulus {0 0 0 0 0 1 1 1 1 1 0 1 0 1 0 1 0 1 0 1 0 1}
+} -returnCodes error -result {chain: the stimulus holds transition 11 3 times at stage 3, fewer than 4}
+
+test holds-1 {stage 3 holds bit 2 from 30 ns, judged from 30.25 ns, at 100 MHz} -body {
+    set first [lindex [ulrec::chain::holds 100e6 3] 0]
+    lmap value $first { format %.4g $value }
+} -result {2 3.125e-08 3.025e-08 3.25e-08 1}
+
+test holds-2 {stage 1 holds one quarter earlier than stage 2, and has the opposite level} -body {
+    set one [lindex [ulrec::chain::holds 100e6 1] 0]
+    set two [lindex [ulrec::chain::holds 100e6 2] 0]
+    list [format %.4g [expr {[lindex $two 3] - [lindex $one 3]}]] [expr {[lindex $one 4] != [lindex $two 4]}]
+} -result {2.5e-09 1}
+
+test holds-3 {energy is read over exactly 32 periods, from stage 3's evaluation of bit 2} -body {
+    lmap value [ulrec::chain::energy_window 100e6] { format %.4g $value }
+} -result {2.75e-08 3.475e-07 32}
+
+test deck-1 {the deck names its writer on its first line} -body {
+    lindex [split [ulrec::chain::deck pfal "tclsh tcl/write_benches.tcl"] \n] 0
+} -result {* chain_pfal: written by tclsh tcl/write_benches.tcl}
+
+test deck-2 {stages 4, 5 and the load stage take the fanout, stage 3 its own supplies} -body {
+    set deck [ulrec::chain::deck pfal test]
+    list [regexp -all -line {^X[456] .* m=\{fanout\}$} $deck] \
+        [regexp -line {^X3 a3 an3 pwr3 y3 yn3 vdd3 vss3 ulrec_pfal_inv_1$} $deck] \
+        [regexp -all -line {^V(A|AN|Y|YN)3 \S+ \S+ 0$} $deck]
+} -result {3 1 4}
+
+test deck-3 {IPFAL clocks idle at VDD and fall to evaluate} -body {
+    regexp -line {^VPC3 pwr3 0 PULSE\(\{vdd\} 0 \{3\*quarter\}} [ulrec::chain::deck ipfal test]
+} -result 1
+
+test deck-4 {the run is 35 periods at 400 steps a period} -body {
+    set deck [ulrec::chain::deck mpfal test]
+    list [regexp -line {^\.tran \{step\} \{35\*period\} 0 \{step\}$} $deck] \
+        [regexp {step=\{1/\(400\*freq\)\}} $deck]
+} -result {1 1}
+
+test deck-5 {an unknown family is refused} -body {
+    ulrec::chain::deck nokit test
+} -returnCodes error -result {chain: unknown family 'nokit'}
+
+# An ideal chain written as a waveform file: each stage's asserted output
+# follows its power clock, and PWR3 carries a constant current of 1 uA.
+proc trapezoid {time phase period amplitude} {
+    set quarter [expr {$period / 4.0}]
+    set t [expr {fmod($time - $phase * $quarter + 4 * $period, $period)}]
+    if {$t < $quarter} { return [expr {$amplitude * $t / $quarter}] }
+    if {$t < 2 * $quarter} { return $amplitude }
+    if {$t < 3 * $quarter} { return [expr {$amplitude * (3 * $quarter - $t) / $quarter}] }
+    return 0.0
+}
+
+proc ideal_chain {path vdd freq {flip -1}} {
+    set period [expr {1.0 / $freq}]
+    set bits [ulrec::chain::bits]
+    set columns [ulrec::chain::columns]
+    set out [open $path w]
+    puts $out "time [join $columns]"
+    set steps [expr {40 * [ulrec::chain::periods]}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set time [expr {$step * $period / 40.0}]
+        set row [list $time]
+        foreach column $columns {
+            set value 0.0
+            if {[regexp {^v\((y|yn)(\d)\)$} $column -> rail stage]} {
+                # bit n is held by stage k in the period n after its own evaluation
+                set n [expr {int(floor(($time - $stage * $period / 4.0) / $period))}]
+                if {$n >= 0 && $n < [llength $bits]} {
+                    set level [expr {[lindex $bits $n] ^ ($stage % 2)}]
+                    if {$stage == 3 && ($n == $flip || $flip eq "all")} { set level [expr {!$level}] }
+                    if {($rail eq "y") == $level} {
+                        set value [trapezoid $time $stage $period $vdd]
+                    }
+                }
+            } elseif {$column eq "v(pwr3)"} {
+                set value [trapezoid $time 3 $period $vdd]
+            } elseif {$column eq "i(vpc3)"} {
+                set value -1e-6
+            }
+            lappend row $value
+        }
+        puts $out $row
+    }
+    close $out
+}
+
+proc figures {path {family pfal}} {
+    set status 0
+    if {[catch {exec tclsh [file join $::root tcl chain_figures.tcl] $family $path 1.2 100e6 2>@1} output]} {
+        set status 1
+    }
+    list $status $output
+}
+
+test figures-1 {an ideal chain: no errors, full levels, and 6 fJ a period from 1 uA on the trapezoid} -body {
+    ideal_chain [file join $scratch ideal.dat] 1.2 100e6
+    lassign [figures [file join $scratch ideal.dat]] status output
+    list $status [lrange [split $output \n] 0 6]
+} -result {0 {{errors = 0} {hold_high_pct = 100} {hold_low_pct = 0} {energy_fj = 6} {energy_pwr_fj = 6} {energy_ref_fj = 0} {energy_ports_fj = 0}}}
+
+test figures-2 {one wrong hold of stage 3 is one error, and stage 2 stays clean} -body {
+    ideal_chain [file join $scratch flipped.dat] 1.2 100e6 7
+    lassign [figures [file join $scratch flipped.dat]] status output
+    list $status [lindex [split $output \n] 0] [lindex [split $output \n] 8]
+} -result {0 {errors = 1} {stage2_errors = 0}}
+
+test figures-3 {a stage 3 with its outputs swapped is wrong in every hold} -body {
+    ideal_chain [file join $scratch swapped.dat] 1.2 100e6 all
+    lassign [figures [file join $scratch swapped.dat]] status output
+    list $status [lrange [split $output \n] 0 2]
+} -result {0 {{errors = 32} {hold_high_pct = 0} {hold_low_pct = 100}}}
+
+test figures-4 {a garbled waveform file stops the script with exit 1} -body {
+    figures [file join $root tests cases chain_garbled.dat]
+} -result {1 {chain_figures: measure: *chain_garbled.dat line 3 has not 3 fields*}} -match glob
+
+test figures-5 {a waveform file without the chain's columns stops the script} -body {
+    figures [file join $root tests cases chain_short.dat]
+} -result {1 {chain_figures: measure: the waveform file has no column v(pwr3)*}} -match glob
+
+test figures-6 {without signoff's settings the script stops} -body {
+    set status 0
+    if {[catch {exec env -u SIGNOFF_DIR tclsh [file join $root tcl chain_figures.tcl] pfal 2>@1} output]} {
+        set status 1
+    }
+    list $status $output
+} -result {1 {chain_figures: SIGNOFF_DIR is not set*}} -match glob
+
+test figures-7 {an unknown family stops the script} -body {
+    figures [file join $scratch ideal.dat] nokit
+} -result {1 {chain_figures: chain: unknown family 'nokit'*}} -match glob

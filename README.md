@@ -15,20 +15,22 @@ make test                     # build, run the unit tests and the sign-off
 
 `PDK_ROOT` must name the folder that holds the kit (`ihp-sg13g2`).
 `scripts/setup` installs the Debian packages the project uses (make, Tcl,
-patch, gawk, git) and checks that the EDA tools and the kit are
-there. `make` writes every layout and view into `build/`; `make update-views`
-copies the LEF and Verilog views over the committed ones in `lef/` and
-`verilog/`. CI runs `.ci/run`, which calls the same two steps, prints the open
-items of `signoff/pending` and the wall time of each stage.
+tcllib, patch, gawk, git) and checks that the EDA tools and the kit are
+there. `make` writes every layout, view and bench deck into `build/`;
+`make update-views` copies the LEF and Verilog views and the decks over the
+committed ones in `lef/`, `verilog/` and `benches/`. CI runs `.ci/run`, which
+calls the same two steps, prints the open items of `signoff/pending` and the
+wall time of each stage, with that of signoff's spec check, which runs the 36
+chain benches.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | magic (with the kit's magicrc) | drawing the cells from `tcl/ulrec/cells/*.tcl` |
-| tclsh | view writers and the tcltest unit tests in `tests/` |
+| tclsh, tcllib | view and bench writers, the chain figures, and the tcltest unit tests in `tests/` |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, spec rows, rebuilt views and planted faults |
-| netgen, klayout, ngspice | run by signoff |
+| netgen, klayout, ngspice | run by signoff, ngspice also for the chain benches through `signoff sim` in `tests/crosscheck.test` |
 
 `signoff run signoff/ulrec.toml` prints one verdict on its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -40,10 +42,11 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 
 | path | content |
 |---|---|
-| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage and tap generators, LEF and Verilog writers |
+| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage and tap generators, LEF and Verilog writers, chain bench and its figures |
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
+| `benches/` | chain bench decks, written by `tcl/write_benches.tcl` (see `doc/chain.md`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
-| `doc/` | row template, cell sizes and the design review table |
+| `doc/` | row template, cell sizes, the chain bench and its results, and the design review table |

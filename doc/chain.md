@@ -1,0 +1,143 @@
+# Chain bench
+
+A cell of ours is judged working when its extracted netlist passes its data
+down a pipeline at every corner and temperature of the specification. The
+chain bench shows this for the three inverters. Each runs as stage 3 of a chain
+of five, as in the IPFAL paper ("Improving the positive feedback adiabatic
+logic family", Section 3 and Fig. 3): stages 1 and 2 shape a realistic input,
+stages 4 and 5 are its load, and only stage 3 is measured. The chain rows of
+the specification (FAMILY_errors, FAMILY_hold_high, FAMILY_hold_low) run on
+these benches in `signoff run`, on the netlists that signoff extracts, at tt
+and ss, -40, 27 and 125 C, fanout 1 and 10 and 100 MHz.
+
+## The circuit
+
+`tclsh tcl/write_benches.tcl` writes one deck per family into
+`benches/chain_FAMILY.sp` from `tcl/ulrec/chain.tcl`, which holds every number
+of the bench. signoff supplies the models, the cells, `vdd`, the temperature
+and the parameters `fanout` and `freq`.
+
+| stage | PWR source | phase | inputs | scale |
+|---|---|---|---|---|
+| stimulus | VA0, VAN0 | 0 | | |
+| 1 | VPC1 | 1 | stimulus | 1 |
+| 2 | VPC2 | 2 | stage 1 | 1 |
+| 3, measured | VPC3 | 3 | stage 2, through VA3 and VAN3 | 1 |
+| 4 | VPC4 | 0 | stage 3, through VY3 and VYN3 | `m={fanout}` |
+| 5 | VPC5 | 1 | stage 4 | `m={fanout}` |
+| load | VPC6 | 2 | stage 5 | `m={fanout}` |
+
+Every power clock is a trapezoid of period T with four equal quarters:
+evaluate, hold, recover and idle. Phase k starts its evaluate quarter k
+quarters into the period. PFAL and MPFAL clocks idle at 0 V and rise to
+evaluate; IPFAL clocks idle at VDD and fall. Stage 5 drives a load stage of its
+own, because a last stage that drives nothing keeps its old value where a
+pipeline stage would not.
+
+Stage 3 has its own PWR, VDD and VSS sources, and a 0 V source in series with
+each of its four signal terminals, so that every current into it is known. The
+run is 35 periods with the step and the largest time step both T/400.
+
+## Stimulus
+
+The input to stage 1 is a dual-rail pseudo-random sequence from the LFSR of
+x^7 + x^6 + 1, seeded with 0x5b. Bit n drives the rail whose level differs
+from the idle level with a trapezoid in phase 0, so stage 1 evaluates bit n in
+the second quarter of period n. Every stage inverts, so stage 3 holds the
+complement of bit n from n T + T to n T + 5T/4.
+
+The first 2 bits settle the chain and the next 32 are judged. Over those 32
+holds, stage 3 sees each transition (0 to 0, 0 to 1, 1 to 0, 1 to 1) at least
+4 times; the generator refuses a stimulus that does not. The value expected at
+each hold is computed in Tcl from the sequence and the stage count, never read
+from a simulation.
+
+## Figures
+
+The deck writes its waveforms with `wrdata` into `chain.dat` in its run folder,
+and `tcl/chain_figures.tcl` reads them as signoff's post step. Levels are read
+at interpolated times, so that no figure depends on the step grid.
+
+| figure | meaning |
+|---|---|
+| errors | judged holds of stage 3 where, at the middle of the hold quarter, the asserted output is under 50 % of the PWR amplitude or the other output is over it |
+| hold_high_pct | lowest level of the asserted output over the judged window of every hold, as a share of the amplitude |
+| hold_low_pct | largest distance of the other output from its reference over the same windows, as a share of the amplitude |
+| energy_fj | integral of v times i over all seven terminals of stage 3, over the 32 judged periods, divided by 32 |
+| energy_pwr_fj, energy_ref_fj, energy_ports_fj | the same for the PWR source, the VDD source and the four signal terminals |
+| stageK_errors | errors of stage K (1, 2, 4, 5), to show where a wrong value first appears |
+
+The asserted output is the one that follows PWR: Y where Y's expected level
+differs from the reference level, else Y_N. Levels are measured from the
+reference, which is VSS (0 V) for PFAL and MPFAL and VDD for IPFAL. MPFAL's
+node X is never the reference, so its complementary output at the diode level
+counts against hold_low (0.45 V at 1.2 V reads 37.5 %). The judged window runs
+from 10 % into the hold quarter to its end, because the next stage's clock
+starts to load stage 3 there. A judged period of stage 3 starts with its
+evaluate quarter, so the energy window runs from 2.75 T to 34.75 T.
+
+`benches/chain_pfal_meas.sp` is the same PFAL chain read the other way, by
+ngspice's own `meas` statements. `tests/crosscheck.test` runs both through
+`signoff sim` and compares energy_fj and its parts at tt, 27 C, fanout 1 and
+10, and errors and hold levels at ss, 125 C, fanout 10, within 3 % plus 0.001
+fJ or 0.2 percentage points.
+
+## Results on the cells as drawn
+
+From `signoff run signoff/ulrec.toml` on the six-site PFAL and IPFAL and the
+eight-site MPFAL inverters, 100 MHz. Energy is in fJ a cycle; "first wrong"
+is the first stage whose errors are not 0.
+
+| family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | energy_fj | energy_pwr_fj | first wrong |
+|---|---|---|---|---|---|---|---|---|---|
+| PFAL | tt | -40 | 1 | 0 | 100.0 | 0.03 | 1.03 | 1.08 | |
+| PFAL | tt | -40 | 10 | 0 | 100.4 | 0.41 | 2.65 | -3.43 | |
+| PFAL | tt | 27 | 1 | 0 | 100.0 | 0.04 | 0.78 | 0.82 | |
+| PFAL | tt | 27 | 10 | 0 | 100.5 | 0.46 | 2.39 | -3.87 | |
+| PFAL | tt | 125 | 1 | 0 | 100.0 | 0.06 | 0.59 | 0.61 | |
+| PFAL | tt | 125 | 10 | 0 | 101.0 | 0.56 | 2.21 | -4.37 | |
+| PFAL | ss | -40 | 1 | 15 | 0.02 | 100.1 | 0.67 | 0.84 | 1 |
+| PFAL | ss | -40 | 10 | 15 | 0.31 | 102.1 | 3.07 | 0.29 | 1 |
+| PFAL | ss | 27 | 1 | 15 | 0.02 | 100.1 | 0.60 | 0.77 | 1 |
+| PFAL | ss | 27 | 10 | 15 | 0.31 | 102.2 | 3.06 | 0.06 | 1 |
+| PFAL | ss | 125 | 1 | 0 | 100.0 | 0.06 | 0.92 | 0.95 | |
+| PFAL | ss | 125 | 10 | 0 | 100.8 | 0.76 | 2.87 | -1.86 | |
+| IPFAL | tt | -40 | 1 | 0 | 100.0 | 0.08 | 1.04 | -0.67 | |
+| IPFAL | tt | -40 | 10 | 0 | 100.2 | 1.00 | 2.38 | -6.76 | |
+| IPFAL | tt | 27 | 1 | 0 | 100.0 | 0.09 | 0.82 | -0.69 | |
+| IPFAL | tt | 27 | 10 | 0 | 100.2 | 1.02 | 2.09 | -6.89 | |
+| IPFAL | tt | 125 | 1 | 0 | 100.0 | 0.10 | 0.64 | -0.65 | |
+| IPFAL | tt | 125 | 10 | 0 | 100.4 | 1.12 | 1.92 | -6.96 | |
+| IPFAL | ss | -40 | 1 | 15 | 0.07 | 100.1 | 0.53 | 0.49 | 1 |
+| IPFAL | ss | -40 | 10 | 15 | 0.90 | 101.1 | 2.43 | -2.23 | 1 |
+| IPFAL | ss | 27 | 1 | 17 | 0.05 | 100.1 | 0.61 | 0.61 | 1 |
+| IPFAL | ss | 27 | 10 | 17 | 0.75 | 100.9 | 2.69 | -0.66 | 1 |
+| IPFAL | ss | 125 | 1 | 0 | 100.0 | 0.13 | 0.99 | -0.40 | |
+| IPFAL | ss | 125 | 10 | 0 | 100.4 | 1.82 | 2.62 | -4.71 | |
+| MPFAL | tt | -40 | 1 | 15 | 37.3 | 100.4 | 1.07 | 1.24 | 1 |
+| MPFAL | tt | -40 | 10 | 15 | 16.1 | 102.6 | 4.85 | 0.79 | 1 |
+| MPFAL | tt | 27 | 1 | 3 | 34.1 | 100.4 | 0.98 | 1.05 | 1 |
+| MPFAL | tt | 27 | 10 | 3 | 17.3 | 104.4 | 5.12 | -0.49 | 1 |
+| MPFAL | tt | 125 | 1 | 0 | 100.0 | 35.9 | 0.93 | 0.98 | |
+| MPFAL | tt | 125 | 10 | 0 | 100.8 | 39.5 | 4.33 | -2.15 | |
+| MPFAL | ss | -40 | 1 | 15 | 33.9 | 101.6 | 1.14 | 1.19 | 1 |
+| MPFAL | ss | -40 | 10 | 15 | 15.9 | 107.4 | 5.34 | 3.24 | 1 |
+| MPFAL | ss | 27 | 1 | 15 | 34.3 | 100.9 | 1.03 | 1.16 | 1 |
+| MPFAL | ss | 27 | 10 | 15 | 14.5 | 104.9 | 5.12 | 2.69 | 1 |
+| MPFAL | ss | 125 | 1 | 15 | 37.0 | 100.7 | 1.00 | 1.02 | 1 |
+| MPFAL | ss | 125 | 10 | 15 | 18.4 | 108.2 | 4.98 | 1.12 | 1 |
+
+Where PFAL and IPFAL fail, stage 1, driven by the ideal stimulus, keeps one
+state through all 32 judged bits, and stages 2 and 3 pass that state on
+correctly. Stage 3 is then wrong in every hold whose expected level differs
+from it, which is 15 or 17 of the 32. MPFAL's stage 1 is also judged wrong in
+holds where its data still passes on (16 at tt, 27 C, against 3 at stage 3).
+
+At fanout 10 the PWR part of the energy is negative, because the load's gate
+coupling returns energy from PC4 into PC3 through stage 3's outputs. In IPFAL
+the top-up after recovery comes from VDD, so its PWR part is negative at
+fanout 1 too. The totals are what stage 3 dissipates. No energy row is judged
+yet, because the estimate they are divided by is still to come.
+
+On two cores (`taskset -c 0,1`), signoff's spec check took 483 s for the 36
+chain runs, some 27 s each.
