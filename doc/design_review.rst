@@ -140,6 +140,63 @@ L1 to L5 and what covers each here:
        the bench's may_fail.
      - To come with the energy estimate (``ulrec-todo:bench:energy-estimate``).
 
+Review of the chain bench
+-------------------------
+
+The chain bench had one review of its own by a reviewer who saw the
+requirements of the bench and its code, and worked in a copy of the project.
+Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 32 24
+
+   * - id
+     - finding, with its failing case
+     - fix
+     - state
+   * - C1
+     - A 0 V sense source of stage 3 drawn the wrong way round changes both
+       readings alike, so every test passed: with VY3 reversed, PFAL at tt,
+       27 C gave 0.135 fJ at fanout 1 and -4.68 fJ at fanout 10 in both.
+     - The figures script stops unless the currents into stage 3 add up to
+       zero within 1e-6 of the largest one (``tests/chain.test`` figures-8);
+       deck-6 pins each sense source to its exact line.
+     - Fixed.
+   * - C2
+     - Stage 3's inputs swapped in the deck writer turn it into a buffer, and
+       both readings agree on the wrong result.
+     - deck-2 and deck-6 match the exact lines that connect stage 3 to
+       stages 2 and 4.
+     - Fixed.
+   * - C3
+     - The comparison let errors of 32 against 31 pass, and took inf as a
+       number.
+     - Errors must agree exactly (crosscheck-6), and a value that is not
+       finite reads as missing (crosscheck-7, and data-7 for the waveform
+       reader).
+     - Fixed.
+   * - C4
+     - ``doc/chain.md`` said that stages 2 and 3 passed stage 1's state on,
+       which a stage with a constant input cannot show; in PFAL at ss, -40 C,
+       stage 4 keeps Y low with Y of stage 3 low.
+     - The text and the pending rows now say that every stage keeps one state.
+     - Fixed.
+   * - C5
+     - The reason given for starting the judged window 10 % into the hold
+       was not the one in the plan, and a comment said that a bit of 1
+       asserts rail A, which is untrue for IPFAL.
+     - Both reworded.
+     - Fixed.
+
+Found sound in the same review: the sign of every current term, with the
+currents into stage 3 adding up to 6.5e-16 A against a 14 uA peak; the
+schedule of bits, holds and clocks in every family; the figures of all 36 runs
+reproduced to 5e-6 by an independent reading of the waveform files; the energy
+window of exactly 32 periods; energy_fj within 0.1 % at one point rerun with
+steps of T/1600 in place of T/400; ``m=10`` on a cell against ten instances; signoff's parameters
+overriding the deck's defaults; one ngspice thread a run.
+
 Cases from the second review
 ----------------------------
 

@@ -55,8 +55,16 @@ test deck-2 {stages 4, 5 and the load stage take the fanout, stage 3 its own sup
     set deck [ulrec::chain::deck pfal test]
     list [regexp -all -line {^X[456] .* m=\{fanout\}$} $deck] \
         [regexp -line {^X3 a3 an3 pwr3 y3 yn3 vdd3 vss3 ulrec_pfal_inv_1$} $deck] \
-        [regexp -all -line {^V(A|AN|Y|YN)3 \S+ \S+ 0$} $deck]
-} -result {3 1 4}
+        [regexp -line {^X4 y3x yn3x pc4 y4 yn4 vdd vss ulrec_pfal_inv_1 } $deck]
+} -result {3 1 1}
+
+# the sense sources point into stage 3, and A takes Y of stage 2
+test deck-6 {stage 3's 0 V sources, each from the outside node to the cell's pin} -body {
+    set deck [ulrec::chain::deck pfal test]
+    lmap line {{VA3 y2 a3 0} {VAN3 yn2 an3 0} {VY3 y3x y3 0} {VYN3 yn3x yn3 0}} {
+        regexp -line "^[string map {( \\( ) \\)} $line]\$" $deck
+    }
+} -result {1 1 1 1}
 
 test deck-3 {IPFAL clocks idle at VDD and fall to evaluate} -body {
     regexp -line {^VPC3 pwr3 0 PULSE\(\{vdd\} 0 \{3\*quarter\}} [ulrec::chain::deck ipfal test]
@@ -73,7 +81,7 @@ test deck-5 {an unknown family is refused} -body {
 } -returnCodes error -result {chain: unknown family 'nokit'}
 
 # An ideal chain written as a waveform file: each stage's asserted output
-# follows its power clock, and PWR3 carries a constant current of 1 uA.
+# follows its power clock, and 1 uA flows in at PWR3 and out at VSS3.
 proc trapezoid {time phase period amplitude} {
     set quarter [expr {$period / 4.0}]
     set t [expr {fmod($time - $phase * $quarter + 4 * $period, $period)}]
@@ -83,7 +91,7 @@ proc trapezoid {time phase period amplitude} {
     return 0.0
 }
 
-proc ideal_chain {path vdd freq {flip -1}} {
+proc ideal_chain {path vdd freq {flip -1} {vss_current 1e-6}} {
     set period [expr {1.0 / $freq}]
     set bits [ulrec::chain::bits]
     set columns [ulrec::chain::columns]
@@ -109,6 +117,8 @@ proc ideal_chain {path vdd freq {flip -1}} {
                 set value [trapezoid $time 3 $period $vdd]
             } elseif {$column eq "i(vpc3)"} {
                 set value -1e-6
+            } elseif {$column eq "i(vvss3)"} {
+                set value $vss_current
             }
             lappend row $value
         }
@@ -158,6 +168,12 @@ test figures-6 {without signoff's settings the script stops} -body {
     }
     list $status $output
 } -result {1 {chain_figures: SIGNOFF_DIR is not set*}} -match glob
+
+test figures-8 {currents into stage 3 that do not add up to zero stop the script} -body {
+    ideal_chain [file join $scratch unbalanced.dat] 1.2 100e6 -1 -1e-6
+    lassign [figures [file join $scratch unbalanced.dat]] status output
+    list $status $output
+} -result {1 {chain_figures: chain: the currents into stage 3 add up to 2e-6 A against a largest current of 1e-6 A*}} -match glob
 
 test figures-7 {an unknown family stops the script} -body {
     figures [file join $scratch ideal.dat] nokit

@@ -14,13 +14,18 @@ proc simulate {corner temp fanouts} {
     cd $::root
     catch {exec {*}$command 2>@1} output
     cd $here
+    parse $output
+}
+
+# finite figures only: a range, none, nan or inf is left out, so it reads as missing
+proc parse {output} {
     set found [dict create]
     foreach line [split $output \n] {
         if {![regexp {^(chain_pfal(?:_meas)?) \S+ .*fanout=([0-9.]+).*?: (.*)$} $line -> bench fanout text]} {
             continue
         }
         foreach item [split $text ,] {
-            if {[regexp {^\s*(\w+)=(\S+)$} $item -> name value] && [string is double -strict $value]} {
+            if {[regexp {^\s*(\w+)=(\S+)$} $item -> name value] && [ulrec::measure::finite $value]} {
                 dict set found [expr {int($fanout)}] $bench $name $value
             }
         }
@@ -30,7 +35,8 @@ proc simulate {corner temp fanouts} {
 
 # each figure of chain_pfal and its check_ twin: the names that differ by
 # more than 3 % of the larger one plus a floor (0.001 fJ, 0.2 percentage
-# points), with both values; a figure missing on either side is a difference
+# points), or at all for errors, with both values; a figure missing on either
+# side is a difference
 proc compare {found fanout names} {
     set differ {}
     foreach name $names {
@@ -41,7 +47,7 @@ proc compare {found fanout names} {
         }
         set first [dict get $found $fanout chain_pfal $name]
         set second [dict get $found $fanout chain_pfal_meas check_$name]
-        if {abs($first - $second) > 0.03 * max(abs($first), abs($second)) + $floor} {
+        if {$name eq "errors" ? $first != $second : abs($first - $second) > 0.03 * max(abs($first), abs($second)) + $floor} {
             lappend differ "$name $first against $second"
         }
     }
@@ -76,3 +82,16 @@ test crosscheck-5 {the comparison sees a figure missing from the second reading}
     dict unset cut 10 chain_pfal_meas check_hold_low_pct
     compare $cut 10 {hold_low_pct}
 } -result {{hold_low_pct missing}}
+
+test crosscheck-6 {errors must agree exactly} -body {
+    set off $slow
+    dict set off 10 chain_pfal errors 32
+    dict set off 10 chain_pfal_meas check_errors 31
+    compare $off 10 {errors}
+} -result {{errors 32 against 31}}
+
+test crosscheck-7 {an infinite or unreadable figure reads as missing} -body {
+    set found [parse "chain_pfal typ fanout=1.0 temp=27.0: energy_fj=inf, errors=0
+chain_pfal_meas typ fanout=1.0 temp=27.0: check_energy_fj=1e400, check_errors=none"]
+    compare $found 1 {energy_fj errors}
+} -result {{energy_fj missing} {errors missing}}

@@ -180,3 +180,7 @@ test data-5 {a file with no header fails} -body {
 test data-6 {an empty run fails} -body {
     ulrec::measure::read_data [file join $cases chain_empty.dat]
 } -returnCodes error -match glob -result {measure: *chain_empty.dat holds fewer than two time points}
+
+test data-7 {a value past the range of a double fails} -body {
+    ulrec::measure::read_data [file join $cases chain_overflow.dat]
+} -returnCodes error -match glob -result {measure: *chain_overflow.dat line 3: '1e400' is not a finite number}

@@ -14,6 +14,7 @@ namespace eval ulrec::chain {
         measured        3 \
         window_start    0.1 \
         min_transitions 4 \
+        balance         1e-6 \
         data            chain.dat \
     ]
 
@@ -74,8 +75,8 @@ proc ulrec::chain::bits {} {
     sequence [expr {[get settle] + [get judged]}]
 }
 
-# Level of output Y of stage k for each bit: every stage inverts, and a bit of
-# 1 drives the A rail of stage 1 to its asserted level
+# Voltage level of output Y of stage k for each bit.  Rail A of stage 1 carries
+# the bit as a voltage level (1 high) and every stage inverts.
 proc ulrec::chain::expected {bits stage} {
     set values {}
     foreach bit $bits {
@@ -272,6 +273,10 @@ proc ulrec::chain::figures {family data vdd freq} {
     set measured [get measured]
     foreach column [columns] {
         ulrec::measure::column $data $column
+    }
+    lassign [ulrec::measure::balance $data [energy_terms]] worst peak
+    if {$peak == 0 || $worst > [get balance] * $peak} {
+        error "chain: the currents into stage $measured add up to $worst A against a largest current of $peak A"
     }
 
     set result [ulrec::measure::holds $data [holds $freq $measured] \

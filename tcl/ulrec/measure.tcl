@@ -29,8 +29,7 @@ proc ulrec::measure::read_data {path} {
         }
         set index 0
         foreach value $line {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
+            if {![finite $value]} {
                 error "measure: $path line $number: '$value' is not a finite number"
             }
             lset columns $index end+1 $value
@@ -50,6 +49,12 @@ proc ulrec::measure::read_data {path} {
         dict set data [string tolower $name] $column
     }
     return $data
+}
+
+# Tcl reads nan, inf and 1e400 as doubles
+proc ulrec::measure::finite {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+        && ![string match -nocase *inf* $value] && abs($value) < 1e300}
 }
 
 proc ulrec::measure::column {data name} {
@@ -186,4 +191,29 @@ proc ulrec::measure::energy {data terminals start end} {
     }
     dict set parts total $total
     return $parts
+}
+
+# Worst sum of the currents into a cell over the run, and the largest single
+# terminal current.  The currents of every terminal must add up to zero, so a
+# sense source drawn the wrong way round shows here.
+proc ulrec::measure::balance {data terminals} {
+    set columns {}
+    set signs {}
+    foreach {voltage current sign} $terminals {
+        lappend columns [column $data $current]
+        lappend signs $sign
+    }
+    set worst 0.0
+    set peak 0.0
+    set count [llength [lindex $columns 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        set sum 0.0
+        foreach values $columns sign $signs {
+            set value [lindex $values $index]
+            set sum [expr {$sum + $sign * $value}]
+            set peak [expr {max($peak, abs($value))}]
+        }
+        set worst [expr {max($worst, abs($sum))}]
+    }
+    return [list $worst $peak]
 }

@@ -72,15 +72,22 @@ differs from the reference level, else Y_N. Levels are measured from the
 reference, which is VSS (0 V) for PFAL and MPFAL and VDD for IPFAL. MPFAL's
 node X is never the reference, so its complementary output at the diode level
 counts against hold_low (0.45 V at 1.2 V reads 37.5 %). The judged window runs
-from 10 % into the hold quarter to its end, because the next stage's clock
-starts to load stage 3 there. A judged period of stage 3 starts with its
+from 10 % into the hold quarter, where the next stage's clock has left idle by
+10 % of its amplitude, to the end of the quarter, so that no level rests on
+the first instant of the quarter. A judged period of stage 3 starts with its
 evaluate quarter, so the energy window runs from 2.75 T to 34.75 T.
+
+The currents into stage 3 must add up to zero at every time point, within
+1e-6 of the largest terminal current, or the script stops. A 0 V source drawn
+the wrong way round would otherwise change energy_fj in both readings below
+alike (PFAL, tt, 27 C, fanout 10: -4.68 fJ in place of 2.39 with VY3 reversed),
+and a missing, garbled or non-finite value stops it as well.
 
 `benches/chain_pfal_meas.sp` is the same PFAL chain read the other way, by
 ngspice's own `meas` statements. `tests/crosscheck.test` runs both through
 `signoff sim` and compares energy_fj and its parts at tt, 27 C, fanout 1 and
-10, and errors and hold levels at ss, 125 C, fanout 10, within 3 % plus 0.001
-fJ or 0.2 percentage points.
+10, and errors and hold levels at ss, 125 C, fanout 10. Errors must agree
+exactly, the other figures within 3 % plus 0.001 fJ or 0.2 percentage points.
 
 ## Results on the cells as drawn
 
@@ -128,10 +135,13 @@ is the first stage whose errors are not 0.
 | MPFAL | ss | 125 | 10 | 15 | 18.4 | 108.2 | 4.98 | 1.12 | 1 |
 
 Where PFAL and IPFAL fail, stage 1, driven by the ideal stimulus, keeps one
-state through all 32 judged bits, and stages 2 and 3 pass that state on
-correctly. Stage 3 is then wrong in every hold whose expected level differs
-from it, which is 15 or 17 of the 32. MPFAL's stage 1 is also judged wrong in
-holds where its data still passes on (16 at tt, 27 C, against 3 at stage 3).
+state through all 32 judged bits, and every later stage holds one state too.
+Stage 3 is then wrong in every hold whose expected level differs from its
+state, which is 15 or 17 of the 32. A stage whose input never changes cannot
+show whether it would follow data. In PFAL, and in IPFAL at 27 C and fanout
+10, stage 4 does not follow stage 3 either (both keep Y at the same level), so
+these runs say nothing good about stages 2 to 5. MPFAL's stage 1 is also judged wrong in holds where its data still passes
+on (16 at tt, 27 C, against 3 at stage 3).
 
 At fanout 10 the PWR part of the energy is negative, because the load's gate
 coupling returns energy from PC4 into PC3 through stage 3's outputs. In IPFAL
