@@ -14,10 +14,10 @@ CONFIG   := signoff/ulrec.toml
 STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
 
-.PHONY: all cells views benches extract unit signoff test study update-views clean
+.PHONY: all cells views extract unit signoff test study update-views clean
 .DELETE_ON_ERROR:
 
-all: cells views benches
+all: cells views
 
 cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -35,13 +35,8 @@ views: $(BUILD)/lef/ulrec.lef
 $(BUILD)/lef/ulrec.lef: $(CELLS:%=$(BUILD)/gds/%.gds) tcl/write_views.tcl $(PACKAGE)
 	tclsh tcl/write_views.tcl $(BUILD)
 
-benches: $(BUILD)/benches/chain_pfal.sp
-
-$(BUILD)/benches/chain_pfal.sp: tcl/write_benches.tcl $(PACKAGE)
-	tclsh tcl/write_benches.tcl $(BUILD)/benches
-
 # committed views and decks, compared with the built ones by signoff's rebuilt check
-update-views: views benches
+update-views: views
 	cp $(BUILD)/lef/ulrec.lef lef/ulrec.lef
 	cp $(BUILD)/verilog/ulrec.v verilog/ulrec.v
 	cp $(BUILD)/benches/*.sp benches/
@@ -57,7 +52,7 @@ signoff: all
 
 test:
 	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
-	$(call STAGE,views,$(MAKE) --no-print-directory views benches)
+	$(call STAGE,views,$(MAKE) --no-print-directory views)
 	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
 	$(call STAGE,signoff,signoff run $(CONFIG))
 	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec

@@ -1,4 +1,4 @@
-* chain_pfal: written by tclsh tcl/write_benches.tcl
+* chain_pfal: written by tclsh tcl/write_views.tcl
 * five stages of ulrec_pfal_inv_1, stage 3 measured; stimulus x^7 + x^6 + 1 from seed 0x5b
 
 .param vdd=1.2 fanout=1 freq=100e6

@@ -1,4 +1,4 @@
-* chain_pfal_meas: written by tclsh tcl/write_benches.tcl
+* chain_pfal_meas: written by tclsh tcl/write_views.tcl
 * the chain of chain_pfal.sp, read by ngspice's own measures
 
 .param vdd=1.2 fanout=1 freq=100e6

@@ -1,4 +1,4 @@
-# Writes the LEF and Verilog views of the library.
+# Writes the LEF and Verilog views of the library and the chain bench decks.
 # Usage: tclsh tcl/write_views.tcl BUILD_FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,14 +16,18 @@ if {[catch {
     foreach name [ulrec::library::names] {
         lappend records [ulrec::views::read_shapes [file join $build shapes $name.tcl]]
     }
-    set lef [ulrec::views::lef $records]
-    set verilog [ulrec::views::verilog [ulrec::library::names]]
+    set files [list lef ulrec.lef [ulrec::views::lef $records] \
+        verilog ulrec.v [ulrec::views::verilog [ulrec::library::names]]]
+    foreach family [ulrec::chain::family_names] {
+        lappend files benches chain_$family.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl"]
+    }
+    lappend files benches chain_pfal_meas.sp [ulrec::chain::meas_deck pfal "tclsh tcl/write_views.tcl"]
 } message]} {
     puts stderr "write_views: $message"
     exit 1
 }
 
-foreach {folder file text} [list lef ulrec.lef $lef verilog ulrec.v $verilog] {
+foreach {folder file text} $files {
     file mkdir [file join $build $folder]
     set out [open [file join $build $folder $file] w]
     puts -nonewline $out $text

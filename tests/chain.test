@@ -48,8 +48,8 @@ test holds-3 {energy is read over exactly 32 periods, from stage 3's evaluation 
 } -result {2.75e-08 3.475e-07 32}
 
 test deck-1 {the deck names its writer on its first line} -body {
-    lindex [split [ulrec::chain::deck pfal "tclsh tcl/write_benches.tcl"] \n] 0
-} -result {* chain_pfal: written by tclsh tcl/write_benches.tcl}
+    lindex [split [ulrec::chain::deck pfal "tclsh tcl/write_views.tcl"] \n] 0
+} -result {* chain_pfal: written by tclsh tcl/write_views.tcl}
 
 test deck-2 {stages 4, 5 and the load stage take the fanout, stage 3 its own supplies} -body {
     set deck [ulrec::chain::deck pfal test]

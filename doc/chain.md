@@ -12,9 +12,9 @@ and ss, -40, 27 and 125 C, fanout 1 and 10 and 100 MHz.
 
 ## The circuit
 
-`tclsh tcl/write_benches.tcl` writes one deck per family into
-`benches/chain_FAMILY.sp` from `tcl/ulrec/chain.tcl`, which holds every number
-of the bench. signoff supplies the models, the cells, `vdd`, the temperature
+`tclsh tcl/write_views.tcl` writes one deck per family, `chain_FAMILY.sp`,
+from `tcl/ulrec/chain.tcl`, which holds every number of the bench. The copies
+committed in `benches/` are held to the built ones by signoff's rebuilt check. signoff supplies the models, the cells, `vdd`, the temperature
 and the parameters `fanout` and `freq`.
 
 | stage | PWR source | phase | inputs | scale |
