@@ -91,8 +91,9 @@ exactly, the other figures within 3 % plus 0.001 fJ or 0.2 percentage points.
 
 ## Results on the cells as drawn
 
-From `signoff run signoff/ulrec.toml` on the six-site PFAL and IPFAL and the
-eight-site MPFAL inverters, 100 MHz. Energy is in fJ a cycle; "first wrong"
+From the `signoff run signoff/ulrec.toml` of `.ci/run` on a clean clone of the
+commit that added the bench, on the six-site PFAL and IPFAL and the eight-site
+MPFAL inverters, at 100 MHz. Three such runs gave the same figures. Energy is in fJ a cycle; "first wrong"
 is the first stage whose errors are not 0.
 
 | family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | energy_fj | energy_pwr_fj | first wrong |
@@ -149,5 +150,6 @@ the top-up after recovery comes from VDD, so its PWR part is negative at
 fanout 1 too. The totals are what stage 3 dissipates. No energy row is judged
 yet, because the estimate they are divided by is still to come.
 
-On two cores (`taskset -c 0,1`), signoff's spec check took 483 s for the 36
-chain runs, some 27 s each.
+On two cores (`taskset -c 0,1`), signoff's spec check took 399 to 483 s for
+the 36 chain runs in three runs of `.ci/run`, and the whole of `.ci/run` 474 to
+561 s.
