@@ -91,9 +91,9 @@ exactly, the other figures within 3 % plus 0.001 fJ or 0.2 percentage points.
 
 ## Results on the cells as drawn
 
-From the `signoff run signoff/ulrec.toml` of `.ci/run` on a clean clone of the
-commit that added the bench, on the six-site PFAL and IPFAL and the eight-site
-MPFAL inverters, at 100 MHz. Three such runs gave the same figures. Energy is in fJ a cycle; "first wrong"
+From `signoff run signoff/ulrec.toml` in `.ci/run` on a clean clone, on the
+six-site PFAL and IPFAL and the eight-site MPFAL inverters, at 100 MHz. Three
+runs on these cells printed identical figures. Energy is in fJ a cycle; "first wrong"
 is the first stage whose errors are not 0.
 
 | family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | energy_fj | energy_pwr_fj | first wrong |
