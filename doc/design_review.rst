@@ -285,3 +285,73 @@ redrawn at six sites (PFAL, IPFAL) and eight (MPFAL) with a latch pitch of
 (2.58); drc, abutment, lvs, lef and original pass on them in signoff, and
 ``tests/pins.test`` finds a Via1 landing for every pin. The redraw itself has
 had no second review.
+
+Review of the stage redesign
+----------------------------
+
+The redesign of PFAL and IPFAL for the slow corner (two evaluation fingers,
+Metal2 straps to the outer output contacts, NMOS outputs taken across the PWR
+line on Metal2, cross-coupling in the PMOS half only, nine sites) had one
+review by a reviewer who saw the issue, the plan's Families and Template
+sections, ``doc/template.md`` and the generator, and built its cases in a
+scratch folder. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 32 24
+
+   * - id
+     - finding, with its failing case
+     - fix
+     - state
+   * - S1
+     - The generator had no rule on where an output landing sits. At 8
+       sites the Y_N landing fell on the pad of the PWR contact beside it,
+       a short that Magic's DRC does not see, and with x0 = 0.40 at the old
+       pitches the Y landing came 0.155 from that pad.
+     - The landing is now upright on its column (0.21 across, 0.29 along),
+       must touch the outer pad and keep 0.18 from the PWR pad, and every
+       contact pad must lie inside the cell; ``tests/build.test`` has a case
+       just past each (build-3, cases edge and landing) and one at the
+       limits (build-3b).
+     - Fixed.
+   * - S2
+     - The Metal2 links sat off the column grid (c2 at 1.50, c4 at 2.86), so
+       a router wire on columns 1.44, 1.92 and 2.88 came within M2.b of
+       them and only one inner column stayed free.
+     - Pitches 0.52 and 0.72 with x0 = 0.40 put c2, c4 and both landings on
+       columns 0.48, 1.44, 2.88 and 3.84; columns 1.92 and 2.40 are free,
+       0.235 from the nearest strap.
+     - Fixed; the chain was run again on the regridded cells.
+   * - S3
+     - tests/area.test still expected PFAL and IPFAL within 10.89 um2, and
+       the area rows of signoff/pending still gave six sites.
+     - area-pfal and area-ipfal are listed misses in tests/misses; the
+       pending rows give nine sites.
+     - Fixed.
+   * - S4
+     - doc/cells/inverters.md, cited by the template, did not exist yet.
+     - Written, with the cause, the threshold bench and the attempts.
+     - Fixed.
+   * - S5
+     - Magic writes the GDS pin shapes of Y and Y_N as slivers 0.065 wide
+       beside the Via1, and no Metal2 pin shapes, while the LEF gives the
+       whole landing and the Metal2.
+     - None yet. The router reads the LEF; only a tool that builds an
+       abstract from the GDS would see the difference.
+     - Open.
+   * - S6
+     - The table of changes gave the crossover cuts as the reason for the
+       latch pitch, which holds only where a strip with tall evaluation
+       contacts also carries the crossovers (IPFAL).
+     - Reworded: the pitch keeps IPFAL's crossover cuts clear of its tall
+       evaluation contacts and puts c2 and c4 of both cells on the Metal2
+       grid.
+     - Fixed.
+
+Found sound in the same review: Y against Y_N in the new Metal2 (straps of
+1.31 and 1.27 um, each with 0.109 um2 over the PWR line), every Via1's end
+caps, router access to the 0.29 by 0.21 landings and the input pads, the LEF
+against the built one, the PWR line at full width in both cells, and
+abutment of the straps and outer pads in plain and mirrored neighbours and in
+flipped rows. The regridded cells have had no second review.

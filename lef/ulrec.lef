@@ -13,7 +13,7 @@ MACRO ulrec_pfal_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_pfal_inv_1 0 0 ;
-  SIZE 2.88 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -21,8 +21,8 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.32 2.49 2.48 2.75 ;
-        RECT 2.295 2.45 2.505 3.085 ;
+        RECT 3.76 2.49 3.92 2.75 ;
+        RECT 3.735 2.45 3.945 3.085 ;
     END
   END A
   PIN A_N
@@ -40,15 +40,13 @@ MACRO ulrec_pfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.22 0.55 0.48 0.86 ;
-        RECT 2.38 0.55 2.64 0.86 ;
-        RECT 0.27 0.78 0.43 1.63 ;
-        RECT 2.43 0.78 2.59 1.63 ;
-        RECT 1.3 2.13 1.56 2.29 ;
-        RECT 1.35 1.73 1.51 2.21 ;
-        RECT 0 1.55 0.69 1.81 ;
-        RECT 0.69 1.6 2.26 1.81 ;
-        RECT 2.26 1.55 2.88 1.81 ;
+        RECT 0.79 0.55 1.05 1.16 ;
+        RECT 3.27 0.55 3.53 1.16 ;
+        RECT 0.84 1.08 1 1.63 ;
+        RECT 3.32 1.08 3.48 1.63 ;
+        RECT 2.03 2.13 2.29 2.59 ;
+        RECT 2.08 1.73 2.24 2.21 ;
+        RECT 0 1.55 4.32 1.81 ;
     END
   END PWR
   PIN Y
@@ -56,16 +54,23 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.73 0.55 0.99 0.86 ;
-        RECT 0.73 0.55 0.99 0.71 ;
-        RECT 0.73 0.86 0.99 1.08 ;
-        RECT 0.78 0.92 1.65 1.08 ;
-        RECT 1.44 0.92 1.7 1.08 ;
-        RECT 0.73 2.13 0.99 2.29 ;
-        RECT 0.78 2.29 0.94 2.66 ;
-        RECT 0.78 2.5 1.65 2.66 ;
-        RECT 1.44 2.5 1.7 2.66 ;
-        RECT 0.815 0.735 1.105 0.945 ;
+        RECT 0.27 0.55 0.53 1.16 ;
+        RECT 1.31 0.55 1.57 1.16 ;
+        RECT 1.31 0.55 1.57 1.01 ;
+        RECT 1.31 2.13 1.57 2.59 ;
+        RECT 1.36 2.59 1.52 2.96 ;
+        RECT 1.36 2.8 2.53 2.96 ;
+        RECT 2.32 2.8 2.58 2.96 ;
+        RECT 1.34 2.26 1.54 2.46 ;
+        RECT 0.38 0.74 0.58 0.94 ;
+        RECT 1.34 0.74 1.54 0.94 ;
+        RECT 0.375 0.695 0.585 0.985 ;
+      LAYER Metal2 ;
+        RECT 1.34 2.26 1.54 2.46 ;
+        RECT 1.335 0.695 1.545 2.505 ;
+        RECT 0.38 0.74 0.58 0.94 ;
+        RECT 1.34 0.74 1.54 0.94 ;
+        RECT 0.335 0.735 1.585 0.945 ;
     END
   END Y
   PIN Y_N
@@ -73,16 +78,23 @@ MACRO ulrec_pfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.87 0.55 2.13 0.71 ;
-        RECT 1.87 0.55 2.13 0.86 ;
-        RECT 1.92 0.78 2.08 1.42 ;
-        RECT 0.92 1.26 2.08 1.42 ;
-        RECT 0.87 1.26 1.13 1.42 ;
-        RECT 1.87 2.13 2.13 2.29 ;
-        RECT 1.92 2.21 2.08 3.1 ;
-        RECT 0.92 2.94 2.08 3.1 ;
-        RECT 0.87 2.94 1.13 3.1 ;
-        RECT 1.775 2.835 2.065 3.045 ;
+        RECT 3.79 0.55 4.05 1.16 ;
+        RECT 2.75 0.55 3.01 1.16 ;
+        RECT 2.75 0.55 3.01 1.01 ;
+        RECT 2.75 2.13 3.01 2.59 ;
+        RECT 2.8 2.51 2.96 3.3 ;
+        RECT 1.5 3.14 2.96 3.3 ;
+        RECT 1.45 3.14 1.71 3.3 ;
+        RECT 2.78 2.26 2.98 2.46 ;
+        RECT 3.74 0.74 3.94 0.94 ;
+        RECT 2.78 0.74 2.98 0.94 ;
+        RECT 3.735 0.695 3.945 0.985 ;
+      LAYER Metal2 ;
+        RECT 2.78 2.26 2.98 2.46 ;
+        RECT 2.775 0.695 2.985 2.505 ;
+        RECT 3.74 0.74 3.94 0.94 ;
+        RECT 2.78 0.74 2.98 0.94 ;
+        RECT 2.735 0.735 3.985 0.945 ;
     END
   END Y_N
   PIN VDD
@@ -91,7 +103,7 @@ MACRO ulrec_pfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 2.88 4 ;
+        RECT 0 3.56 4.32 4 ;
     END
   END VDD
   PIN VSS
@@ -100,9 +112,9 @@ MACRO ulrec_pfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
-        RECT 1.3 0.55 1.56 0.71 ;
-        RECT 1.35 -0.08 1.51 0.63 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 2.03 0.55 2.29 1.01 ;
+        RECT 2.08 -0.08 2.24 0.63 ;
     END
   END VSS
 END ulrec_pfal_inv_1
@@ -111,7 +123,7 @@ MACRO ulrec_ipfal_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_ipfal_inv_1 0 0 ;
-  SIZE 2.88 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -119,8 +131,8 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.32 0.47 2.48 0.73 ;
-        RECT 2.295 0.44 2.505 0.99 ;
+        RECT 3.76 0.47 3.92 0.73 ;
+        RECT 3.735 0.44 3.945 0.99 ;
     END
   END A
   PIN A_N
@@ -138,13 +150,13 @@ MACRO ulrec_ipfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.22 2.77 0.48 3.23 ;
-        RECT 2.38 2.77 2.64 3.23 ;
-        RECT 0.27 1.73 0.43 2.85 ;
-        RECT 2.43 1.73 2.59 2.85 ;
-        RECT 1.3 1.15 1.56 1.31 ;
-        RECT 1.35 1.23 1.51 1.63 ;
-        RECT 0 1.55 2.88 1.81 ;
+        RECT 0.79 2.17 1.05 3.23 ;
+        RECT 3.27 2.17 3.53 3.23 ;
+        RECT 0.84 1.73 1 2.25 ;
+        RECT 3.32 1.73 3.48 2.25 ;
+        RECT 2.03 0.91 2.29 1.37 ;
+        RECT 2.08 1.29 2.24 1.63 ;
+        RECT 0 1.55 4.32 1.81 ;
     END
   END PWR
   PIN Y
@@ -152,16 +164,23 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.73 2.77 0.99 3.23 ;
-        RECT 0.73 3.07 0.99 3.23 ;
-        RECT 0.73 2.44 0.99 2.77 ;
-        RECT 0.78 2.44 1.65 2.6 ;
-        RECT 1.44 2.44 1.7 2.6 ;
-        RECT 0.73 1.15 0.99 1.31 ;
-        RECT 0.78 0.78 0.94 1.15 ;
-        RECT 0.78 0.78 1.65 0.94 ;
-        RECT 1.44 0.78 1.7 0.94 ;
-        RECT 0.815 2.415 1.105 2.625 ;
+        RECT 0.27 2.17 0.53 3.23 ;
+        RECT 1.31 2.17 1.57 3.23 ;
+        RECT 1.31 2.77 1.57 3.23 ;
+        RECT 1.31 2.17 1.57 2.4 ;
+        RECT 1.36 2.4 2.52 2.56 ;
+        RECT 2.31 2.4 2.57 2.56 ;
+        RECT 1.31 0.91 1.57 1.37 ;
+        RECT 1.34 1.04 1.54 1.24 ;
+        RECT 0.38 2.84 0.58 3.04 ;
+        RECT 1.34 2.84 1.54 3.04 ;
+        RECT 0.375 2.795 0.585 3.085 ;
+      LAYER Metal2 ;
+        RECT 1.34 1.04 1.54 1.24 ;
+        RECT 1.335 0.995 1.545 3.085 ;
+        RECT 0.38 2.84 0.58 3.04 ;
+        RECT 1.34 2.84 1.54 3.04 ;
+        RECT 0.335 2.835 1.585 3.045 ;
     END
   END Y
   PIN Y_N
@@ -169,16 +188,24 @@ MACRO ulrec_ipfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.87 3.07 2.13 3.23 ;
-        RECT 1.87 2.77 2.13 3.23 ;
-        RECT 1.92 2.02 2.08 2.85 ;
-        RECT 0.92 2.02 2.08 2.18 ;
-        RECT 0.87 2.02 1.13 2.18 ;
-        RECT 1.87 1.15 2.13 1.31 ;
-        RECT 1.92 0.44 2.08 1.23 ;
-        RECT 0.92 0.44 2.08 0.6 ;
-        RECT 0.87 0.44 1.13 0.6 ;
-        RECT 1.775 1.995 2.065 2.205 ;
+        RECT 3.79 2.17 4.05 3.23 ;
+        RECT 2.75 2.17 3.01 3.23 ;
+        RECT 2.75 2.77 3.01 3.23 ;
+        RECT 2.8 2.06 2.96 2.25 ;
+        RECT 2.75 2.17 3.01 2.22 ;
+        RECT 1.8 2.06 2.96 2.22 ;
+        RECT 1.75 2.06 2.01 2.22 ;
+        RECT 2.75 0.91 3.01 1.37 ;
+        RECT 2.78 1.04 2.98 1.24 ;
+        RECT 3.74 2.84 3.94 3.04 ;
+        RECT 2.78 2.84 2.98 3.04 ;
+        RECT 3.735 2.795 3.945 3.085 ;
+      LAYER Metal2 ;
+        RECT 2.78 1.04 2.98 1.24 ;
+        RECT 2.775 0.995 2.985 3.085 ;
+        RECT 3.74 2.84 3.94 3.04 ;
+        RECT 2.78 2.84 2.98 3.04 ;
+        RECT 2.735 2.835 3.985 3.045 ;
     END
   END Y_N
   PIN VDD
@@ -187,9 +214,9 @@ MACRO ulrec_ipfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 2.88 4 ;
-        RECT 1.3 3.07 1.56 3.23 ;
-        RECT 1.35 3.15 1.51 3.86 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 2.03 2.77 2.29 3.23 ;
+        RECT 2.08 3.15 2.24 3.86 ;
     END
   END VDD
   PIN VSS
@@ -198,7 +225,7 @@ MACRO ulrec_ipfal_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
+        RECT 0 -0.22 4.32 0.22 ;
     END
   END VSS
 END ulrec_ipfal_inv_1
@@ -267,8 +294,8 @@ MACRO ulrec_mpfal_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.87 0.55 2.13 0.71 ;
         RECT 1.87 0.55 2.13 0.86 ;
+        RECT 1.87 0.55 2.13 0.71 ;
         RECT 1.92 0.78 2.08 1.42 ;
         RECT 0.92 1.26 2.08 1.42 ;
         RECT 0.87 1.26 1.13 1.42 ;
@@ -295,17 +322,17 @@ MACRO ulrec_mpfal_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.84 0.22 ;
-        RECT 3.4 0.55 3.66 0.71 ;
+        RECT 3.4 0.55 3.66 0.96 ;
         RECT 3.45 -0.08 3.61 0.63 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.3 0.55 1.56 0.71 ;
-      RECT 2.89 0.55 3.15 0.71 ;
-      RECT 2.94 0.63 3.1 1.08 ;
-      RECT 2.94 0.92 3.355 1.08 ;
-      RECT 3.145 0.92 3.405 1.08 ;
+      RECT 2.89 0.55 3.15 0.96 ;
+      RECT 2.94 0.88 3.1 1.33 ;
+      RECT 2.94 1.17 3.355 1.33 ;
+      RECT 3.145 1.17 3.405 1.33 ;
       RECT 1.285 0.42 1.575 0.735 ;
       RECT 1.33 0.53 1.53 0.73 ;
       RECT 2.875 0.525 3.165 0.735 ;

@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -41,6 +41,12 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {garbled: stage: case_cell_1 w_two: '0.3u' is not a number} \
     {family: stage: unknown family 'qfal'} \
     {sites: cell_width: '0' is not a whole number of sites} \
+    {fingers: stage: case_cell_1 has 3 evaluation fingers, where 1 or 2 are drawn} \
+    {nofinger: stage: case_cell_1 has 0 evaluation fingers, where 1 or 2 are drawn} \
+    {latch: stage: case_cell_1 latch 0.455 is wider than its evaluation devices 0.45} \
+    {strap: stage: case_cell_1 evaluation devices 0.57 are too short for the output strap, which needs 0.575} \
+    {edge: stage: case_cell_1 has a contact pad at 0.125 that reaches past the cell edge} \
+    {landing: stage: case_cell_1 output landing at 0.480 comes 0.175 from the PWR pad beside it} \
     {diagonal: layout: wire Y is neither horizontal nor vertical} \
     {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
     {device: layout: mos takes nmos or pmos, not jfet} \
@@ -48,3 +54,8 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {twice: layout: port A drawn twice in case_cell_3} \
     {region: layout: nmos active 0.480..0.930 of case_cell_5 lies outside the NMOS region 0.600..1.440} \
     {coverage: metal outside the recorded shapes: metal1}]
+
+test build-3b {a stage at the limits of its finger count, latch width, strap and landing is drawn} -body {
+    lassign [magic_run [file join $root tests cases generator_limits.tcl]] status output
+    lsearch -inline -regexp [split $output \n] {^limits: }
+} -result {limits: drawn}

@@ -4,8 +4,8 @@
 # four in the NMOS half, IPFAL in the PMOS half.
 
 namespace eval ulrec::stage {
-    # latch sources of each family; MPFAL is placed as PFAL
-    variable families {pfal {placed pfal source VSS} mpfal {placed pfal source X}
+    # latch sources of each family
+    variable families {pfal {placed pfal source VSS} mpfal {placed mpfal source X}
         ipfal {placed ipfal source VDD}}
 }
 
@@ -44,8 +44,9 @@ proc ulrec::stage::pad_edge {span dir} {
 
 # Cross-coupled pair [L] gate(R) [S] gate(L) [R]: L and R reach the gate
 # next to the other contact, on two levels so that the wires do not meet.
-# The near cut sits left of its gate to keep clear of the right contact, the
-# far cut just right of the left contact to keep clear of the near cut.
+# The near cut sits near_dx left of the right contact, the far cut far_dx
+# right of the left contact.  Where tall evaluation contacts flank the pair,
+# both cuts move in towards the source so that the wires keep clear of them.
 proc ulrec::stage::crossover {half xl xr pitch spans nets} {
     lassign $nets left right
     set dir [dict get $half dir]
@@ -54,36 +55,94 @@ proc ulrec::stage::crossover {half xl xr pitch spans nets} {
     set riser [expr {[dict get $half riser] / 2.0}]
 
     set gate [expr {$xr - $pitch / 2.0}]
-    set cx [expr {$xr - 0.43}]
+    set cx [expr {$xr - [dict get $half near_dx]}]
     set edge [pad_edge [lindex $spans 0] $dir]
     set top [expr {$near + $dir * 0.08}]
     ulrec::layout::rect m1 $left [expr {$xl - $riser}] [expr {min($edge, $top)}] \
         [expr {$xl + $riser}] [expr {max($edge, $top)}]
     ulrec::layout::wire $left $xl $near $cx $near
     ulrec::layout::poly_contact $left $cx $near
-    ulrec::layout::poly $cx [expr {$near - 0.065}] $gate [expr {$near + 0.065}]
+    ulrec::layout::poly [expr {min($cx, $gate)}] [expr {$near - 0.15}] \
+        [expr {max($cx, $gate)}] [expr {$near + 0.15}]
 
-    set cx [expr {$xl + 0.14}]
-    ulrec::layout::wire $right $xr [pad_edge [lindex $spans 2] $dir] $xr $far
+    set gate [expr {$xl + $pitch / 2.0}]
+    set cx [expr {$xl + [dict get $half far_dx]}]
+    set edge [pad_edge [lindex $spans 2] $dir]
+    if {$dir * ($far - $edge) > 0} {
+        ulrec::layout::wire $right $xr $edge $xr $far
+    }
+    # a tall pad ends closer below the far wire than Metal1 may notch
+    set bottom [expr {$far - $dir * 0.08}]
+    if {abs($bottom - $edge) < [ulrec::template::get m1_space]} {
+        ulrec::layout::rect m1 $right [expr {$xr - 0.13}] [expr {min($edge, $bottom)}] \
+            [expr {$xr + 0.13}] [expr {max($edge, $bottom)}]
+    }
     ulrec::layout::wire $right $xr $far $cx $far
     ulrec::layout::poly_contact $right $cx $far
+    ulrec::layout::poly [expr {min($cx, $gate)}] [expr {$far - 0.15}] \
+        [expr {max($cx, $gate)}] [expr {$far + 0.15}]
     return [list [expr {$cx - 0.13}] [expr {$xr + 0.08}]]
 }
 
-# Dual-rail inverter.  Contacts of the strip of four at c1..c5 carry
-# PWR, Y, source, Y_N, PWR; its gates are A_N, Y_N, Y, A.  The strip of two
-# shares the contacts c2..c4 and the two latch gates, which cross under the
-# PWR line.  The input gates cross as well and take their pins in the other half.
+# Via1 with its Metal1 and Metal2 landings, centred at x y
+proc ulrec::stage::via {net x y} {
+    ulrec::layout::rect m1 $net [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    ulrec::layout::rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# Metal2 column of an output landing beside the outer evaluation contact: the
+# landing, upright on the column, has to touch the outer pad and keep Metal1
+# spacing from the pad of the PWR contact next to it
+proc ulrec::stage::landing_column {name outer pwr width} {
+    set px [ulrec::geometry::nearest_column $outer $width]
+    set half [expr {[ulrec::template::get pin_width] / 2.0}]
+    set gap [expr {abs($px - $pwr) - $half - 0.13}]
+    if {abs($px - $outer) > $half + 0.13 + 1e-6} {
+        error "stage: $name output landing at $px misses its contact at $outer"
+    }
+    if {$gap < [ulrec::template::get m1_space] - 1e-6} {
+        error [format "stage: %s output landing at %s comes %.3f from the PWR pad beside it" $name $px $gap]
+    }
+    return $px
+}
+
+# Dual-rail inverter.  The strip of four holds the latch pair at c2..c4
+# (contacts Y, source, Y_N; gates Y_N, Y) between the two evaluation devices,
+# each of one or two fingers.  From the latch outwards the evaluation
+# contacts carry PWR and the output in turn, gated by A_N on the Y side and A
+# on the Y_N side.  The strip of two shares c2..c4 and the two latch gates,
+# which cross under the PWR line, with its sources on PWR.  The input gates
+# cross as well and take their pins in the other half.
 proc ulrec::stage::inverter {name family sizes} {
     set place [family $family]
     set four [dict get $place four]
     set two [dict get $place two]
-    foreach key {sites x0 pitch_eval pitch_latch w_eval w_latch w_two} {
+    foreach key {sites x0 fingers pitch_eval pitch_latch w_eval w_latch w_two} {
         if {![dict exists $sizes $key]} {
             error "stage: $name has no '$key'"
         }
         set $key [dict get $sizes $key]
         ulrec::geometry::number [set $key] "stage: $name $key"
+    }
+    if {$fingers ni {1 2}} {
+        error "stage: $name has $fingers evaluation fingers, where 1 or 2 are drawn"
+    }
+
+    # The input gates pass the latch diffusion beside the shared contacts, so
+    # a latch taller than the evaluation devices would bring them within
+    # Gat.d of it.
+    if {$w_latch > $w_eval + 1e-6} {
+        error "stage: $name latch $w_latch is wider than its evaluation devices $w_eval"
+    }
+
+    # the output strap lands a Via1 on every output contact of the strip of four
+    if {$fingers == 2} {
+        set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
+        set need [expr {abs($strap_y - [dict get $four anchor]) + 0.145 + 0.07}]
+        if {$w_eval < $need - 1e-6} {
+            error [format "stage: %s evaluation devices %s are too short for the output strap, which needs %.3f" \
+                $name $w_eval $need]
+        }
     }
 
     ulrec::layout::begin $name $sites
@@ -93,15 +152,37 @@ proc ulrec::stage::inverter {name family sizes} {
     set line_half [expr {[ulrec::template::get pwr_width] / 2.0}]
     set pin_w [ulrec::template::get pin_width]
 
-    set c1 $x0
-    set c2 [expr {$c1 + $pitch_eval}]
+    # contacts, outermost first on each side
+    set left {}
+    set right {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend left [expr {$x0 + $k * $pitch_eval}]
+    }
+    set c2 [lindex $left end]
     set c3 [expr {$c2 + $pitch_latch}]
     set c4 [expr {$c3 + $pitch_latch}]
-    set c5 [expr {$c4 + $pitch_eval}]
-    set g1 [expr {($c1 + $c2) / 2.0}]
+    for {set k $fingers} {$k >= 0} {incr k -1} {
+        lappend right [expr {$c4 + $k * $pitch_eval}]
+    }
+    foreach x [list [lindex $left 0] [lindex $right 0]] {
+        if {$x - 0.13 < -1e-6 || $x + 0.13 > $width + 1e-6} {
+            error "stage: $name has a contact pad at $x that reaches past the cell edge"
+        }
+    }
     set g2 [expr {($c2 + $c3) / 2.0}]
     set g3 [expr {($c3 + $c4) / 2.0}]
-    set g4 [expr {($c4 + $c5) / 2.0}]
+    set gates(A_N) {}
+    set gates(A) {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend gates(A_N) [expr {([lindex $left $k] + [lindex $left $k+1]) / 2.0}]
+        lappend gates(A) [expr {([lindex $right $k] + [lindex $right $k+1]) / 2.0}]
+    }
+    foreach side {left right} out {Y Y_N} {
+        set nets($side) {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend nets($side) [expr {($fingers - $k) % 2 ? "PWR" : $out}]
+        }
+    }
 
     # strip of four: evaluation devices outside, latch pair inside
     set type [dict get $four type]
@@ -109,35 +190,44 @@ proc ulrec::stage::inverter {name family sizes} {
     set dir [dict get $four dir]
     set eval_span [span $anchor $dir $w_eval]
     set latch_span [span $anchor $dir $w_latch]
-    ulrec::layout::mos $type $c1 [lindex $eval_span 0] $w_eval pitch $pitch_eval
+    ulrec::layout::mos $type $x0 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
     ulrec::layout::mos $type $c2 [lindex $latch_span 0] $w_latch pitch $pitch_latch
     ulrec::layout::mos $type $c3 [lindex $latch_span 0] $w_latch pitch $pitch_latch
-    ulrec::layout::mos $type $c4 [lindex $eval_span 0] $w_eval pitch $pitch_eval
+    ulrec::layout::mos $type $c4 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
+    foreach side {left right} {
+        foreach x [set $side] net $nets($side) {
+            pad $net $x $eval_span
+        }
+    }
     set source [dict get $four source]
-    pad PWR $c1 $eval_span
-    pad Y $c2 $eval_span
     pad Y $c2 $latch_span
     pad $source $c3 $latch_span
     pad Y_N $c4 $latch_span
-    pad Y_N $c4 $eval_span
-    pad PWR $c5 $eval_span
 
     # evaluation drains to the PWR line
     set line_edge [expr {$line_y - $dir * $line_half}]
-    foreach x [list $c1 $c5] {
-        ulrec::layout::wire PWR $x [pad_edge $eval_span $dir] $x $line_edge
+    foreach x [concat $left $right] net [concat $nets(left) $nets(right)] {
+        if {$net eq "PWR"} {
+            ulrec::layout::wire PWR $x [pad_edge $eval_span $dir] $x $line_edge
+        }
     }
 
     # latch source to its rail, or for MPFAL to the diode
     if {$source eq "X"} {
-        diode $c3 $c5 $latch_span $w_latch
+        if {![dict exists $sizes w_diode]} {
+            error "stage: $name has no 'w_diode'"
+        }
+        set w_diode [ulrec::geometry::number [dict get $sizes w_diode] "stage: $name w_diode"]
+        diode $c3 [lindex $right 0] $latch_span [span $anchor $dir $w_diode]
     } else {
         set rail_y [expr {$dir > 0 ? 0.0 : $height}]
         ulrec::layout::wire $source $c3 [pad_edge $latch_span [expr {-$dir}]] $c3 $rail_y
     }
 
-    set far_span [crossover $four $c2 $c4 $pitch_latch \
-        [list $eval_span $latch_span $eval_span] {Y Y_N}]
+    if {[dict get $four cross]} {
+        set far_span [crossover $four $c2 $c4 $pitch_latch \
+            [list $eval_span $latch_span $eval_span] {Y Y_N}]
+    }
 
     # strip of two: the opposite latch pair, sources on PWR
     set type2 [dict get $two type]
@@ -151,37 +241,64 @@ proc ulrec::stage::inverter {name family sizes} {
     pad Y_N $c4 $two_span
     set line_edge2 [expr {$line_y + $dir2 * $line_half}]
     ulrec::layout::wire PWR $c3 [pad_edge $two_span [expr {-$dir2}]] $c3 $line_edge2
-    crossover $two $c2 $c4 $pitch_latch [list $two_span $two_span $two_span] {Y Y_N}
+    if {[dict get $two cross]} {
+        crossover $two $c2 $c4 $pitch_latch [list $two_span $two_span $two_span] {Y Y_N}
+    }
+
+    # A strip without crossovers reaches the other half's outputs on Metal2,
+    # which leaves its latch free to grow.  With two fingers the link starts
+    # at the via of the output strap in the strip of four.
+    if {![dict get $four cross] || ![dict get $two cross]} {
+        set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
+        set y4 [expr {$fingers == 2 ? $strap_y : ([lindex $latch_span 0] + [lindex $latch_span 1]) / 2.0}]
+        set y2 [expr {([lindex $two_span 0] + [lindex $two_span 1]) / 2.0}]
+        foreach {net x} [list Y $c2 Y_N $c4] {
+            foreach y [expr {$fingers == 2 ? $y2 : [list $y4 $y2]}] {
+                ulrec::layout::rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] \
+                    [expr {$x + 0.10}] [expr {$y + 0.10}]
+            }
+            ulrec::layout::rect m2 $net [expr {$x - 0.105}] [expr {min($y4, $y2) - 0.145}] \
+                [expr {$x + 0.105}] [expr {max($y4, $y2) + 0.145}]
+        }
+    }
 
     # the far crossover of the NMOS half runs close under the PWR line, which
     # is narrowed there from below
     set notches {}
-    set far_top [expr {[dict get $four far] + 0.08 + 0.18}]
-    if {$dir > 0 && $far_top > $line_y - $line_half} {
+    if {[dict get $four cross] && $dir > 0
+            && [dict get $four far] + 0.08 + 0.18 > $line_y - $line_half} {
         lassign $far_span x1 x2
         set notches [list [expr {$x1 - 0.18}] [expr {$x2 + 0.18}]]
     }
     ulrec::layout::pwr_line $notches
 
-    # latch gates run from one strip to the other and on to the far crossover
+    # latch gates run from one strip to the other and on to the crossovers
     set end4 [expr {$dir > 0 ? [lindex $latch_span 1] : [lindex $latch_span 0]}]
-    foreach {g level} [list $g2 [dict get $two far] $g3 [dict get $two near]] {
-        set end2 [expr {$level + $dir2 * 0.15}]
+    set end2 [expr {$dir2 > 0 ? [lindex $two_span 0] : [lindex $two_span 1]}]
+    foreach {g level} {g2 far g3 near} {
+        set g [set $g]
+        if {[dict get $two cross]} {
+            set end2 [expr {[dict get $two $level] + $dir2 * 0.15}]
+        }
         ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end4, $end2)}] \
             [expr {$g + 0.065}] [expr {max($end4, $end2)}]
     }
 
-    # input gates cross the PWR line and take their pins in the other half
+    # input gates cross the PWR line, where the fingers join, and take their
+    # pins in the other half
     set input [dict get $place input]
     set half [expr {[dict get $input width] / 2.0}]
     set cut [dict get $input cut]
     set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
     set columns [ulrec::geometry::m2_columns $width]
-    foreach {net g px} [list A_N $g1 [lindex $columns 0] A $g4 [lindex $columns end]] {
-        ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
-            [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
-        ulrec::layout::poly [expr {min($g, $px) - 0.065}] [expr {$line_y - 0.065}] \
-            [expr {max($g, $px) + 0.065}] [expr {$line_y + 0.065}]
+    foreach {net px} [list A_N [lindex $columns 0] A [lindex $columns end]] {
+        foreach g $gates($net) {
+            ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
+                [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
+        }
+        set xs [concat $gates($net) $px]
+        ulrec::layout::poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] [expr {$line_y - 0.065}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] [expr {$line_y + 0.065}]
         ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
             [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
         ulrec::layout::poly_contact $net $px $cut upright
@@ -190,13 +307,25 @@ proc ulrec::stage::inverter {name family sizes} {
         ulrec::layout::rect m1 $net {*}$pin($net)
     }
 
-    # output pins: a via landing where a column crosses a pin track, on the
-    # node's wire beside its own contact
-    foreach {net x} [list Y $c2 Y_N $c4] {
-        set px [ulrec::geometry::nearest_column $x $width]
+    # output pins: a via landing where a column crosses a pin track.  With one
+    # finger it sits on the node's wire beside its own contact; with two it
+    # sits on the outer contact, which a Metal2 strap joins to the latch.
+    foreach {net x outer pwr} [list Y $c2 [lindex $left 0] [lindex $left 1] \
+            Y_N $c4 [lindex $right 0] [lindex $right 1]] {
         set y [ulrec::geometry::track_y [dict get $place pins $net]]
-        set pin($net) [list [expr {$px - 0.145}] [expr {$y - $pin_w / 2.0}] \
-            [expr {$px + 0.145}] [expr {$y + $pin_w / 2.0}]]
+        if {$fingers == 1} {
+            set px [ulrec::geometry::nearest_column $x $width]
+            set pin($net) [list [expr {$px - 0.145}] [expr {$y - $pin_w / 2.0}] \
+                [expr {$px + 0.145}] [expr {$y + $pin_w / 2.0}]]
+        } else {
+            set px [landing_column $name $outer $pwr $width]
+            set pin($net) [list [expr {$px - $pin_w / 2.0}] [expr {$y - 0.145}] \
+                [expr {$px + $pin_w / 2.0}] [expr {$y + 0.145}]]
+            ulrec::layout::rect via1 $net [expr {$px - 0.10}] [expr {$y - 0.10}] [expr {$px + 0.10}] [expr {$y + 0.10}]
+            ulrec::layout::rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+            ulrec::layout::rect m2 $net [expr {min($px, $x) - 0.145}] [expr {$y - 0.105}] \
+                [expr {max($px, $x) + 0.145}] [expr {$y + 0.105}]
+        }
         ulrec::layout::rect m1 $net {*}$pin($net)
     }
 
@@ -214,12 +343,12 @@ proc ulrec::stage::inverter {name family sizes} {
 # MPFAL: the latch sources meet at X, which a diode-connected NMOS beyond the
 # strip ties to VSS.  X crosses the strip on Metal2, since both crossover
 # levels above the strip are taken.
-proc ulrec::stage::diode {xs x_last span w} {
+proc ulrec::stage::diode {xs x_last latch_span span} {
     set c6 [expr {$x_last + 0.51}]
     set c7 [expr {$c6 + 0.51}]
     set gate [expr {$c6 + 0.255}]
     lassign $span low high
-    ulrec::layout::mos nmos $c6 $low $w pitch 0.51
+    ulrec::layout::mos nmos $c6 $low [expr {$high - $low}] pitch 0.51
     pad X $c6 $span
     pad VSS $c7 $span
     ulrec::layout::wire VSS $c7 [expr {$low + 0.07}] $c7 0.0
@@ -232,6 +361,7 @@ proc ulrec::stage::diode {xs x_last span w} {
     ulrec::layout::poly [expr {$gate - 0.065}] $high [expr {$gate + 0.065}] [expr {$y + 0.15}]
 
     # Metal2 strap from the latch sources to the diode
+    lassign $latch_span low high
     set y [expr {($low + $high) / 2.0}]
     # the landing at the latch sources reaches down to the Metal1 minimum area
     foreach {x low} [list $xs [expr {$y - 0.21}] $c6 [expr {$y - 0.105}]] {

@@ -19,6 +19,7 @@ namespace eval ulrec::template {
         signal_low      0.44 \
         signal_high     3.34 \
         wire_width      0.16 \
+        m1_space        0.18 \
         pin_width       0.21 \
         pin_length      0.29 \
         nwell_bottom    1.75 \
@@ -36,16 +37,22 @@ namespace eval ulrec::template {
         tap_spacing_max 38.0 \
         stage_placement {
             pfal {
-                four  {type nmos anchor 0.48 dir 1 near 1.00 far 1.34 riser 0.26}
-                two   {type pmos anchor 2.06 dir 1 near 2.58 far 3.02 riser 0.16}
-                pins  {Y 2 Y_N 7}
+                four  {type nmos anchor 0.48 dir 1 cross 0}
+                two   {type pmos anchor 2.06 dir 1 cross 1 near 2.88 far 3.22 riser 0.16 near_dx 0.43 far_dx 0.14}
+                pins  {Y 2 Y_N 2}
                 input {width 0.21 low 2.45 high 3.085 cut 2.62}
             }
             ipfal {
-                four  {type pmos anchor 3.30 dir -1 near 2.52 far 2.10 riser 0.26}
-                two   {type nmos anchor 1.38 dir -1 near 0.86 far 0.52 riser 0.16}
-                pins  {Y 6 Y_N 5}
+                four  {type pmos anchor 3.30 dir -1 cross 1 near 2.48 far 2.14 riser 0.26 near_dx 0.44 far_dx 0.44}
+                two   {type nmos anchor 1.44 dir -1 cross 0}
+                pins  {Y 7 Y_N 7}
                 input {width 0.21 low 0.44 high 0.99 cut 0.60}
+            }
+            mpfal {
+                four  {type nmos anchor 0.48 dir 1 cross 1 near 1.00 far 1.34 riser 0.26 near_dx 0.43 far_dx 0.14}
+                two   {type pmos anchor 2.06 dir 1 cross 1 near 2.58 far 3.02 riser 0.16 near_dx 0.43 far_dx 0.14}
+                pins  {Y 2 Y_N 7}
+                input {width 0.21 low 2.45 high 3.085 cut 2.62}
             }
         } \
     ]

@@ -3,12 +3,19 @@
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require ulrec
 
-set sizes {sites 7 x0 0.47 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.3 w_two 0.3}
+set sizes {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.3 w_two 0.3}
+set wide {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6}
 set calls [list \
     missing   [list ulrec::stage::inverter case_cell_1 pfal [dict remove $sizes w_eval]] \
     garbled   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes w_two 0.3u]] \
     family    [list ulrec::stage::inverter case_cell_1 qfal $sizes] \
     sites     [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes sites 0]] \
+    fingers   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes fingers 3]] \
+    nofinger  [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes fingers 0]] \
+    latch     [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes w_latch 0.455]] \
+    strap     [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $sizes fingers 2 w_eval 0.57]] \
+    edge      [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.125]] \
+    landing   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.37]] \
     diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
     notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
     device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \

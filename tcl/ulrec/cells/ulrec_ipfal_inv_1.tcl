@@ -1,4 +1,4 @@
 ulrec::stage::inverter ulrec_ipfal_inv_1 ipfal {
-    sites 6 x0 0.35 pitch_eval 0.51 pitch_latch 0.57
-    w_eval 0.6 w_latch 0.3 w_two 0.3
+    sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72
+    w_eval 1.2 w_latch 0.6 w_two 0.6
 }

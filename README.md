@@ -21,7 +21,7 @@ there. `make` writes every layout, view and bench deck into `build/`;
 committed ones in `lef/`, `verilog/` and `benches/`. CI runs `.ci/run`, which
 calls the same two steps, prints the open items of `signoff/pending` and the
 wall time of each stage, with that of signoff's spec check, which runs the 36
-chain benches.
+chain benches and the 6 runs of the threshold bench.
 
 ## Tools
 
@@ -46,7 +46,7 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
-| `benches/` | chain bench decks, written by `tcl/write_views.tcl` (see `doc/chain.md`) |
+| `benches/` | chain bench decks, written by `tcl/write_views.tcl` (see `doc/chain.md`), and the threshold bench `threshold.sp`, written by hand (see `doc/cells/inverters.md`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
-| `doc/` | row template, cell sizes, the chain bench and its results, and the design review table |
+| `doc/` | row template, cell sizes, the chain bench and its results, the inverters' redesign for the slow corner (`doc/cells/`), and the design review table |

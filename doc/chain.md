@@ -89,10 +89,62 @@ ngspice's own `meas` statements. `tests/crosscheck.test` runs both through
 10, and errors and hold levels at ss, 125 C, fanout 10. Errors must agree
 exactly, the other figures within 3 % plus 0.001 fJ or 0.2 percentage points.
 
-## Results on the cells as drawn
+## Results
+
+From the signoff run of `make test` on the redesigned PFAL and IPFAL (nine sites) and MPFAL with
+its 0.55 um diode (eight sites), at 100 MHz; doc/cells/inverters.md gives the
+redesign and its attempts. Energy is in fJ a cycle; "first wrong" is the first
+stage whose errors are not 0.
+
+| family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | energy_fj | energy_pwr_fj | first wrong |
+|---|---|---|---|---|---|---|---|---|---|
+| PFAL | tt | -40 | 1 | 0 | 100.1 | 0.05 | 1.01 | 1.01 |  |
+| PFAL | tt | -40 | 10 | 0 | 101.4 | 0.46 | 5.40 | -13.60 |  |
+| PFAL | tt | 27 | 1 | 0 | 100.1 | 0.05 | 0.87 | 0.87 |  |
+| PFAL | tt | 27 | 10 | 0 | 101.9 | 0.51 | 5.28 | -14.12 |  |
+| PFAL | tt | 125 | 1 | 0 | 100.2 | 0.06 | 0.74 | 0.74 |  |
+| PFAL | tt | 125 | 10 | 0 | 102.1 | 0.63 | 5.29 | -14.85 |  |
+| PFAL | ss | -40 | 1 | 0 | 99.1 | 0.20 | 1.94 | 1.94 |  |
+| PFAL | ss | -40 | 10 | 0 | 100.8 | 0.69 | 7.01 | -6.71 |  |
+| PFAL | ss | 27 | 1 | 0 | 100.1 | 0.12 | 1.46 | 1.46 |  |
+| PFAL | ss | 27 | 10 | 0 | 101.5 | 0.88 | 6.33 | -7.77 |  |
+| PFAL | ss | 125 | 1 | 0 | 100.1 | 0.08 | 0.97 | 0.97 |  |
+| PFAL | ss | 125 | 10 | 0 | 101.9 | 0.81 | 5.60 | -9.13 |  |
+| IPFAL | tt | -40 | 1 | 0 | 100.0 | 0.14 | 0.98 | -1.17 |  |
+| IPFAL | tt | -40 | 10 | 0 | 100.6 | 1.35 | 4.72 | -21.09 |  |
+| IPFAL | tt | 27 | 1 | 0 | 100.1 | 0.15 | 0.84 | -1.10 |  |
+| IPFAL | tt | 27 | 10 | 0 | 100.9 | 1.47 | 4.59 | -21.30 |  |
+| IPFAL | tt | 125 | 1 | 0 | 100.1 | 0.16 | 0.74 | -0.96 |  |
+| IPFAL | tt | 125 | 10 | 0 | 101.0 | 1.61 | 4.77 | -21.65 |  |
+| IPFAL | ss | -40 | 1 | 0 | 99.8 | 2.42 | 1.91 | -0.33 |  |
+| IPFAL | ss | -40 | 10 | 0 | 100.6 | 1.79 | 6.31 | -14.56 |  |
+| IPFAL | ss | 27 | 1 | 0 | 100.0 | 0.34 | 1.44 | -0.60 |  |
+| IPFAL | ss | 27 | 10 | 0 | 100.7 | 2.07 | 5.48 | -15.16 |  |
+| IPFAL | ss | 125 | 1 | 0 | 100.1 | 0.20 | 0.95 | -0.79 |  |
+| IPFAL | ss | 125 | 10 | 0 | 101.0 | 2.05 | 4.97 | -15.66 |  |
+| MPFAL | tt | -40 | 1 | 15 | 35.4 | 100.32 | 1.00 | 1.16 | 1 |
+| MPFAL | tt | -40 | 10 | 15 | 15.4 | 102.60 | 4.49 | 0.37 | 1 |
+| MPFAL | tt | 27 | 1 | 0 | 87.5 | 51.45 | 1.11 | 1.18 | 1 |
+| MPFAL | tt | 27 | 10 | 0 | 93.3 | 42.11 | 5.06 | -0.73 | 1 |
+| MPFAL | tt | 125 | 1 | 0 | 100.0 | 32.77 | 0.96 | 1.00 |  |
+| MPFAL | tt | 125 | 10 | 0 | 100.9 | 35.58 | 4.14 | -2.47 |  |
+| MPFAL | ss | -40 | 1 | 15 | 32.9 | 101.39 | 1.11 | 1.23 | 1 |
+| MPFAL | ss | -40 | 10 | 15 | 15.1 | 106.40 | 5.24 | 3.10 | 1 |
+| MPFAL | ss | 27 | 1 | 15 | 32.9 | 100.74 | 0.98 | 1.11 | 1 |
+| MPFAL | ss | 27 | 10 | 15 | 13.4 | 104.30 | 4.93 | 2.37 | 1 |
+| MPFAL | ss | 125 | 1 | 15 | 33.8 | 100.65 | 1.03 | 1.03 | 1 |
+| MPFAL | ss | 125 | 10 | 15 | 16.7 | 107.97 | 4.97 | 0.92 | 1 |
+
+PFAL and IPFAL keep every errors and hold row at both corners, three
+temperatures and both fanouts. MPFAL holds its data only at tt, 27 and 125 C.
+At fanout 10 the redesigned cells cost about twice the energy of the first
+ones, because each load's evaluation gates are wider.
+
+## Results on the first cells
 
 From `signoff run signoff/ulrec.toml` in `.ci/run` on a clean clone, on the
-six-site PFAL and IPFAL and the eight-site MPFAL inverters, at 100 MHz. Three
+first six-site PFAL and IPFAL and the eight-site MPFAL inverters with a
+0.30 um diode, at 100 MHz. Three
 runs on these cells printed identical figures. Energy is in fJ a cycle; "first wrong"
 is the first stage whose errors are not 0.
 

@@ -59,64 +59,79 @@ row of abutted cells can give.
 All three families share one generator (`tcl/ulrec/stage.tcl`). The latch is a
 pair of cross-coupled inverters whose gates run as two poly lines from one half
 of the cell to the other, under the PWR line. One half holds a strip of four
-devices, the other a strip of two:
+devices, the other a strip of two. In PFAL and IPFAL each evaluation device
+has two fingers, so the strip of four has seven contacts:
 
-| contact or gate | c1 | A_N gate | c2 | Y_N gate | c3 | Y gate | c4 | A gate | c5 |
-|---|---|---|---|---|---|---|---|---|---|
-| strip of four | PWR | evaluation | Y | latch | source | latch | Y_N | evaluation | PWR |
-| strip of two | | | Y | latch | PWR | latch | Y_N | | |
+| contact or gate | e0 | A_N | e1 | A_N | c2 | Y_N | c3 | Y | c4 | A | e5 | A | e6 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| strip of four | Y | evaluation | PWR | evaluation | Y | latch | source | latch | Y_N | evaluation | PWR | evaluation | Y_N |
+| strip of two | | | | | Y | latch | PWR | latch | Y_N | | | | |
 
 The source contact is VSS in PFAL, VDD in IPFAL and node X in MPFAL. PFAL and
-MPFAL put the strip of four in the NMOS half and IPFAL in the PMOS half. Each
-latch output has to reach the gate beside the other output, so each half has
-two crossover wires, one above the other; the evaluation drains reach the PWR
-line at the ends of the strip. The input gates also cross under the PWR line
-and take their pins in the other half, on the first and last Metal2 columns,
-in pads 0.21 wide that land a Via1 on track 7 (PFAL, MPFAL) or track 2 (IPFAL).
+MPFAL put the strip of four in the NMOS half and IPFAL in the PMOS half. MPFAL
+keeps one finger per evaluation device, so its strip of four is e1 to e5 of
+the table.
 
-| pin | PFAL and MPFAL | IPFAL |
-|---|---|---|
-| A_N, A | track 7, first and last column | track 2, first and last column |
-| Y | track 2, over its contact in the NMOS half | track 6, over its contact in the PMOS half |
-| Y_N | track 7, on the far crossover of the PMOS half | track 5, on the far crossover of the PMOS half |
+Each latch output has to reach the gate beside the other output, so a strip
+that makes the cross-coupling needs two crossover wires, one above the other.
+In PFAL and IPFAL only the PMOS half does that. The NMOS outputs at c2 and c4
+reach the PMOS half on Metal2, straight up across the PWR line, and the latch
+gates are plain poly lines in the NMOS half. That leaves the NMOS latch free to
+grow to the full height of its region, where the crossovers and the PWR line
+would otherwise hold it to 0.30 (PFAL) or 0.36 (IPFAL). MPFAL keeps crossovers
+in both halves.
+
+The evaluation drains reach the PWR line from e1 and e5. The outer output
+contacts e0 and e6 lie beyond those risers, so a Metal2 strap on the pin track
+joins each of them to c2 or c4, and the output pin is the Via1 landing at the
+outer end of the strap. Both fingers of an input gate meet on the poly line
+under the PWR line, which carries the input to its pin in the other half, on
+the first and last Metal2 column, in a pad 0.21 wide that lands a Via1 on
+track 7 (PFAL, MPFAL) or track 2 (IPFAL).
+
+| pin | PFAL | IPFAL | MPFAL |
+|---|---|---|---|
+| A_N, A | track 7, first and last column | track 2, first and last column | track 7, first and last column |
+| Y | track 2, column nearest e0 | track 7, column nearest e0 | track 2, over its contact in the NMOS half |
+| Y_N | track 2, column nearest e6 | track 7, column nearest e6 | track 7, on the far crossover of the PMOS half |
+
+The generator stops with a message when a size breaks one of its own rules.
+An evaluation device has one or two fingers, and every contact pad lies inside
+the cell. An output landing stands upright on its column (0.21 across, 0.29
+along), touches the outer pad and keeps 0.18 from the pad of the PWR contact
+beside it. The latch of the strip of four is
+never taller than its evaluation devices, because the input gate next to c2 or
+c4 would come within Gat.d (0.07) of a taller latch diffusion. With two
+fingers, the evaluation devices reach at least 0.145 + 0.07 past the strap
+track, so that the Via1 on every output contact keeps its Metal1 end cap.
 
 MPFAL adds the diode NMOS from X to VSS beyond the strip of four. X crosses the
 strip on Metal2, because both crossover levels above the strip are in use; the
-LEF blocks that Metal2 as an obstruction.
+LEF blocks that Metal2 as an obstruction. The Metal2 straps and links of PFAL
+and IPFAL belong to the output pins in the LEF, so the router may land on them.
 
 ## Cells
 
 | cell | sites | width | area (um2) | against sg13g2_inv_1 (5.44 um2) |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 6 | 2.88 | 10.89 | 2.00 |
-| ulrec_ipfal_inv_1 | 6 | 2.88 | 10.89 | 2.00 |
+| ulrec_pfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
+| ulrec_ipfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
 | ulrec_mpfal_inv_1 | 8 | 3.84 | 14.52 | 2.67 |
 | ulrec_tap_1 | 3 | 1.44 | 5.44 | 1.00 |
 
 Areas are the cells' boundaries, as the kit's 5.44 um2 of sg13g2_inv_1 is.
-PFAL and IPFAL meet the specification's stretch of twice sg13g2_inv_1
-(10.89 um2) with 0.004 um2 to spare; MPFAL misses it.
+None of the three inverters meets the specification's stretch of twice
+sg13g2_inv_1 (10.89 um2). PFAL and IPFAL did at 6 sites until the chain bench
+showed that they lose their data at ss, 1.08 V, -40 and 27 C; doc/cells/inverters.md
+gives the cause and the redesign.
 
 Device widths, in um, at L = 0.13:
 
 | cell | evaluation | latch, strip of four | latch, strip of two | diode |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 0.45 NMOS | 0.30 NMOS | 0.30 PMOS | |
-| ulrec_ipfal_inv_1 | 0.60 PMOS | 0.30 PMOS | 0.30 NMOS | |
-| ulrec_mpfal_inv_1 | 0.45 NMOS | 0.30 NMOS | 0.30 PMOS | 0.30 NMOS |
-
-The latch devices are 0.30, the smallest width that takes a single contact
-without a dogbone. The evaluation devices are the smallest that kept a
-schematic five-stage chain free of errors at ss, 1.08 V and -40 C: a sweep of
-0.30, 0.45, 0.60 and 0.80 um at tt and ss, -40, 27 and 125 C and fanout 1 and
-10 (156 transient runs at 100 MHz over 16 pseudo-random bits, made while the
-cells were drawn and not kept in the repository) failed PFAL at 0.30 and IPFAL
-at 0.30 and 0.45, each with 8 wrong holds in 16 at ss and -40 C. In every
-failing run the wrong value entered at stage 1, which ideal sources drive
-from exactly 0 V; the chain bench will show how much of that margin a stage
-driven by another stage needs. A wider latch PMOS (0.50) in PFAL broke the same
-corner, so it stays at 0.30. The same sweep found no width at which MPFAL works
-at ss and -40 or 27 C; it is drawn with PFAL's sizes and its misses are listed.
+| ulrec_pfal_inv_1 | 1.50 NMOS (2 x 0.75) | 0.60 NMOS | 0.60 PMOS | |
+| ulrec_ipfal_inv_1 | 2.40 PMOS (2 x 1.20) | 0.60 PMOS | 0.60 NMOS | |
+| ulrec_mpfal_inv_1 | 0.45 NMOS | 0.30 NMOS | 0.30 PMOS | 0.55 NMOS |
 
 The circuits are those of "Improving the positive feedback adiabatic logic
 family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
@@ -129,9 +144,10 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | NMOS active | from y = 0.30 | from y = 0.48 | A kit cell in the flipped row below puts its substrate-tie pSD band up to y = 0.18 in our cell, and pSD.j asks 0.30 from pSD to an NFET gate. |
 | PMOS active | up to y = 3.48 | up to y = 3.30 | Magic grows pSD 0.30 round a PMOS gate, and pSD has to stop at 3.60, where the kit's N+ well-tie strip starts. |
 | pSD | over P+ active and the tie strip | two full-width bands in every cell | A kit cell's band that ends beside our cell otherwise leaves a notch (pSD.b, 0.31) or an island under 0.25 um2 (pSD.k). |
-| crossover wires | on tracks 2, 3, 5, 6, 7 | two levels per half, partly between tracks (y = 1.00 and 1.34 over NMOS, 2.58 and 3.02 over PMOS in PFAL; 0.52 and 0.86 in IPFAL) | The cross-coupled pair needs two wire levels in each half, with cuts 0.14 from active; pins stay on the pin tracks. |
-| PWR line | 0.26 wide | 0.21 wide over 1.57 um of PFAL and MPFAL (x = 0.69 to 2.26), from below | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. Counted in squares, it adds 13% to the line's resistance inside a PFAL cell and 10% inside an MPFAL cell. |
-| width | estimated on tracks 2 and 3 | 6 sites for PFAL and IPFAL, 8 for MPFAL | As estimated, once the latch pitch is 0.57, the input pads are 0.21 wide and PFAL's Y_N lands in the PMOS half. MPFAL adds its diode beyond the strip. |
+| crossover wires | on tracks 2, 3, 5, 6, 7 | two levels, partly between tracks, in the PMOS half of PFAL (y = 2.88 and 3.22) and IPFAL (y = 2.48 and 2.14), and in both halves of MPFAL (y = 1.00 and 1.34 over NMOS, 2.58 and 3.02 over PMOS) | The cross-coupled pair needs two wire levels, with cuts 0.14 from active; pins stay on the pin tracks. |
+| latch outputs across the PWR line | poly gates only, no Metal2 | in PFAL and IPFAL, Metal2 from the NMOS outputs up to the PMOS half, and Metal2 straps on the pin track to the outer evaluation contacts | Crossovers in the NMOS half hold its latch to 0.30 or 0.36, and neither cell keeps its data at ss, -40 C with so weak a latch (doc/cells/inverters.md). Two fingers per evaluation device put a PWR riser between the output contacts. The Metal2 lies on the columns of c2, c4 and the output landings, and the router sees it as output pin metal. |
+| PWR line | 0.26 wide | 0.21 wide over 1.57 um of MPFAL (x = 0.69 to 2.26), from below; full width in PFAL and IPFAL | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. Counted in squares, it adds 10% to the line's resistance inside an MPFAL cell. |
+| width | estimated on tracks 2 and 3 | 9 sites for PFAL and IPFAL, 8 for MPFAL | Two fingers per evaluation device at a pitch of 0.52 and a latch pitch of 0.72. The latch pitch keeps IPFAL's crossover cuts 0.18 from its tall evaluation contacts, and with x0 = 0.40 it puts c2, c4 and both output landings of either cell on Metal2 columns (0.48, 1.44, 2.88, 3.84), so that columns 1.92 and 2.40 stay free. MPFAL adds its diode beyond the strip. |
 | MPFAL node X | Metal1 | Metal2 across the strip of four | See Stage layout. |
 | ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
 | input pins | on the pin tracks | pads 0.21 wide, from y = 2.45 to 3.085 (PFAL, MPFAL) or 0.44 to 0.99 (IPFAL) | A pad 0.21 wide has to be that long to reach the Metal1 minimum area; the Via1 landing sits on track 7 or track 2 inside it. |
