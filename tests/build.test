@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -47,6 +47,7 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {strap: stage: case_cell_1 evaluation devices 0.57 are too short for the output strap, which needs 0.575} \
     {edge: stage: case_cell_1 has a contact pad at 0.125 that reaches past the cell edge} \
     {landing: stage: case_cell_1 output landing at 0.480 comes 0.175 from the PWR pad beside it} \
+    {miss: stage: case_cell_1 output landing at 0.480 misses its contact at 0.72} \
     {diagonal: layout: wire Y is neither horizontal nor vertical} \
     {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
     {device: layout: mos takes nmos or pmos, not jfet} \

@@ -84,12 +84,6 @@ proc ulrec::stage::crossover {half xl xr pitch spans nets} {
     return [list [expr {$cx - 0.13}] [expr {$xr + 0.08}]]
 }
 
-# Via1 with its Metal1 and Metal2 landings, centred at x y
-proc ulrec::stage::via {net x y} {
-    ulrec::layout::rect m1 $net [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    ulrec::layout::rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
-
 # Metal2 column of an output landing beside the outer evaluation contact: the
 # landing, upright on the column, has to touch the outer pad and keep Metal1
 # spacing from the pad of the PWR contact next to it

@@ -16,6 +16,7 @@ set calls [list \
     strap     [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $sizes fingers 2 w_eval 0.57]] \
     edge      [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.125]] \
     landing   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.37]] \
+    miss      [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.72 sites 10]] \
     diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
     notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
     device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \

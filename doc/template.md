@@ -21,7 +21,7 @@ them from there. Coordinates are in um from the cell's lower left corner.
 |---|---|
 | site | CoreSite, 0.48 x 3.78; cell widths are multiples of 0.48 |
 | VSS, VDD rails | Metal1, 0.44 wide, centred on the bottom and top edges |
-| PWR line | Metal1, 0.26 wide, centred on track 4 (y = 1.68), full cell width; narrowed in PFAL and MPFAL (see Changes from the plan) |
+| PWR line | Metal1, 0.26 wide, centred on track 4 (y = 1.68), full cell width; narrowed in MPFAL (see Changes from the plan) |
 | PWR vias | a Via1 centred at y = 1.68 wherever the line is 0.26 wide; inside a narrowed span, centred at y = 1.705 |
 | Metal1 tracks | pitch 0.42 from y = 0 |
 | pin tracks | 2, 3, 5, 6 and 7 (y = 0.84, 1.26, 2.10, 2.52, 2.94) |
