@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -48,6 +48,8 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {edge: stage: case_cell_1 has a contact pad at 0.125 that reaches past the cell edge} \
     {landing: stage: case_cell_1 output landing at 0.480 comes 0.175 from the PWR pad beside it} \
     {miss: stage: case_cell_1 output landing at 0.480 misses its contact at 0.72} \
+    {link: stage: case_cell_1 strip of two 0.425 is too short for the Via1 of its Metal2 link, which needs 0.43} \
+    {nocross: stage: the placement of pfal has no crossovers} \
     {diagonal: layout: wire Y is neither horizontal nor vertical} \
     {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
     {device: layout: mos takes nmos or pmos, not jfet} \

@@ -139,6 +139,24 @@ proc ulrec::stage::inverter {name family sizes} {
         }
     }
 
+    # Without crossovers in a strip its outputs reach the other strip on
+    # Metal2, through a Via1 at the middle of each latch pad (or the strap's
+    # Via1 with two fingers), which needs 0.29 of pad and 0.07 of diffusion
+    # beyond it on either side.
+    set links [expr {![dict get $four cross] || ![dict get $two cross]}]
+    if {![dict get $four cross] && ![dict get $two cross]} {
+        error "stage: the placement of $family has no crossovers"
+    }
+    if {$links} {
+        set pads [list "strip of two" $w_two]
+        if {$fingers == 1} { lappend pads latch $w_latch }
+        foreach {what w} $pads {
+            if {$w < 0.43 - 1e-6} {
+                error "stage: $name $what $w is too short for the Via1 of its Metal2 link, which needs 0.43"
+            }
+        }
+    }
+
     ulrec::layout::begin $name $sites
     set width [ulrec::geometry::cell_width $sites]
     set height [ulrec::template::get height]
@@ -242,7 +260,7 @@ proc ulrec::stage::inverter {name family sizes} {
     # A strip without crossovers reaches the other half's outputs on Metal2,
     # which leaves its latch free to grow.  With two fingers the link starts
     # at the via of the output strap in the strip of four.
-    if {![dict get $four cross] || ![dict get $two cross]} {
+    if {$links} {
         set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
         set y4 [expr {$fingers == 2 ? $strap_y : ([lindex $latch_span 0] + [lindex $latch_span 1]) / 2.0}]
         set y2 [expr {([lindex $two_span 0] + [lindex $two_span 1]) / 2.0}]

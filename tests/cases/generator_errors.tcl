@@ -3,7 +3,7 @@
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require ulrec
 
-set sizes {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.3 w_two 0.3}
+set sizes {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.45 w_two 0.45}
 set wide {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6}
 set calls [list \
     missing   [list ulrec::stage::inverter case_cell_1 pfal [dict remove $sizes w_eval]] \
@@ -17,6 +17,13 @@ set calls [list \
     edge      [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.125]] \
     landing   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.37]] \
     miss      [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.72 sites 10]] \
+    link      [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $wide w_eval 1.2 w_two 0.425]] \
+    nocross   [list apply {{sizes} {
+        set saved [ulrec::template::get stage_placement]
+        dict set ulrec::template::values stage_placement pfal two cross 0
+        set status [catch {ulrec::stage::inverter case_cell_1 pfal $sizes} message]
+        dict set ulrec::template::values stage_placement $saved
+        return -code $status $message }} $wide] \
     diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
     notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
     device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \

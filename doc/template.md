@@ -103,7 +103,9 @@ beside it. The latch of the strip of four is
 never taller than its evaluation devices, because the input gate next to c2 or
 c4 would come within Gat.d (0.07) of a taller latch diffusion. With two
 fingers, the evaluation devices reach at least 0.145 + 0.07 past the strap
-track, so that the Via1 on every output contact keeps its Metal1 end cap.
+track, so that the Via1 on every output contact keeps its Metal1 end cap. For
+the same reason a latch pad that carries a Metal2 link is at least 0.43 tall,
+and at least one strip of a placement makes the cross-coupling.
 
 MPFAL adds the diode NMOS from X to VSS beyond the strip of four. X crosses the
 strip on Metal2, because both crossover levels above the strip are in use; the
