@@ -137,9 +137,10 @@ stage whose errors are not 0.
 
 PFAL and IPFAL keep every errors and hold row at both corners, three
 temperatures and both fanouts. MPFAL's stage 3 holds its data only at tt, 27
-and 125 C. The same figures came from `.ci/run` on a clean clone of that tree,
-where on two cores (`taskset -c 0,1`) signoff's spec check took 473 s for the
-36 chain runs and the threshold bench, and the whole of `.ci/run` 573 s.
+and 125 C. The same figures came from two runs of `.ci/run` on clean clones of these
+cells, where on two cores (`taskset -c 0,1`) signoff's spec check took 413 and
+473 s for the 36 chain runs and the threshold bench, and the whole of
+`.ci/run` 496 and 573 s.
 At fanout 10 the redesigned cells cost about twice the energy of the first
 ones, because each load's evaluation gates are wider.
 
