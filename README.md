@@ -46,7 +46,7 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
-| `benches/` | chain bench decks, written by `tcl/write_views.tcl` (see `doc/chain.md`), and the threshold bench `threshold.sp`, written by hand (see `doc/cells/inverters.md`) |
+| `benches/` | chain bench decks, written by `tcl/write_views.tcl` (see `doc/chain.md`), and the threshold bench `threshold.sp`, kept as a plain deck (see `doc/cells/inverters.md`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
 | `doc/` | row template, cell sizes, the chain bench and its results, the inverters' redesign for the slow corner (`doc/cells/`), and the design review table |
