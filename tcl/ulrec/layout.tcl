@@ -93,6 +93,11 @@ proc ulrec::layout::rect {layer net x1 y1 x2 y2} {
     }
 }
 
+# Via1 cut centred at x y, recorded on both metals
+proc ulrec::layout::via1 {net x y} {
+    rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
 # Wire of the given width along x or y, centred on the line between two points
 proc ulrec::layout::wire {net x1 y1 x2 y2 {width 0}} {
     if {$width == 0} { set width [t wire_width] }

@@ -130,8 +130,8 @@ proc ulrec::stage::inverter {name family sizes} {
     }
 
     # the output strap lands a Via1 on every output contact of the strip of four
+    set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
     if {$fingers == 2} {
-        set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
         set need [expr {abs($strap_y - [dict get $four anchor]) + 0.145 + 0.07}]
         if {$w_eval < $need - 1e-6} {
             error [format "stage: %s evaluation devices %s are too short for the output strap, which needs %.3f" \
@@ -261,13 +261,11 @@ proc ulrec::stage::inverter {name family sizes} {
     # which leaves its latch free to grow.  With two fingers the link starts
     # at the via of the output strap in the strip of four.
     if {$links} {
-        set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
         set y4 [expr {$fingers == 2 ? $strap_y : ([lindex $latch_span 0] + [lindex $latch_span 1]) / 2.0}]
         set y2 [expr {([lindex $two_span 0] + [lindex $two_span 1]) / 2.0}]
         foreach {net x} [list Y $c2 Y_N $c4] {
             foreach y [expr {$fingers == 2 ? $y2 : [list $y4 $y2]}] {
-                ulrec::layout::rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] \
-                    [expr {$x + 0.10}] [expr {$y + 0.10}]
+                ulrec::layout::via1 $net $x $y
             }
             ulrec::layout::rect m2 $net [expr {$x - 0.105}] [expr {min($y4, $y2) - 0.145}] \
                 [expr {$x + 0.105}] [expr {max($y4, $y2) + 0.145}]
@@ -333,8 +331,8 @@ proc ulrec::stage::inverter {name family sizes} {
             set px [landing_column $name $outer $pwr $width]
             set pin($net) [list [expr {$px - $pin_w / 2.0}] [expr {$y - 0.145}] \
                 [expr {$px + $pin_w / 2.0}] [expr {$y + 0.145}]]
-            ulrec::layout::rect via1 $net [expr {$px - 0.10}] [expr {$y - 0.10}] [expr {$px + 0.10}] [expr {$y + 0.10}]
-            ulrec::layout::rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+            ulrec::layout::via1 $net $px $y
+            ulrec::layout::via1 $net $x $y
             ulrec::layout::rect m2 $net [expr {min($px, $x) - 0.145}] [expr {$y - 0.105}] \
                 [expr {max($px, $x) + 0.145}] [expr {$y + 0.105}]
         }
@@ -378,7 +376,7 @@ proc ulrec::stage::diode {xs x_last latch_span span} {
     # the landing at the latch sources reaches down to the Metal1 minimum area
     foreach {x low} [list $xs [expr {$y - 0.21}] $c6 [expr {$y - 0.105}]] {
         ulrec::layout::rect m1 X [expr {$x - 0.145}] $low [expr {$x + 0.145}] [expr {$y + 0.105}]
-        ulrec::layout::rect via1 X [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+        ulrec::layout::via1 X $x $y
     }
     ulrec::layout::rect m2 X [expr {$xs - 0.145}] [expr {$y - 0.105}] [expr {$c6 + 0.145}] [expr {$y + 0.105}]
     ulrec::layout::net_label X $xs $y
