@@ -6,15 +6,19 @@ endif
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
-CELLS    := ulrec_pfal_inv_1 ulrec_ipfal_inv_1 ulrec_mpfal_inv_1 ulrec_tap_1
+CELLS    := ulrec_pfal_inv_1 ulrec_ipfal_inv_1 ulrec_mpfal_inv_1 ulrec_tap_1 \
+            ulrec_fill_1 ulrec_fill_2 ulrec_fill_4 ulrec_tiehi_1 ulrec_tielo_1
 PACKAGE  := $(wildcard tcl/ulrec/*.tcl)
 CONFIG   := signoff/ulrec.toml
+BLOCK    := showcase
+PYTHON   ?= $(PYTHON_EXE)
+TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 
 # wall time of one stage, printed after it
 STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
 
-.PHONY: all cells views extract unit signoff test study update-views clean
+.PHONY: all cells views block extract unit signoff test study update-views clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -35,6 +39,21 @@ views: $(BUILD)/lef/ulrec.lef
 $(BUILD)/lef/ulrec.lef: $(CELLS:%=$(BUILD)/gds/%.gds) tcl/write_views.tcl $(PACKAGE)
 	tclsh tcl/write_views.tcl $(BUILD)
 
+# the showcase block: placed and routed on the built LEF, streamed with the built cells
+block: $(BUILD)/block/$(BLOCK)/$(BLOCK).gds
+
+$(BUILD)/block/$(BLOCK)/$(BLOCK).gds: blocks/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)/block.tcl \
+		tcl/place_route.tcl scripts/stream_block.py $(BUILD)/lef/ulrec.lef $(PACKAGE)
+	@test -n "$(PYTHON)" || { echo "block: PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	@mkdir -p $(BUILD)/log
+	@ULREC_BLOCK=$(BLOCK) ULREC_BUILD=$(BUILD) ULREC_LEF=$(BUILD)/lef/ulrec.lef \
+		openroad -exit -no_init tcl/place_route.tcl </dev/null >$(BUILD)/log/$(BLOCK).log 2>&1 \
+		|| { tail -5 $(BUILD)/log/$(BLOCK).log; exit 1; }
+	$(PYTHON) scripts/stream_block.py $(BUILD)/block/$(BLOCK)/$(BLOCK).def $@ \
+		$(BUILD)/block/$(BLOCK)/$(BLOCK).png $(TECH_LEF) $(BUILD)/lef/ulrec.lef \
+		$(CELLS:%=$(BUILD)/gds/%.gds)
+	@cat $(BUILD)/block/$(BLOCK)/$(BLOCK).txt
+
 # committed views and decks, compared with the built ones by signoff's rebuilt check
 update-views: views
 	cp $(BUILD)/lef/ulrec.lef lef/ulrec.lef
@@ -54,6 +73,7 @@ test:
 	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
 	$(call STAGE,views,$(MAKE) --no-print-directory views)
 	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
+	$(call STAGE,block,$(MAKE) --no-print-directory block)
 	$(call STAGE,signoff,signoff run $(CONFIG))
 	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec
 

@@ -88,7 +88,11 @@ Findings of the plan review
      - One combined adder block cannot give energy or area per family.
      - blocks/showcase for the routed check, rca4_pfal and rca4_ipfal apart,
        and the static reference adder.
-     - To come (``ulrec-todo:block:*``).
+     - Block part covered: blocks/showcase, placed and routed by
+       ``tcl/place_route.tcl`` with its own PWR0 to PWR3 pins, passes
+       signoff's routed check (DRC and LVS of the block, doc/blocks.md). The
+       adders and the static reference are to come
+       (``ulrec-todo:block:rca4_*``, ``ulrec-todo:block:static_reference``).
 
 Findings of the second review
 -----------------------------

@@ -380,4 +380,224 @@ MACRO ulrec_tap_1
   END VSS
 END ulrec_tap_1
 
+MACRO ulrec_fill_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_fill_1 0 0 ;
+  SIZE 0.48 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 1.55 0.48 1.81 ;
+    END
+  END PWR
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.48 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+END ulrec_fill_1
+
+MACRO ulrec_fill_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_fill_2 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 1.55 0.96 1.81 ;
+    END
+  END PWR
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END ulrec_fill_2
+
+MACRO ulrec_fill_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_fill_4 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 1.55 1.92 1.81 ;
+    END
+  END PWR
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+END ulrec_fill_4
+
+MACRO ulrec_tiehi_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_tiehi_1 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN L_HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.83 2.13 1.09 2.79 ;
+        RECT 0.855 2.375 1.065 2.665 ;
+    END
+  END L_HI
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 1.55 1.44 1.81 ;
+    END
+  END PWR
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+        RECT 0.32 2.13 0.58 2.79 ;
+        RECT 0.37 2.71 0.53 3.86 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+        RECT 0.32 0.55 0.58 0.71 ;
+        RECT 0.37 -0.08 0.53 0.63 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.83 0.55 1.09 0.71 ;
+      RECT 0.88 0.63 1.04 1.18 ;
+      RECT 0.625 1.02 1.04 1.18 ;
+      RECT 0.575 1.02 0.835 1.18 ;
+  END
+END ulrec_tiehi_1
+
+MACRO ulrec_tielo_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_tielo_1 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN L_LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.83 0.55 1.09 1.21 ;
+        RECT 0.855 0.695 1.065 0.985 ;
+    END
+  END L_LO
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 1.55 1.44 1.81 ;
+    END
+  END PWR
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+        RECT 0.32 3.07 0.58 3.23 ;
+        RECT 0.37 3.15 0.53 3.86 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+        RECT 0.32 0.55 0.58 1.21 ;
+        RECT 0.37 -0.08 0.53 0.63 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.83 3.07 1.09 3.23 ;
+      RECT 0.88 2.37 1.04 3.15 ;
+      RECT 0.625 2.37 1.04 2.53 ;
+      RECT 0.575 2.37 0.835 2.53 ;
+  END
+END ulrec_tielo_1
+
 END LIBRARY

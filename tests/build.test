@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -50,6 +50,11 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {miss: stage: case_cell_1 output landing at 0.480 misses its contact at 0.72} \
     {link: stage: case_cell_1 strip of two 0.425 is too short for the Via1 of its Metal2 link, which needs 0.43} \
     {nocross: stage: the placement of pfal has no crossovers} \
+    {tielevel: tie: case_cell_7 has unknown level 'mid'} \
+    {tiemissing: tie: case_cell_7 has no 'w_drive'} \
+    {tieedge: tie: case_cell_7 has a contact pad at 0.125 that reaches past the cell edge} \
+    {tiecolumn: tie: case_cell_7 output contact at 0.97 is off the Metal2 columns} \
+    {tiepin: tie: case_cell_7 output landing at 2.520 lies beyond its contact pad} \
     {diagonal: layout: wire Y is neither horizontal nor vertical} \
     {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
     {device: layout: mos takes nmos or pmos, not jfet} \
@@ -58,7 +63,7 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {region: layout: nmos active 0.480..0.930 of case_cell_5 lies outside the NMOS region 0.600..1.440} \
     {coverage: metal outside the recorded shapes: metal1}]
 
-test build-3b {a stage at the limits of its finger count, latch width, strap and landing is drawn} -body {
+test build-3b {a stage at the limits of its finger count, latch width, strap and landing, and a tie at the limit of its landing, are drawn} -body {
     lassign [magic_run [file join $root tests cases generator_limits.tcl]] status output
     lsearch -inline -regexp [split $output \n] {^limits: }
 } -result {limits: drawn}

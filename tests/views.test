@@ -81,6 +81,15 @@ test verilog-3 {MPFAL has the model of PFAL} -body {
     string map {mpfal pfal} [ulrec::views::verilog_cell ulrec_mpfal_inv_1]
 } -result [ulrec::views::verilog_cell ulrec_pfal_inv_1]
 
+test verilog-4b {a filler has PWR only} -body {
+    ulrec::views::verilog_cell ulrec_fill_2
+} -result "module ulrec_fill_2 (PWR);\n  input PWR;\nendmodule\n"
+
+test verilog-4c {the ties drive their levels and pass PWR through} -body {
+    list [ulrec::views::verilog_cell ulrec_tiehi_1] [ulrec::views::verilog_cell ulrec_tielo_1]
+} -result [list "module ulrec_tiehi_1 (L_HI, PWR);\n  output L_HI;\n  input PWR;\n\n  assign L_HI = 1'b1;\nendmodule\n" \
+    "module ulrec_tielo_1 (L_LO, PWR);\n  output L_LO;\n  input PWR;\n\n  assign L_LO = 1'b0;\nendmodule\n"]
+
 test verilog-4 {the tap has PWR only} -body {
     ulrec::views::verilog_cell ulrec_tap_1
 } -result "module ulrec_tap_1 (PWR);\n  input PWR;\nendmodule\n"
@@ -99,5 +108,5 @@ test verilog-7 {an unknown function fails} -body {
 
 test verilog-8 {every library cell is in the library file once} -body {
     set text [ulrec::views::verilog [ulrec::library::names]]
-    lmap name [ulrec::library::names] { regexp -all "module $name " $text }
-} -result {1 1 1 1}
+    lsort -unique [lmap name [ulrec::library::names] { regexp -all "module $name " $text }]
+} -result 1

@@ -57,3 +57,39 @@ module ulrec_tap_1 (PWR);
   input PWR;
 endmodule
 `endcelldefine
+
+`celldefine
+module ulrec_fill_1 (PWR);
+  input PWR;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_fill_2 (PWR);
+  input PWR;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_fill_4 (PWR);
+  input PWR;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_tiehi_1 (L_HI, PWR);
+  output L_HI;
+  input PWR;
+
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module ulrec_tielo_1 (L_LO, PWR);
+  output L_LO;
+  input PWR;
+
+  assign L_LO = 1'b0;
+endmodule
+`endcelldefine

@@ -6,6 +6,11 @@ namespace eval ulrec::library {
         ulrec_ipfal_inv_1 {kind stage family ipfal function inv} \
         ulrec_mpfal_inv_1 {kind stage family mpfal function inv} \
         ulrec_tap_1       {kind tap} \
+        ulrec_fill_1      {kind fill} \
+        ulrec_fill_2      {kind fill} \
+        ulrec_fill_4      {kind fill} \
+        ulrec_tiehi_1     {kind tie level 1} \
+        ulrec_tielo_1     {kind tie level 0} \
     ]
 }
 

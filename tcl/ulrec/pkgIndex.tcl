@@ -6,10 +6,12 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir limits.tcl]
     source [file join $dir measure.tcl]
     source [file join $dir chain.tcl]
+    source [file join $dir block.tcl]
     if {[info commands magic::gencell] ne ""} {
         source [file join $dir layout.tcl]
         source [file join $dir stage.tcl]
         source [file join $dir tap.tcl]
+        source [file join $dir tie.tcl]
     }
     package provide ulrec 0.1
 }} $dir]

@@ -4,6 +4,13 @@
 # diffusion grows, the levels of the two crossover wires and the width of the
 # left node's riser; pins gives the tracks of the Y and Y_N landings,
 # and input the width and span of the input pads and the level of their cut.
+# tie_placement gives, for each tie cell, its diode-connected device with the
+# level of its gate contact, the output device and the track of the pin.
+# In a block, rows follow the phases from the bottom.  The PWR line of each
+# row is strapped on strap_layer, with a via stack at the centre of every tap,
+# and the VDD and VSS stripes run up the first tap of each row at supply_x.
+# pin_layers gives the layers of the block's signal pins, across and along
+# the rows, and signal_layers the router's layers.
 
 namespace eval ulrec::template {
     variable values [dict create \
@@ -35,6 +42,29 @@ namespace eval ulrec::template {
         pwr_notch_width 0.21 \
         gate_length     0.13 \
         tap_spacing_max 38.0 \
+        phases          4 \
+        strap_layer     Metal5 \
+        strap_width     1.0 \
+        strap_via_pitch 20.0 \
+        strap_stack     {Via1_XY_s Via2_YX_s Via3_XY_s Via4_YX} \
+        supply_layer    Metal2 \
+        supply_width    0.2 \
+        supply_via      Via1_XY_s \
+        supply_x        {VDD 0.30 VSS 1.14} \
+        pin_layers      {Metal3 Metal2} \
+        signal_layers   Metal2-Metal4 \
+        tie_placement {
+            hi {
+                diode {type nmos anchor 0.48 dir 1 contact 1.10}
+                drive {type pmos anchor 2.06 dir 1}
+                pin 6
+            }
+            lo {
+                diode {type pmos anchor 3.30 dir -1 contact 2.45}
+                drive {type nmos anchor 0.48 dir 1}
+                pin 2
+            }
+        } \
         stage_placement {
             pfal {
                 four  {type nmos anchor 0.48 dir 1 cross 0}

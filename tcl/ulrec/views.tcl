@@ -144,8 +144,13 @@ proc ulrec::views::verilog_cell {name} {
         stage {
             return [stage_model $name [dict get $cell family] [dict get $cell function]]
         }
-        tap {
+        tap - fill {
             return "module $name (PWR);\n  input PWR;\nendmodule\n"
+        }
+        tie {
+            set level [dict get $cell level]
+            set pin [expr {$level ? "L_HI" : "L_LO"}]
+            return "module $name ($pin, PWR);\n  output $pin;\n  input PWR;\n\n  assign $pin = 1'b$level;\nendmodule\n"
         }
         default {
             error "views: $name has unknown kind '[dict get $cell kind]'"

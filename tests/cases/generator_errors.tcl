@@ -5,6 +5,7 @@ package require ulrec
 
 set sizes {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.45 w_two 0.45}
 set wide {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6}
+set tie {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.80}
 set calls [list \
     missing   [list ulrec::stage::inverter case_cell_1 pfal [dict remove $sizes w_eval]] \
     garbled   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes w_two 0.3u]] \
@@ -24,6 +25,11 @@ set calls [list \
         set status [catch {ulrec::stage::inverter case_cell_1 pfal $sizes} message]
         dict set ulrec::template::values stage_placement $saved
         return -code $status $message }} $wide] \
+    tielevel  [list ulrec::tie::cell case_cell_7 mid $tie] \
+    tiemissing [list ulrec::tie::cell case_cell_7 hi [dict remove $tie w_drive]] \
+    tieedge   [list ulrec::tie::cell case_cell_7 lo [dict replace $tie x0 0.125 pitch 0.835]] \
+    tiecolumn [list ulrec::tie::cell case_cell_7 hi [dict replace $tie x0 0.46]] \
+    tiepin    [list ulrec::tie::cell case_cell_7 hi [dict replace $tie w_drive 0.67]] \
     diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
     notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
     device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \

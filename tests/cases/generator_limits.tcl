@@ -1,4 +1,5 @@
-# Run in magic -dnull: a stage drawn exactly at the size limits of its generator
+# Run in magic -dnull: a stage and a tie drawn exactly at the size limits of
+# their generators
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require ulrec
 
@@ -7,6 +8,7 @@ if {[catch {
         sites 9 x0 0.375 fingers 2 pitch_eval 0.52 pitch_latch 0.72
         w_eval 0.575 w_latch 0.575 w_two 0.43
     }
+    ulrec::tie::cell case_cell_8 hi {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.675}
 } message]} {
     puts "limits: $message"
 } else {

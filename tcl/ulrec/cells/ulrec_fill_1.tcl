@@ -1,0 +1,1 @@
+ulrec::tap::fill ulrec_fill_1 1

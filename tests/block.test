@@ -1,0 +1,146 @@
+# Row, tap and strap arithmetic of the placement script, and the script's
+# refusals of missing or wrong inputs
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+proc place_route {block args} {
+    set status 0
+    if {[catch {exec env ULREC_BLOCK=$block ULREC_BUILD=[file join $::root build test] {*}$args \
+            openroad -exit -no_init [file join $::root tcl place_route.tcl] </dev/null 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status [lsearch -inline -all [split $output \n] {place_route: *}]]
+}
+
+test block-1 {a power clock net gives its phase} -body {
+    ulrec::block::phase_of_net PWR3
+} -result 3
+
+test block-2 {a phase past the last and a supply are no power clock nets} -body {
+    list [catch {ulrec::block::phase_of_net PWR4} a] $a [catch {ulrec::block::phase_of_net VDD} b] $b
+} -result {1 {block: 'PWR4' is no power clock net (PWR0 to PWR3)} 1 {block: 'VDD' is no power clock net (PWR0 to PWR3)}}
+
+test block-3 {rows take the phases in order from the bottom} -body {
+    list [ulrec::block::rows_of_phase 1 8] [ulrec::block::row_phase 6]
+} -result {{1 5} 2}
+
+test block-3b {a block has exactly one row per phase} -body {
+    list [ulrec::block::check_row_count 4] [catch {ulrec::block::check_row_count 8} a] $a \
+        [catch {ulrec::block::check_row_count 3} b] $b
+} -result {4 1 {block: 8 rows; a block has one row per phase, 4} 1 {block: 3 rows; a block has one row per phase, 4}}
+
+test block-4 {instances on the rows of their phases pass} -body {
+    ulrec::block::check_rows {{pfal_1 PWR1 1} {pfal_4 PWR0 0} {ipfal_2 PWR0 4}}
+} -result 3
+
+test block-5 {an instance on a row of another phase is refused} -body {
+    ulrec::block::check_rows {{pfal_1 PWR1 1} {pfal_2 PWR2 3}}
+} -returnCodes error -result {block: pfal_2 of phase 2 (PWR2) sits on row 3 of phase 3}
+
+test block-6 {an instance with nothing on its PWR pin is refused} -body {
+    ulrec::block::check_rows {{fill_1 {} 0}}
+} -returnCodes error -result {block: fill_1 has no net on its PWR pin}
+
+test block-7 {a garbled placement entry is refused} -body {
+    ulrec::block::check_rows {{pfal_1 PWR1}}
+} -returnCodes error -result {block: placement entry 'pfal_1 PWR1' is not {instance net row}}
+
+test block-8 {the via stacks set the tap limit, in either order} -body {
+    list [ulrec::block::tap_limit 38 20] [ulrec::block::tap_limit 20 38] [ulrec::block::tap_limit]
+} -result {20 20 20.0}
+
+test block-9 {a garbled tap limit is refused} -body {
+    ulrec::block::tap_limit 38 20um
+} -returnCodes error -result {block: tap limit '20um' is not a positive distance}
+
+test block-10 {end taps 19.68 um apart need none between them} -body {
+    ulrec::block::tap_sites 44 3 20.0
+} -result {0 41}
+
+test block-11 {end taps 20.16 um apart need one between them} -body {
+    ulrec::block::tap_sites 45 3 20.0
+} -result {0 21 42}
+
+test block-12 {at the latch-up limit: 37.92 um needs no middle tap, 38.40 um one} -body {
+    list [ulrec::block::tap_sites 82 3 38.0] [ulrec::block::tap_sites 83 3 38.0]
+} -result {{0 79} {0 40 80}}
+
+test block-13 {a row too short for two taps and a garbled width are refused} -body {
+    list [catch {ulrec::block::tap_sites 5 3 20.0} a] $a [catch {ulrec::block::tap_sites 4x 3 20.0} b] $b
+} -result {1 {block: a row of 5 sites holds no two taps of 3} 1 {block: '4x' is not a whole number of sites}}
+
+test block-14 {the widest gap is found whichever side it lies on} -body {
+    list [ulrec::block::check_tap_gaps {0 10 30} 3 20.0] [ulrec::block::check_tap_gaps {30 20 0} 3 20.0]
+} -result {9.6 9.6}
+
+test block-15 {a gap just past the limit is refused} -body {
+    ulrec::block::check_tap_gaps {0 42} 3 20.0
+} -returnCodes error -result {block: taps 20.16 um apart, more than 20.00}
+
+test block-16 {overlapping taps are refused} -body {
+    ulrec::block::check_tap_gaps {0 2} 3 20.0
+} -returnCodes error -result {block: taps at sites 0 and 2 overlap}
+
+test block-17 {cells go to their targets in the order of the targets, past the taps} -body {
+    list [ulrec::block::pack_row 64 {0 30 61} 3 {{a 9 20} {b 9 22} {d 9 50}}] \
+        [ulrec::block::pack_row 64 {0 30 61} 3 {{d 9 50} {b 9 22} {a 9 20}}]
+} -result {{{a 20} {b 33} {d 50}} {{a 20} {b 33} {d 50}}}
+
+test block-18 {a row that overflows from its targets is packed from the left} -body {
+    ulrec::block::pack_row 20 {0 17} 3 {{a 5 12} {b 9 12}}
+} -result {{a 3} {b 8}}
+
+test block-19 {a row whose cells do not fit is refused} -body {
+    ulrec::block::pack_row 20 {0 17} 3 {{a 9 10} {b 6 10}}
+} -returnCodes error -result {block: the cells of a row do not fit between its taps in 20 sites}
+
+test block-20 {a garbled cell width is refused} -body {
+    ulrec::block::pack_row 20 {0 17} 3 {{a 1.5 10}}
+} -returnCodes error -result {block: a is '1.5' sites wide}
+
+test block-21 {the PWR line of a flipped row lies mirrored} -body {
+    list [ulrec::block::pwr_offset R0] [ulrec::block::pwr_offset MX]
+} -result {1.680 2.100}
+
+test block-22 {an unknown row orientation is refused} -body {
+    ulrec::block::pwr_offset R90
+} -returnCodes error -result {block: row orientation 'R90' is not R0, MX, MY or R180}
+
+# by hand: 12 um of a 1 um strap at 0.1 ohm, a stack of 80 ohm and 2 um of
+# a 0.26 um line at 0.135 ohm: 1.2 + 80 + 1.0385 ohm
+set sheet {strap_rsq 0.1 strap_width 1.0 line_rsq 0.135 line_width 0.26 stack_r 80.0}
+
+test block-23 {the PWR resistance follows the strap, the nearest stack and the line} -body {
+    format %.4f [lindex [ulrec::block::pwr_resistance {{a 10.0}} {2.0 12.0} 0.0 $sheet] 1]
+} -result 82.2385
+
+test block-24 {the farthest cell is found in either order} -body {
+    list [lindex [ulrec::block::pwr_resistance {{a 10.0} {b 7.0}} {2.0 12.0} 0.0 $sheet] 0] \
+        [lindex [ulrec::block::pwr_resistance {{b 7.0} {a 10.0}} {2.0 12.0} 0.0 $sheet] 0]
+} -result {b b}
+
+test block-25 {a missing sheet figure, a garbled place and a row with no stack fail} -body {
+    list [catch {ulrec::block::pwr_resistance {{a 1.0}} {2.0} 0.0 [dict remove $sheet stack_r]} a] $a \
+        [catch {ulrec::block::pwr_resistance {{a 1.0um}} {2.0} 0.0 $sheet} b] $b \
+        [catch {ulrec::block::pwr_resistance {{a 1.0}} {} 0.0 $sheet} c] $c
+} -result {1 {block: no number for 'stack_r' in the PWR resistance} 1 {block: a is at '1.0um'} 1 {block: a row has no via stack}}
+
+test block-26 {a missing cell LEF stops the script with a message} -body {
+    place_route showcase ULREC_LEF=[file join $cases no_such.lef]
+} -match glob -result {1 {{place_route: no cell LEF at *no_such.lef}}}
+
+test block-27 {a block with no netlist stops the script with a message} -body {
+    place_route nokit_block ULREC_BLOCKS=$cases
+} -match glob -result {1 {{place_route: no netlist at *nokit_block.v}}}
+
+test block-28 {a stage whose PWR pin is on no power clock net stops the script} -body {
+    place_route wrongphase ULREC_BLOCKS=[file join $cases blocks]
+} -result {1 {{place_route: pfal_1: block: 'VDD' is no power clock net (PWR0 to PWR3)}}}
+
+test block-29 {the streaming script fails on a missing DEF} -body {
+    set status [catch {exec $::env(PYTHON_EXE) [file join $root scripts stream_block.py] \
+        [file join $cases no_such.def] [file join $root build test x.gds] [file join $root build test x.png] \
+        [file join $root lef ulrec.lef] [file join $root lef ulrec.lef] [file join $cases no_such.gds] 2>@1} output]
+    list $status [lsearch -inline [split $output \n] {stream_block: *}]
+} -match glob -result {1 {stream_block: no file *no_such.def}}

@@ -10,16 +10,19 @@ with the `signoff` command, and compared with the kit's sg13g2_stdcell.
 
 ```sh
 bash scripts/setup && make    # set up the machine, then build the cells and their views
-make test                     # build, run the unit tests and the sign-off
+make test                     # build, run the unit tests, route the showcase block and sign off
 ```
 
-`PDK_ROOT` must name the folder that holds the kit (`ihp-sg13g2`).
+`PDK_ROOT` must name the folder that holds the kit (`ihp-sg13g2`),
+`FLOW_HOME` the OpenROAD flow with the ihp-sg13g2 platform, and `PYTHON_EXE`
+a Python with KLayout's module.
 `scripts/setup` installs the Debian packages the project uses (make, Tcl,
 tcllib, patch, gawk, git) and checks that the EDA tools and the kit are
 there. `make` writes every layout, view and bench deck into `build/`;
 `make update-views` copies the LEF and Verilog views and the decks over the
-committed ones in `lef/`, `verilog/` and `benches/`. CI runs `.ci/run`, which
-calls the same two steps, prints the open items of `signoff/pending` and the
+committed ones in `lef/`, `verilog/` and `benches/`. `make block` places and
+routes the showcase block and streams its GDS (`doc/blocks.md`). CI runs
+`.ci/run`, which calls the same two steps, prints the open items of `signoff/pending` and the
 wall time of each stage, with that of signoff's spec check, which runs the 36
 chain benches and the 6 runs of the threshold bench.
 
@@ -31,6 +34,8 @@ chain benches and the 6 runs of the threshold bench.
 | tclsh, tcllib | view and bench writers, the chain figures, and the tcltest unit tests in `tests/` |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, spec rows, rebuilt views and planted faults |
 | netgen, klayout, ngspice | run by signoff, ngspice also for the chain benches through `signoff sim` in `tests/crosscheck.test` |
+| openroad | placing and routing the showcase block (`tcl/place_route.tcl`) |
+| KLayout's Python module | streaming the block's GDS and drawing it (`scripts/stream_block.py`) |
 
 `signoff run signoff/ulrec.toml` prints one verdict on its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -42,11 +47,13 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 
 | path | content |
 |---|---|
-| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage and tap generators, LEF and Verilog writers, chain bench and its figures |
+| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, row and tap arithmetic of the block flow |
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
 | `benches/` | chain bench decks, written by `tcl/write_views.tcl` (see `doc/chain.md`), and the threshold bench `threshold.sp`, kept as a plain deck (see `doc/cells/inverters.md`) |
+| `blocks/` | block netlists and floorplans, placed and routed by `tcl/place_route.tcl` |
+| `scripts/` | machine setup, and the KLayout script that streams a block to GDS |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
-| `doc/` | row template, cell sizes, the chain bench and its results, the inverters' redesign for the slow corner (`doc/cells/`), and the design review table |
+| `doc/` | row template, cell sizes, the chain bench and its results, the inverters' redesign for the slow corner (`doc/cells/`), the showcase block (`doc/blocks.md`), and the design review table |

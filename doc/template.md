@@ -54,6 +54,54 @@ ptap1 tie devices: they write the Substrate and nBuLay markers of an isolated
 tie, and nBuLay then needs 1 um to every unrelated N+ active (NBL.e), which no
 row of abutted cells can give.
 
+## Fill and tie cells
+
+A fill cell holds the rails, the NWell and the PWR line and nothing else, so
+that a gap in a row keeps its PWR net whole. `ulrec_fill_1`, `ulrec_fill_2` and
+`ulrec_fill_4` are 1, 2 and 4 sites wide.
+
+The tie cells drive a constant into an unused input or a block output. Their
+output pin reaches the drain of one device and never a gate, so a spike on the
+net that it drives cannot break a gate oxide. In `ulrec_tiehi_1` a
+diode-connected NMOS (0.30) holds node G near VSS, and G turns on the output
+PMOS (0.80) that pulls L_HI to VDD. `ulrec_tielo_1` is its mirror: a
+diode-connected PMOS (0.30) holds G near VDD, and the output NMOS (0.80) pulls
+L_LO to VSS. Both devices share one poly line, which crosses under the PWR
+line; the diode's gate contact sits beside its diffusion (y = 1.10 in the
+tie-high, 2.45 in the tie-low), and the output landing sits on the drain at
+x = 0.96, on track 6 (tie-high) or track 2 (tie-low). The PWR line only passes
+through, so signoff's logic check holds PWR at 0 (`bias` in
+`signoff/ulrec.toml`).
+
+## Rows in a block
+
+A block is a stack of rows in phase order: row k from the bottom carries
+PWR(k mod 4), and OpenROAD flips every second row as usual, which puts the
+PWR line of a flipped row at y = 2.10 above its lower edge. Every instance sits
+on a row of the phase on its PWR pin. The placement script
+(`tcl/place_route.tcl`) reads the phase from that net and stops on any
+instance that ends up elsewhere, taps and fill included.
+
+| item | value |
+|---|---|
+| taps | `ulrec_tap_1` at both ends of each row and between them, centres at most 20 um apart, in the same columns in every row |
+| PWR strap | Metal5, 1.0 wide, centred over the PWR line of each row, from the block's left edge to the right end of the core |
+| via stacks | at the centre of every tap: Via1_XY_s, Via2_YX_s, Via3_XY_s and Via4_YX of the technology LEF, one cut each |
+| PWR pins | PWR0 to PWR3 on Metal5, where each phase's strap meets the left edge |
+| VDD, VSS | followpins on Metal1 over the rails, joined by Metal2 stripes (0.2 wide) up the first tap of each row at x = 0.30 (VDD) and 1.14 (VSS) from the tap's edge, with a Via1 on every rail of their net and the pins at the bottom edge |
+| signal pins | Metal3, on the left and right edges |
+| signal routing | Metal2 to Metal4 |
+| tracks | Metal2 to Metal5 on the site pitch of 0.48 across and 0.42 along, Metal1 on 0.42 |
+
+The via stacks sit on the taps because a tap is the one cell with no Metal2 of
+its own, and their Metal2 to Metal4 pads then keep clear of the inverters'
+Metal2 links and straps. That makes the stacks' pitch, 20 um, the tighter
+limit on the tap spacing; LU.a alone would allow 38 um. A block has one row
+per phase, so each phase has one strap, and the end of that strap at the left
+edge is the phase's pin. A block with more rows would have to join the straps
+of a phase at its edge, which the script does not draw yet, so it stops on a
+floorplan whose row count differs from the phase count.
+
 ## Stage layout
 
 All three families share one generator (`tcl/ulrec/stage.tcl`). The latch is a
@@ -120,6 +168,8 @@ and IPFAL belong to the output pins in the LEF, so the router may land on them.
 | ulrec_ipfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
 | ulrec_mpfal_inv_1 | 8 | 3.84 | 14.52 | 2.67 |
 | ulrec_tap_1 | 3 | 1.44 | 5.44 | 1.00 |
+| ulrec_tiehi_1, ulrec_tielo_1 | 3 | 1.44 | 5.44 | 1.00 |
+| ulrec_fill_1, ulrec_fill_2, ulrec_fill_4 | 1, 2, 4 | 0.48, 0.96, 1.92 | 1.81, 3.63, 7.26 | |
 
 Areas are the cells' boundaries, as the kit's 5.44 um2 of sg13g2_inv_1 is.
 None of the three inverters meets the specification's stretch of twice
@@ -152,4 +202,6 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | width | estimated on tracks 2 and 3 | 9 sites for PFAL and IPFAL, 8 for MPFAL | Two fingers per evaluation device at a pitch of 0.52 and a latch pitch of 0.72. The latch pitch keeps IPFAL's crossover cuts 0.18 from its tall evaluation contacts, and with x0 = 0.40 it puts c2, c4 and both output landings of either cell on Metal2 columns (0.48, 1.44, 2.88, 3.84), so that columns 1.92 and 2.40 stay free. MPFAL adds its diode beyond the strip. |
 | MPFAL node X | Metal1 | Metal2 across the strip of four | See Stage layout. |
 | ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
+| tap spacing in a block | at most 38 um | at most 20 um | The PWR via stacks sit on the taps and must be at most 20 um apart (see Rows in a block). |
+| VDD and VSS in a block | followpins | followpins joined by Metal2 stripes up the first tap column | The rows' rails are separate lines, and the NWells of rows 0 and 1 and of rows 2 and 3 are separate wells; the stripes join them. |
 | input pins | on the pin tracks | pads 0.21 wide, from y = 2.45 to 3.085 (PFAL, MPFAL) or 0.44 to 0.99 (IPFAL) | A pad 0.21 wide has to be that long to reach the Metal1 minimum area; the Via1 landing sits on track 7 or track 2 inside it. |

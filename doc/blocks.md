@@ -1,0 +1,109 @@
+# Blocks
+
+## Showcase block
+
+`blocks/showcase/showcase.v` is the block behind signoff's routed check. It
+holds a five-stage chain of each inverter family and one of each tie cell, so
+with the taps and fill that the placement script adds it uses every row cell of
+the library. Stage k of the PFAL and MPFAL chains runs on phase k mod 4. IPFAL
+evaluates on the falling edge of PWR, so stage k of its chain runs two phases
+later, on phase (k + 2) mod 4. Each stage drives the next one rail to rail
+(Y to A, Y_N to A_N), as in the chain bench.
+
+| row | phase | net | cells |
+|---|---|---|---|
+| 0 | 0 | PWR0 | pfal_4, mpfal_4, ipfal_2, tie_1 (ulrec_tiehi_1) |
+| 1 | 1 | PWR1 | pfal_1, pfal_5, mpfal_1, mpfal_5, ipfal_3 |
+| 2 | 2 | PWR2 | pfal_2, mpfal_2, ipfal_4, tie_0 (ulrec_tielo_1) |
+| 3 | 3 | PWR3 | pfal_3, mpfal_3, ipfal_1, ipfal_5 |
+
+| pin | direction | meaning |
+|---|---|---|
+| pfal_a, pfal_a_n (ipfal_, mpfal_) | input | dual-rail data into stage 1 of each chain |
+| pfal_y, pfal_y_n (ipfal_, mpfal_) | output | dual-rail data out of stage 5 |
+| tie_hi, tie_lo | output | the two tie cells |
+| PWR0 to PWR3 | input | the four power clocks, on Metal5 at the left edge |
+| VDD, VSS | supply | Metal2 at the bottom edge |
+
+## Flow
+
+`make block` runs `tcl/place_route.tcl` in OpenROAD on the platform's
+technology LEF and our built LEF, then `scripts/stream_block.py`, which streams
+the DEF to GDS with KLayout, puts our cells' GDS in place of their LEF
+abstracts and draws `build/block/showcase/showcase.png`. The floorplan of each
+block is in `blocks/NAME/block.tcl`.
+
+The script works in this order:
+
+1. Floorplan on CoreSite with one row per phase, and tracks on the site pitch.
+2. Taps in the same columns in every row, at both ends and with centres at
+   most 20 um apart (`doc/template.md`, Rows in a block).
+3. Each logic instance on the row of the phase on its PWR pin, near its
+   chain's column, packed between the taps.
+4. VDD and VSS followpins, the Metal2 stripes up the first tap column, and the
+   PWR straps with a via stack on every tap.
+5. Signal pins on the left and right edges, then fill, joined to the PWR line
+   of its row.
+6. The phase check: every instance, taps and fill included, must sit on a row
+   of the phase on its PWR pin, and every row cell of the library must be used.
+   Either failure stops the script.
+7. Global and detailed routing on Metal2 to Metal4. Any violation that the
+   router leaves stops the script.
+
+The script also stops with a message on a missing LEF, netlist or floorplan, a
+PWR pin on no power clock net, or a row whose cells do not fit between its
+taps. `tests/block.test` covers these refusals and the row, tap and
+resistance arithmetic of `tcl/ulrec/block.tcl`.
+
+## Results
+
+From `make block` on the commit that added the block (OpenROAD 26Q2), as
+written to `build/block/showcase/showcase.txt`:
+
+| figure | value |
+|---|---|
+| die | 34.56 x 22.68 um (783.8 um2) |
+| core | 30.72 x 15.12 um, 4 rows of 64 sites |
+| instances | 58: 15 inverters, 2 ties, 12 taps, 29 fill (16 of 4 sites, 7 of 2, 6 of 1) |
+| utilisation | 67.2 % of the core, fill excluded |
+| signal wire length | 371.4 um |
+| router violations | 0 |
+| OpenROAD wall time | 3.3 s on 4 cores, with the router on 2 threads |
+
+signoff's routed check passes on it: the block's GDS holds every row cell as
+now drawn, the kit's KLayout deck finds no violation, and LVS matches its 99
+devices. The planted fault `tests/faults/pwr_stack_dropped.patch` leaves the
+via stacks of row 1 out, and the routed check's LVS then fails, with the pin
+PWR1 cut off from the ten devices on that row's PWR line.
+
+## PWR resistance
+
+The script reports, for each phase, the resistance from its pin to the cell of
+its row that lies farthest along one path: the Metal5 strap from the left edge
+to the via stack nearest the cell, the stack, and the Metal1 PWR line on to the
+cell's centre. It takes the sheet and via resistances of the technology LEF
+(Metal1 0.135 and Metal5 0.103 ohm per square, 20 ohm for each of the four
+cuts). The other stacks and the line's own path in parallel are left out, so
+these figures are upper bounds.
+
+| phase | farthest cell | resistance |
+|---|---|---|
+| PWR0 | mpfal_4 | 85.7 ohm |
+| PWR1 | pfal_5 | 85.5 ohm |
+| PWR2 | mpfal_2 | 85.7 ohm |
+| PWR3 | ipfal_5 | 85.5 ohm |
+
+By hand for PWR1: pfal_5 sits at x = 7.68 and is 4.32 wide, so its centre is
+at 9.84, 7.20 from the stacks at 2.64 and 17.04 alike. Through the stack at
+17.04 the strap gives 17.04 / 1.0 x 0.103 = 1.76 ohm, the stack 4 x 20 = 80
+ohm and the line 7.20 / 0.26 x 0.135 = 3.74 ohm, 85.5 ohm in all. With the
+typical values of the kit's Magic extraction rules (Metal1 0.110, Metal5 0.088
+ohm per square, 9 ohm a cut) the same path is 40.5 ohm. The single-cut vias
+carry most of it; a stack of two cuts on each level would halve that part.
+
+A row of five stages that each move about 5 fF through a quarter period of
+2.5 ns at 100 MHz draws about 12 uA through one stack, which dissipates about
+0.06 fJ a cycle in 85 ohm, or about 0.01 fJ a stage. That is about 1 % of a
+stage's 0.84 to 1.11 fJ at tt, 27 C, fanout 1 (doc/chain.md), inside the
+budget of 5 % for the line and its straps. This is an estimate from the
+figures above, not a simulation of the block.
