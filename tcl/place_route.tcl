@@ -108,6 +108,11 @@ proc row_net {index} {
     return [$::top findNet PWR[ulrec::block::row_phase $index]]
 }
 
+proc row_index {inst} {
+    set y [um [lindex [$inst getLocation] 1]]
+    return [expr {int(round(($y - $::core_y) / $::height))}]
+}
+
 proc put {inst index x_um status} {
     set row [dict get $::row_of $index]
     $inst setOrient [$row getOrient]
@@ -178,6 +183,15 @@ define_pdn_grid -name rails -voltage_domains CORE
 add_pdn_stripe -grid rails -layer Metal1 -width [t rail_width] -followpins
 pdngen
 
+# net of the rail along the bottom of row k, or along the top of the last row
+proc rail_net {k} {
+    set last [expr {$k == $::rows}]
+    set orient [[dict get $::row_of [expr {$last ? $k - 1 : $k}]] getOrient]
+    set low [expr {$orient eq "R0" ? "VSS" : "VDD"}]
+    if {!$last} { return $low }
+    return [expr {$low eq "VSS" ? "VDD" : "VSS"}]
+}
+
 set supply_layer [$tech findLayer [t supply_layer]]
 set supply_via [$tech findVia [t supply_via]]
 set half [expr {[t supply_width] / 2.0}]
@@ -188,10 +202,7 @@ foreach {net dx} [t supply_x] {
     odb::dbSBox_create $wire $supply_layer [dbu [expr {$x - $half}]] 0 [dbu [expr {$x + $half}]] [dbu $die_h] STRIPE
     # a via on every rail of the net
     for {set rail 0} {$rail <= $rows} {incr rail} {
-        set orient [[dict get $row_of [expr {min($rail, $rows - 1)}]] getOrient]
-        set bottom_net [expr {$orient eq "R0" ? "VSS" : "VDD"}]
-        set rail_net [expr {$rail == $rows ? ($bottom_net eq "VSS" ? "VDD" : "VSS") : $bottom_net}]
-        if {$rail_net eq $net} {
+        if {[rail_net $rail] eq $net} {
             odb::dbSBox_create $wire $supply_via [dbu $x] [dbu [expr {$core_y + $rail * $height}]] STRIPE
         }
     }
@@ -242,8 +253,7 @@ proc check_phases {} {
     foreach inst [$::top getInsts] {
         set pin [$inst findITerm PWR]
         set net [expr {$pin eq "NULL" || [$pin getNet] eq "NULL" ? "" : [[$pin getNet] getName]}]
-        set y [um [lindex [$inst getLocation] 1]]
-        lappend placed [list [$inst getName] $net [expr {int(round(($y - $::core_y) / $::height))}]]
+        lappend placed [list [$inst getName] $net [row_index $inst]]
     }
     if {[catch {ulrec::block::check_rows $placed} message]} {
         fail $message
@@ -257,8 +267,7 @@ filler_placement {ulrec_fill_4 ulrec_fill_2 ulrec_fill_1}
 foreach inst [$top getInsts] {
     set pin [$inst findITerm PWR]
     if {$pin ne "NULL" && [$pin getNet] eq "NULL"} {
-        set y [um [lindex [$inst getLocation] 1]]
-        $pin connect [row_net [expr {int(round(($y - $core_y) / $height))}]]
+        $pin connect [row_net [row_index $inst]]
     }
 }
 global_connect
@@ -277,7 +286,15 @@ set_routing_layers -signal [t signal_layers]
 set_thread_count 2
 global_route
 detailed_route -output_drc [file join $out route_drc.rpt] -verbose 0
-set violations [llength [regexp -all -inline {violation type} [read [open [file join $out route_drc.rpt]]]]]
+proc read_text {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+if {[catch {ulrec::block::route_violations [read_text [file join $out route_drc.rpt]]} violations]} {
+    fail $violations
+}
 if {$violations} {
     fail "the router left $violations violations, see [file join $out route_drc.rpt]"
 }
@@ -295,16 +312,10 @@ foreach inst [$top getInsts] {
 }
 set lengths [file join $out wire_length.csv]
 report_wire_length -net * -detailed_route -file $lengths
-set length 0.0
-set in [open $lengths]
-gets $in
-while {[gets $in line] >= 0} {
-    if {[llength $line] != 4 || ![string is double -strict [lindex $line 2]]} {
-        fail "unreadable line in $lengths: $line"
-    }
-    set length [expr {$length + [lindex $line 2]}]
+if {[catch {ulrec::block::wire_length [read_text $lengths]} length]} {
+    fail $length
 }
-close $in
+
 # PWR resistance from each pin to the farthest cell of its row, from the
 # technology LEF's sheet and cut resistances
 set stack_r 0.0
@@ -318,8 +329,7 @@ set resistance {}
 for {set index 0} {$index < $rows} {incr index} {
     set cells {}
     foreach inst [$top getInsts] {
-        set y [um [lindex [$inst getLocation] 1]]
-        if {int(round(($y - $core_y) / $height)) != $index
+        if {[row_index $inst] != $index
                 || [string match ulrec_fill_* [[$inst getMaster] getName]]} { continue }
         lassign [$inst getLocation] x
         lappend cells [list [$inst getName] [expr {[um $x] + [um [[$inst getMaster] getWidth]] / 2.0}]]
@@ -339,4 +349,4 @@ foreach {net worst} $resistance {
 }
 puts $report [format "wall time    %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 close $report
-puts [read [open [file join $out $name.txt]]]
+puts [read_text [file join $out $name.txt]]

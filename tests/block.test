@@ -144,3 +144,25 @@ test block-29 {the streaming script fails on a missing DEF} -body {
         [file join $root lef ulrec.lef] [file join $root lef ulrec.lef] [file join $cases no_such.gds] 2>@1} output]
     list $status [lsearch -inline [split $output \n] {stream_block: *}]
 } -match glob -result {1 {stream_block: no file *no_such.def}}
+
+test block-30 {an empty router report holds no violation} -body {
+    ulrec::block::route_violations "\n"
+} -result 0
+
+test block-31 {each violation of the router's report is counted} -body {
+    ulrec::block::route_violations "violation type: Short\n\tsrcs: a b\nviolation type: Metal Spacing\n\tsrcs: c\n"
+} -result 2
+
+test block-32 {a router report that names no violation and is not empty fails} -body {
+    ulrec::block::route_violations "bbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2\n"
+} -returnCodes error -result {block: the router's report names no violation but is not empty}
+
+test block-33 {the wire length report adds up} -body {
+    ulrec::block::wire_length "tool net total_wl #pins \ndrt: a 1.5 2\ndrt: b 2.25 3\n"
+} -result 3.75
+
+test block-34 {a garbled, headless or empty wire length report fails} -body {
+    list [catch {ulrec::block::wire_length "tool net total_wl #pins \ndrt: a 1.5um 2\n"} a] $a \
+        [catch {ulrec::block::wire_length "drt: a 1.5 2\n"} b] $b \
+        [catch {ulrec::block::wire_length "tool net total_wl #pins \n"} c] $c
+} -result {1 {block: unreadable line in the wire length report: drt: a 1.5um 2} 1 {block: the wire length report has no header} 1 {block: the wire length report names no net}}

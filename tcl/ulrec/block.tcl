@@ -204,3 +204,33 @@ proc ulrec::block::pwr_resistance {cells stacks pin_x sheet} {
     }
     return $worst
 }
+
+# Violations in the detailed router's report, which is empty when there are
+# none; text that names none is unreadable
+proc ulrec::block::route_violations {text} {
+    set count [regexp -all {violation type} $text]
+    if {!$count && [string trim $text] ne ""} {
+        error "block: the router's report names no violation but is not empty"
+    }
+    return $count
+}
+
+# Total of report_wire_length's file: a header, then one line a net with the
+# tool, net, length in um and pin count
+proc ulrec::block::wire_length {text} {
+    set lines [split [string trim $text] \n]
+    if {![string match "tool net total_wl*" [lindex $lines 0]]} {
+        error "block: the wire length report has no header"
+    }
+    if {[llength $lines] < 2} {
+        error "block: the wire length report names no net"
+    }
+    set total 0.0
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 2]]} {
+            error "block: unreadable line in the wire length report: $line"
+        }
+        set total [expr {$total + [lindex $line 2]}]
+    }
+    return $total
+}
