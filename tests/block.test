@@ -107,7 +107,7 @@ test block-22 {an unknown row orientation is refused} -body {
     ulrec::block::pwr_offset R90
 } -returnCodes error -result {block: row orientation 'R90' is not R0, MX, MY or R180}
 
-# by hand: 12 um of a 1 um strap at 0.1 ohm, a stack of 80 ohm and 2 um of
+# worked through: 12 um of a 1 um strap at 0.1 ohm, a stack of 80 ohm and 2 um of
 # a 0.26 um line at 0.135 ohm: 1.2 + 80 + 1.0385 ohm
 set sheet {strap_rsq 0.1 strap_width 1.0 line_rsq 0.135 line_width 0.26 stack_r 80.0}
 

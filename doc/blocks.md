@@ -70,7 +70,7 @@ written to `build/block/showcase/showcase.txt`:
 | router violations | 0 |
 | OpenROAD wall time | 3.3 s on 2 cores (a clean clone's `.ci/run` under `taskset -c 0,1`), the router on 2 threads; 4.3 s for `make block` with the GDS and the picture |
 
-Two of these by hand. The cells other than fill cover 5 x 16.33 (PFAL) +
+Two of these can be worked out from the layout. The cells other than fill cover 5 x 16.33 (PFAL) +
 5 x 16.33 (IPFAL) + 5 x 14.52 (MPFAL) + 2 x 5.44 (ties) + 12 x 5.44 (taps) =
 312.1 um2 of the 464.5 um2 core, 67.2 %. The net pfal_d[4] runs 2.52 um on
 Metal2 (x = 11.52, y = 5.88 to 8.40) and 5.28 um on Metal3 (y = 5.88,
@@ -100,7 +100,7 @@ these figures are upper bounds.
 | PWR2 | mpfal_2 | 85.7 ohm |
 | PWR3 | ipfal_5 | 85.5 ohm |
 
-By hand for PWR1: pfal_5 sits at x = 7.68 and is 4.32 wide, so its centre is
+Worked through for PWR1: pfal_5 sits at x = 7.68 and is 4.32 wide, so its centre is
 at 9.84, 7.20 from the stacks at 2.64 and 17.04 alike. Through the stack at
 17.04 the strap gives 17.04 / 1.0 x 0.103 = 1.76 ohm, the stack 4 x 20 = 80
 ohm and the line 7.20 / 0.26 x 0.135 = 3.74 ohm, 85.5 ohm in all. With the
