@@ -70,9 +70,9 @@ written to `build/block/showcase/showcase.txt`:
 | router violations | 0 |
 | OpenROAD wall time | 3.3 s on 2 cores (a clean clone's `.ci/run` under `taskset -c 0,1`), the router on 2 threads; 4.3 s for `make block` with the GDS and the picture |
 
-Two of these can be worked out from the layout. The cells other than fill cover 5 x 16.33 (PFAL) +
-5 x 16.33 (IPFAL) + 5 x 14.52 (MPFAL) + 2 x 5.44 (ties) + 12 x 5.44 (taps) =
-312.1 um2 of the 464.5 um2 core, 67.2 %. The net pfal_d[4] runs 2.52 um on
+Two of these can be worked out from the layout. The cells other than fill
+cover 5 x 16.33 (PFAL) + 5 x 16.33 (IPFAL) + 5 x 14.52 (MPFAL) + 2 x 5.44
+(ties) + 12 x 5.44 (taps) = 312.1 um2 of the 464.5 um2 core, 67.2 %. The net pfal_d[4] runs 2.52 um on
 Metal2 (x = 11.52, y = 5.88 to 8.40) and 5.28 um on Metal3 (y = 5.88,
 x = 6.24 to 11.52) in the DEF, 7.80 um, which is its line in
 `build/block/showcase/wire_length.csv`.
