@@ -359,3 +359,76 @@ caps, router access to the 0.29 by 0.21 landings and the input pads, the LEF
 against the built one, the PWR line at full width in both cells, and
 abutment of the straps and outer pads in plain and mirrored neighbours and in
 flipped rows. The regridded cells have had no second review.
+
+Review of the block flow
+------------------------
+
+One fresh reviewer read the issue for the fill and tie cells and the showcase
+block, the plan's Template, Blocks and Budgets sections and R9, then the
+change, and ran the script on copies with other floorplans and netlists. Its
+findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 32 24
+
+   * - id
+     - finding and failing case
+     - fix
+     - status
+   * - B1
+     - The straps of one phase are never joined at the block's edge. A
+       floorplan of 8 rows stops with "a block has one row per phase".
+     - Listed in doc/template.md (Changes from the plan). The showcase has
+       one strap per phase, whose end is its pin.
+     - Open for blocks of more rows.
+   * - B2
+     - The check that every library cell is used was made for every block,
+       so a PFAL-only adder would stop, and the showcase at 80 sites stops
+       only because no gap is one site wide.
+     - The check runs only where the floorplan sets every_cell (the
+       showcase). The showcase at 80 sites would still stop.
+     - Fixed for other blocks.
+   * - B3
+     - The fill cells were CLASS CORE, where the kit's are CORE SPACER, so
+       remove_fillers kept all 29 and report_design_area counted them.
+     - Fill is CORE SPACER and the tap CORE WELLTAP (tests/views.test,
+       lef-2b and lef-2c).
+     - Fixed.
+   * - B4
+     - Margins were not checked. margin_x 2.0 stopped on DPL-0033 with no
+       message of the script, margin_y 2.0 gave 3 rows, margins of 0 put
+       rail vias outside the die, and with margin_x 0 and more ports
+       place_pins put pins over the PWR1 stack, where the router left 6
+       shorts.
+     - Margins must be positive multiples of the site width and the row
+       height (block-3c), the script stops if OpenROAD moves the core, and
+       the pins keep 0.42 um clear of every strap.
+     - Fixed.
+   * - B5
+     - PWR0 to PWR3 came out as USE SIGNAL pins, so a parent flow would route
+       the power clocks as signals.
+     - The block terminals are special and USE POWER.
+     - Fixed.
+   * - B6
+     - The cell called farthest on PWR1 depended on which of two equally near
+       stacks floating point picked.
+     - Each cell takes the stack of least path resistance (block-23b). PWR1
+       is now 85.1 ohm to mpfal_5.
+     - Fixed.
+   * - B7
+     - The script told its own taps from netlist instances by name, so a
+       netlist instance named tap_hi was skipped and placement stopped with
+       no message.
+     - Own taps are kept in a list, and netlist names starting with tap_ are
+       refused with a message.
+     - Fixed.
+
+Found sound in the same review: the stage phases of the netlist, tap sites
+just under and over both limits, row packing, the PWR line of flipped rows,
+the rail nets and supply vias, the via stacks against the Metal2 stripes
+(0.22 um against 0.21), the routed check at 60, 100 and 128 sites and at
+margins of 0, the nine cells' drawn checks, the tie circuits, the planted
+fault and the block's figures in doc/blocks.md. Not checked by it: pex, a
+full signoff run, antennas, density, latch-up on the block, and any
+simulation of the block or of the ties at power-up.

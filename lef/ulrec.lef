@@ -345,7 +345,7 @@ MACRO ulrec_mpfal_inv_1
 END ulrec_mpfal_inv_1
 
 MACRO ulrec_tap_1
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_tap_1 0 0 ;
   SIZE 1.44 BY 3.78 ;
@@ -381,7 +381,7 @@ MACRO ulrec_tap_1
 END ulrec_tap_1
 
 MACRO ulrec_fill_1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_fill_1 0 0 ;
   SIZE 0.48 BY 3.78 ;
@@ -417,7 +417,7 @@ MACRO ulrec_fill_1
 END ulrec_fill_1
 
 MACRO ulrec_fill_2
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_fill_2 0 0 ;
   SIZE 0.96 BY 3.78 ;
@@ -453,7 +453,7 @@ MACRO ulrec_fill_2
 END ulrec_fill_2
 
 MACRO ulrec_fill_4
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN ulrec_fill_4 0 0 ;
   SIZE 1.92 BY 3.78 ;

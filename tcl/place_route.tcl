@@ -55,7 +55,10 @@ proc dbu {value} { return [expr {int(round($value * $::units))}] }
 
 # floorplan: whole sites and Metal1 tracks from the die origin
 set rows [dict get $block rows]
-if {[catch {ulrec::block::check_row_count $rows} message]} {
+if {[catch {
+    ulrec::block::check_row_count $rows
+    ulrec::block::check_margins [dict get $block margin_x] [dict get $block margin_y]
+} message]} {
     fail $message
 }
 set site_w [t site_width]
@@ -74,6 +77,9 @@ if {[llength $rows_made] != $rows} {
 }
 set row_of {}
 foreach row $rows_made {
+    if {abs([um [[$row getBBox] xMin]] - $core_x) > 1e-6} {
+        fail "OpenROAD moved the core from x = $core_x to [um [[$row getBBox] xMin]]"
+    }
     set index [expr {int(round(([um [[$row getBBox] yMin]] - $core_y) / $height))}]
     dict set row_of $index $row
 }
@@ -100,6 +106,9 @@ for {set phase 0} {$phase < $phases} {incr phase} {
     }
     $net setSpecial
     $net setSigType POWER
+    set term [$top findBTerm PWR$phase]
+    $term setSpecial
+    $term setSigType POWER
 }
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -129,10 +138,17 @@ set tap_sites [expr {int(round([um [$tap getWidth]] / $site_w))}]
 if {[catch {ulrec::block::tap_sites [dict get $block sites] $tap_sites [ulrec::block::tap_limit]} taps]} {
     fail $taps
 }
+foreach inst [$top getInsts] {
+    if {[string match tap_* [$inst getName]]} {
+        fail "[$inst getName]: names starting with tap_ are kept for the script's own taps"
+    }
+}
 set tap_x {}
+set own_taps {}
 for {set index 0} {$index < $rows} {incr index} {
     foreach site $taps {
         set inst [odb::dbInst_create $top $tap tap_${index}_$site]
+        lappend own_taps $inst
         put $inst $index [expr {$core_x + $site * $site_w}] FIRM
         [$inst findITerm PWR] connect [row_net $index]
     }
@@ -148,7 +164,7 @@ set columns [dict get $block columns]
 set column_w [expr {double([dict get $block sites]) / [llength [lsort -unique [dict values $columns]]]}]
 set wanted {}
 foreach inst [$top getInsts] {
-    if {[string match tap_* [$inst getName]]} { continue }
+    if {$inst in $own_taps} { continue }
     set pin [$inst findITerm PWR]
     if {$pin eq "NULL" || [$pin getNet] eq "NULL"} {
         fail "[$inst getName] has no net on its PWR pin"
@@ -222,10 +238,12 @@ foreach {net dx} [t supply_x] {
 # phase's pin where the strap meets the left edge
 set strap_layer [$tech findLayer [t strap_layer]]
 set half [expr {[t strap_width] / 2.0}]
+set strap_y {}
 for {set index 0} {$index < $rows} {incr index} {
     set row [dict get $row_of $index]
     set net [row_net $index]
     set y [expr {[um [[$row getBBox] yMin]] + [ulrec::block::pwr_offset [$row getOrient]]}]
+    lappend strap_y $y
     set wire [odb::dbSWire_create $net ROUTED]
     odb::dbSBox_create $wire $strap_layer 0 [dbu [expr {$y - $half}]] \
         [dbu [expr {$core_x + $core_w}]] [dbu [expr {$y + $half}]] STRIPE
@@ -244,9 +262,17 @@ for {set index 0} {$index < $rows} {incr index} {
     $pin setPlacementStatus FIRM
 }
 
-# signal pins on the left and right edges, clear of the supply pins
+# signal pins on the left and right edges, clear of the supply pins at the
+# bottom and of the straps and their via stacks
 lassign [t pin_layers] across along
-place_pins -hor_layers $across -ver_layers $along -exclude top:* -exclude bottom:*
+set keep_out [list -exclude top:* -exclude bottom:*]
+foreach y $strap_y {
+    set span [expr {[t strap_width] / 2.0 + [t m1_pitch]}]
+    foreach edge {left right} {
+        lappend keep_out -exclude [format "%s:%.2f-%.2f" $edge [expr {$y - $span}] [expr {$y + $span}]]
+    }
+}
+place_pins -hor_layers $across -ver_layers $along {*}$keep_out
 
 proc check_phases {} {
     set placed {}
@@ -272,13 +298,17 @@ foreach inst [$top getInsts] {
 }
 global_connect
 set placed [check_phases]
-set used [lsort -unique [lmap inst [$top getInsts] {[$inst getMaster] getName}]]
-set missing {}
-foreach cell [ulrec::library::names] {
-    if {$cell ni $used} { lappend missing $cell }
-}
-if {[llength $missing]} {
-    fail "the block uses no [join $missing {, }]"
+
+# a block that shows the library must use every cell of it
+if {[dict exists $block every_cell] && [dict get $block every_cell]} {
+    set used [lsort -unique [lmap inst [$top getInsts] {[$inst getMaster] getName}]]
+    set missing {}
+    foreach cell [ulrec::library::names] {
+        if {$cell ni $used} { lappend missing $cell }
+    }
+    if {[llength $missing]} {
+        fail "the block uses no [join $missing {, }]"
+    }
 }
 
 # routes

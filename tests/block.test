@@ -30,6 +30,14 @@ test block-3b {a block has exactly one row per phase} -body {
         [catch {ulrec::block::check_row_count 3} b] $b
 } -result {4 1 {block: 8 rows; a block has one row per phase, 4} 1 {block: 3 rows; a block has one row per phase, 4}}
 
+test block-3c {margins of whole sites and rows pass, others fail} -body {
+    list [ulrec::block::check_margins 1.92 3.78] \
+        [catch {ulrec::block::check_margins 2.0 3.78} a] $a \
+        [catch {ulrec::block::check_margins 1.92 2.0} b] $b \
+        [catch {ulrec::block::check_margins 0 3.78} c] $c \
+        [catch {ulrec::block::check_margins 1.92 3.78um} d] $d
+} -result {{1.92 3.78} 1 {block: margin '2.0' is no positive multiple of the site width 0.48} 1 {block: margin '2.0' is no positive multiple of the row height 3.78} 1 {block: margin '0' is no positive multiple of the site width 0.48} 1 {block: margin '3.78um' is no positive multiple of the row height 3.78}}
+
 test block-4 {instances on the rows of their phases pass} -body {
     ulrec::block::check_rows {{pfal_1 PWR1 1} {pfal_4 PWR0 0} {ipfal_2 PWR0 4}}
 } -result 3
@@ -114,6 +122,10 @@ set sheet {strap_rsq 0.1 strap_width 1.0 line_rsq 0.135 line_width 0.26 stack_r 
 test block-23 {the PWR resistance follows the strap, the nearest stack and the line} -body {
     format %.4f [lindex [ulrec::block::pwr_resistance {{a 10.0}} {2.0 12.0} 0.0 $sheet] 1]
 } -result 82.2385
+
+test block-23b {the least path is taken, not the one through the nearest stack} -body {
+    format %.4f [lindex [ulrec::block::pwr_resistance {{a 5.2}} {0.0 10.0} 0.0 $sheet] 1]
+} -result 82.7000
 
 test block-24 {the farthest cell is found in either order} -body {
     list [lindex [ulrec::block::pwr_resistance {{a 10.0} {b 7.0}} {2.0 12.0} 0.0 $sheet] 0] \

@@ -18,10 +18,18 @@ test lef-1 {a macro matches its expected text} -body {
 } -result [read_text [file join $cases lef_record.lef]]
 
 test lef-2 {the library holds the site once and ends the library} -body {
-    set text [ulrec::views::lef [list [case_record]]]
+    set text [ulrec::views::lef [list [dict replace [case_record] name ulrec_fill_2]]]
     list [regexp -all {SITE CoreSite\n} $text] [string match "*\nEND LIBRARY\n" $text] \
         [string match "# written by *" $text]
 } -result {1 1 1}
+
+test lef-2b {fill is a spacer, the tap a well tap and the other cells plain core cells} -body {
+    lmap name {ulrec_fill_1 ulrec_tap_1 ulrec_tiehi_1 ulrec_pfal_inv_1} { ulrec::views::class_of $name }
+} -result {{CORE SPACER} {CORE WELLTAP} CORE CORE}
+
+test lef-2c {a macro carries the class it is given} -body {
+    lindex [split [ulrec::views::macro [case_record] "CORE SPACER"] \n] 1
+} -result {  CLASS CORE SPACER ;}
 
 test lef-3 {a width just past a site multiple is refused} -body {
     ulrec::views::macro [dict replace [case_record] width 0.965]

@@ -32,6 +32,19 @@ proc ulrec::block::check_row_count {rows} {
     return $rows
 }
 
+# Margins around the core: whole sites across and whole rows up and down, as
+# OpenROAD snaps the core to them, and never zero, so that the rails, the
+# supply vias and the pins stay inside the die
+proc ulrec::block::check_margins {margin_x margin_y} {
+    foreach {value step what} [list $margin_x [t site_width] "site width" $margin_y [t height] "row height"] {
+        if {![string is double -strict $value] || $value <= 0
+                || abs($value / $step - round($value / $step)) > 1e-6} {
+            error "block: margin '$value' is no positive multiple of the $what $step"
+        }
+    }
+    return [list $margin_x $margin_y]
+}
+
 proc ulrec::block::rows_of_phase {phase rows} {
     set found {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -168,9 +181,9 @@ proc ulrec::block::pack_row {row_sites taps tap_sites cells} {
 }
 
 # Resistance from a phase's pin to the cell of its row that lies farthest
-# from it, in ohm, along one path: the strap from the pin at pin_x to the via
-# stack nearest the cell, the stack, and the PWR line on to the cell's centre.
-# Parallel paths through the other stacks are left out, so it is an upper bound.
+# from it, in ohm, along the least of the single paths: the strap from the pin
+# at pin_x to a via stack, the stack, and the PWR line on to the cell's
+# centre.  Paths in parallel are left out, so it is an upper bound.
 # cells holds {name x}; sheet gives the strap's and the line's sheet
 # resistance and width, and the stack's resistance.
 proc ulrec::block::pwr_resistance {cells stacks pin_x sheet} {
@@ -189,12 +202,12 @@ proc ulrec::block::pwr_resistance {cells stacks pin_x sheet} {
         if {![string is double -strict $x]} {
             error "block: $name is at '$x'"
         }
-        set near [lindex $stacks 0]
+        set ohm {}
         foreach stack $stacks {
-            if {abs($x - $stack) < abs($x - $near)} { set near $stack }
+            set path [expr {abs($stack - $pin_x) / $strap_width * $strap_rsq + $stack_r
+                + abs($x - $stack) / $line_width * $line_rsq}]
+            if {$ohm eq "" || $path < $ohm} { set ohm $path }
         }
-        set ohm [expr {abs($near - $pin_x) / $strap_width * $strap_rsq + $stack_r
-            + abs($x - $near) / $line_width * $line_rsq}]
         if {$worst eq "" || $ohm > [lindex $worst 1]} {
             set worst [list $name $ohm]
         }

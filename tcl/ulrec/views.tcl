@@ -55,7 +55,17 @@ proc ulrec::views::rects {shapes net} {
     return $text
 }
 
-proc ulrec::views::macro {record} {
+# LEF class of a library cell: fill is a spacer and the tap a well tap, so
+# that placers insert and remove them as they do the kit's
+proc ulrec::views::class_of {name} {
+    switch -- [dict get [ulrec::library::cell $name] kind] {
+        fill { return "CORE SPACER" }
+        tap { return "CORE WELLTAP" }
+        default { return CORE }
+    }
+}
+
+proc ulrec::views::macro {record {class CORE}} {
     variable pin_use
     variable pin_dir
     set name [dict get $record name]
@@ -68,7 +78,7 @@ proc ulrec::views::macro {record} {
         error "views: $name is $height high, not the row height"
     }
 
-    set text "MACRO $name\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN $name 0 0 ;\n"
+    set text "MACRO $name\n  CLASS $class ;\n  ORIGIN 0 0 ;\n  FOREIGN $name 0 0 ;\n"
     append text "  SIZE $width BY $height ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n"
     dict for {net kind} $ports {
         lassign $kind direction use
@@ -109,7 +119,7 @@ proc ulrec::views::lef {records} {
     append text "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
     append text [site]
     foreach record $records {
-        append text "\n[macro $record]"
+        append text "\n[macro $record [class_of [dict get $record name]]]"
     }
     append text "\nEND LIBRARY\n"
     return $text

@@ -42,23 +42,25 @@ The script works in this order:
    chain's column, packed between the taps.
 4. VDD and VSS followpins, the Metal2 stripes up the first tap column, and the
    PWR straps with a via stack on every tap.
-5. Signal pins on the left and right edges, then fill, joined to the PWR line
-   of its row.
+5. Signal pins on the left and right edges, kept 0.42 um clear of each strap,
+   then fill, joined to the PWR line of its row.
 6. The phase check: every instance, taps and fill included, must sit on a row
-   of the phase on its PWR pin, and every row cell of the library must be used.
-   Either failure stops the script.
+   of the phase on its PWR pin. Where the floorplan sets `every_cell`, as the
+   showcase does, every row cell of the library must be used as well. Either
+   failure stops the script.
 7. Global and detailed routing on Metal2 to Metal4. Any violation that the
    router leaves stops the script.
 
 The script also stops with a message on a missing LEF, netlist or floorplan, a
-PWR pin on no power clock net, or a row whose cells do not fit between its
-taps. `tests/block.test` covers these refusals and the row, tap and
+margin that is not a whole number of sites or rows, a row count other than
+the four phases, an instance named like the script's own taps (`tap_`), a PWR
+pin on no power clock net, or a row whose cells do not fit between its taps. `tests/block.test` covers these refusals and the row, tap and
 resistance arithmetic of `tcl/ulrec/block.tcl`.
 
 ## Results
 
-From `make block` on the commit that added the block (OpenROAD 26Q2), as
-written to `build/block/showcase/showcase.txt`:
+From `make block` (OpenROAD 26Q2) in a clean clone's `.ci/run`, as written
+to `build/block/showcase/showcase.txt`:
 
 | figure | value |
 |---|---|
@@ -66,16 +68,16 @@ written to `build/block/showcase/showcase.txt`:
 | core | 30.72 x 15.12 um, 4 rows of 64 sites |
 | instances | 58: 15 inverters, 2 ties, 12 taps, 29 fill (16 of 4 sites, 7 of 2, 6 of 1) |
 | utilisation | 67.2 % of the core, fill excluded |
-| signal wire length | 371.4 um |
+| signal wire length | 392.0 um |
 | router violations | 0 |
 | OpenROAD wall time | 3.3 s on 2 cores (a clean clone's `.ci/run` under `taskset -c 0,1`), the router on 2 threads; 4.3 s for `make block` with the GDS and the picture |
 
 Two of these can be worked out from the layout. The cells other than fill
 cover 5 x 16.33 (PFAL) + 5 x 16.33 (IPFAL) + 5 x 14.52 (MPFAL) + 2 x 5.44
-(ties) + 12 x 5.44 (taps) = 312.1 um2 of the 464.5 um2 core, 67.2 %. The net pfal_d[4] runs 2.52 um on
-Metal2 (x = 11.52, y = 5.88 to 8.40) and 5.28 um on Metal3 (y = 5.88,
-x = 6.24 to 11.52) in the DEF, 7.80 um, which is its line in
-`build/block/showcase/wire_length.csv`.
+(ties) + 12 x 5.44 (taps) = 312.1 um2 of the 464.5 um2 core, 67.2 %. The
+net pfal_d[4] runs 2.52 um on Metal2 (x = 11.52, y = 5.88 to 8.40) and 5.28 um
+on Metal3 (y = 5.88, x = 6.24 to 11.52) in the DEF, 7.80 um, which is its line
+in `build/block/showcase/wire_length.csv`.
 
 signoff's routed check passes on it: the block's GDS holds every row cell as
 now drawn, the kit's KLayout deck finds no violation, and LVS matches its 99
@@ -87,26 +89,27 @@ PWR1 cut off from the ten devices on that row's PWR line.
 
 The script reports, for each phase, the resistance from its pin to the cell of
 its row that lies farthest along one path: the Metal5 strap from the left edge
-to the via stack nearest the cell, the stack, and the Metal1 PWR line on to the
-cell's centre. It takes the sheet and via resistances of the technology LEF
-(Metal1 0.135 and Metal5 0.103 ohm per square, 20 ohm for each of the four
-cuts). The other stacks and the line's own path in parallel are left out, so
+to a via stack, the stack, and the Metal1 PWR line on to the cell's centre,
+through whichever stack gives the least. It takes the sheet and via
+resistances of the technology LEF (Metal1 0.135 and Metal5 0.103 ohm per
+square, 20 ohm for each of the four cuts). The other stacks and the line's own path in parallel are left out, so
 these figures are upper bounds.
 
 | phase | farthest cell | resistance |
 |---|---|---|
 | PWR0 | mpfal_4 | 85.7 ohm |
-| PWR1 | pfal_5 | 85.5 ohm |
+| PWR1 | mpfal_5 | 85.1 ohm |
 | PWR2 | mpfal_2 | 85.7 ohm |
 | PWR3 | ipfal_5 | 85.5 ohm |
 
-Worked through for PWR1: pfal_5 sits at x = 7.68 and is 4.32 wide, so its centre is
-at 9.84, 7.20 from the stacks at 2.64 and 17.04 alike. Through the stack at
-17.04 the strap gives 17.04 / 1.0 x 0.103 = 1.76 ohm, the stack 4 x 20 = 80
-ohm and the line 7.20 / 0.26 x 0.135 = 3.74 ohm, 85.5 ohm in all. With the
-typical values of the kit's Magic extraction rules (Metal1 0.110, Metal5 0.088
-ohm per square, 9 ohm a cut) the same path is 40.5 ohm. The single-cut vias
-carry most of it; a stack of two cuts on each level would halve that part.
+Worked through for PWR1: mpfal_5 sits at x = 21.60 and is 3.84 wide, so its
+centre is at 23.52, 6.48 from the stack at 17.04. The strap gives
+17.04 / 1.0 x 0.103 = 1.76 ohm, the stack 4 x 20 = 80 ohm and the line
+6.48 / 0.26 x 0.135 = 3.36 ohm, 85.1 ohm in all. Through the stack at 31.92
+it would be 87.7 ohm. With the typical values of the kit's Magic extraction
+rules (Metal1 0.110, Metal5 0.088 ohm per square, 9 ohm a cut) the same path
+is 40.2 ohm. The single-cut vias carry most of it, and a stack of two cuts on
+each level would halve that part.
 
 A row of five stages that each move about 5 fF through a quarter period of
 2.5 ns at 100 MHz draws about 12 uA through one stack, which dissipates about

@@ -58,7 +58,9 @@ row of abutted cells can give.
 
 A fill cell holds the rails, the NWell and the PWR line and nothing else, so
 that a gap in a row keeps its PWR net whole. `ulrec_fill_1`, `ulrec_fill_2` and
-`ulrec_fill_4` are 1, 2 and 4 sites wide.
+`ulrec_fill_4` are 1, 2 and 4 sites wide. Their LEF class is CORE SPACER, as
+the kit's fill cells have it, and the tap's is CORE WELLTAP, so that placers
+insert and remove them as they do the kit's.
 
 The tie cells drive a constant into an unused input or a block output. Their
 output pin reaches the drain of one device and never a gate, so a spike on the
@@ -89,7 +91,8 @@ instance that ends up elsewhere, taps and fill included.
 | via stacks | at the centre of every tap: Via1_XY_s, Via2_YX_s, Via3_XY_s and Via4_YX of the technology LEF, one cut each |
 | PWR pins | PWR0 to PWR3 on Metal5, where each phase's strap meets the left edge |
 | VDD, VSS | followpins on Metal1 over the rails, joined by Metal2 stripes (0.2 wide) up the first tap of each row at x = 0.30 (VDD) and 1.14 (VSS) from the tap's edge, with a Via1 on every rail of their net and the pins at the bottom edge |
-| signal pins | Metal3, on the left and right edges |
+| signal pins | Metal3, on the left and right edges, 0.42 clear of each strap |
+| margins | whole sites left and right, whole rows above and below, never zero |
 | signal routing | Metal2 to Metal4 |
 | tracks | Metal2 to Metal5 on the site pitch of 0.48 across and 0.42 along, Metal1 on 0.42 |
 
@@ -204,4 +207,5 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
 | tap spacing in a block | at most 38 um | at most 20 um | The PWR via stacks sit on the taps and must be at most 20 um apart (see Rows in a block). |
 | VDD and VSS in a block | followpins | followpins joined by Metal2 stripes up the first tap column | The rows' rails are separate lines, and the NWells of rows 0 and 1 and of rows 2 and 3 are separate wells; the stripes join them. |
+| straps of a phase | joined at the block's edge into one pin | one row, so one strap, per phase, whose end at the left edge is the pin; the script refuses other row counts | No spine that joins the straps of several rows is drawn yet, and the showcase needs none. |
 | input pins | on the pin tracks | pads 0.21 wide, from y = 2.45 to 3.085 (PFAL, MPFAL) or 0.44 to 0.99 (IPFAL) | A pad 0.21 wide has to be that long to reach the Metal1 minimum area; the Via1 landing sits on track 7 or track 2 inside it. |
