@@ -78,11 +78,12 @@ Findings of the plan review
      - Covered.
    * - R8
      - CI does not close in 60 minutes on 2 cores.
-     - ``make test`` prints the wall time of each stage. A clean clone ran
-       ``.ci/run`` in 31 s under ``taskset -c 0,1`` (two of this machine's
-       eight cores) and in 16 s on all eight. One characterisation process
-       per cell, corner and side state is a rule for the characteriser to
-       come.
+     - ``make test`` prints the wall time of each stage. A clean clone of
+       commit 95ce478 ran ``.ci/run`` in 705 s under ``taskset -c 0,1`` (two
+       of this machine's eight cores): unit tests 109 s, the showcase block
+       4 s, signoff 588 s with its spec check 539 s. One characterisation
+       process per cell, corner and side state is a rule for the
+       characteriser to come.
      - Covered for what is built; each later stage adds its own time.
    * - R9
      - One combined adder block cannot give energy or area per family.

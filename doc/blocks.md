@@ -59,8 +59,8 @@ resistance arithmetic of `tcl/ulrec/block.tcl`.
 
 ## Results
 
-From `make block` (OpenROAD 26Q2) in a clean clone's `.ci/run`, as written
-to `build/block/showcase/showcase.txt`:
+From `make block` (OpenROAD 26Q2) in a clean clone's `.ci/run` of commit
+95ce478, as written to `build/block/showcase/showcase.txt`:
 
 | figure | value |
 |---|---|
@@ -70,7 +70,7 @@ to `build/block/showcase/showcase.txt`:
 | utilisation | 67.2 % of the core, fill excluded |
 | signal wire length | 392.0 um |
 | router violations | 0 |
-| OpenROAD wall time | 3.3 s on 2 cores (a clean clone's `.ci/run` under `taskset -c 0,1`), the router on 2 threads; 4.3 s for `make block` with the GDS and the picture |
+| OpenROAD wall time | 3.2 s on 2 cores (a clean clone's `.ci/run` of commit 95ce478 under `taskset -c 0,1`), the router on 2 threads; 4.3 s for `make block` with the GDS and the picture |
 
 Two of these can be worked out from the layout. The cells other than fill
 cover 5 x 16.33 (PFAL) + 5 x 16.33 (IPFAL) + 5 x 14.52 (MPFAL) + 2 x 5.44
