@@ -100,13 +100,13 @@ foreach {net type} {VDD POWER VSS GROUND} {
 }
 set phases [t phases]
 for {set phase 0} {$phase < $phases} {incr phase} {
-    set net [$top findNet PWR$phase]
+    set net [$top findNet [ulrec::block::net_of_phase $phase]]
     if {$net eq "NULL"} {
-        fail "$name has no port PWR$phase"
+        fail "$name has no port [ulrec::block::net_of_phase $phase]"
     }
     $net setSpecial
     $net setSigType POWER
-    set term [$top findBTerm PWR$phase]
+    set term [$top findBTerm [$net getName]]
     $term setSpecial
     $term setSigType POWER
 }
@@ -114,7 +114,7 @@ add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 
 proc row_net {index} {
-    return [$::top findNet PWR[ulrec::block::row_phase $index]]
+    return [$::top findNet [ulrec::block::net_of_phase [ulrec::block::row_phase $index]]]
 }
 
 proc row_index {inst} {

@@ -17,6 +17,10 @@ test block-1 {a power clock net gives its phase} -body {
     ulrec::block::phase_of_net PWR3
 } -result 3
 
+test block-1b {a phase names its power clock net, and a phase past the last fails} -body {
+    list [ulrec::block::net_of_phase 2] [catch {ulrec::block::net_of_phase 4} a] $a
+} -result {PWR2 1 {block: '4' is no phase (0 to 3)}}
+
 test block-2 {a phase past the last and a supply are no power clock nets} -body {
     list [catch {ulrec::block::phase_of_net PWR4} a] $a [catch {ulrec::block::phase_of_net VDD} b] $b
 } -result {1 {block: 'PWR4' is no power clock net (PWR0 to PWR3)} 1 {block: 'VDD' is no power clock net (PWR0 to PWR3)}}

@@ -15,6 +15,13 @@ proc ulrec::block::phase_of_net {net} {
     return $phase
 }
 
+proc ulrec::block::net_of_phase {phase} {
+    if {![string is integer -strict $phase] || $phase < 0 || $phase >= [t phases]} {
+        error "block: '$phase' is no phase (0 to [expr {[t phases] - 1}])"
+    }
+    return PWR$phase
+}
+
 # Rows take the phases in order from the bottom
 proc ulrec::block::row_phase {row} {
     if {![string is integer -strict $row] || $row < 0} {

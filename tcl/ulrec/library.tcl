@@ -9,8 +9,8 @@ namespace eval ulrec::library {
         ulrec_fill_1      {kind fill} \
         ulrec_fill_2      {kind fill} \
         ulrec_fill_4      {kind fill} \
-        ulrec_tiehi_1     {kind tie level 1} \
-        ulrec_tielo_1     {kind tie level 0} \
+        ulrec_tiehi_1     {kind tie level hi} \
+        ulrec_tielo_1     {kind tie level lo} \
     ]
 }
 

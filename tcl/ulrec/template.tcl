@@ -5,7 +5,8 @@
 # left node's riser; pins gives the tracks of the Y and Y_N landings,
 # and input the width and span of the input pads and the level of their cut.
 # tie_placement gives, for each tie cell, its diode-connected device with the
-# level of its gate contact, the output device and the track of the pin.
+# level of its gate contact, the output device, and the output pin with its
+# logic value and track.
 # In a block, rows follow the phases from the bottom.  The PWR line of each
 # row is strapped on strap_layer, with a via stack at the centre of every tap,
 # and the VDD and VSS stripes run up the first tap of each row at supply_x.
@@ -57,12 +58,12 @@ namespace eval ulrec::template {
             hi {
                 diode {type nmos anchor 0.48 dir 1 contact 1.10}
                 drive {type pmos anchor 2.06 dir 1}
-                pin 6
+                output L_HI value 1 pin 6
             }
             lo {
                 diode {type pmos anchor 3.30 dir -1 contact 2.45}
                 drive {type nmos anchor 0.48 dir 1}
-                pin 2
+                output L_LO value 0 pin 2
             }
         } \
         stage_placement {

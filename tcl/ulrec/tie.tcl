@@ -31,7 +31,7 @@ proc ulrec::tie::cell {name level sizes} {
     if {abs([ulrec::geometry::nearest_column $drain $width] - $drain) > 1e-6} {
         error "tie: $name output contact at $drain is off the Metal2 columns"
     }
-    set output [expr {$level eq "hi" ? "L_HI" : "L_LO"}]
+    set output [dict get $place output]
 
     # both devices, sources to their rails
     set ends {}
@@ -45,7 +45,7 @@ proc ulrec::tie::cell {name level sizes} {
         set rail_y [expr {$type eq "nmos" ? 0.0 : $height}]
         ulrec::stage::pad $rail $source $span($part)
         ulrec::stage::pad $net $drain $span($part)
-        set edge [expr {$type eq "nmos" ? $low + 0.07 : $high - 0.07}]
+        set edge [ulrec::stage::pad_edge $span($part) [expr {$type eq "nmos" ? -1 : 1}]]
         ulrec::layout::wire $rail $source $edge $source $rail_y
         lappend ends [expr {$type eq "nmos" ? $high : $low}]
     }
@@ -53,7 +53,7 @@ proc ulrec::tie::cell {name level sizes} {
     # diode: drain to the shared gate beside its diffusion
     set contact [dict get $place diode contact]
     lassign $span(diode) low high
-    set edge [expr {$contact > $high ? $high - 0.07 : $low + 0.07}]
+    set edge [ulrec::stage::pad_edge $span(diode) [expr {$contact > $high ? 1 : -1}]]
     ulrec::layout::wire G $drain $edge $drain $contact
     ulrec::layout::wire G $drain $contact $gate $contact
     ulrec::layout::poly_contact G $gate $contact

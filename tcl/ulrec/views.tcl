@@ -158,9 +158,10 @@ proc ulrec::views::verilog_cell {name} {
             return "module $name (PWR);\n  input PWR;\nendmodule\n"
         }
         tie {
-            set level [dict get $cell level]
-            set pin [expr {$level ? "L_HI" : "L_LO"}]
-            return "module $name ($pin, PWR);\n  output $pin;\n  input PWR;\n\n  assign $pin = 1'b$level;\nendmodule\n"
+            set place [dict get [ulrec::template::get tie_placement] [dict get $cell level]]
+            set pin [dict get $place output]
+            set value [dict get $place value]
+            return "module $name ($pin, PWR);\n  output $pin;\n  input PWR;\n\n  assign $pin = 1'b$value;\nendmodule\n"
         }
         default {
             error "views: $name has unknown kind '[dict get $cell kind]'"
