@@ -173,12 +173,49 @@ X4 y3x yn3x pc4 y4 yn4 vdd vss ulrec_ipfal_inv_1 m={fanout}
 X5 y4 yn4 pc5 y5 yn5 vdd vss ulrec_ipfal_inv_1 m={fanout}
 X6 y5 yn5 pc6 y6 yn6 vdd vss ulrec_ipfal_inv_1 m={fanout}
 
+* energy estimate: a replica of stage 3, apart from the chain
+VEU eu 0 0
+VEK ek 0 0
+VED ed 0 0
+VEON eon 0 1
+VEG1 eg1 0 PWL(0 0 {quarter} 1 {2*quarter} 0)
+VEG2 eg2 0 PWL(0 0 {2*quarter} 0 {3*quarter} 1)
+VEG3 eg3 0 PWL(0 0 {3*quarter} 0 {4*quarter} 1)
+BEP ept 0 V=vdd+(0-vdd)*(v(eg1)+v(eu))
+VEPS ept ep 0
+VEY ept eyp 0
+REY eyp ey 1m
+BEA eat 0 V=vdd+(0-vdd)*v(eg3)
+VEAS eat ea 0
+BEAN eant 0 V=vdd+(0-vdd)*v(eon)*(1-v(eg2))
+VEANS eant ean 0
+VEN eyn 0 {vdd}
+VEDD edd 0 {vdd}
+VESS ess 0 0
+XE ea ean ep ey eyn edd ess ulrec_ipfal_inv_1
+BEI ey 0 I=v(ed)*1e-15*4*freq*vdd*pow(2,v(ek))
+VEVD evd 0 {vdd}
+XEVT evd evd evt 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+IEVT evt 0 4.61538e-07
+
 .tran {step} {35*period} 0 {step}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata chain.dat v(pwr3) i(vpc3) v(vdd3) i(vvdd3) v(vss3) i(vvss3) v(a3) i(va3) v(an3) i(van3) v(y3) i(vy3) v(yn3) i(vyn3) v(y1) v(yn1) v(y2) v(yn2) v(y4) v(yn4) v(y5) v(yn5)
+wrdata chain.dat v(pwr3) i(vpc3) v(vdd3) i(vvdd3) v(vss3) i(vvss3) v(a3) i(va3) v(an3) i(van3) v(y3) i(vy3) v(yn3) i(vyn3) v(y1) v(yn1) v(y2) v(yn2) v(y4) v(yn4) v(y5) v(yn5) i(vey) i(veas)
+alter veon dc = 0
+dc veu 0 1 0.025
+wrdata estimate_leakage.dat v(eu) v(ep) i(veps) v(ey) i(vey) v(ea) i(veas) v(ean) i(veans) v(eyn) i(ven) v(edd) i(vedd) v(evt)
+alter rey 1e15
+alter veon dc = 1
+alter ved dc = -1
+dc veu 0 1 0.025 vek 0 7 1
+wrdata estimate_charge.dat v(eu) v(ek) v(ep) v(ey)
+alter veon dc = 0
+alter ved dc = 1
+dc veu 0 1 0.025 vek 0 7 1
+wrdata estimate_recover.dat v(eu) v(ek) v(ep) v(ey)
 .endc
 .end

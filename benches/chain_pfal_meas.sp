@@ -173,6 +173,31 @@ X4 y3x yn3x pc4 y4 yn4 vdd vss ulrec_pfal_inv_1 m={fanout}
 X5 y4 yn4 pc5 y5 yn5 vdd vss ulrec_pfal_inv_1 m={fanout}
 X6 y5 yn5 pc6 y6 yn6 vdd vss ulrec_pfal_inv_1 m={fanout}
 
+* energy estimate: a replica of stage 3, apart from the chain
+VEU eu 0 0
+VEK ek 0 0
+VED ed 0 0
+VEON eon 0 1
+VEG1 eg1 0 PWL(0 0 {quarter} 1 {2*quarter} 0)
+VEG2 eg2 0 PWL(0 0 {2*quarter} 0 {3*quarter} 1)
+VEG3 eg3 0 PWL(0 0 {3*quarter} 0 {4*quarter} 1)
+BEP ept 0 V=0+(vdd-0)*(v(eg1)+v(eu))
+VEPS ept ep 0
+VEY ept eyp 0
+REY eyp ey 1m
+BEA eat 0 V=0+(vdd-0)*v(eg3)
+VEAS eat ea 0
+BEAN eant 0 V=0+(vdd-0)*v(eon)*(1-v(eg2))
+VEANS eant ean 0
+VEN eyn 0 0
+VEDD edd 0 {vdd}
+VESS ess 0 0
+XE ea ean ep ey eyn edd ess ulrec_pfal_inv_1
+BEI ey 0 I=v(ed)*1e-15*4*freq*vdd*pow(2,v(ek))
+VEVD evd 0 {vdd}
+XEVT 0 0 evt evd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+IEVT 0 evt 4.61538e-07
+
 .tran {step} {35*period} 0 {step}
 .csparam chain_period={period}
 .csparam chain_vdd={vdd}
@@ -196,6 +221,13 @@ let check_energy_pwr_fj = 1e15*e_pwr/32
 let check_energy_ref_fj = 1e15*e_ref/32
 let check_energy_ports_fj = 1e15*e_ports/32
 let check_energy_fj = 1e15*(e_pwr + e_ref + e_vss + e_ports)/32
+let q_to = quarter
+let a_from = 3*quarter
+let a_to = 4*quarter
+meas tran q_out integ i(vey) from=0 to=$&q_to
+meas tran q_in integ i(veas) from=$&a_from to=$&a_to
+let check_c_out_ff = 1e15*abs(q_out)/amplitude
+let check_c_in_ff = 1e15*abs(q_in)/amplitude
 let reference = 0
 let high = 1e3
 let low = -1e3
@@ -978,5 +1010,7 @@ print check_energy_fj
 print check_energy_pwr_fj
 print check_energy_ref_fj
 print check_energy_ports_fj
+print check_c_out_ff
+print check_c_in_ff
 .endc
 .end

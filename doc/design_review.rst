@@ -67,9 +67,13 @@ Findings of the plan review
    * - R6
      - The 0.5 to 2.0 energy band catches neither a factor of 2 nor holds
        across families.
-     - The RC calibration bench and the planted fault energy_evaluate_only.
-     - To come (``ulrec-todo:bench:energy-calibration``,
-       ``ulrec-todo:fault:energy_evaluate_only``).
+     - The RC calibration bench (``benches/energy_cal.sp``, row
+       energy_calibration, 0.996) and the planted fault
+       energy_evaluate_only, which reads 25.0 there and 2.24 to 2.59 on
+       pfal_energy_ratio at fanout 1; two [[fault]] entries hold both. The
+       estimate (doc/energy.md) puts PFAL and IPFAL at 0.84 to 1.11 at
+       typical process; MPFAL's ratio (2.3 to 4.6) is a stretch row.
+     - Covered. MPFAL's ratio is listed (``ulrec-stretch:mpfal_energy_ratio``).
    * - R7
      - Metal1 tracks 1 and 8 break spacing to the rails.
      - ``ulrec::geometry::track_y`` refuses tracks 1 and 8
@@ -122,10 +126,11 @@ L1 to L5 and what covers each here:
      - Nothing checked the sign of the signal-port terms of energy_fj.
      - ``tests/crosscheck.test`` compares energy_fj and its port part with a
        second simulation at fanout 1 and 10, and crosscheck-4 shows that a
-       port part of the wrong sign is seen. The calibration case through a
-       port source comes with the calibration bench.
-     - Second simulation covered; calibration to come
-       (``ulrec-todo:bench:energy-calibration``).
+       port part of the wrong sign is seen. The port case of the calibration
+       bench routes its charge through a 0 V source on a port, with a hand
+       value that a dropped port term misses by 2 times and a flipped one by
+       3 times (port_ratio 0.981).
+     - Covered.
    * - L3
      - MPFAL's node X as its reference would let mpfal_hold_low pass for the
        wrong reason.
@@ -141,9 +146,13 @@ L1 to L5 and what covers each here:
    * - L5
      - The estimate can only run inside the chain run, and a failing estimate
        measure must not void the run's errors and hold figures.
-     - DC analyses after the transient in the same deck, their measures under
-       the bench's may_fail.
-     - To come with the energy estimate (``ulrec-todo:bench:energy-estimate``).
+     - A replica of the cell in the chain deck, written during the transient
+       and swept by DC analyses after it; the Tcl post step reads the data,
+       so the deck holds no ngspice measure for the estimate. An estimate
+       that cannot be made leaves energy_ratio unprinted and the script
+       exits 0 (``tests/chain.test`` figures-9), so the energy row fails on
+       its own.
+     - Covered.
 
 Review of the chain bench
 -------------------------

@@ -1,7 +1,9 @@
-# Prints the figures of one chain run, as signoff's post step of a chain bench.
-# Usage: tclsh tcl/chain_figures.tcl FAMILY [WAVEFORM_FILE VDD FREQ]
-# Without the last three, they come from signoff's SIGNOFF_DIR, SIGNOFF_VDD
-# and SIGNOFF_FREQ.
+# Prints the figures of one chain run, or of the energy calibration bench, as
+# signoff's post step of the bench.
+# Usage: tclsh tcl/chain_figures.tcl FAMILY [RUN_FOLDER VDD FREQ FANOUT]
+#        tclsh tcl/chain_figures.tcl calibration [RUN_FOLDER VDD FREQ]
+# Without the settings, they come from signoff's SIGNOFF_DIR, SIGNOFF_VDD,
+# SIGNOFF_FREQ and SIGNOFF_FANOUT.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -12,38 +14,77 @@ proc fail {message} {
     exit 1
 }
 
-switch [llength $argv] {
-    1 {
-        foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_FREQ} {
-            if {![info exists env($name)]} {
-                fail "$name is not set; give the waveform file, vdd and freq"
-            }
-        }
-        set path [file join $env(SIGNOFF_DIR) [ulrec::chain::get data]]
-        set vdd $env(SIGNOFF_VDD)
-        set freq $env(SIGNOFF_FREQ)
-    }
-    4 {
-        lassign [lrange $argv 1 end] path vdd freq
-    }
-    default {
-        puts stderr "usage: tclsh tcl/chain_figures.tcl FAMILY \[WAVEFORM_FILE VDD FREQ\]"
-        exit 2
+proc show {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
     }
 }
+
 set family [lindex $argv 0]
+set names {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_FREQ SIGNOFF_FANOUT}
+if {$family eq "calibration"} {
+    set names [lrange $names 0 2]
+}
+switch [expr {[llength $argv] - 1}] {
+    0 {
+        set settings {}
+        foreach name $names {
+            if {![info exists env($name)]} {
+                fail "$name is not set; give the run folder, vdd, freq and, for a chain, fanout"
+            }
+            lappend settings $env($name)
+        }
+    }
+    default {
+        set settings [lrange $argv 1 end]
+    }
+}
+if {[llength $settings] != [llength $names]} {
+    puts stderr "usage: tclsh tcl/chain_figures.tcl FAMILY \[RUN_FOLDER VDD FREQ FANOUT\]"
+    puts stderr "       tclsh tcl/chain_figures.tcl calibration \[RUN_FOLDER VDD FREQ\]"
+    exit 2
+}
+lassign $settings folder vdd freq fanout
+if {$family eq "calibration"} {
+    set fanout 1
+}
 
 if {[catch {
-    foreach {name value} [list vdd $vdd freq $freq] {
+    foreach {name value} [list vdd $vdd freq $freq fanout $fanout] {
         if {![string is double -strict $value] || $value <= 0} {
             error "$name '$value' is not a positive number"
         }
     }
-    ulrec::chain::family $family
-    set figures [ulrec::chain::figures $family [ulrec::measure::read_data $path] $vdd $freq]
+    if {$family eq "calibration"} {
+        set wave [ulrec::measure::read_data [file join $folder [dict get $ulrec::chain::calibration data]]]
+        set figures [ulrec::chain::calibration_figures $wave $vdd $freq]
+    } else {
+        ulrec::chain::family $family
+        set wave [ulrec::measure::read_data [file join $folder [ulrec::chain::get data]]]
+        set figures [ulrec::chain::figures $family $wave $vdd $freq]
+    }
 } message]} {
     fail $message
 }
-dict for {name value} $figures {
-    puts [format "%s = %.6g" $name $value]
+show $figures
+if {$family eq "calibration"} {
+    exit 0
 }
+
+# An estimate that cannot be made leaves energy_ratio unprinted, so that its
+# row fails on its own while the run's errors and hold figures stand.
+if {[catch {
+    set sources [dict create wave $wave]
+    foreach part {leakage charge recover} {
+        dict set sources $part [ulrec::measure::read_data \
+            [file join $folder [ulrec::estimate::get $part]] v-sweep]
+    }
+    set share [ulrec::chain::toggle_share [ulrec::chain::bits] $freq [ulrec::chain::energy_window $freq]]
+    set estimate [ulrec::estimate::figures $family $sources $vdd $freq $fanout $share]
+    set ratio [ulrec::estimate::ratio [dict get $figures energy_fj] [dict get $estimate estimate_fj]]
+} message]} {
+    puts stderr "chain_figures: no estimate: $message"
+    exit 0
+}
+show $estimate
+show [dict create energy_ratio $ratio]

@@ -1,4 +1,5 @@
-# Writes the LEF and Verilog views of the library and the chain bench decks.
+# Writes the LEF and Verilog views of the library, the chain bench decks and
+# the energy calibration deck.
 # Usage: tclsh tcl/write_views.tcl BUILD_FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -22,6 +23,7 @@ if {[catch {
         lappend files benches chain_$family.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl"]
     }
     lappend files benches chain_pfal_meas.sp [ulrec::chain::meas_deck pfal "tclsh tcl/write_views.tcl"]
+    lappend files benches energy_cal.sp [ulrec::chain::calibration_deck "tclsh tcl/write_views.tcl"]
 } message]} {
     puts stderr "write_views: $message"
     exit 1

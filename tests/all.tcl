@@ -30,6 +30,42 @@ proc built {name} {
     ulrec::views::read_shapes $path
 }
 
+# Runs signoff sim from the project's root and returns one record a summary
+# line: bench, corner, the line's settings and its finite figures.  A range,
+# none, nan or inf is left out, so it reads as missing.  The exit status is
+# not read, since rows of the benches fail elsewhere; every figure must be on
+# its line.
+proc simulate {args} {
+    set here [pwd]
+    cd $::root
+    catch {exec signoff sim signoff/ulrec.toml {*}$args --samples 0 2>@1} output
+    cd $here
+    summaries $output
+}
+
+proc summaries {output} {
+    set records {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) (\w+) ([^:]*): (.*)$} $line -> bench corner settings text]} {
+            continue
+        }
+        set at [dict create]
+        foreach setting $settings {
+            if {[regexp {^(\w+)=(\S+)$} $setting -> name value]} {
+                dict set at $name $value
+            }
+        }
+        set figures [dict create]
+        foreach item [split $text ,] {
+            if {[regexp {^\s*(\w+)=(\S+)$} $item -> name value] && [ulrec::measure::finite $value]} {
+                dict set figures $name $value
+            }
+        }
+        lappend records [list $bench $corner $at $figures]
+    }
+    return $records
+}
+
 # record which tests fail
 set failed {}
 set ran {}

@@ -127,12 +127,23 @@ proc ideal_chain {path vdd freq {flip -1} {vss_current 1e-6}} {
     close $out
 }
 
-proc figures {path {family pfal}} {
+# Runs the figures script on a run folder that holds the given waveform file
+# as the chain's data; returns the exit status, standard output and standard
+# error
+proc figures {path {family pfal} {fanout 1}} {
+    set folder [file join $::scratch run]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $path [file join $folder [ulrec::chain::get data]]
+    set errors [file join $::scratch stderr.txt]
     set status 0
-    if {[catch {exec tclsh [file join $::root tcl chain_figures.tcl] $family $path 1.2 100e6 2>@1} output]} {
+    if {[catch {exec tclsh [file join $::root tcl chain_figures.tcl] $family $folder 1.2 100e6 $fanout 2>$errors} output]} {
         set status 1
     }
-    list $status $output
+    set in [open $errors]
+    set message [string trim [read $in]]
+    close $in
+    list $status $output $message
 }
 
 test figures-1 {an ideal chain: no errors, full levels, and 6 fJ a period from 1 uA on the trapezoid} -body {
@@ -154,12 +165,14 @@ test figures-3 {a stage 3 with its outputs swapped is wrong in every hold} -body
 } -result {0 {{errors = 32} {hold_high_pct = 0} {hold_low_pct = 100}}}
 
 test figures-4 {a garbled waveform file stops the script with exit 1} -body {
-    figures [file join $root tests cases chain_garbled.dat]
-} -result {1 {chain_figures: measure: *chain_garbled.dat line 3 has not 3 fields*}} -match glob
+    lassign [figures [file join $root tests cases chain_garbled.dat]] status output message
+    list $status $message
+} -result {1 {chain_figures: measure: *chain.dat line 3 has not 3 fields}} -match glob
 
 test figures-5 {a waveform file without the chain's columns stops the script} -body {
-    figures [file join $root tests cases chain_short.dat]
-} -result {1 {chain_figures: measure: the waveform file has no column v(pwr3)*}} -match glob
+    lassign [figures [file join $root tests cases chain_short.dat]] status output message
+    list $status $message
+} -result {1 {chain_figures: measure: the waveform file has no column v(pwr3)}}
 
 test figures-6 {without signoff's settings the script stops} -body {
     set status 0
@@ -171,10 +184,84 @@ test figures-6 {without signoff's settings the script stops} -body {
 
 test figures-8 {currents into stage 3 that do not add up to zero stop the script} -body {
     ideal_chain [file join $scratch unbalanced.dat] 1.2 100e6 -1 -1e-6
-    lassign [figures [file join $scratch unbalanced.dat]] status output
-    list $status $output
-} -result {1 {chain_figures: chain: the currents into stage 3 add up to 2e-6 A against a largest current of 1e-6 A*}} -match glob
+    lassign [figures [file join $scratch unbalanced.dat]] status output message
+    list $status $message
+} -result {1 {chain_figures: chain: the currents into stage 3 add up to 2e-6 A against a largest current of 1e-6 A}}
 
 test figures-7 {an unknown family stops the script} -body {
-    figures [file join $scratch ideal.dat] nokit
-} -result {1 {chain_figures: chain: unknown family 'nokit'*}} -match glob
+    lassign [figures [file join $scratch ideal.dat] nokit] status output message
+    list $status $message
+} -result {1 {chain_figures: chain: unknown family 'nokit'}}
+
+# The ideal chain has no estimate sweeps: its own figures stand, and only
+# the estimate and energy_ratio are left out, with the reason
+test figures-9 {a run without the estimate's sweeps prints the chain figures, no energy_ratio, and says why} -body {
+    lassign [figures [file join $scratch ideal.dat]] status output message
+    list $status [llength [split $output \n]] [string match *energy_ratio* $output] $message
+} -result {0 11 0 {chain_figures: no estimate: measure: no waveform file */estimate_leakage.dat}} -match glob
+
+test figures-10 {a fanout that is not a positive number stops the script} -body {
+    lassign [figures [file join $scratch ideal.dat] pfal 0] status output message
+    list $status $message
+} -result {1 {chain_figures: fanout '0' is not a positive number}}
+
+
+# Energy calibration: 1 uA into each case's cell on the trapezoid, leaving
+# the plain cell at VSS and the port cell at half the trapezoid
+proc calibration_data {path {port_current -1e-6}} {
+    set period 1e-8
+    set out [open $path w]
+    puts $out "time v(pwr3) i(vpc3) v(vss3) i(vvss3) v(pwrp) i(vpcp) v(yp) i(vyp)"
+    set steps [expr {40 * [ulrec::chain::periods]}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set time [expr {$step * $period / 40.0}]
+        set v [trapezoid $time 3 $period 1.2]
+        puts $out [list $time $v -1e-6 0.0 1e-6 $v -1e-6 [expr {$v / 2}] $port_current]
+    }
+    close $out
+}
+
+proc calibration {path} {
+    set folder [file join $::scratch calibration]
+    file delete -force $folder
+    file mkdir $folder
+    if {$path ne ""} {
+        file copy $path [file join $folder energy_cal.dat]
+    }
+    set status 0
+    if {[catch {exec tclsh [file join $::root tcl chain_figures.tcl] calibration $folder 1.2 100e6 2>@1} output]} {
+        set status 1
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+test calibration-1 {the deck: both cases on stage 3's trapezoid, the port case behind a 0 V source into the cell} -body {
+    set deck [ulrec::chain::calibration_deck test]
+    list [regexp -all -line {^VPC[3P] \S+ 0 PULSE\(0 \{vdd\} \{3\*quarter\}} $deck] \
+        [regexp -line {^VYP ypx yp 0$} $deck] [regexp -line {^\.param rcal=5e3 ccal=5e-15$} $deck] \
+        [lindex [split $deck \n] 0]
+} -result {2 1 1 {* energy_cal: written by test}}
+
+test calibration-2 {6 fJ and 3 fJ a period against the hand value of 0.144 fJ} -body {
+    calibration_data [file join $scratch calibration.dat]
+    calibration [file join $scratch calibration.dat]
+} -result {0 {hand_fj = 0.144
+energy_fj = 6
+ratio = 41.6667
+port_energy_fj = 3
+port_ratio = 20.8333}}
+
+test calibration-3 {a port source drawn the other way round leaves the currents unbalanced and stops the script} -body {
+    calibration_data [file join $scratch calibration.dat] 1e-6
+    calibration [file join $scratch calibration.dat]
+} -result {1 {chain_figures: chain: the currents of calibration case port add up to 2e-6 A against a largest current of 1e-6 A}}
+
+test calibration-4 {a missing or garbled waveform file stops the script} -body {
+    list [calibration ""] [calibration [file join $root tests cases chain_garbled.dat]]
+} -result {{1 {chain_figures: measure: no waveform file */energy_cal.dat}} {1 {chain_figures: measure: */energy_cal.dat line 3 has not 3 fields}}} -match glob
+
+test calibration-5 {without signoff's settings the script asks for three, not fanout} -body {
+    set status [catch {exec env -u SIGNOFF_FREQ SIGNOFF_DIR=x SIGNOFF_VDD=1.2 tclsh [file join $root tcl chain_figures.tcl] calibration 2>@1} output]
+    list $status $output
+} -result {1 {chain_figures: SIGNOFF_FREQ is not set*}} -match glob

@@ -1,46 +1,35 @@
 # The chain figures against a second simulation of the same PFAL chain, whose
-# figures ngspice's own measures read (benches/chain_pfal_meas.sp).  Both run
-# through signoff sim on the extracted netlist.
+# figures ngspice's own measures read (benches/chain_pfal_meas.sp), and the
+# estimate's thresholds against the threshold bench.  All run through signoff
+# sim on the extracted netlist.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# figures of each bench at each fanout, from the summary lines of signoff sim
-proc simulate {corner temp fanouts} {
-    set command [list signoff sim signoff/ulrec.toml chain_pfal chain_pfal_meas --corner $corner \
-        --at temp=$temp --at fanout=$fanouts --at freq=100e6]
-    # The exit status is not read: it is 1 while the energy_ratio rows of
-    # chain_pfal have no estimate to print.  Every figure must be on its line.
-    set here [pwd]
-    cd $::root
-    catch {exec {*}$command 2>@1} output
-    cd $here
-    parse $output
+# figures of each chain bench at each fanout
+proc chains {corner temp fanouts {benches {chain_pfal chain_pfal_meas}}} {
+    parse [simulate {*}$benches --corner $corner --at temp=$temp --at fanout=$fanouts --at freq=100e6]
 }
 
-# finite figures only: a range, none, nan or inf is left out, so it reads as missing
-proc parse {output} {
+proc parse {records} {
     set found [dict create]
-    foreach line [split $output \n] {
-        if {![regexp {^(chain_pfal(?:_meas)?) \S+ .*fanout=([0-9.]+).*?: (.*)$} $line -> bench fanout text]} {
-            continue
-        }
-        foreach item [split $text ,] {
-            if {[regexp {^\s*(\w+)=(\S+)$} $item -> name value] && [ulrec::measure::finite $value]} {
-                dict set found [expr {int($fanout)}] $bench $name $value
-            }
+    foreach record $records {
+        lassign $record bench corner at figures
+        if {![regexp {^chain_i?pfal(_meas)?$} $bench] || ![dict exists $at fanout]} { continue }
+        dict for {name value} $figures {
+            dict set found [expr {int([dict get $at fanout])}] $bench $name $value
         }
     }
     return $found
 }
 
 # each figure of chain_pfal and its check_ twin: the names that differ by
-# more than 3 % of the larger one plus a floor (0.001 fJ, 0.2 percentage
-# points), or at all for errors, with both values; a figure missing on either
-# side is a difference
+# more than 3 % of the larger one plus a floor (0.001 fJ, 0.01 fF, 0.2
+# percentage points), or at all for errors, with both values; a figure
+# missing on either side is a difference
 proc compare {found fanout names} {
     set differ {}
     foreach name $names {
-        set floor [expr {[string match *_fj $name] ? 0.001 : 0.2}]
+        set floor [expr {[string match *_fj $name] ? 0.001 : [string match *_ff $name] ? 0.01 : 0.2}]
         if {![dict exists $found $fanout chain_pfal $name] || ![dict exists $found $fanout chain_pfal_meas check_$name]} {
             lappend differ "$name missing"
             continue
@@ -54,8 +43,12 @@ proc compare {found fanout names} {
     return $differ
 }
 
-set typical [simulate typ_1p20V_25C 27 1,10]
-set slow [simulate slow_1p08V_125C 125 10]
+set typical [chains typ_1p20V_25C 27 1,10 {chain_pfal chain_pfal_meas chain_ipfal}]
+set slow [chains slow_1p08V_125C 125 10]
+
+# threshold bench at the same corner and temperature: vtp, vtn and the two
+# follower levels of 1 um devices at 100 nA a square
+set followers [lindex [simulate threshold --corner typ_1p20V_25C --at temp=27] 0 3]
 set energy {energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj}
 set levels {errors hold_high_pct hold_low_pct}
 
@@ -91,7 +84,22 @@ test crosscheck-6 {errors must agree exactly} -body {
 } -result {{errors 32 against 31}}
 
 test crosscheck-7 {an infinite or unreadable figure reads as missing} -body {
-    set found [parse "chain_pfal typ fanout=1.0 temp=27.0: energy_fj=inf, errors=0
-chain_pfal_meas typ fanout=1.0 temp=27.0: check_energy_fj=1e400, check_errors=none"]
+    set found [parse [summaries "chain_pfal typ fanout=1.0 temp=27.0: energy_fj=inf, errors=0
+chain_pfal_meas typ fanout=1.0 temp=27.0: check_energy_fj=1e400, check_errors=none"]]
     compare $found 1 {energy_fj errors}
 } -result {{energy_fj missing} {errors missing}}
+
+test crosscheck-8 {PFAL, tt, 27 C: the estimate's capacitances against ngspice's own integrals} -body {
+    list [compare $typical 1 {c_out_ff c_in_ff}] [compare $typical 10 {c_out_ff c_in_ff}]
+} -result {{} {}}
+
+# The threshold device of the estimate is narrower (0.6 um against 1 um) at
+# the same current a square, so the levels differ by the narrow-width effect
+# only.  IPFAL's threshold is a distance below VDD: a level read from the
+# wrong rail would be 0.24 V off.
+test crosscheck-9 {tt, 27 C: PFAL's threshold within 30 mV of the PMOS follower level, IPFAL's of VDD less the NMOS follower level} -body {
+    set pfal [dict get $typical 1 chain_pfal vth_v]
+    set ipfal [dict get $typical 1 chain_ipfal vth_v]
+    list [expr {abs($pfal - [dict get $followers floor_p]) < 0.03}] \
+        [expr {abs($ipfal - (1.2 - [dict get $followers ceiling_n])) < 0.03}]
+} -result {1 1}

@@ -1,27 +1,7 @@
 # The threshold bench at tt, 1.2 V, 27 C, through signoff sim: each level
 # against the arithmetic that doc/cells/inverters.md builds on it
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-proc threshold_figures {} {
-    set here [pwd]
-    cd $::root
-    set status [catch {exec signoff sim signoff/ulrec.toml threshold --corner typ_1p20V_25C \
-        --at temp=27 2>@1} output]
-    cd $here
-    set found [dict create]
-    foreach line [split $output \n] {
-        if {![regexp {^threshold \S+ temp=27\S*: (.*)$} $line -> text]} { continue }
-        foreach item [split $text ,] {
-            if {[regexp {^\s*(\w+)=(\S+)$} $item -> name value] && [ulrec::measure::finite $value]} {
-                dict set found $name $value
-            }
-        }
-    }
-    return $found
-}
-
-set figures [threshold_figures]
+set figures [lindex [simulate threshold --corner typ_1p20V_25C --at temp=27] 0 3]
 
 test threshold-1 {the bench prints all four levels} -body {
     lsort [dict keys $figures]

@@ -20,6 +20,9 @@ namespace eval ulrec::chain {
 
     # idle: the PWR level between recovery and evaluation, which is also the
     # level of the outputs' reference rail (VSS or VDD)
+    # RC of the energy calibration bench: T/4 is 100 times RC at 100 MHz
+    variable calibration [dict create resistance 5e3 capacitance 5e-15 data energy_cal.dat]
+
     variable families [dict create \
         pfal  {cell ulrec_pfal_inv_1  idle low} \
         ipfal {cell ulrec_ipfal_inv_1 idle high} \
@@ -127,6 +130,29 @@ proc ulrec::chain::energy_window {freq} {
     set period [expr {1.0 / $freq}]
     set start [expr {[get settle] * $period + [get measured] * $period / 4.0}]
     return [list $start [expr {$start + [get judged] * $period}] [get judged]]
+}
+
+# Share of the periods of an energy window in which stage 3 evaluates a value
+# other than the one before, which is when a residual charge is dumped.  The
+# window must start at an evaluation of stage 3 and span whole periods.
+proc ulrec::chain::toggle_share {bits freq window} {
+    lassign $window start end count
+    set period [expr {1.0 / $freq}]
+    set first [expr {($start - [get measured] * $period / 4.0) / $period}]
+    set span [expr {($end - $start) / $period}]
+    if {abs($first - round($first)) > 1e-6 || abs($span - $count) > 1e-6} {
+        error "chain: the energy window $start to $end does not hold $count whole periods from an evaluation of stage [get measured]"
+    }
+    set first [expr {round($first)}]
+    set levels [expected $bits [get measured]]
+    if {$first < 1 || $first + $count > [llength $levels]} {
+        error "chain: the energy window covers bits $first to [expr {$first + $count - 1}] of [llength $levels]"
+    }
+    set toggles 0
+    for {set n $first} {$n < $first + $count} {incr n} {
+        incr toggles [expr {[lindex $levels $n] != [lindex $levels $n-1]}]
+    }
+    return [expr {double($toggles) / $count}]
 }
 
 proc ulrec::chain::periods {} {
@@ -237,6 +263,9 @@ proc ulrec::chain::circuit {family} {
         }
     }
     lappend lines ""
+    lassign [levels $family] idle active
+    lappend lines [ulrec::estimate::circuit $family $cell [string trim $idle "{}"] [string trim $active "{}"]]
+    lappend lines ""
     lappend lines ".tran {step} {[periods]*period} 0 {step}"
     return [join $lines \n]
 }
@@ -252,6 +281,7 @@ proc ulrec::chain::columns {} {
             lappend columns "v(y$stage)" "v(yn$stage)"
         }
     }
+    lappend columns i(vey) i(veas)
     return $columns
 }
 
@@ -260,8 +290,10 @@ proc ulrec::chain::deck {family command} {
     set head "* chain_$family: written by $command\n"
     append head "* five stages of $cell, stage [get measured] measured; stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]\n"
     append head "\n"
-    set control ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata [get data] [join [columns]]\n.endc\n.end\n"
-    return "$head[circuit $family]\n\n$control"
+    set sense [expr {[dict get [family $family] idle] eq "low" ? 1 : -1}]
+    set control [list .control "set wr_singlescale" "set wr_vecnames" run "wrdata [get data] [join [columns]]" \
+        {*}[ulrec::estimate::control $family $sense] .endc .end]
+    return "$head[circuit $family]\n\n[join $control \n]\n"
 }
 
 # Figures
@@ -284,16 +316,15 @@ proc ulrec::chain::figures {family data vdd freq} {
     set figures [dict create errors [dict get $result errors] \
         hold_high_pct [dict get $result hold_high_pct] hold_low_pct [dict get $result hold_low_pct]]
 
-    lassign [energy_window $freq] start end count
-    set parts [ulrec::measure::energy $data [energy_terms] $start $end]
-    dict set figures energy_fj [expr {1e15 * [dict get $parts total] / $count}]
-    dict set figures energy_pwr_fj [expr {1e15 * [dict get $parts i(vpc3)] / $count}]
-    dict set figures energy_ref_fj [expr {1e15 * [dict get $parts i(vvdd3)] / $count}]
+    set parts [period_energy $data [energy_terms] $freq]
+    dict set figures energy_fj [expr {1e15 * [dict get $parts total]}]
+    dict set figures energy_pwr_fj [expr {1e15 * [dict get $parts i(vpc3)]}]
+    dict set figures energy_ref_fj [expr {1e15 * [dict get $parts i(vvdd3)]}]
     set ports 0.0
     foreach source {va3 van3 vy3 vyn3} {
         set ports [expr {$ports + [dict get $parts i($source)]}]
     }
-    dict set figures energy_ports_fj [expr {1e15 * $ports / $count}]
+    dict set figures energy_ports_fj [expr {1e15 * $ports}]
 
     # where a wrong value first appears
     for {set stage 1} {$stage <= [get stages]} {incr stage} {
@@ -303,6 +334,15 @@ proc ulrec::chain::figures {family data vdd freq} {
         dict set figures stage${stage}_errors [dict get $result errors]
     }
     return $figures
+}
+
+# Energy of each terminal and their total, per judged period, in J
+proc ulrec::chain::period_energy {data terms freq} {
+    lassign [energy_window $freq] start end count
+    set parts [ulrec::measure::energy $data $terms $start $end]
+    dict map {name value} $parts {
+        expr {$value / $count}
+    }
 }
 
 proc ulrec::chain::energy_terms {} {
@@ -332,6 +372,13 @@ proc ulrec::chain::meas_control {family} {
         lappend lines "let check_energy_${part}_fj = 1e15*e_$part/$judged"
     }
     lappend lines "let check_energy_fj = 1e15*(e_pwr + e_ref + e_vss + e_ports)/$judged"
+
+    # the estimate's capacitances: charge into the replica's Y as it ramps
+    # with PWR, and into its A as it ramps alone
+    lappend lines "let q_to = quarter" "let a_from = 3*quarter" "let a_to = 4*quarter" \
+        "meas tran q_out integ i(vey) from=0 to=\$&q_to" \
+        "meas tran q_in integ i(veas) from=\$&a_from to=\$&a_to" \
+        "let check_c_out_ff = 1e15*abs(q_out)/amplitude" "let check_c_in_ff = 1e15*abs(q_in)/amplitude"
 
     # reference level and the sense in which an asserted output leaves it
     if {$idle eq "low"} {
@@ -366,7 +413,7 @@ proc ulrec::chain::meas_control {family} {
             "if t_at_mid < 0.5 or abs(o_mid - reference)/amplitude > 0.5" "let wrong = wrong + 1" "end"
     }
     lappend lines "let check_hold_high_pct = 100*high" "let check_hold_low_pct = 100*low" "let check_errors = wrong"
-    foreach name {errors hold_high_pct hold_low_pct energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj} {
+    foreach name {errors hold_high_pct hold_low_pct energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj c_out_ff c_in_ff} {
         lappend lines "print check_$name"
     }
     lappend lines ".endc" ".end"
@@ -377,4 +424,67 @@ proc ulrec::chain::meas_deck {family command} {
     set head "* chain_${family}_meas: written by $command\n"
     append head "* the chain of chain_$family.sp, read by ngspice's own measures\n\n"
     return "$head[circuit $family]\n.csparam chain_period={period}\n.csparam chain_vdd={vdd}\n\n[meas_control $family]\n"
+}
+
+# Energy calibration: a resistor and capacitor on the chain's trapezoid, in
+# the phase of stage 3, and the same resistor with the capacitor behind a
+# 0 V source on a port and a second resistor of the same value.  Both read
+# through the chain's energy code.
+
+proc ulrec::chain::calibration_terms {} {
+    return {
+        plain {v(pwr3) i(vpc3) -1 v(vss3) i(vvss3) -1}
+        port  {v(pwrp) i(vpcp) -1 v(yp) i(vyp) 1}
+    }
+}
+
+proc ulrec::chain::calibration_deck {command} {
+    variable calibration
+    set lines {}
+    lappend lines "* energy_cal: written by $command"
+    lappend lines "* an RC load on the chain's trapezoid, read by the chain's energy code" ""
+    lappend lines ".param vdd=1.2 freq=100e6"
+    lappend lines ".param period={1/freq} quarter={0.25/freq} step={1/([get steps]*freq)}"
+    lappend lines ".param rcal=[dict get $calibration resistance] ccal=[dict get $calibration capacitance]" ""
+    lappend lines "* the resistor and capacitor as one cell"
+    lappend lines [clock_source VPC3 pwr3 pfal [get measured]]
+    lappend lines "VVSS3 vss3 0 0" "RC1 pwr3 c1 {rcal}" "CC1 c1 vss3 {ccal}" ""
+    lappend lines "* the resistor as the cell, its load behind a 0 V source on the port"
+    lappend lines [clock_source VPCP pwrp pfal [get measured]]
+    lappend lines "RP1 pwrp yp {rcal}" "VYP ypx yp 0" "RP2 ypx c2 {rcal}" "CP1 c2 0 {ccal}" ""
+    lappend lines "* signoff runs decks that hold one of the library's cells; the tap holds"
+    lappend lines "* no devices and changes nothing here"
+    lappend lines "XT vss3 vss3 0 ulrec_tap_1" ""
+    lappend lines ".tran {step} {[periods]*period} 0 {step}"
+    set columns {}
+    dict for {case terms} [calibration_terms] {
+        foreach {voltage current sign} $terms {
+            lappend columns $voltage $current
+        }
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata [dict get $calibration data] [join $columns]" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Ratio of each case's energy per cycle to the hand value of Eq. (1) for a
+# charge and a recovery, 2 (R C / T) C V^2 with T the ramp time
+proc ulrec::chain::calibration_figures {data vdd freq} {
+    variable calibration
+    set resistance [dict get $calibration resistance]
+    set capacitance [dict get $calibration capacitance]
+    set quarter [expr {0.25 / $freq}]
+    set hand [expr {2 * $resistance * $capacitance ** 2 * $vdd ** 2 / $quarter}]
+    set figures [dict create hand_fj [expr {1e15 * $hand}]]
+    dict for {case terms} [calibration_terms] {
+        lassign [ulrec::measure::balance $data $terms] worst peak
+        if {$peak == 0 || $worst > [get balance] * $peak} {
+            error "chain: the currents of calibration case $case add up to $worst A against a largest current of $peak A"
+        }
+        set energy [dict get [period_energy $data $terms $freq] total]
+        set prefix [expr {$case eq "plain" ? "" : "${case}_"}]
+        dict set figures ${prefix}energy_fj [expr {1e15 * $energy}]
+        dict set figures ${prefix}ratio [expr {$energy / $hand}]
+    }
+    return $figures
 }

@@ -5,8 +5,10 @@
 namespace eval ulrec::measure {}
 
 # Waveform file: a header of vector names, then one row of numbers a time
-# point.  Returns a dict of column name to list of values.
-proc ulrec::measure::read_data {path} {
+# point.  Returns a dict of column name to list of values.  A DC sweep's file
+# starts with its own scale, whose values may go back where an outer sweep
+# steps.
+proc ulrec::measure::read_data {path {scale time}} {
     if {![file exists $path]} {
         error "measure: no waveform file $path"
     }
@@ -15,8 +17,8 @@ proc ulrec::measure::read_data {path} {
     close $in
     set lines [split [string trim $text] \n]
     set names [lindex $lines 0]
-    if {[lindex $names 0] ne "time"} {
-        error "measure: $path has no header that starts with time"
+    if {[lindex $names 0] ne $scale} {
+        error "measure: $path has no header that starts with $scale"
     }
     set count [llength $names]
     set columns [lrepeat $count {}]
@@ -36,7 +38,7 @@ proc ulrec::measure::read_data {path} {
             incr index
         }
         set time [lindex $line 0]
-        if {$time < $last} {
+        if {$scale eq "time" && $time < $last} {
             error "measure: $path line $number goes back in time"
         }
         set last $time
@@ -181,16 +183,26 @@ proc ulrec::measure::energy {data terminals start end} {
         foreach v [window $data $voltage $start $end] i [window $data $current $start $end] {
             lappend power [expr {$sign * $v * $i}]
         }
-        set sum 0.0
-        for {set index 1} {$index < [llength $times]} {incr index} {
-            set step [expr {[lindex $times $index] - [lindex $times $index-1]}]
-            set sum [expr {$sum + 0.5 * $step * ([lindex $power $index] + [lindex $power $index-1])}]
-        }
+        set sum [trapezoid $times $power]
         dict set parts $current $sum
         set total [expr {$total + $sum}]
     }
     dict set parts total $total
     return $parts
+}
+
+# Integral of one column over time, from start to end
+proc ulrec::measure::integral {data name start end} {
+    trapezoid [window $data time $start $end] [window $data $name $start $end]
+}
+
+proc ulrec::measure::trapezoid {times values} {
+    set sum 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set step [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        set sum [expr {$sum + 0.5 * $step * ([lindex $values $index] + [lindex $values $index-1])}]
+    }
+    return $sum
 }
 
 # Worst sum of the currents into a cell over the run, and the largest single

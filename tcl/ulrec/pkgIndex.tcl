@@ -5,6 +5,7 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir views.tcl]
     source [file join $dir limits.tcl]
     source [file join $dir measure.tcl]
+    source [file join $dir estimate.tcl]
     source [file join $dir chain.tcl]
     source [file join $dir block.tcl]
     if {[info commands magic::gencell] ne ""} {

@@ -38,6 +38,11 @@ Stage 3 has its own PWR, VDD and VSS sources, and a 0 V source in series with
 each of its four signal terminals, so that every current into it is known. The
 run is 35 periods with the step and the largest time step both T/400.
 
+Each deck also carries a replica of the cell under test on nodes of its own,
+with a lone device for its threshold (two in MPFAL), and runs three DC sweeps of it after
+the transient. They feed the energy estimate of doc/energy.md and touch no
+node of the chain.
+
 ## Stimulus
 
 The input to stage 1 is a dual-rail pseudo-random sequence from the LFSR of
@@ -55,8 +60,9 @@ from a simulation.
 ## Figures
 
 The deck writes its waveforms with `wrdata` into `chain.dat` in its run folder,
-and `tcl/chain_figures.tcl` reads them as signoff's post step. Levels are read
-at interpolated times, so that no figure depends on the step grid.
+and the estimate's sweeps into three more files beside it, and
+`tcl/chain_figures.tcl` reads them as signoff's post step. Levels are read at
+interpolated times, so that no figure depends on the step grid.
 
 | figure | meaning |
 |---|---|
@@ -66,6 +72,7 @@ at interpolated times, so that no figure depends on the step grid.
 | energy_fj | integral of v times i over all seven terminals of stage 3, over the 32 judged periods, divided by 32 |
 | energy_pwr_fj, energy_ref_fj, energy_ports_fj | the same for the PWR source, the VDD source and the four signal terminals |
 | stageK_errors | errors of stage K (1, 2, 4, 5), to show where a wrong value first appears |
+| estimate_fj, energy_ratio | the estimate of stage 3's energy and energy_fj over it, with the estimate's parts (doc/energy.md) |
 
 The asserted output is the one that follows PWR: Y where Y's expected level
 differs from the reference level, else Y_N. Levels are measured from the
@@ -203,8 +210,8 @@ on (16 at tt, 27 C, against 3 at stage 3).
 At fanout 10 the PWR part of the energy is negative, because the load's gate
 coupling returns energy from PC4 into PC3 through stage 3's outputs. In IPFAL
 the top-up after recovery comes from VDD, so its PWR part is negative at
-fanout 1 too. The totals are what stage 3 dissipates. No energy row is judged
-yet, because the estimate they are divided by is still to come.
+fanout 1 too. The totals are what stage 3 dissipates. No energy row was judged
+on these cells, because the estimate came later (doc/energy.md).
 
 On two cores (`taskset -c 0,1`), signoff's spec check took 399 to 483 s for
 the 36 chain runs in three runs of `.ci/run`, and the whole of `.ci/run` 474 to

@@ -1,0 +1,239 @@
+# Energy per cycle and its estimate
+
+The chain bench measures what stage 3 dissipates in a cycle, energy_fj, as the
+integral of v times i over all seven of its terminals (doc/chain.md). The
+specification holds that figure against an estimate built from the two loss
+equations of "Improving the positive feedback adiabatic logic family"
+(Section 2), Eq. (1) for a ramp through the charging path and Eq. (2) for the
+residual charge that is dumped when the data changes, plus the leakage over the
+cycle. energy_ratio is energy_fj over estimate_fj, and the rows
+pfal_energy_ratio and ipfal_energy_ratio ask for 0.5 to 2.0 at typical process.
+
+The estimate is worked out inside the chain run, because signoff takes a
+row's figure from one run of one bench. Every chain deck carries a replica of
+the cell under test, apart from the chain, driven by its own sources. The
+replica's currents are written during the transient, three DC sweeps of it run
+after the transient, and `tcl/chain_figures.tcl` reads them and prints the
+estimate. Nothing in the estimate is read from the chain's own waveforms.
+
+## The estimate
+
+For each cycle stage 3 charges one output along the evaluate ramp of PWR and
+recovers it along the recover ramp, so
+
+    estimate = E_charge + E_recover + s * 1/2 C Vth^2 + E_leakage
+
+where s is the share of judged periods whose data differs from the period
+before.
+
+| term | what it is | from |
+|---|---|---|
+| C | capacitance of one output: the output node of the cell plus fanout times the input pin of a load cell | charge into the replica's pins during the transient |
+| E_charge, E_recover | Eq. (1) for the evaluate and the recover ramp, with the resistance defined below | DC sweeps of the replica's charging path |
+| Vth | constant-current threshold of the device that recovers the charge, in its own body bias | DC operating point of a lone device in the deck |
+| s | share of the 32 judged periods in which stage 3's value changes | the stimulus, counted in Tcl |
+| E_leakage | DC power of the replica holding an output, over one cycle | DC sweep of the replica |
+
+### Capacitance
+
+During the first period of the transient the replica's PWR and Y ramp
+together from the idle to the active level in one quarter, with A_N at its
+active level and Y_N at the reference, which is the state of an evaluating
+stage. Y is held to PWR through a 1 mOhm resistor and a 0 V source, so the
+charge through that source is what the node takes, and no current flows
+through the charging path. In the fourth quarter A alone ramps with
+everything else at idle, which is how a load cell sees its input while the
+stage before it evaluates. Then
+
+    C = Q(Y) / VDD + fanout * Q(A) / VDD
+
+Both charges come from the extracted cell, so C holds the wiring that
+extraction finds and the devices' own capacitances. A second reading of both
+integrals by ngspice's own measures is compared in `tests/crosscheck.test`.
+
+### Resistance of the charging path
+
+Eq. (1) assumes a resistor. The paper's Eq. (3) puts in the on-resistance of
+the device with its gate overdrive averaged over the ramp, and a DC
+on-resistance at full gate drive leaves out most of the loss, because the
+devices spend much of each ramp close to their threshold. In PFAL the charge
+path is the evaluation NMOS, whose gate drive falls as the output rises, in
+parallel with the latch PMOS, whose drive grows. The recovery path is the
+latch PMOS alone, whose drive falls to nothing as the output falls to its
+threshold.
+
+We therefore use the path as it is. With a ramp of duration T the output moves
+at VDD/T, so the path carries I = C VDD / T while the output follows. At each
+level of PWR a DC sweep forces that current through the replica's path (Y
+driven by a current source, the gates at the levels they have on that ramp)
+and reads the voltage across it. The energy of the ramp is that voltage
+integrated over the output's own travel,
+
+    E_ramp = C * integral of |V(Y) - V(PWR)| dV(Y)
+
+which is I times the integral of the voltage over time while the output
+follows. Near the end of recovery the output stops following and hardly moves,
+so that part counts little here, and the charge left behind is Eq. (2)'s. For
+a resistor R the integral is R C^2 VDD^2 / T, which is Eq. (1), so we print the
+resistance that gives each ramp's energy as r_charge_kohm and r_recover_kohm:
+
+    R_charge = E_ramp * T / (C^2 VDD^2)
+
+The sweep runs PWR over 41 levels and the current over eight values, those of
+1, 2, 4 and up to 128 fF on the same ramp, and the voltage at the run's C is
+interpolated geometrically between the two nearest, which is exact where the
+drop is in proportion to the current. A C outside 1 to 128 fF stops the
+estimate.
+
+### Threshold and residual
+
+After recovery the output that was high keeps about one threshold of the
+recovering device, which is the latch PMOS in PFAL and MPFAL and the latch
+NMOS in IPFAL. Vth is read from a lone device of the same model and size in
+the deck, at the run's temperature, with 100 nA a square (I = 100 nA W/L)
+forced through it in the connection it has at the end of recovery: gate and
+drain at the idle level, source free, bulk on its well. Its source level, from
+the reference, is Vth. The source sits well away from its bulk, so the body
+effect is in it. In MPFAL the residual falls only to the diode level of node
+X, read the same way from a lone diode-connected device, so its Eq. (2) term
+is 1/2 C (Vth^2 - V_X^2), and nothing where V_X is above Vth.
+
+The share s is counted over exactly the periods that energy_fj integrates, by
+`ulrec::chain::toggle_share`, which refuses a window that does not start at an
+evaluation of stage 3 or does not hold its count of whole periods. The bench's
+stimulus changes stage 3's value in 20 of the 32 judged periods, s = 0.625.
+
+### Leakage
+
+With Y held to PWR and both inputs idle, a DC sweep moves PWR from idle to
+active and sums v times i over the replica's sources. The hold quarter is
+taken at the active level, the idle quarter at the idle level and each ramp at
+the mean power of the sweep. The threshold devices have a supply of their own,
+so their current is not counted here.
+
+### Where the estimate is printed
+
+Signoff runs the chain at every corner, and the deck cannot tell which one,
+so the replica's analyses run at slow process as well and the estimate is
+printed there too. Only the typical rows are judged. An estimate that cannot
+be made (a missing sweep, a C outside the sweep, a threshold outside the
+rails) leaves estimate_fj and energy_ratio unprinted and says why on standard
+error, and the script still exits 0, so the run's errors and hold figures
+stand and the energy rows fail on their own. The estimate has no ngspice
+measure in the deck, so the bench needs no may_fail entry.
+
+## Worked example: PFAL, tt, 27 C, fanout 1
+
+From the chain run at 100 MHz (T = 2.5 ns, VDD = 1.2 V) in the signoff run of
+`make test` (see Results):
+
+| figure | value |
+|---|---|
+| c_out_ff | 4.278 |
+| c_in_ff | 2.389 |
+| c_load_ff | 6.667 |
+| r_charge_kohm | 3.872 |
+| r_recover_kohm | 6.887 |
+| vth_v | 0.508 |
+| toggle_share | 0.625 |
+| estimate_leakage_fj | 0.0005 |
+| estimate_fj | 0.814 |
+| energy_fj | 0.872 |
+| energy_ratio | 1.071 |
+
+By hand, C = 4.278 + 1 x 2.389 = 6.667 fF. Then C^2 VDD^2 / T = (6.667e-15)^2
+x 1.44 / 2.5e-9 = 2.560e-20 J per ohm, or 0.0256 fJ per kOhm, so Eq. (1) gives
+3.872 x 0.0256 = 0.099 fJ for the charge and 6.887 x 0.0256 = 0.176 fJ for the
+recovery. Eq. (2) gives 0.5 x 6.667 fF x 0.508^2 x 0.625 = 0.538 fJ. With
+0.0005 fJ of leakage the sum is 0.814 fJ, which is the printed estimate, and
+0.872 / 0.814 = 1.071. A factor of 2 in either Eq. (1) term or in Eq. (2)
+moves the sum by at least 0.099 fJ, 12 % of it.
+
+Two checks stand apart from this arithmetic. The charging path's full-drive
+resistances, read from the same sweeps at the 1 fF current, are 0.48 kOhm at
+the start of the charge (the evaluation NMOS with its gate 1.2 V above the
+output) and 3.1 kOhm at the start of the recovery (the latch PMOS), 8 and 2.2
+times less than the ramp averages, which is the shortfall that the paper's
+Eq. (3) warns of. The threshold matches the threshold bench's PMOS follower
+level (0.505 V for a 1 um device at the same current a square), and IPFAL's
+(0.487 V) matches VDD less the NMOS follower level (0.480 V); `tests/crosscheck.test`
+holds both within 30 mV. The energy itself is compared with the second reading
+of the chain by ngspice's measures (crosscheck-1, within 3 %).
+
+## Calibration bench
+
+`benches/energy_cal.sp` is written by the same Tcl as the chain and read by
+the same energy code (`ulrec::chain::period_energy`, over the chain's judged
+window). It has two cases on the chain's trapezoid in stage 3's phase, with R =
+5 kOhm and C = 5 fF, so that RC is 1 % of the 2.5 ns ramp.
+
+| case | cell | outside the cell | hand value per cycle | figure |
+|---|---|---|---|---|
+| plain | R from PWR to C, C to VSS | nothing | 2 (R C / T) C VDD^2 = 0.144 fJ | ratio, the row energy_calibration |
+| port | R from PWR to the port | a 0 V source, then a second R of the same value and C to ground | 2 (R C / T) C VDD^2 = 0.144 fJ | port_ratio |
+
+In the port case the same current C VDD / T flows through both resistors, and
+the cell holds one of them, so its hand value is that of the plain case. The
+energy that enters at PWR pays for both resistors, and the port term carries
+the second one's share back out. Leaving the port term out would read 2 times
+the hand value, and giving it the wrong sign 3 times. For RC much smaller
+than T both ratios approach 1 from below, by about RC / T for the plain case
+and 2 RC / T for the port case, so 0.99 and 0.98 are expected.
+
+| figure | value |
+|---|---|
+| hand_fj | 0.144 |
+| energy_fj, ratio | 0.1434, 0.996 |
+| port_energy_fj, port_ratio | 0.1412, 0.981 |
+
+## Planted fault
+
+`tests/faults/energy_evaluate_only.patch` makes `ulrec::chain::period_energy`
+integrate each judged period over its evaluate quarter only. Two [[fault]]
+entries hold it. On the calibration bench the ratio reads 25.0, because the
+evaluate quarter holds the 1/2 C VDD^2 that the capacitor takes and gives back
+later, and the port case reads 0.49. On the PFAL chain at typical process the
+ratio reads 2.24, 2.36 and 2.59 at fanout 1 (at -40, 27 and 125 C), so
+pfal_energy_ratio fails, while at fanout 10 it reads 0.66 to 0.69, inside the
+band. The second entry therefore names pfal_energy_ratio, which fails with the
+fault through its fanout-1 points only.
+
+## Results
+
+From the signoff run of `make test` on this machine, at 100 MHz. Energies are
+in fJ a cycle, C in fF, Vth in V and R in kOhm; errors is stage 3's.
+
+| family | corner | temp (C) | fanout | errors | energy_fj | estimate_fj | energy_ratio | E_charge | E_recover | Eq. (2) | E_leakage | C | Vth | R_charge | R_recover |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PFAL | tt | -40 | 1 | 0 | 1.014 | 0.915 | 1.11 | 0.114 | 0.170 | 0.630 | 0.0001 | 6.67 | 0.550 | 4.47 | 6.66 |
+| PFAL | tt | -40 | 10 | 0 | 5.403 | 5.994 | 0.90 | 1.924 | 1.400 | 2.670 | 0.0001 | 28.24 | 0.550 | 4.19 | 3.05 |
+| PFAL | tt | 27 | 1 | 0 | 0.872 | 0.814 | 1.07 | 0.099 | 0.176 | 0.538 | 0.0005 | 6.67 | 0.508 | 3.87 | 6.89 |
+| PFAL | tt | 27 | 10 | 0 | 5.285 | 5.475 | 0.97 | 1.716 | 1.485 | 2.273 | 0.0005 | 28.16 | 0.508 | 3.76 | 3.25 |
+| PFAL | tt | 125 | 1 | 0 | 0.742 | 0.699 | 1.06 | 0.087 | 0.187 | 0.400 | 0.0243 | 6.70 | 0.437 | 3.37 | 7.25 |
+| PFAL | tt | 125 | 10 | 0 | 5.290 | 4.835 | 1.09 | 1.500 | 1.627 | 1.684 | 0.0243 | 28.17 | 0.437 | 3.28 | 3.56 |
+| IPFAL | tt | -40 | 1 | 0 | 0.978 | 0.882 | 1.11 | 0.095 | 0.149 | 0.637 | 0.0001 | 7.33 | 0.527 | 3.08 | 4.83 |
+| IPFAL | tt | -40 | 10 | 0 | 4.723 | 5.641 | 0.84 | 1.768 | 1.096 | 2.777 | 0.0001 | 31.94 | 0.527 | 3.01 | 1.87 |
+| IPFAL | tt | 27 | 1 | 0 | 0.835 | 0.789 | 1.06 | 0.081 | 0.163 | 0.544 | 0.0009 | 7.34 | 0.487 | 2.61 | 5.24 |
+| IPFAL | tt | 27 | 10 | 0 | 4.595 | 5.076 | 0.91 | 1.528 | 1.183 | 2.364 | 0.0009 | 31.88 | 0.487 | 2.61 | 2.02 |
+| IPFAL | tt | 125 | 1 | 0 | 0.739 | 0.719 | 1.03 | 0.073 | 0.186 | 0.413 | 0.0475 | 7.39 | 0.423 | 2.31 | 5.90 |
+| IPFAL | tt | 125 | 10 | 0 | 4.773 | 4.566 | 1.05 | 1.346 | 1.389 | 1.784 | 0.0475 | 31.92 | 0.423 | 2.29 | 2.37 |
+| MPFAL | tt | -40 | 1 | 15 | 0.999 | 0.255 | 3.92 | 0.071 | 0.081 | 0.103 | 0.0000 | 3.34 | 0.560 | 11.10 | 12.53 |
+| MPFAL | tt | -40 | 10 | 15 | 4.485 | 1.972 | 2.27 | 1.000 | 0.572 | 0.400 | 0.0000 | 13.01 | 0.560 | 10.26 | 5.87 |
+| MPFAL | tt | 27 | 1 | 0 | 1.114 | 0.241 | 4.61 | 0.060 | 0.084 | 0.097 | 0.0002 | 3.34 | 0.517 | 9.40 | 13.04 |
+| MPFAL | tt | 27 | 10 | 0 | 5.064 | 1.878 | 2.70 | 0.890 | 0.611 | 0.377 | 0.0002 | 12.98 | 0.517 | 9.17 | 6.29 |
+| MPFAL | tt | 125 | 1 | 0 | 0.962 | 0.237 | 4.06 | 0.053 | 0.090 | 0.086 | 0.0090 | 3.35 | 0.446 | 8.14 | 13.85 |
+| MPFAL | tt | 125 | 10 | 0 | 4.144 | 1.794 | 2.31 | 0.779 | 0.674 | 0.332 | 0.0090 | 12.98 | 0.446 | 8.02 | 6.94 |
+
+Every PFAL and IPFAL ratio at typical process lies between 0.84 and 1.11, so
+both binding rows pass, and so do the tight stretch bands (0.75 to 1.33).
+MPFAL's ratio is 2.3 to 4.6, which misses both of its stretch rows. Its
+estimate has small C and small Eq. (2) terms (node X at 0.34 to 0.46 V takes
+most of the residual), while the cell dissipates about as much as PFAL. The
+estimate leaves out whatever node X and its diode take each cycle, and at
+-40 C the MPFAL chain loses its data as well, so those two points measure a
+chain that does not work. We have not traced where MPFAL's energy goes.
+
+At slow process, where no energy row applies, the ratio is 0.86 to 1.69 for
+PFAL and IPFAL: up to 1.69 at fanout 1 and -40 C, where the measured energy
+doubles against typical process while the estimate grows by a quarter. MPFAL
+reads 2.1 to 3.9 there.
