@@ -14,7 +14,7 @@ proc parse {records} {
     set found [dict create]
     foreach record $records {
         lassign $record bench corner at figures
-        if {![regexp {^chain_i?pfal(_meas)?$} $bench] || ![dict exists $at fanout]} { continue }
+        if {![regexp {^chain_[im]?pfal(_meas)?$} $bench] || ![dict exists $at fanout]} { continue }
         dict for {name value} $figures {
             dict set found [expr {int([dict get $at fanout])}] $bench $name $value
         }
@@ -43,7 +43,8 @@ proc compare {found fanout names} {
     return $differ
 }
 
-set typical [chains typ_1p20V_25C 27 1,10 {chain_pfal chain_pfal_meas chain_ipfal}]
+set typical [chains typ_1p20V_25C 27 1,10]
+set others [chains typ_1p20V_25C 27 1 {chain_ipfal chain_mpfal}]
 set slow [chains slow_1p08V_125C 125 10]
 
 # threshold bench at the same corner and temperature: vtp, vtn and the two
@@ -99,7 +100,15 @@ test crosscheck-8 {PFAL, tt, 27 C: the estimate's capacitances against ngspice's
 # wrong rail would be 0.24 V off.
 test crosscheck-9 {tt, 27 C: PFAL's threshold within 30 mV of the PMOS follower level, IPFAL's of VDD less the NMOS follower level} -body {
     set pfal [dict get $typical 1 chain_pfal vth_v]
-    set ipfal [dict get $typical 1 chain_ipfal vth_v]
+    set ipfal [dict get $others 1 chain_ipfal vth_v]
     list [expr {abs($pfal - [dict get $followers floor_p]) < 0.03}] \
         [expr {abs($ipfal - (1.2 - [dict get $followers ceiling_n])) < 0.03}]
 } -result {1 1}
+
+# MPFAL's diode carries the same current a square as the threshold bench's
+# NMOS, with its drain at its gate rather than at VDD, so it sits a little
+# higher by the drain's lesser pull on the threshold
+test crosscheck-10 {tt, 27 C: MPFAL's diode level between the NMOS threshold and 60 mV above it} -body {
+    set gap [expr {[dict get $others 1 chain_mpfal diode_v] - [dict get $followers vtn]}]
+    expr {$gap > 0 && $gap < 0.06}
+} -result 1

@@ -24,7 +24,8 @@ committed ones in `lef/`, `verilog/` and `benches/`. `make block` places and
 routes the showcase block and streams its GDS (`doc/blocks.md`). CI runs
 `.ci/run`, which calls the same two steps, prints the open items of `signoff/pending` and the
 wall time of each stage, with that of signoff's spec check, which runs the 36
-chain benches and the 6 runs of the threshold bench.
+chain runs, 20 mismatch samples of the chain at the cold slow corner and the
+energy calibration bench.
 
 ## Tools
 
@@ -47,13 +48,13 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 
 | path | content |
 |---|---|
-| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, row and tap arithmetic of the block flow |
+| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, the energy estimate and its calibration bench, row and tap arithmetic of the block flow |
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
-| `benches/` | chain bench decks, written by `tcl/write_views.tcl` (see `doc/chain.md`), and the threshold bench `threshold.sp`, kept as a plain deck (see `doc/cells/inverters.md`) |
+| `benches/` | chain bench decks and the energy calibration deck, written by `tcl/write_views.tcl` (see `doc/chain.md` and `doc/energy.md`), and the threshold bench `threshold.sp`, kept as a plain deck (see `doc/cells/inverters.md`) |
 | `blocks/` | block netlists and floorplans, placed and routed by `tcl/place_route.tcl` |
 | `scripts/` | machine setup, and the KLayout script that streams a block to GDS |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
-| `doc/` | row template, cell sizes, the chain bench and its results, the inverters' redesign for the slow corner (`doc/cells/`), the showcase block (`doc/blocks.md`), and the design review table |
+| `doc/` | row template, cell sizes, the chain bench and its results, the energy estimate (`doc/energy.md`), the inverters' redesign for the slow corner (`doc/cells/`), the showcase block (`doc/blocks.md`), and the design review table |
