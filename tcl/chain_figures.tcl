@@ -77,7 +77,7 @@ if {[catch {
     set sources [dict create wave $wave]
     foreach part {leakage charge recover} {
         dict set sources $part [ulrec::measure::read_data \
-            [file join $folder [ulrec::estimate::get $part]] v-sweep]
+            [file join $folder [ulrec::chain::get estimate_$part]] v-sweep]
     }
     set share [ulrec::chain::toggle_share [ulrec::chain::bits] $freq [ulrec::chain::energy_window $freq]]
     set estimate [ulrec::estimate::figures $family $sources $vdd $freq $fanout $share]

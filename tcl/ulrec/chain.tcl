@@ -3,6 +3,9 @@
 # and the stimulus into stage 1 is phase 0, so stage k holds bit n from
 # n*T + (k+1)*T/4 to n*T + (k+2)*T/4.  Stage 3 is the cell under test.
 
+# The estimate's sweeps force the ramp current of estimate_unit times 2^k for
+# k from 0 to estimate_k_max, over estimate_steps levels of PWR; its
+# thresholds take estimate_threshold_current a square.
 namespace eval ulrec::chain {
     variable values [dict create \
         polynomial      {7 6} \
@@ -16,13 +19,20 @@ namespace eval ulrec::chain {
         min_transitions 4 \
         balance         1e-6 \
         data            chain.dat \
+        estimate_unit              1e-15 \
+        estimate_steps             40 \
+        estimate_k_max             7 \
+        estimate_threshold_current 100e-9 \
+        estimate_leakage           estimate_leakage.dat \
+        estimate_charge            estimate_charge.dat \
+        estimate_recover           estimate_recover.dat \
     ]
 
-    # idle: the PWR level between recovery and evaluation, which is also the
-    # level of the outputs' reference rail (VSS or VDD)
     # RC of the energy calibration bench: T/4 is 100 times RC at 100 MHz
     variable calibration [dict create resistance 5e3 capacitance 5e-15 data energy_cal.dat]
 
+    # idle: the PWR level between recovery and evaluation, which is also the
+    # level of the outputs' reference rail (VSS or VDD)
     variable families [dict create \
         pfal  {cell ulrec_pfal_inv_1  idle low} \
         ipfal {cell ulrec_ipfal_inv_1 idle high} \

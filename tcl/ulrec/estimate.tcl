@@ -6,28 +6,6 @@
 
 namespace eval ulrec::estimate {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-
-    # unit: the capacitance whose ramp current the k = 0 sweep forces, in F
-    # steps: points of the progress sweep; k_max: the largest k, so the grid
-    # runs from 1 to 128 fF
-    # threshold_current: of the constant-current threshold, per square
-    variable values [dict create \
-        unit              1e-15 \
-        steps             40 \
-        k_max             7 \
-        threshold_current 100e-9 \
-        leakage           estimate_leakage.dat \
-        charge            estimate_charge.dat \
-        recover           estimate_recover.dat \
-    ]
-}
-
-proc ulrec::estimate::get {key} {
-    variable values
-    if {![dict exists $values $key]} {
-        error "estimate: no value for '$key'"
-    }
-    return [dict get $values $key]
 }
 
 # Devices of a schematic subcircuit: name, drain, gate, source, bulk, model
@@ -108,7 +86,7 @@ proc ulrec::estimate::threshold_current {parameters} {
     if {$w <= 0 || $l <= 0} {
         error "estimate: device size $w by $l"
     }
-    return [expr {[get threshold_current] * $w / $l}]
+    return [expr {[ulrec::chain::get estimate_threshold_current] * $w / $l}]
 }
 
 proc ulrec::estimate::instance {name nodes model parameters} {
@@ -138,7 +116,7 @@ proc ulrec::estimate::circuit {family cell idle active} {
     lappend lines "BEAN eant 0 V=$idle+$swing*v(eon)*(1-v(eg2))" "VEANS eant ean 0"
     lappend lines "VEN eyn 0 [brace $idle]" "VEDD edd 0 {vdd}" "VESS ess 0 0"
     lappend lines "XE ea ean ep ey eyn edd ess $cell"
-    lappend lines "BEI ey 0 I=v(ed)*[get unit]*4*freq*vdd*pow(2,v(ek))"
+    lappend lines "BEI ey 0 I=v(ed)*[ulrec::chain::get estimate_unit]*4*freq*vdd*pow(2,v(ek))"
 
     # constant-current threshold of the recovery device, in its own body bias
     # and on its own supply, which the replica's leakage must not see
@@ -186,7 +164,7 @@ proc ulrec::estimate::threshold_columns {family} {
 # Control lines after the transient.  sense is +1 where the active level
 # lies above idle, and sets the direction of the forced current.
 proc ulrec::estimate::control {family sense} {
-    set steps [get steps]
+    set steps [ulrec::chain::get estimate_steps]
     set sweep "dc veu 0 1 [format %.6g [expr {1.0 / $steps}]]"
     set lines {}
     lappend lines "alter veon dc = 0" "$sweep"
@@ -194,11 +172,11 @@ proc ulrec::estimate::control {family sense} {
     foreach {voltage current sign} [terminals] {
         lappend columns $voltage $current
     }
-    lappend lines "wrdata [get leakage] v(eu) [join $columns] [join [threshold_columns $family]]"
+    lappend lines "wrdata [ulrec::chain::get estimate_leakage] v(eu) [join $columns] [join [threshold_columns $family]]"
     lappend lines "alter rey 1e15"
-    foreach {file inputs direction} [list [get charge] 1 $sense [get recover] 0 [expr {-$sense}]] {
+    foreach {file inputs direction} [list [ulrec::chain::get estimate_charge] 1 $sense [ulrec::chain::get estimate_recover] 0 [expr {-$sense}]] {
         lappend lines "alter veon dc = $inputs" "alter ved dc = $direction" \
-            "$sweep vek 0 [get k_max] 1" "wrdata $file v(eu) v(ek) v(ep) v(ey)"
+            "$sweep vek 0 [ulrec::chain::get estimate_k_max] 1" "wrdata $file v(eu) v(ek) v(ep) v(ey)"
     }
     return $lines
 }
@@ -220,12 +198,12 @@ proc ulrec::estimate::capacitance {data current start end swing} {
 # integrated over the output's own travel.  rows come from a wrdata file of
 # v(eu) v(ek) v(ep) v(ey).
 proc ulrec::estimate::path_energy {data c swing} {
-    set k [expr {log($c / [get unit]) / log(2.0)}]
+    set k [expr {log($c / [ulrec::chain::get estimate_unit]) / log(2.0)}]
     set low [expr {int(floor($k))}]
-    if {$low < 0 || $k > [get k_max]} {
-        error "estimate: [format %.4g [expr {$c * 1e15}]] fF lies outside the sweep's 1 to [expr {1 << [get k_max]}] fF"
+    if {$low < 0 || $k > [ulrec::chain::get estimate_k_max]} {
+        error "estimate: [format %.4g [expr {$c * 1e15}]] fF lies outside the sweep's 1 to [expr {1 << [ulrec::chain::get estimate_k_max]}] fF"
     }
-    set high [expr {min($low + 1, [get k_max])}]
+    set high [expr {min($low + 1, [ulrec::chain::get estimate_k_max])}]
     set weight [expr {$k - $low}]
     set curves [dict create]
     foreach u [ulrec::measure::column $data v(eu)] index [ulrec::measure::column $data v(ek)] \
