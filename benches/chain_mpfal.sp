@@ -178,6 +178,7 @@ VEU eu 0 0
 VEK ek 0 0
 VED ed 0 0
 VEON eon 0 1
+VEH eh 0 1
 VEG1 eg1 0 PWL(0 0 {quarter} 1 {2*quarter} 0)
 VEG2 eg2 0 PWL(0 0 {2*quarter} 0 {3*quarter} 1)
 VEG3 eg3 0 PWL(0 0 {3*quarter} 0 {4*quarter} 1)
@@ -189,13 +190,14 @@ BEA eat 0 V=0+(vdd-0)*v(eg3)
 VEAS eat ea 0
 BEAN eant 0 V=0+(vdd-0)*v(eon)*(1-v(eg2))
 VEANS eant ean 0
-VEN eyn 0 0
+BEN eynt 0 V=0+(v(evx)-0)*v(eh)
+VEN eynt eyn 0
 VEDD edd 0 {vdd}
 VESS ess 0 0
 XE ea ean ep ey eyn edd ess ulrec_mpfal_inv_1
 BEI ey 0 I=v(ed)*1e-15*4*freq*vdd*pow(2,v(ek))
 VEVD evd 0 {vdd}
-XEVT 0 0 evt evd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XEVT 0 evx evt evd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 IEVT 0 evt 2.30769e-07
 XEVX evx evx 0 0 sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
 IEVX 0 evx 4.23077e-07
@@ -208,9 +210,11 @@ set wr_vecnames
 run
 wrdata chain.dat v(pwr3) i(vpc3) v(vdd3) i(vvdd3) v(vss3) i(vvss3) v(a3) i(va3) v(an3) i(van3) v(y3) i(vy3) v(yn3) i(vyn3) v(y1) v(yn1) v(y2) v(yn2) v(y4) v(yn4) v(y5) v(yn5) i(vey) i(veas)
 alter veon dc = 0
+alter veh dc = 0
 dc veu 0 1 0.025
 wrdata estimate_leakage.dat v(eu) v(ep) i(veps) v(ey) i(vey) v(ea) i(veas) v(ean) i(veans) v(eyn) i(ven) v(edd) i(vedd) v(evt) v(evx)
 alter rey 1e15
+alter veh dc = 1
 alter veon dc = 1
 alter ved dc = 1
 dc veu 0 1 0.025 vek 0 7 1

@@ -178,6 +178,7 @@ VEU eu 0 0
 VEK ek 0 0
 VED ed 0 0
 VEON eon 0 1
+VEH eh 0 1
 VEG1 eg1 0 PWL(0 0 {quarter} 1 {2*quarter} 0)
 VEG2 eg2 0 PWL(0 0 {2*quarter} 0 {3*quarter} 1)
 VEG3 eg3 0 PWL(0 0 {3*quarter} 0 {4*quarter} 1)
@@ -189,7 +190,8 @@ BEA eat 0 V=0+(vdd-0)*v(eg3)
 VEAS eat ea 0
 BEAN eant 0 V=0+(vdd-0)*v(eon)*(1-v(eg2))
 VEANS eant ean 0
-VEN eyn 0 0
+BEN eynt 0 V=0+(0-0)*v(eh)
+VEN eynt eyn 0
 VEDD edd 0 {vdd}
 VESS ess 0 0
 XE ea ean ep ey eyn edd ess ulrec_pfal_inv_1

@@ -71,9 +71,10 @@ Findings of the plan review
        energy_calibration, 0.996) and the planted fault
        energy_evaluate_only, which reads 25.0 there and 2.24 to 2.59 on
        pfal_energy_ratio at fanout 1; two [[fault]] entries hold both. The
-       estimate (doc/energy.md) puts PFAL and IPFAL at 0.84 to 1.11 at
-       typical process; MPFAL's ratio (2.3 to 4.6) is a stretch row.
-     - Covered. MPFAL's ratio is listed (``ulrec-stretch:mpfal_energy_ratio``).
+       estimate (doc/energy.md) puts PFAL and IPFAL at 0.84 to 1.11 and
+       MPFAL at 0.80 to 1.43 at typical process.
+     - Covered. MPFAL's miss of its tight stretch band is listed
+       (``ulrec-stretch:mpfal_energy_ratio_tight``).
    * - R7
      - Metal1 tracks 1 and 8 break spacing to the rails.
      - ``ulrec::geometry::track_y`` refuses tracks 1 and 8
@@ -442,3 +443,71 @@ margins of 0, the nine cells' drawn checks, the tie circuits, the planted
 fault and the block's figures in doc/blocks.md. Not checked by it: pex, a
 full signoff run, antennas, density, latch-up on the block, and any
 simulation of the block or of the ties at power-up.
+
+Review of the energy estimate
+-----------------------------
+
+The energy estimate, the calibration bench and the evaluate-only fault had one
+review by a fresh reviewer who saw the issue, the plan's Chain bench and
+Planted faults sections, the reviews R0, R6 and L2 to L5, the paper and the
+change, and worked in a clone with its own runs. Its findings and what was
+done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 32 24
+
+   * - id
+     - finding, with its failing case
+     - fix
+     - state
+   * - E1
+     - The calibration's port case was judged by nothing. With every energy
+       term counted as a supply, the plain case still read 0.996 and the
+       PFAL chain 1.080 at fanout 1, while port_ratio read 2.947 unseen.
+     - ``tests/crosscheck.test`` (crosscheck-11) holds port_ratio within
+       5 % of 1 through ``signoff sim``.
+     - Fixed.
+   * - E2
+     - Half the forced ramp current (``2*freq`` in the current source) read
+       1.216 and 1.252 at fanout 1 and 10, inside both bands, and the worked
+       example's arithmetic re-adds the printed parts, so it agreed.
+     - The calibration bench runs the estimate's own sources, sweeps and
+       arithmetic on a 5 kOhm path with 5 fF and 1 fF, read as 6.00 fF and
+       4.94 kOhm; crosscheck-12 holds them within 2 and 5 %, and
+       ``tests/estimate.test`` (estimate-14c) evaluates the deck's current at
+       k = 0 against 1 fF on the ramp.
+     - Fixed.
+   * - E3
+     - A sweep with no drop, or with its output held below the rails, gave
+       zero energy without an error (PFAL at fanout 1 then read 1.62).
+     - ``path_energy`` refuses a sweep with no voltage across the path and
+       one whose output moves less than 1 % of the swing (estimate-14b).
+     - Fixed.
+   * - E4
+     - The band-edge test divided by 1.0, so a product passed as a ratio.
+     - estimate-24 divides by 2.0, and estimate-24b takes both orders.
+     - Fixed.
+   * - E5
+     - The plain calibration ratio of 0.996 holds 0.5 % of step error: the
+       exact value for RC / T = 0.01 is 0.990, read at a step of T/4000.
+     - doc/energy.md says so, with the run at T/4000.
+     - Fixed in the document; the bench keeps the chain's step.
+   * - E6
+     - MPFAL's 27 C point, the worst ratio (4.61), is not a working chain
+       (stages 1 and 5 lose 11 and 10 bits, hold_low 51 %), and the replica
+       held Y_N at VSS where MPFAL's complementary output holds at node X.
+     - The replica and the threshold device's gate now sit at the diode
+       level of X in MPFAL, and the pending row and doc/energy.md name the
+       failing stages. MPFAL's ratio moved to 0.80 to 1.43.
+     - Fixed; MPFAL's tight band is still missed (``ulrec-stretch``).
+
+Found sound in the same review: the worked example to the digit, the forced
+currents' directions in PFAL and IPFAL (a flipped current reads 0.42), the
+replica's biases, the capacitance windows, interpolation between current
+steps within 1.3 % of a sweep at the exact capacitance, the threshold
+devices' biases, the toggle share of 20 in 32, the weighting of Eq. (2) by it
+(toggling periods cost 0.905 fJ more than the others against Eq. (2)'s
+0.861 fJ), positive leakage in both families, and the fault patch. Not looked
+at in it: slow process, -40 and 125 C, IPFAL and MPFAL at fanout 10, and a DC
+sweep that fails to converge.

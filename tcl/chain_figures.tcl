@@ -14,6 +14,10 @@ proc fail {message} {
     exit 1
 }
 
+proc sweep {folder part} {
+    ulrec::measure::read_data [file join $folder [ulrec::chain::get estimate_$part]] v-sweep
+}
+
 proc show {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
@@ -56,8 +60,12 @@ if {[catch {
         }
     }
     if {$family eq "calibration"} {
-        set wave [ulrec::measure::read_data [file join $folder [dict get $ulrec::chain::calibration data]]]
-        set figures [ulrec::chain::calibration_figures $wave $vdd $freq]
+        set sources [dict create wave \
+            [ulrec::measure::read_data [file join $folder [dict get $ulrec::chain::calibration data]]]]
+        foreach part {charge recover} {
+            dict set sources $part [sweep $folder $part]
+        }
+        set figures [ulrec::chain::calibration_figures $sources $vdd $freq]
     } else {
         ulrec::chain::family $family
         set wave [ulrec::measure::read_data [file join $folder [ulrec::chain::get data]]]
@@ -76,8 +84,7 @@ if {$family eq "calibration"} {
 if {[catch {
     set sources [dict create wave $wave]
     foreach part {leakage charge recover} {
-        dict set sources $part [ulrec::measure::read_data \
-            [file join $folder [ulrec::chain::get estimate_$part]] v-sweep]
+        dict set sources $part [sweep $folder $part]
     }
     set share [ulrec::chain::toggle_share [ulrec::chain::bits] $freq [ulrec::chain::energy_window $freq]]
     set estimate [ulrec::estimate::figures $family $sources $vdd $freq $fanout $share]

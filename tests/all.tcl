@@ -66,6 +66,42 @@ proc summaries {output} {
     return $records
 }
 
+# Columns of an estimate sweep of a charging path that is a plain resistor,
+# at 1.2 V and 100 MHz: the output sits resistance times the forced current
+# beyond PWR.  direction is +1 where the output lies above PWR (recovery of
+# PFAL).
+proc resistor_sweep {resistance direction {ks {0 1 2 3 4 5 6 7}}} {
+    set columns [dict create v(eu) {} v(ek) {} v(ep) {} v(ey) {}]
+    foreach k $ks {
+        set current [expr {1e-15 * 4 * 100e6 * 1.2 * 2 ** $k}]
+        for {set step 0} {$step <= 40} {incr step} {
+            set u [expr {$step / 40.0}]
+            set p [expr {1.2 * $u}]
+            dict lappend columns v(eu) $u
+            dict lappend columns v(ek) $k
+            dict lappend columns v(ep) $p
+            dict lappend columns v(ey) [expr {$p + $direction * $current * $resistance}]
+        }
+    }
+    return $columns
+}
+
+# a dict of columns as a data file with the given scale column first
+proc write_columns {path columns {scale v-sweep}} {
+    set names [dict keys $columns]
+    set out [open $path w]
+    puts $out "$scale [join $names]"
+    set count [llength [dict get $columns [lindex $names 0]]]
+    for {set index 0} {$index < $count} {incr index} {
+        set row [list $index]
+        foreach name $names {
+            lappend row [lindex [dict get $columns $name] $index]
+        }
+        puts $out $row
+    }
+    close $out
+}
+
 # record which tests fail
 set failed {}
 set ran {}

@@ -207,26 +207,33 @@ test figures-10 {a fanout that is not a positive number stops the script} -body 
 
 
 # Energy calibration: 1 uA into each case's cell on the trapezoid, leaving
-# the plain cell at VSS and the port cell at half the trapezoid
-proc calibration_data {path {port_current -1e-6}} {
+# the plain cell at VSS and the port cell at half the trapezoid; the path's
+# replica takes 5 fF on Y in the first quarter and 1 fF on A in the fourth,
+# and its sweeps are those of a 5 kOhm resistor
+proc calibration_data {folder {port_current -1e-6}} {
     set period 1e-8
-    set out [open $path w]
-    puts $out "time v(pwr3) i(vpc3) v(vss3) i(vvss3) v(pwrp) i(vpcp) v(yp) i(vyp)"
+    set quarter [expr {$period / 4}]
+    set out [open [file join $folder energy_cal.dat] w]
+    puts $out "time v(pwr3) i(vpc3) v(vss3) i(vvss3) v(pwrp) i(vpcp) v(yp) i(vyp) i(vey) i(veas)"
     set steps [expr {40 * [ulrec::chain::periods]}]
     for {set step 0} {$step <= $steps} {incr step} {
         set time [expr {$step * $period / 40.0}]
         set v [trapezoid $time 3 $period 1.2]
-        puts $out [list $time $v -1e-6 0.0 1e-6 $v -1e-6 [expr {$v / 2}] $port_current]
+        set y [expr {$step <= 10 ? 5e-15 * 1.2 / $quarter : 0.0}]
+        set a [expr {$step >= 30 && $step <= 40 ? 1e-15 * 1.2 / $quarter : 0.0}]
+        puts $out [list $time $v -1e-6 0.0 1e-6 $v -1e-6 [expr {$v / 2}] $port_current $y $a]
     }
     close $out
+    write_columns [file join $folder estimate_charge.dat] [resistor_sweep 5e3 -1]
+    write_columns [file join $folder estimate_recover.dat] [resistor_sweep 5e3 1]
 }
 
-proc calibration {path} {
+proc calibration {{fill 1} {port_current -1e-6}} {
     set folder [file join $::scratch calibration]
     file delete -force $folder
     file mkdir $folder
-    if {$path ne ""} {
-        file copy $path [file join $folder energy_cal.dat]
+    if {$fill} {
+        calibration_data $folder $port_current
     }
     set status 0
     if {[catch {exec tclsh [file join $::root tcl chain_figures.tcl] calibration $folder 1.2 100e6 2>@1} output]} {
@@ -243,23 +250,34 @@ test calibration-1 {the deck: both cases on stage 3's trapezoid, the port case b
         [lindex [split $deck \n] 0]
 } -result {2 1 1 {* energy_cal: written by test}}
 
-test calibration-2 {6 fJ and 3 fJ a period against the hand value of 0.144 fJ} -body {
-    calibration_data [file join $scratch calibration.dat]
-    calibration [file join $scratch calibration.dat]
+# The path reads 6 fF, and 5 kOhm less the share of the travel that the
+# clip to the rails cuts off: I R = 6 fF x 1.2 V / 2.5 ns x 5 kOhm = 14.4 mV
+test calibration-2 {6 fJ and 3 fJ a period against the hand value of 0.144 fJ, and the path's 6 fF and 4.94 kOhm} -body {
+    calibration
 } -result {0 {hand_fj = 0.144
 energy_fj = 6
 ratio = 41.6667
 port_energy_fj = 3
-port_ratio = 20.8333}}
+port_ratio = 20.8333
+path_c_ff = 6
+path_r_charge_kohm = 4.94
+path_r_recover_kohm = 4.94}}
 
 test calibration-3 {a port source drawn the other way round leaves the currents unbalanced and stops the script} -body {
-    calibration_data [file join $scratch calibration.dat] 1e-6
-    calibration [file join $scratch calibration.dat]
+    calibration 1 1e-6
 } -result {1 {chain_figures: chain: the currents of calibration case port add up to 2e-6 A against a largest current of 1e-6 A}}
 
-test calibration-4 {a missing or garbled waveform file stops the script} -body {
-    list [calibration ""] [calibration [file join $root tests cases chain_garbled.dat]]
-} -result {{1 {chain_figures: measure: no waveform file */energy_cal.dat}} {1 {chain_figures: measure: */energy_cal.dat line 3 has not 3 fields}}} -match glob
+test calibration-4 {a missing waveform file, a garbled one or a missing sweep stops the script} -body {
+    set folder [file join $scratch calibration]
+    set missing [calibration 0]
+    calibration
+    file copy -force [file join $root tests cases chain_garbled.dat] [file join $folder energy_cal.dat]
+    set garbled [catch {exec tclsh [file join $root tcl chain_figures.tcl] calibration $folder 1.2 100e6} one]
+    calibration
+    file delete [file join $folder estimate_recover.dat]
+    set unswept [catch {exec tclsh [file join $root tcl chain_figures.tcl] calibration $folder 1.2 100e6} two]
+    list $missing $garbled $one $unswept $two
+} -result {{1 {chain_figures: measure: no waveform file */energy_cal.dat}} 1 {chain_figures: measure: */energy_cal.dat line 3 has not 3 fields} 1 {chain_figures: measure: no waveform file */estimate_recover.dat}} -match glob
 
 test calibration-5 {without signoff's settings the script asks for three, not fanout} -body {
     set status [catch {exec env -u SIGNOFF_FREQ SIGNOFF_DIR=x SIGNOFF_VDD=1.2 tclsh [file join $root tcl chain_figures.tcl] calibration 2>@1} output]

@@ -112,3 +112,20 @@ test crosscheck-10 {tt, 27 C: MPFAL's diode level between the NMOS threshold and
     set gap [expr {[dict get $others 1 chain_mpfal diode_v] - [dict get $followers vtn]}]
     expr {$gap > 0 && $gap < 0.06}
 } -result 1
+
+# The calibration bench's port case and its resistor path are judged by no
+# row: the port case catches a port term of the wrong sign or left out
+# (2 and 3 times the hand value), and the path reads a known 5 kOhm and 6 fF
+# through the estimate's own sources, sweeps and arithmetic.
+set calibration [lindex [simulate energy_cal] 0 3]
+
+test crosscheck-11 {the port case within 5 % of its hand value} -body {
+    set ratio [dict get $calibration port_ratio]
+    expr {$ratio > 0.95 && $ratio < 1.05}
+} -result 1
+
+test crosscheck-12 {the estimate reads the resistor path as 6 fF and 5 kOhm, within 2 and 5 %} -body {
+    list [expr {abs([dict get $calibration path_c_ff] - 6.0) < 0.12}] \
+        [expr {abs([dict get $calibration path_r_charge_kohm] - 5.0) < 0.25}] \
+        [expr {abs([dict get $calibration path_r_recover_kohm] - 5.0) < 0.25}]
+} -result {1 1 1}

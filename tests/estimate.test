@@ -9,25 +9,6 @@ proc near {value expected {tolerance 1e-6}} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Sweep rows of a charging path that is a plain resistor: the output sits
-# resistance times the forced current beyond PWR.  direction is +1 where the
-# output lies above PWR (recovery of PFAL).
-proc resistor_sweep {resistance direction {ks {0 1 2 3 4 5 6 7}}} {
-    set columns [dict create v(eu) {} v(ek) {} v(ep) {} v(ey) {}]
-    foreach k $ks {
-        set current [expr {1e-15 * 4 * 100e6 * $::vdd * 2 ** $k}]
-        for {set step 0} {$step <= 40} {incr step} {
-            set u [expr {$step / 40.0}]
-            set p [expr {$::vdd * $u}]
-            dict lappend columns v(eu) $u
-            dict lappend columns v(ek) $k
-            dict lappend columns v(ep) $p
-            dict lappend columns v(ey) [expr {$p + $direction * $current * $resistance}]
-        }
-    }
-    return $columns
-}
-
 # reversed rows: the same sweep, read from its last point
 proc reversed {columns} {
     dict map {name values} $columns { lreverse $values }
@@ -74,11 +55,20 @@ test estimate-6 {the deck's replica: the cell of the chain, its threshold device
         [regexp -line {^XEVX} $pfal] [regexp -line {^XEVX evx evx 0 0 } [ulrec::chain::deck mpfal test]]
 } -result {1 1 1 1 0 1}
 
+# MPFAL's complementary output holds at node X, which is also the gate of
+# its recovering PMOS at the end of recovery
+test estimate-6b {MPFAL's replica holds Y_N at the diode level, and its threshold device's gate there too} -body {
+    set mpfal [ulrec::chain::deck mpfal test]
+    list [regexp -line {^BEN eynt 0 V=0\+\(v\(evx\)-0\)\*v\(eh\)$} $mpfal] [regexp -line {^XEVT 0 evx evt evd sg13_lv_pmos } $mpfal] \
+        [regexp -line {^BEN eynt 0 V=0\+\(0-0\)\*v\(eh\)$} [ulrec::chain::deck pfal test]] \
+        [regexp -line {^BEN eynt 0 V=vdd\+\(vdd-vdd\)\*v\(eh\)$} [ulrec::chain::deck ipfal test]]
+} -result {1 1 1 1}
+
 # PFAL's charge pulls current out of Y, IPFAL's pushes it in
-test estimate-7 {after the transient: the leakage sweep with Y held, then both ramps with Y free, in opposite directions} -body {
-    set control [lrange [split [string trim [ulrec::chain::deck ipfal test]] \n] end-13 end]
-    lmap line $control { lindex $line 0 }
-} -result {alter dc wrdata alter alter alter dc wrdata alter alter dc wrdata .endc .end} 
+test estimate-7 {after the transient: the leakage sweep with Y held and Y_N at the reference, then both ramps with Y free, in opposite directions} -body {
+    set control [lrange [split [string trim [ulrec::chain::deck ipfal test]] \n] end-15 end]
+    lmap line $control { lrange $line 0 1 }
+} -result {{alter veon} {alter veh} {dc veu} {wrdata estimate_leakage.dat} {alter rey} {alter veh} {alter veon} {alter ved} {dc veu} {wrdata estimate_charge.dat} {alter veon} {alter ved} {dc veu} {wrdata estimate_recover.dat} .endc .end}
 
 test estimate-8 {IPFAL charges with the current into Y and recovers with it out} -body {
     set deck [ulrec::chain::deck ipfal test]
@@ -134,6 +124,24 @@ test estimate-13 {a capacitance just inside the sweep's range is taken, just out
 test estimate-14 {a sweep without the rows around the capacitance is refused} -body {
     ulrec::estimate::path_energy [resistor_sweep 5e3 1 {0 1 2 4 5 6 7}] 10e-15 $vdd
 } -returnCodes error -result {estimate: the sweep has no points at k = 3}
+
+# A sweep that forced no current reads no drop, and one whose output sat
+# below the rails never moves once clipped
+test estimate-14b {a sweep with no drop across the path, or with an output that never moves, is refused} -body {
+    set flat [resistor_sweep 0.0 1]
+    set pinned [resistor_sweep 5e3 1]
+    dict set pinned v(ey) [lrepeat [llength [dict get $pinned v(ey)]] -0.3]
+    list [catch {ulrec::estimate::path_energy $flat 6e-15 $vdd} one] $one \
+        [catch {ulrec::estimate::path_energy $pinned 6e-15 $vdd} two] $two
+} -result {1 {estimate: no voltage across the charging path at 6 fF} 1 {estimate: the output moves 0 V over the sweep}}
+
+# The forced current of the k = 0 sweep is that of 1 fF on the ramp:
+# 1 fF x 1.2 V / 2.5 ns = 0.48 uA
+test estimate-14c {the deck's forced current at k = 0 charges 1 fF along a 2.5 ns ramp at 100 MHz} -body {
+    regexp -line {^BEI ey 0 I=(.*)$} [ulrec::chain::deck pfal test] -> expression
+    set expression [string map {v(ed) 1 v(ek) 0 freq 100e6 vdd 1.2} $expression]
+    format %.4g [expr $expression]
+} -result 4.8e-07
 
 test estimate-15 {a drop between two sweeps is read geometrically, so a drop in proportion to the current is exact} -body {
     list [format %.6g [ulrec::estimate::between 1.0 2.0 0.5]] [format %.6g [ulrec::estimate::between -1.0 -4.0 0.5]] \
@@ -195,10 +203,14 @@ test estimate-23 {a toggle share outside 0 to 1 is refused} -body {
 } -returnCodes error -result {estimate: toggle share 1.5 lies outside 0 to 1}
 
 test estimate-24 {the ratio keeps the digits that tell each band edge apart} -body {
-    lmap energy {0.4999 0.5001 1.9999 2.0001 0.7499 1.3301} {
-        format %.6g [ulrec::estimate::ratio $energy 1.0]
+    lmap energy {0.9998 1.0002 3.9998 4.0002 1.4998 2.6602} {
+        format %.6g [ulrec::estimate::ratio $energy 2.0]
     }
 } -result {0.4999 0.5001 1.9999 2.0001 0.7499 1.3301}
+
+test estimate-24b {the ratio is energy over estimate, not the other way round} -body {
+    list [format %.6g [ulrec::estimate::ratio 1.0 4.0]] [format %.6g [ulrec::estimate::ratio 4.0 1.0]]
+} -result {0.25 4}
 
 test estimate-25 {an estimate that is not positive gives no ratio} -body {
     ulrec::estimate::ratio 0.8 0.0

@@ -28,8 +28,11 @@ namespace eval ulrec::chain {
         estimate_recover           estimate_recover.dat \
     ]
 
-    # RC of the energy calibration bench: T/4 is 100 times RC at 100 MHz
-    variable calibration [dict create resistance 5e3 capacitance 5e-15 data energy_cal.dat]
+    # RC of the energy calibration bench: T/4 is 100 times RC at 100 MHz.
+    # The path the estimate reads there is a resistor with a capacitor on its
+    # output and one on its input.
+    variable calibration [dict create resistance 5e3 capacitance 5e-15 data energy_cal.dat \
+        path_cell ulrec_cal_path path_output 5e-15 path_input 1e-15]
 
     # idle: the PWR level between recovery and evaluation, which is also the
     # level of the outputs' reference rail (VSS or VDD)
@@ -302,7 +305,7 @@ proc ulrec::chain::deck {family command} {
     append head "\n"
     set sense [expr {[dict get [family $family] idle] eq "low" ? 1 : -1}]
     set control [list .control "set wr_singlescale" "set wr_vecnames" run "wrdata [get data] [join [columns]]" \
-        {*}[ulrec::estimate::control $family $sense] .endc .end]
+        {*}[ulrec::estimate::control $sense [ulrec::estimate::threshold_columns $family]] .endc .end]
     return "$head[circuit $family]\n\n[join $control \n]\n"
 }
 
@@ -462,6 +465,10 @@ proc ulrec::chain::calibration_deck {command} {
     lappend lines "* the resistor as the cell, its load behind a 0 V source on the port"
     lappend lines [clock_source VPCP pwrp pfal [get measured]]
     lappend lines "RP1 pwrp yp {rcal}" "VYP ypx yp 0" "RP2 ypx c2 {rcal}" "CP1 c2 0 {ccal}" ""
+    lappend lines "* the estimate's sources and sweeps on a resistor path in place of a cell"
+    lappend lines ".subckt [dict get $calibration path_cell] A A_N PWR Y Y_N VDD VSS" "RPATH PWR Y {rcal}" \
+        "CPY Y VSS [dict get $calibration path_output]" "CPA A VSS [dict get $calibration path_input]" ".ends"
+    lappend lines {*}[ulrec::estimate::replica [dict get $calibration path_cell] 0 vdd 0] ""
     lappend lines "* signoff runs decks that hold one of the library's cells; the tap holds"
     lappend lines "* no devices and changes nothing here"
     lappend lines "XT vss3 vss3 0 ulrec_tap_1" ""
@@ -473,14 +480,18 @@ proc ulrec::chain::calibration_deck {command} {
         }
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "run" \
-        "wrdata [dict get $calibration data] [join $columns]" ".endc" ".end"
+        "wrdata [dict get $calibration data] [join $columns] i(vey) i(veas)" \
+        {*}[ulrec::estimate::control 1 {}] ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
 # Ratio of each case's energy per cycle to the hand value of Eq. (1) for a
-# charge and a recovery, 2 (R C / T) C V^2 with T the ramp time
-proc ulrec::chain::calibration_figures {data vdd freq} {
+# charge and a recovery, 2 (R C / T) C V^2 with T the ramp time, and the
+# estimate's reading of the resistor path: its capacitance and resistances.
+# sources holds the waveform data (wave) and the charge and recover sweeps.
+proc ulrec::chain::calibration_figures {sources vdd freq} {
     variable calibration
+    set data [dict get $sources wave]
     set resistance [dict get $calibration resistance]
     set capacitance [dict get $calibration capacitance]
     set quarter [expr {0.25 / $freq}]
@@ -496,5 +507,10 @@ proc ulrec::chain::calibration_figures {data vdd freq} {
         dict set figures ${prefix}energy_fj [expr {1e15 * $energy}]
         dict set figures ${prefix}ratio [expr {$energy / $hand}]
     }
+    lassign [ulrec::estimate::load $data $vdd $freq 1] - - c
+    lassign [ulrec::estimate::ramps $sources $c $vdd $freq] - r_charge - r_recover
+    dict set figures path_c_ff [expr {1e15 * $c}]
+    dict set figures path_r_charge_kohm [expr {1e-3 * $r_charge}]
+    dict set figures path_r_recover_kohm [expr {1e-3 * $r_recover}]
     return $figures
 }

@@ -97,16 +97,15 @@ proc ulrec::estimate::instance {name nodes model parameters} {
     return [join $fields]
 }
 
-# Deck lines of the replica.  Levels are 0 or vdd: idle is the PWR level
-# between recovery and evaluation and the outputs' reference, active the
-# other.  The progress nodes eg1 to eg3 drive the replica through one
-# period of the transient; the DC sweeps drive it through eu and ek.
-proc ulrec::estimate::circuit {family cell idle active} {
-    set devices [devices [file join $::ulrec::estimate::root cells $cell.spice]]
+# Deck lines of the replica of a cell.  Levels are 0 or vdd: idle is the PWR
+# level between recovery and evaluation and the outputs' reference, active
+# the other.  hold is the level of Y_N while Y is asserted, as an expression.
+# The progress nodes eg1 to eg3 drive the replica through one period of the
+# transient; the DC sweeps drive it through eu and ek.
+proc ulrec::estimate::replica {cell idle active hold} {
     set swing "($active-$idle)"
     set lines {}
-    lappend lines "* energy estimate: a replica of stage 3, apart from the chain"
-    lappend lines "VEU eu 0 0" "VEK ek 0 0" "VED ed 0 0" "VEON eon 0 1"
+    lappend lines "VEU eu 0 0" "VEK ek 0 0" "VED ed 0 0" "VEON eon 0 1" "VEH eh 0 1"
     lappend lines "VEG1 eg1 0 PWL(0 0 {quarter} 1 {2*quarter} 0)"
     lappend lines "VEG2 eg2 0 PWL(0 0 {2*quarter} 0 {3*quarter} 1)"
     lappend lines "VEG3 eg3 0 PWL(0 0 {3*quarter} 0 {4*quarter} 1)"
@@ -114,31 +113,38 @@ proc ulrec::estimate::circuit {family cell idle active} {
     lappend lines "VEPS ept ep 0" "VEY ept eyp 0" "REY eyp ey 1m"
     lappend lines "BEA eat 0 V=$idle+$swing*v(eg3)" "VEAS eat ea 0"
     lappend lines "BEAN eant 0 V=$idle+$swing*v(eon)*(1-v(eg2))" "VEANS eant ean 0"
-    lappend lines "VEN eyn 0 [brace $idle]" "VEDD edd 0 {vdd}" "VESS ess 0 0"
+    lappend lines "BEN eynt 0 V=$idle+($hold-$idle)*v(eh)" "VEN eynt eyn 0" "VEDD edd 0 {vdd}" "VESS ess 0 0"
     lappend lines "XE ea ean ep ey eyn edd ess $cell"
     lappend lines "BEI ey 0 I=v(ed)*[ulrec::chain::get estimate_unit]*4*freq*vdd*pow(2,v(ek))"
+    return $lines
+}
+
+# Deck lines of the replica of stage 3 and its threshold devices.  In MPFAL
+# the complementary output holds at the diode level of node X, so Y_N of the
+# replica and the gate of the threshold device sit there too.
+proc ulrec::estimate::circuit {family cell idle active} {
+    set devices [devices [file join $::ulrec::estimate::root cells $cell.spice]]
+    set diode [diode_device $devices]
+    set hold [expr {[llength $diode] ? "v(evx)" : $idle}]
+    set lines [list "* energy estimate: a replica of stage 3, apart from the chain"]
+    lappend lines {*}[replica $cell $idle $active $hold]
 
     # constant-current threshold of the recovery device, in its own body bias
     # and on its own supply, which the replica's leakage must not see
     lassign [recovery_device $devices] model parameters
     set current [format %.6g [threshold_current $parameters]]
     lappend lines "VEVD evd 0 {vdd}"
-    if {$idle eq "0"} {
+    if {[llength $diode]} {
+        lappend lines [instance XEVT {0 evx evt evd} $model $parameters] "IEVT 0 evt $current"
+        lassign $diode model parameters
+        lappend lines [instance XEVX {evx evx 0 0} $model $parameters] \
+            "IEVX 0 evx [format %.6g [threshold_current $parameters]]"
+    } elseif {$idle eq "0"} {
         lappend lines [instance XEVT {0 0 evt evd} $model $parameters] "IEVT 0 evt $current"
     } else {
         lappend lines [instance XEVT {evd evd evt 0} $model $parameters] "IEVT evt 0 $current"
     }
-    set diode [diode_device $devices]
-    if {[llength $diode]} {
-        lassign $diode model parameters
-        lappend lines [instance XEVX {evx evx 0 0} $model $parameters] \
-            "IEVX 0 evx [format %.6g [threshold_current $parameters]]"
-    }
     return [join $lines \n]
-}
-
-proc ulrec::estimate::brace {level} {
-    expr {$level eq "0" ? $level : "{$level}"}
 }
 
 # Terminals of the replica for its leakage power: voltage, current and the
@@ -149,7 +155,7 @@ proc ulrec::estimate::terminals {} {
         v(ey)  i(vey)   1
         v(ea)  i(veas)  1
         v(ean) i(veans) 1
-        v(eyn) i(ven)   -1
+        v(eyn) i(ven)   1
         v(edd) i(vedd)  -1
     }
 }
@@ -162,18 +168,21 @@ proc ulrec::estimate::threshold_columns {family} {
 }
 
 # Control lines after the transient.  sense is +1 where the active level
-# lies above idle, and sets the direction of the forced current.
-proc ulrec::estimate::control {family sense} {
+# lies above idle, and sets the direction of the forced current; thresholds
+# are the columns of the threshold devices.  Leakage is read with Y_N at the
+# reference: MPFAL's hold level at X would force the diode's threshold
+# current, whose charge Eq. (2) already counts as the residual dumped into X.
+proc ulrec::estimate::control {sense thresholds} {
     set steps [ulrec::chain::get estimate_steps]
     set sweep "dc veu 0 1 [format %.6g [expr {1.0 / $steps}]]"
     set lines {}
-    lappend lines "alter veon dc = 0" "$sweep"
+    lappend lines "alter veon dc = 0" "alter veh dc = 0" "$sweep"
     set columns {}
     foreach {voltage current sign} [terminals] {
         lappend columns $voltage $current
     }
-    lappend lines "wrdata [ulrec::chain::get estimate_leakage] v(eu) [join $columns] [join [threshold_columns $family]]"
-    lappend lines "alter rey 1e15"
+    lappend lines [string trim "wrdata [ulrec::chain::get estimate_leakage] v(eu) [join $columns] [join $thresholds]"]
+    lappend lines "alter rey 1e15" "alter veh dc = 1"
     foreach {file inputs direction} [list [ulrec::chain::get estimate_charge] 1 $sense [ulrec::chain::get estimate_recover] 0 [expr {-$sense}]] {
         lappend lines "alter veon dc = $inputs" "alter ved dc = $direction" \
             "$sweep vek 0 [ulrec::chain::get estimate_k_max] 1" "wrdata $file v(eu) v(ek) v(ep) v(ey)"
@@ -218,8 +227,13 @@ proc ulrec::estimate::path_energy {data c swing} {
     if {[dict keys [dict get $curves $low]] ne [dict keys [dict get $curves $high]]} {
         error "estimate: the sweeps at k = $low and $high differ in their points"
     }
+    if {[llength [dict keys [dict get $curves $low]]] < 2} {
+        error "estimate: the sweep has fewer than two points"
+    }
     set previous {}
     set energy 0.0
+    set largest 0.0
+    set travel 0.0
     foreach u [lsort -real [dict keys [dict get $curves $low]]] {
         lassign [dict get $curves $low $u] p y0
         lassign [dict get $curves $high $u] - y1
@@ -228,11 +242,18 @@ proc ulrec::estimate::path_energy {data c swing} {
         if {[llength $previous]} {
             lassign $previous last_drop last_output
             set energy [expr {$energy + 0.5 * (abs($drop) + abs($last_drop)) * abs($output - $last_output)}]
+            set travel [expr {$travel + abs($output - $last_output)}]
         }
+        set largest [expr {max($largest, abs($drop))}]
         set previous [list $drop $output]
     }
-    if {[llength [dict keys [dict get $curves $low]]] < 2} {
-        error "estimate: the sweep has fewer than two points"
+
+    # a sweep that forced no current, or whose output never followed PWR
+    if {$largest < 1e-6} {
+        error "estimate: no voltage across the charging path at [format %.4g [expr {$c * 1e15}]] fF"
+    }
+    if {$travel < 0.01 * $swing} {
+        error "estimate: the output moves [format %.3g $travel] V over the sweep"
     }
     return [expr {$c * $energy}]
 }
@@ -291,20 +312,36 @@ proc ulrec::estimate::residual_energy {c threshold share {floor 0.0}} {
     expr {0.5 * $c * max(0.0, $threshold ** 2 - $floor ** 2) * $share}
 }
 
-# Every figure of the estimate, in fJ, fF, V and kOhm.  sources is a dict of
-# the waveform data (wave) and the three sweep files (leakage, charge,
-# recover); windows gives the transient's capacitance windows.
-proc ulrec::estimate::figures {family sources vdd freq fanout share} {
-    set idle [dict get [ulrec::chain::family $family] idle]
+# Capacitance of one output and its parts, from the transient's ramps of the
+# replica: Y with PWR in the first quarter, A alone in the fourth
+proc ulrec::estimate::load {wave vdd freq fanout} {
     set quarter [expr {0.25 / $freq}]
-    set wave [dict get $sources wave]
     set c_out [capacitance $wave i(vey) 0.0 $quarter $vdd]
     set c_in [capacitance $wave i(veas) [expr {3 * $quarter}] [expr {4 * $quarter}] $vdd]
-    set c [expr {$c_out + $fanout * $c_in}]
+    return [list $c_out $c_in [expr {$c_out + $fanout * $c_in}]]
+}
 
-    set charge [path_energy [dict get $sources charge] $c $vdd]
-    set recover [path_energy [dict get $sources recover] $c $vdd]
-    set leakage [leakage_energy [dict get $sources leakage] $quarter]
+# Eq. (1) energies of the charge and the recovery, and the resistances that
+# give them, R = E T / (C^2 V^2)
+proc ulrec::estimate::ramps {sources c vdd freq} {
+    set quarter [expr {0.25 / $freq}]
+    set eq1 [expr {$c * $c * $vdd * $vdd / $quarter}]
+    set found {}
+    foreach part {charge recover} {
+        set energy [path_energy [dict get $sources $part] $c $vdd]
+        lappend found $energy [expr {$energy / $eq1}]
+    }
+    return $found
+}
+
+# Every figure of the estimate, in fJ, fF, V and kOhm.  sources is a dict of
+# the waveform data (wave) and the three sweep files (leakage, charge,
+# recover).
+proc ulrec::estimate::figures {family sources vdd freq fanout share} {
+    set idle [dict get [ulrec::chain::family $family] idle]
+    lassign [load [dict get $sources wave] $vdd $freq $fanout] c_out c_in c
+    lassign [ramps $sources $c $vdd $freq] charge r_charge recover r_recover
+    set leakage [leakage_energy [dict get $sources leakage] [expr {0.25 / $freq}]]
     set threshold [threshold [dict get $sources leakage] $idle $vdd]
     set floor 0.0
     if {$family eq "mpfal"} {
@@ -312,9 +349,6 @@ proc ulrec::estimate::figures {family sources vdd freq fanout share} {
     }
     set residual [residual_energy $c $threshold $share $floor]
     set total [expr {$charge + $recover + $residual + $leakage}]
-
-    # Eq. (1) read back as the resistance that gives each ramp's energy
-    set eq1 [expr {$c * $c * $vdd * $vdd / $quarter}]
     set figures [dict create \
         estimate_fj [expr {1e15 * $total}] \
         estimate_charge_fj [expr {1e15 * $charge}] \
@@ -325,8 +359,8 @@ proc ulrec::estimate::figures {family sources vdd freq fanout share} {
         c_in_ff [expr {1e15 * $c_in}] \
         c_load_ff [expr {1e15 * $c}] \
         vth_v $threshold \
-        r_charge_kohm [expr {1e-3 * $charge / $eq1}] \
-        r_recover_kohm [expr {1e-3 * $recover / $eq1}] \
+        r_charge_kohm [expr {1e-3 * $r_charge}] \
+        r_recover_kohm [expr {1e-3 * $r_recover}] \
         toggle_share $share]
     if {$family eq "mpfal"} {
         dict set figures diode_v $floor

@@ -38,8 +38,9 @@ before.
 
 During the first period of the transient the replica's PWR and Y ramp
 together from the idle to the active level in one quarter, with A_N at its
-active level and Y_N at the reference, which is the state of an evaluating
-stage. Y is held to PWR through a 1 mOhm resistor and a 0 V source, so the
+active level and Y_N at its hold level, which is the state of an evaluating
+stage. The hold level of Y_N is the reference in PFAL and IPFAL and the
+diode level of node X in MPFAL, whose complementary output holds there. Y is held to PWR through a 1 mOhm resistor and a 0 V source, so the
 charge through that source is what the node takes, and no current flows
 through the charging path. In the fourth quarter A alone ramps with
 everything else at idle, which is how a load cell sees its input while the
@@ -91,12 +92,16 @@ After recovery the output that was high keeps about one threshold of the
 recovering device, which is the latch PMOS in PFAL and MPFAL and the latch
 NMOS in IPFAL. Vth is read from a lone device of the same model and size in
 the deck, at the run's temperature, with 100 nA a square (I = 100 nA W/L)
-forced through it in the connection it has at the end of recovery: gate and
-drain at the idle level, source free, bulk on its well. Its source level, from
-the reference, is Vth. The source sits well away from its bulk, so the body
-effect is in it. In MPFAL the residual falls only to the diode level of node
-X, read the same way from a lone diode-connected device, so its Eq. (2) term
-is 1/2 C (Vth^2 - V_X^2), and nothing where V_X is above Vth.
+forced through it in the connection it has at the end of recovery: drain at
+the idle level, gate at the hold level of Y_N, source free, bulk on its well.
+Its source level, from the reference, is Vth. The source sits well away from
+its bulk, so the body effect is in it.
+
+MPFAL differs in two ways. The diode level V_X of node X is read the same way
+from a lone diode-connected device. The gate of the recovering PMOS sits at
+V_X, so the output that was high stops about one threshold above V_X (0.87 V
+at 27 C), and the residual is dumped into X rather than VSS, so its Eq. (2)
+term is 1/2 C (Vth^2 - V_X^2), and nothing where V_X is above Vth.
 
 The share s is counted over exactly the periods that energy_fj integrates, by
 `ulrec::chain::toggle_share`, which refuses a window that does not start at an
@@ -105,8 +110,11 @@ stimulus changes stage 3's value in 20 of the 32 judged periods, s = 0.625.
 
 ### Leakage
 
-With Y held to PWR and both inputs idle, a DC sweep moves PWR from idle to
-active and sums v times i over the replica's sources. The hold quarter is
+With Y held to PWR, Y_N at the reference and both inputs idle, a DC sweep
+moves PWR from idle to active and sums v times i over the replica's sources.
+In MPFAL, Y_N at the diode level would force the diode's threshold current
+through X all cycle (0.59 to 0.63 fJ in a run at typical process), while the
+charge that keeps X up is the residual that Eq. (2) already counts. The hold quarter is
 taken at the active level, the idle quarter at the idle level and each ramp at
 the mean power of the sweep. The threshold devices have a supply of their own,
 so their current is not counted here.
@@ -116,8 +124,8 @@ so their current is not counted here.
 Signoff runs the chain at every corner, and the deck cannot tell which one,
 so the replica's analyses run at slow process as well and the estimate is
 printed there too. Only the typical rows are judged. An estimate that cannot
-be made (a missing sweep, a C outside the sweep, a threshold outside the
-rails) leaves estimate_fj and energy_ratio unprinted and says why on standard
+be made (a missing sweep, a C outside the sweep, a sweep whose output does
+not move, a threshold outside the rails) leaves estimate_fj and energy_ratio unprinted and says why on standard
 error, and the script still exits 0, so the run's errors and hold figures
 stand and the energy rows fail on their own. The estimate has no ngspice
 measure in the deck, so the bench needs no may_fail entry.
@@ -149,7 +157,11 @@ recovery. Eq. (2) gives 0.5 x 6.667 fF x 0.508^2 x 0.625 = 0.538 fJ. With
 0.872 / 0.814 = 1.071. A factor of 2 in either Eq. (1) term or in Eq. (2)
 moves the sum by at least 0.099 fJ, 12 % of it.
 
-Two checks stand apart from this arithmetic. The charging path's full-drive
+This arithmetic only re-adds the printed parts, so it cannot see an error
+made before them, such as a wrong forced current. The calibration bench's
+resistor path (below) runs the same sources, sweeps and code on a known 5 kOhm
+and 6 fF, and reads them within 1.2 %, which is the check on that part. Two
+more checks stand apart. The charging path's full-drive
 resistances, read from the same sweeps at the 1 fF current, are 0.48 kOhm at
 the start of the charge (the evaluation NMOS with its gate 1.2 V above the
 output) and 3.1 kOhm at the start of the recovery (the latch PMOS), 8 and 2.2
@@ -165,7 +177,8 @@ of the chain by ngspice's measures (crosscheck-1, within 3 %).
 `benches/energy_cal.sp` is written by the same Tcl as the chain and read by
 the same energy code (`ulrec::chain::period_energy`, over the chain's judged
 window). It has two cases on the chain's trapezoid in stage 3's phase, with R =
-5 kOhm and C = 5 fF, so that RC is 1 % of the 2.5 ns ramp.
+5 kOhm and C = 5 fF, so that RC is 1 % of the 2.5 ns ramp, and a third part
+that runs the estimate's own replica sources and sweeps on a known path.
 
 | case | cell | outside the cell | hand value per cycle | figure |
 |---|---|---|---|---|
@@ -178,13 +191,29 @@ energy that enters at PWR pays for both resistors, and the port term carries
 the second one's share back out. Leaving the port term out would read 2 times
 the hand value, and giving it the wrong sign 3 times. For RC much smaller
 than T both ratios approach 1 from below, by about RC / T for the plain case
-and 2 RC / T for the port case, so 0.99 and 0.98 are expected.
+and 2 RC / T for the port case, so 0.990 and 0.980 are expected. The plain
+case reads 0.996 because the chain's step of T/400 (25 ps) equals its RC. The
+same deck with a step of T/4000 read 0.990 and 0.980 in a copy of the run
+folder. No row judges port_ratio, so `tests/crosscheck.test` holds it within
+5 % of 1.
+
+In the third part the cell of the replica is a 5 kOhm resistor from PWR to Y,
+with 5 fF from Y and 1 fF from A to VSS. The estimate's code reads it as
+path_c_ff, path_r_charge_kohm and path_r_recover_kohm, whose hand values are
+6 fF and 5 kOhm less what the clip to the rails cuts off. The forced current
+is 6 fF x 1.2 V / 2.5 ns = 2.88 uA, whose 14.4 mV across the resistor is 1.2 %
+of the swing, so 4.94 kOhm is expected. A factor of 2 in the forced current or
+in the capacitance windows moves these by half or double, where the worked
+example's arithmetic below cannot see it, so `tests/crosscheck.test` holds
+them within 2 % and 5 %.
 
 | figure | value |
 |---|---|
 | hand_fj | 0.144 |
 | energy_fj, ratio | 0.1434, 0.996 |
 | port_energy_fj, port_ratio | 0.1412, 0.981 |
+| path_c_ff | 5.999 |
+| path_r_charge_kohm, path_r_recover_kohm | 4.94, 4.94 |
 
 ## Planted fault
 
@@ -217,23 +246,33 @@ in fJ a cycle, C in fF, Vth in V and R in kOhm; errors is stage 3's.
 | IPFAL | tt | 27 | 10 | 0 | 4.595 | 5.076 | 0.91 | 1.528 | 1.183 | 2.364 | 0.0009 | 31.88 | 0.487 | 2.61 | 2.02 |
 | IPFAL | tt | 125 | 1 | 0 | 0.739 | 0.719 | 1.03 | 0.073 | 0.186 | 0.413 | 0.0475 | 7.39 | 0.423 | 2.31 | 5.90 |
 | IPFAL | tt | 125 | 10 | 0 | 4.773 | 4.566 | 1.05 | 1.346 | 1.389 | 1.784 | 0.0475 | 31.92 | 0.423 | 2.29 | 2.37 |
-| MPFAL | tt | -40 | 1 | 15 | 0.999 | 0.255 | 3.92 | 0.071 | 0.081 | 0.103 | 0.0000 | 3.34 | 0.560 | 11.10 | 12.53 |
-| MPFAL | tt | -40 | 10 | 15 | 4.485 | 1.972 | 2.27 | 1.000 | 0.572 | 0.400 | 0.0000 | 13.01 | 0.560 | 10.26 | 5.87 |
-| MPFAL | tt | 27 | 1 | 0 | 1.114 | 0.241 | 4.61 | 0.060 | 0.084 | 0.097 | 0.0002 | 3.34 | 0.517 | 9.40 | 13.04 |
-| MPFAL | tt | 27 | 10 | 0 | 5.064 | 1.878 | 2.70 | 0.890 | 0.611 | 0.377 | 0.0002 | 12.98 | 0.517 | 9.17 | 6.29 |
-| MPFAL | tt | 125 | 1 | 0 | 0.962 | 0.237 | 4.06 | 0.053 | 0.090 | 0.086 | 0.0090 | 3.35 | 0.446 | 8.14 | 13.85 |
-| MPFAL | tt | 125 | 10 | 0 | 4.144 | 1.794 | 2.31 | 0.779 | 0.674 | 0.332 | 0.0090 | 12.98 | 0.446 | 8.02 | 6.94 |
+| MPFAL | tt | -40 | 1 | 15 | 0.999 | 1.185 | 0.84 | 0.398 | 0.094 | 0.692 | 0.0000 | 3.17 | 0.956 | 68.96 | 16.32 |
+| MPFAL | tt | -40 | 10 | 15 | 4.485 | 5.638 | 0.80 | 2.505 | 0.389 | 2.743 | 0.0000 | 12.55 | 0.956 | 27.62 | 4.29 |
+| MPFAL | tt | 27 | 1 | 0 | 1.114 | 0.957 | 1.16 | 0.274 | 0.095 | 0.587 | 0.0002 | 3.19 | 0.874 | 46.74 | 16.28 |
+| MPFAL | tt | 27 | 10 | 0 | 5.064 | 5.058 | 1.00 | 2.277 | 0.466 | 2.315 | 0.0002 | 12.56 | 0.874 | 25.04 | 5.12 |
+| MPFAL | tt | 125 | 1 | 0 | 0.962 | 0.672 | 1.43 | 0.135 | 0.098 | 0.430 | 0.0090 | 3.24 | 0.736 | 22.44 | 16.17 |
+| MPFAL | tt | 125 | 10 | 0 | 4.144 | 3.827 | 1.08 | 1.581 | 0.559 | 1.678 | 0.0090 | 12.64 | 0.736 | 17.18 | 6.07 |
 
 Every PFAL and IPFAL ratio at typical process lies between 0.84 and 1.11, so
 both binding rows pass, and so do the tight stretch bands (0.75 to 1.33).
-MPFAL's ratio is 2.3 to 4.6, which misses both of its stretch rows. Its
-estimate has small C and small Eq. (2) terms (node X at 0.34 to 0.46 V takes
-most of the residual), while the cell dissipates about as much as PFAL. The
-estimate leaves out whatever node X and its diode take each cycle, and at
--40 C the MPFAL chain loses its data as well, so those two points measure a
-chain that does not work. We have not traced where MPFAL's energy goes.
+MPFAL's ratio is 0.80 to 1.43, which meets its stretch band of 0.5 to 2.0
+and misses the tight one at 125 C, fanout 1. Its estimate took three forms,
+each run at typical process, and only the bias of the replica changed between
+them. With Y_N of the replica at VSS it read 2.3 to 4.6. There the replica's
+recovering PMOS, its gate at 0 V, stopped one threshold above VSS, where
+MPFAL's own stops one threshold above node X. With Y_N at the diode level
+throughout it read 0.56 to 0.93, of which 0.59 to 0.63 fJ was the diode's
+threshold current forced through X in the leakage sweep. The form above holds
+Y_N at the diode level for the capacitance and the ramps and at VSS for the
+leakage. The MPFAL chain does not work at every point it is judged at. At
+-40 C its stage 3 loses 15 of 32 bits, and at 27 C, fanout 1, stages 1
+and 5 lose 11 and 10 and stage 3's complementary output reaches 51 % in hold,
+well above the diode level that the replica assumes.
 
 At slow process, where no energy row applies, the ratio is 0.86 to 1.69 for
-PFAL and IPFAL: up to 1.69 at fanout 1 and -40 C, where the measured energy
-doubles against typical process while the estimate grows by a quarter. MPFAL
-reads 2.1 to 3.9 there.
+PFAL and IPFAL, up to 1.69 at fanout 1 and -40 C, where the measured energy
+nearly doubles against typical process while the estimate grows by about a
+quarter. MPFAL's estimate is made at 125 C, fanout 1 only (1.02). At the
+other five points the recovery sweep's output moves less than 1 % of the
+swing: with its gate at the diode level, the recovering PMOS at slow process
+stops at or above VDD, so the estimate stops and names the reason.
