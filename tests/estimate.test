@@ -41,9 +41,10 @@ test estimate-4 {a missing schematic and a garbled parameter are refused} -body 
 
 test estimate-5 {the threshold current is 100 nA a square, and a size without a number is refused} -body {
     list [format %.6g [ulrec::estimate::threshold_current {w 0.6u l 0.13u}]] \
+        [format %.6g [ulrec::estimate::threshold_current {w 0.6u l 0.13u m 2}]] \
         [catch {ulrec::estimate::threshold_current {w 0.6x l 0.13u}} message] $message \
         [catch {ulrec::estimate::threshold_current {l 0.13u}} message] $message
-} -result {4.61538e-07 1 {estimate: '0.6x' is not a number} 1 {estimate: the device has no w}}
+} -result {4.61538e-07 9.23077e-07 1 {estimate: '0.6x' is not a number} 1 {estimate: the device has no w}}
 
 test estimate-6 {the deck's replica: the cell of the chain, its threshold device in its own body bias and on its own supply} -body {
     set pfal [ulrec::chain::deck pfal test]

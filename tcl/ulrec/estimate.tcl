@@ -83,10 +83,11 @@ proc ulrec::estimate::threshold_current {parameters} {
     }
     set w [number [dict get $parameters w]]
     set l [number [dict get $parameters l]]
-    if {$w <= 0 || $l <= 0} {
-        error "estimate: device size $w by $l"
+    set copies [expr {[dict exists $parameters m] ? [number [dict get $parameters m]] : 1}]
+    if {$w <= 0 || $l <= 0 || $copies <= 0} {
+        error "estimate: device size $w by $l, $copies times"
     }
-    return [expr {[ulrec::chain::get estimate_threshold_current] * $w / $l}]
+    return [expr {[ulrec::chain::get estimate_threshold_current] * $copies * $w / $l}]
 }
 
 proc ulrec::estimate::instance {name nodes model parameters} {
