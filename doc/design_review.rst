@@ -84,9 +84,11 @@ Findings of the plan review
    * - R8
      - CI does not close in 60 minutes on 2 cores.
      - ``make test`` prints the wall time of each stage. A clean clone of
-       commit 95ce478 ran ``.ci/run`` in 705 s under ``taskset -c 0,1`` (two
-       of this machine's eight cores): unit tests 109 s, the showcase block
-       4 s, signoff 588 s with its spec check 539 s. One characterisation
+       commit e714bfc ran ``.ci/run`` in 617 s under ``taskset -c 0,1`` (two
+       of this machine's eight cores): unit tests 75 s, the showcase block
+       2 s, signoff 537 s with its spec check 436 s (36 chain runs, each with
+       the estimate's replica and sweeps, 20 mismatch samples and the
+       calibration bench) and its planted faults 100 s. One characterisation
        process per cell, corner and side state is a rule for the
        characteriser to come.
      - Covered for what is built; each later stage adds its own time.

@@ -133,7 +133,7 @@ measure in the deck, so the bench needs no may_fail entry.
 ## Worked example: PFAL, tt, 27 C, fanout 1
 
 From the chain run at 100 MHz (T = 2.5 ns, VDD = 1.2 V) in the signoff run of
-`make test` (see Results):
+the Results below:
 
 | figure | value |
 |---|---|
@@ -219,7 +219,8 @@ them within 2 % and 5 %.
 
 `tests/faults/energy_evaluate_only.patch` makes `ulrec::chain::period_energy`
 integrate each judged period over its evaluate quarter only. Two [[fault]]
-entries hold it. On the calibration bench the ratio reads 25.0, because the
+entries hold it. In `signoff sim` runs of a patched copy of the project, at
+typical process and 100 MHz, the figures were these. On the calibration bench the ratio reads 25.0, because the
 evaluate quarter holds the 1/2 C VDD^2 that the capacitor takes and gives back
 later, and the port case reads 0.49. On the PFAL chain at typical process the
 ratio reads 2.24, 2.36 and 2.59 at fanout 1 (at -40, 27 and 125 C), so
@@ -229,8 +230,12 @@ fault through its fanout-1 points only.
 
 ## Results
 
-From the signoff run of `make test` on this machine, at 100 MHz. Energies are
-in fJ a cycle, C in fF, Vth in V and R in kOhm; errors is stage 3's.
+From the signoff run inside `.ci/run` on a clean clone of commit e714bfc
+(`taskset -c 0,1`, 617 s in all, 436 s of it signoff's spec check), at
+100 MHz. A run of `make test` in the working tree printed the same figures
+to the last digit, and the calibration figures above come from the same run.
+Energies are in fJ a cycle, C in fF, Vth in V and R in kOhm, and errors is
+stage 3's.
 
 | family | corner | temp (C) | fanout | errors | energy_fj | estimate_fj | energy_ratio | E_charge | E_recover | Eq. (2) | E_leakage | C | Vth | R_charge | R_recover |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
