@@ -303,26 +303,37 @@ proc ulrec::chain::deck {family command} {
     set head "* chain_$family: written by $command\n"
     append head "* five stages of $cell, stage [get measured] measured; stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]\n"
     append head "\n"
-    set sense [expr {[dict get [family $family] idle] eq "low" ? 1 : -1}]
     set control [list .control "set wr_singlescale" "set wr_vecnames" run "wrdata [get data] [join [columns]]" \
-        {*}[ulrec::estimate::control $sense [ulrec::estimate::threshold_columns $family]] .endc .end]
+        {*}[ulrec::estimate::control [sense $family] [ulrec::estimate::threshold_columns $family]] .endc .end]
     return "$head[circuit $family]\n\n[join $control \n]\n"
+}
+
+# +1 where an asserted output rises from its reference (PFAL, MPFAL), -1
+# where it falls (IPFAL)
+proc ulrec::chain::sense {family} {
+    expr {[dict get [family $family] idle] eq "low" ? 1 : -1}
+}
+
+# The currents of a cell's terminals must add up to zero at every time point,
+# within balance of the largest one, or a sense source is drawn the wrong way
+proc ulrec::chain::check_balance {data terms what} {
+    lassign [ulrec::measure::balance $data $terms] worst peak
+    if {$peak == 0 || $worst > [get balance] * $peak} {
+        error "chain: the currents $what add up to $worst A against a largest current of $peak A"
+    }
 }
 
 # Figures
 
 proc ulrec::chain::figures {family data vdd freq} {
     set idle [dict get [family $family] idle]
-    set sense [expr {$idle eq "low" ? 1 : -1}]
+    set sense [sense $family]
     set reference [expr {$idle eq "low" ? 0.0 : $vdd}]
     set measured [get measured]
     foreach column [columns] {
         ulrec::measure::column $data $column
     }
-    lassign [ulrec::measure::balance $data [energy_terms]] worst peak
-    if {$peak == 0 || $worst > [get balance] * $peak} {
-        error "chain: the currents into stage $measured add up to $worst A against a largest current of $peak A"
-    }
+    check_balance $data [energy_terms] "into stage $measured"
 
     set result [ulrec::measure::holds $data [holds $freq $measured] \
         [list v(y$measured) v(yn$measured)] $reference $sense $vdd]
@@ -498,10 +509,7 @@ proc ulrec::chain::calibration_figures {sources vdd freq} {
     set hand [expr {2 * $resistance * $capacitance ** 2 * $vdd ** 2 / $quarter}]
     set figures [dict create hand_fj [expr {1e15 * $hand}]]
     dict for {case terms} [calibration_terms] {
-        lassign [ulrec::measure::balance $data $terms] worst peak
-        if {$peak == 0 || $worst > [get balance] * $peak} {
-            error "chain: the currents of calibration case $case add up to $worst A against a largest current of $peak A"
-        }
+        check_balance $data $terms "of calibration case $case"
         set energy [dict get [period_energy $data $terms $freq] total]
         set prefix [expr {$case eq "plain" ? "" : "${case}_"}]
         dict set figures ${prefix}energy_fj [expr {1e15 * $energy}]
