@@ -82,6 +82,8 @@ test deck-5 {an unknown family is refused} -body {
 
 # An ideal chain written as a waveform file: each stage's asserted output
 # follows its power clock, and 1 uA flows in at PWR3 and out at VSS3.
+# changes maps {stage bit} to the shares of the clock that the asserted and
+# the other output reach in that hold.  IPFAL's levels hang below VDD.
 proc trapezoid {time phase period amplitude} {
     set quarter [expr {$period / 4.0}]
     set t [expr {fmod($time - $phase * $quarter + 4 * $period, $period)}]
@@ -91,10 +93,11 @@ proc trapezoid {time phase period amplitude} {
     return 0.0
 }
 
-proc ideal_chain {path vdd freq {flip -1} {vss_current 1e-6}} {
+proc ideal_chain {path vdd freq {flip -1} {vss_current 1e-6} {changes {}} {family pfal}} {
     set period [expr {1.0 / $freq}]
     set bits [ulrec::chain::bits]
     set columns [ulrec::chain::columns]
+    set inverted [expr {$family eq "ipfal"}]
     set out [open $path w]
     puts $out "time [join $columns]"
     set steps [expr {40 * [ulrec::chain::periods]}]
@@ -109,12 +112,18 @@ proc ideal_chain {path vdd freq {flip -1} {vss_current 1e-6}} {
                 if {$n >= 0 && $n < [llength $bits]} {
                     set level [expr {[lindex $bits $n] ^ ($stage % 2)}]
                     if {$stage == 3 && ($n == $flip || $flip eq "all")} { set level [expr {!$level}] }
-                    if {($rail eq "y") == $level} {
-                        set value [trapezoid $time $stage $period $vdd]
+                    lassign {1 0} high low
+                    if {[dict exists $changes "$stage $n"]} {
+                        lassign [dict get $changes "$stage $n"] high low
                     }
+                    set asserted [expr {(($rail eq "y") == $level) != $inverted}]
+                    set share [expr {$asserted ? $high : $low}]
+                    set value [expr {$share * [trapezoid $time $stage $period $vdd]}]
                 }
+                if {$inverted} { set value [expr {$vdd - $value}] }
             } elseif {$column eq "v(pwr3)"} {
                 set value [trapezoid $time 3 $period $vdd]
+                if {$inverted} { set value [expr {$vdd - $value}] }
             } elseif {$column eq "i(vpc3)"} {
                 set value -1e-6
             } elseif {$column eq "i(vvss3)"} {
@@ -198,13 +207,77 @@ test figures-7 {an unknown family stops the script} -body {
 test figures-9 {a run without the estimate's sweeps prints the chain figures, no energy_ratio, and says why} -body {
     lassign [figures [file join $scratch ideal.dat]] status output message
     list $status [llength [split $output \n]] [string match *energy_ratio* $output] $message
-} -result {0 11 0 {chain_figures: no estimate: measure: no waveform file */estimate_leakage.dat}} -match glob
+} -result {0 14 0 {chain_figures: no estimate: measure: no waveform file */estimate_leakage.dat}} -match glob
 
 test figures-10 {a fanout that is not a positive number stops the script} -body {
     lassign [figures [file join $scratch ideal.dat] pfal 0] status output message
     list $status $message
 } -result {1 {chain_figures: fanout '0' is not a positive number}}
 
+# Every stage and stage 5's levels
+
+# the figures of an ideal chain with the given changes, by name
+proc changed {changes {names {errors all_stage_errors}} {family pfal}} {
+    set path [file join $::scratch changed.dat]
+    ideal_chain $path 1.2 100e6 -1 1e-6 $changes $family
+    lassign [figures $path $family] status output message
+    if {$status} {
+        error $message
+    }
+    set found [dict create]
+    foreach line [split $output \n] {
+        lassign [split $line =] name value
+        dict set found [string trim $name] [string trim $value]
+    }
+    lmap name $names { dict get $found $name }
+}
+
+test stages-1 {a wrong hold of stage 5 alone counts in all_stage_errors, not in errors} -body {
+    changed {{5 10} {0 1}} {errors stage5_errors all_stage_errors}
+} -result {0 1 1}
+
+test stages-2 {a wrong hold of stage 1 alone counts in all_stage_errors, not in errors} -body {
+    changed {{1 4} {0 1}} {errors stage1_errors all_stage_errors}
+} -result {0 1 1}
+
+test stages-3 {wrong holds of stages 3 and 5 add up} -body {
+    changed {{3 7} {0 1} {5 20} {0 1}} {errors stage5_errors all_stage_errors}
+} -result {1 1 2}
+
+test stages-4 {stage 5's lowest true and highest other output are kept: lower true first, higher other second} -body {
+    changed {{5 6} {0.92 0.03} {5 9} {0.95 0.07}} {stage5_hold_high_pct stage5_hold_low_pct hold_high_pct hold_low_pct}
+} -result {92 7 100 0}
+
+test stages-5 {stage 5's lowest true and highest other output are kept: lower true second, higher other first} -body {
+    changed {{5 6} {0.95 0.07} {5 9} {0.92 0.03}} {stage5_hold_high_pct stage5_hold_low_pct hold_high_pct hold_low_pct}
+} -result {92 7 100 0}
+
+test stages-6 {a true output of stage 5 just under half the amplitude at mid-hold is an error, just over it is not} -body {
+    list [changed {{5 12} {0.499 0}} {all_stage_errors stage5_hold_high_pct}] \
+        [changed {{5 12} {0.501 0}} {all_stage_errors stage5_hold_high_pct}]
+} -result {{1 49.9} {0 50.1}}
+
+test stages-7 {an other output of stage 5 just over half the amplitude at mid-hold is an error, just under it is not} -body {
+    list [changed {{5 12} {1 0.501}} {all_stage_errors stage5_hold_low_pct}] \
+        [changed {{5 12} {1 0.499}} {all_stage_errors stage5_hold_low_pct}]
+} -result {{1 50.1} {0 49.9}}
+
+test stages-8 {IPFAL's stage 5 levels are read below VDD, as stage 3's} -body {
+    changed {{5 6} {0.93 0.04} {3 6} {0.96 0.02}} \
+        {all_stage_errors stage5_hold_high_pct stage5_hold_low_pct hold_high_pct hold_low_pct} ipfal
+} -result {0 93 4 96 2}
+
+test stages-9 {a waveform file without stage 5's complementary output stops the script} -body {
+    lassign [figures [file join $root tests cases chain_no_stage5.dat]] status output message
+    list $status $message
+} -result {1 {chain_figures: measure: the waveform file has no column v(yn5)}}
+
+test stages-10 {the figures refuse data without stage 5's true output} -body {
+    ideal_chain [file join $scratch ideal.dat] 1.2 100e6
+    set data [ulrec::measure::read_data [file join $scratch ideal.dat]]
+    dict unset data v(y5)
+    ulrec::chain::figures pfal $data 1.2 100e6
+} -returnCodes error -result {measure: the waveform file has no column v(y5)}
 
 # Energy calibration: 1 uA into each case's cell on the trapezoid, leaving
 # the plain cell at VSS and the port cell at half the trapezoid; the path's

@@ -24,7 +24,7 @@ proc parse {records} {
 
 # each figure of chain_pfal and its check_ twin: the names that differ by
 # more than 3 % of the larger one plus a floor (0.001 fJ, 0.01 fF, 0.2
-# percentage points), or at all for errors, with both values; a figure
+# percentage points), or at all for error counts, with both values; a figure
 # missing on either side is a difference
 proc compare {found fanout names} {
     set differ {}
@@ -36,7 +36,7 @@ proc compare {found fanout names} {
         }
         set first [dict get $found $fanout chain_pfal $name]
         set second [dict get $found $fanout chain_pfal_meas check_$name]
-        if {$name eq "errors" ? $first != $second : abs($first - $second) > 0.03 * max(abs($first), abs($second)) + $floor} {
+        if {[string match *errors $name] ? $first != $second : abs($first - $second) > 0.03 * max(abs($first), abs($second)) + $floor} {
             lappend differ "$name $first against $second"
         }
     }
@@ -51,7 +51,7 @@ set slow [chains slow_1p08V_125C 125 10]
 # follower levels of 1 um devices at 100 nA a square
 set followers [lindex [simulate threshold --corner typ_1p20V_25C --at temp=27] 0 3]
 set energy {energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj}
-set levels {errors hold_high_pct hold_low_pct}
+set levels {errors hold_high_pct hold_low_pct all_stage_errors stage5_hold_high_pct stage5_hold_low_pct}
 
 test crosscheck-1 {PFAL, tt, 27 C, fanout 1: energy and its parts} -body {
     compare $typical 1 $energy
@@ -61,7 +61,7 @@ test crosscheck-2 {PFAL, tt, 27 C, fanout 10: energy and its parts, with the PWR
     list [compare $typical 10 $energy] [expr {[dict get $typical 10 chain_pfal energy_pwr_fj] < 0}]
 } -result {{} 1}
 
-test crosscheck-3 {PFAL, ss, 125 C, fanout 10: errors and hold levels} -body {
+test crosscheck-3 {PFAL, ss, 125 C, fanout 10: errors and hold levels of stage 3, of every stage and of stage 5} -body {
     compare $slow 10 $levels
 } -result {}
 
@@ -83,6 +83,13 @@ test crosscheck-6 {errors must agree exactly} -body {
     dict set off 10 chain_pfal_meas check_errors 31
     compare $off 10 {errors}
 } -result {{errors 32 against 31}}
+
+test crosscheck-6b {every stage's errors must agree exactly too} -body {
+    set off $slow
+    dict set off 10 chain_pfal all_stage_errors 3
+    dict set off 10 chain_pfal_meas check_all_stage_errors 2
+    compare $off 10 {all_stage_errors}
+} -result {{all_stage_errors 3 against 2}}
 
 test crosscheck-7 {an infinite or unreadable figure reads as missing} -body {
     set found [parse [summaries "chain_pfal typ fanout=1.0 temp=27.0: energy_fj=inf, errors=0

@@ -330,13 +330,20 @@ proc ulrec::chain::figures {family data vdd freq} {
     set sense [sense $family]
     set reference [expr {$idle eq "low" ? 0.0 : $vdd}]
     set measured [get measured]
+    set last [get stages]
     foreach column [columns] {
         ulrec::measure::column $data $column
     }
     check_balance $data [energy_terms] "into stage $measured"
 
-    set result [ulrec::measure::holds $data [holds $freq $measured] \
-        [list v(y$measured) v(yn$measured)] $reference $sense $vdd]
+    # every stage judged alike
+    set judged [dict create]
+    for {set stage 1} {$stage <= $last} {incr stage} {
+        dict set judged $stage [ulrec::measure::holds $data [holds $freq $stage] \
+            [list v(y$stage) v(yn$stage)] $reference $sense $vdd]
+    }
+
+    set result [dict get $judged $measured]
     set figures [dict create errors [dict get $result errors] \
         hold_high_pct [dict get $result hold_high_pct] hold_low_pct [dict get $result hold_low_pct]]
 
@@ -351,12 +358,19 @@ proc ulrec::chain::figures {family data vdd freq} {
     dict set figures energy_ports_fj [expr {1e15 * $ports}]
 
     # where a wrong value first appears
-    for {set stage 1} {$stage <= [get stages]} {incr stage} {
-        if {$stage == $measured} { continue }
-        set result [ulrec::measure::holds $data [holds $freq $stage] \
-            [list v(y$stage) v(yn$stage)] $reference $sense $vdd]
-        dict set figures stage${stage}_errors [dict get $result errors]
+    set all 0
+    dict for {stage result} $judged {
+        if {$stage != $measured} {
+            dict set figures stage${stage}_errors [dict get $result errors]
+        }
+        incr all [dict get $result errors]
     }
+    dict set figures all_stage_errors $all
+
+    # the last stage, set up as a block output
+    set result [dict get $judged $last]
+    dict set figures stage${last}_hold_high_pct [dict get $result hold_high_pct]
+    dict set figures stage${last}_hold_low_pct [dict get $result hold_low_pct]
     return $figures
 }
 
@@ -410,34 +424,60 @@ proc ulrec::chain::meas_control {family} {
     } else {
         lappend lines "let reference = amplitude"
     }
-    lappend lines "let high = 1e3" "let low = -1e3" "let wrong = 0"
-    foreach hold [holds 1.0 $measured] {
-        lassign $hold n - - - level
-        set asserted_is_y [expr {$level != ($idle eq "high")}]
-        set asserted [expr {$asserted_is_y ? "v(y$measured)" : "v(yn$measured)"}]
-        set other [expr {$asserted_is_y ? "v(yn$measured)" : "v(y$measured)"}]
-        set base "$n*period + [expr {$measured + 1}]*quarter"
-        lappend lines "let w_from = $base + [get window_start]*quarter" "let w_to = $base + quarter" \
-            "let w_mid = $base + 0.5*quarter"
-        lappend lines "meas tran t_min min $asserted from=\$&w_from to=\$&w_to" \
-            "meas tran t_max max $asserted from=\$&w_from to=\$&w_to" \
-            "meas tran o_min min $other from=\$&w_from to=\$&w_to" \
-            "meas tran o_max max $other from=\$&w_from to=\$&w_to" \
-            "meas tran t_mid find $asserted at=\$&w_mid" \
-            "meas tran o_mid find $other at=\$&w_mid"
-        if {$idle eq "low"} {
-            lappend lines "let t_level = (t_min - reference)/amplitude" "let t_at_mid = (t_mid - reference)/amplitude"
-        } else {
-            lappend lines "let t_level = (reference - t_max)/amplitude" "let t_at_mid = (reference - t_mid)/amplitude"
-        }
-        lappend lines "let o_level = abs(o_max - reference)/amplitude" \
-            "if abs(o_min - reference)/amplitude > o_level" "let o_level = abs(o_min - reference)/amplitude" "end" \
-            "if t_level < high" "let high = t_level" "end" \
-            "if o_level > low" "let low = o_level" "end" \
-            "if t_at_mid < 0.5 or abs(o_mid - reference)/amplitude > 0.5" "let wrong = wrong + 1" "end"
+    set last [get stages]
+    set leveled [list $measured $last]
+    foreach stage $leveled {
+        lappend lines "let high_$stage = 1e3" "let low_$stage = -1e3"
     }
-    lappend lines "let check_hold_high_pct = 100*high" "let check_hold_low_pct = 100*low" "let check_errors = wrong"
-    foreach name {errors hold_high_pct hold_low_pct energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj c_out_ff c_in_ff} {
+    lappend lines "let wrong = 0" "let wrong_all = 0"
+
+    # every stage's data at mid-hold, levels of stage 3 and the last stage
+    # over the judged window
+    for {set stage 1} {$stage <= $last} {incr stage} {
+        foreach hold [holds 1.0 $stage] {
+            lassign $hold n - - - level
+            set asserted_is_y [expr {$level != ($idle eq "high")}]
+            set asserted [expr {$asserted_is_y ? "v(y$stage)" : "v(yn$stage)"}]
+            set other [expr {$asserted_is_y ? "v(yn$stage)" : "v(y$stage)"}]
+            set base "$n*period + [expr {$stage + 1}]*quarter"
+            lappend lines "let w_mid = $base + 0.5*quarter" \
+                "meas tran t_mid find $asserted at=\$&w_mid" \
+                "meas tran o_mid find $other at=\$&w_mid"
+            if {$idle eq "low"} {
+                lappend lines "let t_at_mid = (t_mid - reference)/amplitude"
+            } else {
+                lappend lines "let t_at_mid = (reference - t_mid)/amplitude"
+            }
+            set count [list "let wrong_all = wrong_all + 1"]
+            if {$stage == $measured} {
+                lappend count "let wrong = wrong + 1"
+            }
+            lappend lines "if t_at_mid < 0.5 or abs(o_mid - reference)/amplitude > 0.5" {*}$count "end"
+            if {$stage ni $leveled} {
+                continue
+            }
+
+            lappend lines "let w_from = $base + [get window_start]*quarter" "let w_to = $base + quarter"
+            lappend lines "meas tran t_min min $asserted from=\$&w_from to=\$&w_to" \
+                "meas tran t_max max $asserted from=\$&w_from to=\$&w_to" \
+                "meas tran o_min min $other from=\$&w_from to=\$&w_to" \
+                "meas tran o_max max $other from=\$&w_from to=\$&w_to"
+            if {$idle eq "low"} {
+                lappend lines "let t_level = (t_min - reference)/amplitude"
+            } else {
+                lappend lines "let t_level = (reference - t_max)/amplitude"
+            }
+            lappend lines "let o_level = abs(o_max - reference)/amplitude" \
+                "if abs(o_min - reference)/amplitude > o_level" "let o_level = abs(o_min - reference)/amplitude" "end" \
+                "if t_level < high_$stage" "let high_$stage = t_level" "end" \
+                "if o_level > low_$stage" "let low_$stage = o_level" "end"
+        }
+    }
+    lappend lines "let check_hold_high_pct = 100*high_$measured" "let check_hold_low_pct = 100*low_$measured" \
+        "let check_stage${last}_hold_high_pct = 100*high_$last" "let check_stage${last}_hold_low_pct = 100*low_$last" \
+        "let check_errors = wrong" "let check_all_stage_errors = wrong_all"
+    foreach name [list errors all_stage_errors hold_high_pct hold_low_pct stage${last}_hold_high_pct \
+            stage${last}_hold_low_pct energy_fj energy_pwr_fj energy_ref_fj energy_ports_fj c_out_ff c_in_ff] {
         lappend lines "print check_$name"
     }
     lappend lines ".endc" ".end"
