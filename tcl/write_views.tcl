@@ -1,5 +1,5 @@
-# Writes the LEF and Verilog views of the library, the chain bench decks and
-# the energy calibration deck.
+# Writes the LEF and Verilog views of the library, the chain bench decks, plain
+# and wired, and the energy calibration deck.
 # Usage: tclsh tcl/write_views.tcl BUILD_FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,6 +21,9 @@ if {[catch {
         verilog ulrec.v [ulrec::views::verilog [ulrec::library::names]]]
     foreach family [ulrec::chain::family_names] {
         lappend files benches chain_$family.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl"]
+    }
+    foreach family {pfal ipfal} {
+        lappend files benches chain_${family}_wired.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl" 1]
     }
     lappend files benches chain_pfal_meas.sp [ulrec::chain::meas_deck pfal "tclsh tcl/write_views.tcl"]
     lappend files benches energy_cal.sp [ulrec::chain::calibration_deck "tclsh tcl/write_views.tcl"]

@@ -80,6 +80,86 @@ test deck-5 {an unknown family is refused} -body {
     ulrec::chain::deck nokit test
 } -returnCodes error -result {chain: unknown family 'nokit'}
 
+# Wired chain: a capacitor of {wire} from each rail of every net between
+# stages to vss, beyond stage 3's sense sources
+
+proc read_deck {name} {
+    set in [open [file join $::root benches $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# what is wrong with a deck's capacitors against the wired chain's
+proc wire_faults {deck} {
+    set expected {y1 yn1 y2 yn2 y3x yn3x y4 yn4 y5 yn5}
+    set faults {}
+    set seen {}
+    foreach line [split $deck \n] {
+        if {![regexp -nocase {^c} $line]} { continue }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields name net ground value
+        if {[llength $fields] != 4} {
+            lappend faults "$name is not two nodes and a value"
+        }
+        if {$net ni $expected} {
+            lappend faults "$name on $net"
+        } elseif {$net in $seen} {
+            lappend faults "$name on $net again"
+        }
+        if {$ground ne "vss"} {
+            lappend faults "$name to $ground"
+        }
+        if {$value ne "{wire}"} {
+            lappend faults "$name takes $value"
+        }
+        lappend seen $net
+    }
+    foreach net $expected {
+        if {$net ni $seen} {
+            lappend faults "no wire on $net"
+        }
+    }
+    return $faults
+}
+
+test wired-1 {the committed wired decks: {wire} on each of the ten nets between stages, to vss} -body {
+    lmap name {chain_pfal_wired.sp chain_ipfal_wired.sp} { wire_faults [read_deck $name] }
+} -result {{} {}}
+
+test wired-2 {the plain decks hold no capacitor} -body {
+    lmap name {chain_pfal.sp chain_ipfal.sp chain_mpfal.sp chain_pfal_meas.sp} {
+        regexp -nocase -line {^c} [read_deck $name]
+    }
+} -result {0 0 0 0}
+
+test wired-3 {the wired deck names itself and its writer, and sets wire by default} -body {
+    set deck [ulrec::chain::deck ipfal test 1]
+    list [lindex [split $deck \n] 0] [string match "* the wired chain: *" [lindex [split $deck \n] 1]] \
+        [regexp -line {^\.param vdd=1\.2 fanout=1 freq=100e6 wire=2e-15$} $deck] \
+        [regexp -line {^\.param .*wire} [ulrec::chain::deck ipfal test]]
+} -result {{* chain_ipfal_wired: written by test} 1 1 0}
+
+test wired-4 {the wired deck is the plain one with the wire added} -body {
+    set plain [split [ulrec::chain::deck pfal test] \n]
+    set wired [split [ulrec::chain::deck pfal test 1] \n]
+    set kept [lmap line $wired {
+        if {[regexp {^(\* |CW|\.param vdd)} $line] || $line eq ""} { continue }
+        set line
+    }]
+    expr {$kept eq [lmap line $plain {
+        if {[regexp {^(\* |\.param vdd)} $line] || $line eq ""} { continue }
+        set line
+    }]}
+} -result 1
+
+test wired-5 {a wire on stage 3's pin, a fixed value, a wire to the wrong node and a missing wire are all seen} -body {
+    set deck [ulrec::chain::deck pfal test 1]
+    set deck [string map {"CWY3X y3x vss" "CWY3X y3 vss" "CWYN5 yn5 vss {wire}" "CWYN5 yn5 vss 5f"
+        "CWY1 y1 vss" "CWY1 y1 0" "CWYN2 yn2 vss {wire}\n" ""} $deck]
+    wire_faults $deck
+} -result {{CWY1 to 0} {CWY3X on y3} {CWYN5 takes 5f} {no wire on yn2} {no wire on y3x}}
+
 # An ideal chain written as a waveform file: each stage's asserted output
 # follows its power clock, and 1 uA flows in at PWR3 and out at VSS3.
 # changes maps {stage bit} to the shares of the clock that the asserted and

@@ -19,6 +19,7 @@ namespace eval ulrec::chain {
         min_transitions 4 \
         balance         1e-6 \
         data            chain.dat \
+        wire            2e-15 \
         estimate_unit              1e-15 \
         estimate_steps             40 \
         estimate_k_max             7 \
@@ -227,7 +228,18 @@ proc ulrec::chain::terminals {} {
     }
 }
 
-proc ulrec::chain::circuit {family} {
+# Nets between stages, stage 1's outputs to the last stage's, as the next
+# stage sees them
+proc ulrec::chain::wire_nets {} {
+    set nets {}
+    for {set stage 1} {$stage <= [get stages]} {incr stage} {
+        set side [expr {$stage == [get measured] ? "x" : ""}]
+        lappend nets y$stage$side yn$stage$side
+    }
+    return $nets
+}
+
+proc ulrec::chain::circuit {family {wired 0}} {
     set cell [dict get [family $family] cell]
     set bits [bits]
     check_stimulus $bits
@@ -235,7 +247,11 @@ proc ulrec::chain::circuit {family} {
     set measured [get measured]
 
     set lines {}
-    lappend lines ".param vdd=1.2 fanout=1 freq=100e6"
+    set parameters ".param vdd=1.2 fanout=1 freq=100e6"
+    if {$wired} {
+        append parameters " wire=[get wire]"
+    }
+    lappend lines $parameters
     lappend lines ".param period={1/freq} quarter={0.25/freq} step={1/([get steps]*freq)}"
     lappend lines ""
     lappend lines "* power clocks: stage k on phase k mod 4, a load stage after the last"
@@ -276,6 +292,15 @@ proc ulrec::chain::circuit {family} {
         }
     }
     lappend lines ""
+    if {$wired} {
+        # Stage 3's sense sources sit between its pins and the wires on both
+        # sides, so that no wire current enters its balance or its energy.
+        lappend lines "* wire on every net between stages"
+        foreach net [wire_nets] {
+            lappend lines "CW[string toupper $net] $net vss {wire}"
+        }
+        lappend lines ""
+    }
     lassign [levels $family] idle active
     lappend lines [ulrec::estimate::circuit $family $cell [string trim $idle "{}"] [string trim $active "{}"]]
     lappend lines ""
@@ -298,14 +323,20 @@ proc ulrec::chain::columns {} {
     return $columns
 }
 
-proc ulrec::chain::deck {family command} {
+proc ulrec::chain::deck {family command {wired 0}} {
     set cell [dict get [family $family] cell]
-    set head "* chain_$family: written by $command\n"
-    append head "* five stages of $cell, stage [get measured] measured; stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]\n"
+    set stimulus "stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]"
+    if {$wired} {
+        set head "* chain_${family}_wired: written by $command\n"
+        append head "* the wired chain: five stages of $cell, stage [get measured] measured, {wire} from every net between stages to vss; $stimulus\n"
+    } else {
+        set head "* chain_$family: written by $command\n"
+        append head "* five stages of $cell, stage [get measured] measured; $stimulus\n"
+    }
     append head "\n"
     set control [list .control "set wr_singlescale" "set wr_vecnames" run "wrdata [get data] [join [columns]]" \
         {*}[ulrec::estimate::control [sense $family] [ulrec::estimate::threshold_columns $family]] .endc .end]
-    return "$head[circuit $family]\n\n[join $control \n]\n"
+    return "$head[circuit $family $wired]\n\n[join $control \n]\n"
 }
 
 # +1 where an asserted output rises from its reference (PFAL, MPFAL), -1
