@@ -24,8 +24,9 @@ committed ones in `lef/`, `verilog/` and `benches/`. `make block` places and
 routes the showcase block and streams its GDS (`doc/blocks.md`). CI runs
 `.ci/run`, which calls the same two steps, prints the open items of `signoff/pending` and the
 wall time of each stage, with that of signoff's spec check, which runs the 36
-chain runs, 20 mismatch samples of the chain at the cold slow corner and the
-energy calibration bench.
+chain runs, 24 runs of the wired chain (PFAL and IPFAL at both corners, three
+temperatures and 2 and 5 fF of wire, at fanout 1), 20 mismatch samples of the
+chain at the cold slow corner and the energy calibration bench.
 
 ## Tools
 

@@ -6,7 +6,8 @@ chain bench shows this for the three inverters. Each runs as stage 3 of a chain
 of five, as in the IPFAL paper ("Improving the positive feedback adiabatic
 logic family", Section 3 and Fig. 3): stages 1 and 2 shape a realistic input,
 stages 4 and 5 are its load, and only stage 3 is measured. The chain rows of
-the specification (FAMILY_errors, FAMILY_hold_high, FAMILY_hold_low) run on
+the specification (FAMILY_errors, FAMILY_hold_high, FAMILY_hold_low, and for
+PFAL and IPFAL FAMILY_all_errors and FAMILY_stage5_hold_high and _low) run on
 these benches in `signoff run`, on the netlists that signoff extracts, at tt
 and ss, -40, 27 and 125 C, fanout 1 and 10 and 100 MHz.
 
@@ -72,6 +73,8 @@ interpolated times, so that no figure depends on the step grid.
 | energy_fj | integral of v times i over all seven terminals of stage 3, over the 32 judged periods, divided by 32 |
 | energy_pwr_fj, energy_ref_fj, energy_ports_fj | the same for the PWR source, the VDD source and the four signal terminals |
 | stageK_errors | errors of stage K (1, 2, 4, 5), to show where a wrong value first appears |
+| all_stage_errors | errors of stages 1 to 5 together, stage 3 included |
+| stage5_hold_high_pct, stage5_hold_low_pct | hold_high_pct and hold_low_pct of stage 5 |
 | estimate_fj, energy_ratio | the estimate of stage 3's energy and energy_fj over it, with the estimate's parts (doc/energy.md) |
 
 The asserted output is the one that follows PWR: Y where Y's expected level
@@ -90,11 +93,31 @@ the wrong way round would otherwise change energy_fj in both readings below
 alike (PFAL, tt, 27 C, fanout 10: -4.68 fJ in place of 2.39 with VY3 reversed),
 and a missing, garbled or non-finite value stops it as well.
 
+Every stage is judged as stage 3 is, with the same windows, reference and
+sense, each against its own expected level. Stage 5 is set up as the end of a
+pipeline that leaves a block, so its hold levels get rows of their own. A cell
+can keep its data at stage 3 and lose it at stage 5, which all_stage_errors
+then shows.
+
 `benches/chain_pfal_meas.sp` is the same PFAL chain read the other way, by
 ngspice's own `meas` statements. `tests/crosscheck.test` runs both through
 `signoff sim` and compares energy_fj and its parts at tt, 27 C, fanout 1 and
-10, and errors and hold levels at ss, 125 C, fanout 10. Errors must agree
-exactly, the other figures within 3 % plus 0.001 fJ or 0.2 percentage points.
+10, and the errors and hold levels of stage 3, all_stage_errors and stage 5's
+hold levels at ss, 125 C, fanout 10. Error counts must agree exactly, the other
+figures within 3 % plus 0.001 fJ or 0.2 percentage points.
+
+## Wired chain
+
+`chain_pfal_wired.sp` and `chain_ipfal_wired.sp` are the plain decks with a
+capacitor of `{wire}` from each rail of every net between stages to `vss`,
+from stage 1's outputs to stage 5's, ten in all. Stage 3's wires sit beyond
+its 0 V sources (on y2 and yn2, y3x and yn3x), so no wire current enters its
+balance or its energy. signoff sets `wire` from the rows, which run at fanout
+1 with 2 fF and 5 fF at both corners and three temperatures. The deck's own
+default is 2 fF. The figures are those of the plain chain, read by the same
+post step. A unit test checks that every capacitor of a wired deck takes
+`{wire}` and sits on one of the ten nets, and that the plain decks hold none.
+The estimate does not count the wire, so energy_ratio is not judged here.
 
 ## Results
 
