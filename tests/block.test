@@ -182,3 +182,120 @@ test block-34 {a garbled, headless or empty wire length report fails} -body {
         [catch {ulrec::block::wire_length "drt: a 1.5 2\n"} b] $b \
         [catch {ulrec::block::wire_length "tool net total_wl #pins \n"} c] $c
 } -result {1 {block: unreadable line in the wire length report: drt: a 1.5um 2} 1 {block: the wire length report has no header} 1 {block: the wire length report names no net}}
+
+# Instances and port nets of a flat netlist of named connections, as the
+# load rule takes them
+proc netlist {name} {
+    set path [file join $::cases blocks $name $name.v]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    regsub -all {//[^\n]*} $text {} text
+    if {![regexp {module\s+\w+\s*\(([^)]*)\)} $text -> header]} {
+        error "no module header in $path"
+    }
+    set instances {}
+    foreach {- cell instance body} [regexp -all -inline {(\w+)\s+(\w+)\s*\(\s*(\.[^;]*)\)\s*;} $text] {
+        set pins {}
+        foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^)\s]*)\s*\)} $body] {
+            dict set pins $pin $net
+        }
+        lappend instances [list $instance $cell $pins]
+    }
+    return [list $instances [regexp -all -inline {\w+} $header]]
+}
+
+proc load_check {name} {
+    lassign [netlist $name] instances ports
+    set roles [ulrec::load::roles [file join $::root cells] [lmap entry $instances {lindex $entry 1}]]
+    ulrec::load::check $instances $ports $roles
+}
+
+set schematics [file join $cases schematics]
+
+test load-1 {each inverter's evaluation devices make A and A_N its top pins} -body {
+    lmap family {pfal ipfal mpfal} {
+        dict get [ulrec::load::role [ulrec::load::read_schematic [file join $root cells ulrec_${family}_inv_1.spice]]] top
+    }
+} -result {{A A_N} {A A_N} {A A_N}}
+
+test load-2 {the inverters' outputs are Y and Y_N, their inputs A and A_N} -body {
+    set role [ulrec::load::role [ulrec::load::read_schematic [file join $root cells ulrec_ipfal_inv_1.spice]]]
+    list [dict get $role inputs] [dict get $role outputs]
+} -result {{A A_N} {Y Y_N}}
+
+test load-3 {ties, taps and fill carry PWR past their devices and are not adiabatic} -body {
+    dict map {cell role} [ulrec::load::roles [file join $root cells] \
+            {ulrec_tiehi_1 ulrec_tielo_1 ulrec_tap_1 ulrec_fill_1}] {dict get $role adiabatic}
+} -result {ulrec_fill_1 0 ulrec_tap_1 0 ulrec_tiehi_1 0 ulrec_tielo_1 0}
+
+test load-4 {continuation lines are joined, and PWR on a source counts as on a drain} -body {
+    dict get [ulrec::load::role [ulrec::load::read_schematic [file join $schematics ulrec_split_inv_1.spice]]] top
+} -result {A A_N}
+
+test load-5 {a missing schematic fails} -body {
+    ulrec::load::roles $schematics ulrec_none_inv_1
+} -returnCodes error -match glob -result {load: no schematic of ulrec_none_inv_1 at *ulrec_none_inv_1.spice}
+
+test load-6 {a device with a terminal missing fails} -body {
+    ulrec::load::read_schematic [file join $schematics ulrec_short_inv_1.spice]
+} -returnCodes error -match glob -result {load: *ulrec_short_inv_1.spice line 4 is no four-terminal MOS device: XN3 PWR A_N Y sg13_lv_nmos *}
+
+test load-7 {a subcircuit with no .ends, or of another cell, fails} -body {
+    list [catch {ulrec::load::read_schematic [file join $schematics ulrec_open_inv_1.spice]} a] [string match {load: *ulrec_open_inv_1.spice has no complete .subckt ulrec_open_inv_1 ... .ends} $a] \
+        [catch {ulrec::load::read_schematic [file join $schematics ulrec_other_inv_1.spice]} b] [string match {load: *ulrec_other_inv_1.spice holds ulrec_pfal_inv_1, not ulrec_other_inv_1} $b]
+} -result {1 1 1 1}
+
+test load-8 {a cell with devices on PWR but no input at the PWR end fails} -body {
+    ulrec::load::roles $schematics ulrec_latch_1
+} -returnCodes error -result {load: ulrec_latch_1 has devices on PWR but no input gates one of them}
+
+test load-9 {an output that drives only a block pin breaks the rule} -body {
+    load_check loadpin
+} -result {{load rule: pfal_2 pin Y on net y drives no top device of a stage on PWR3} {load rule: pfal_2 pin Y_N on net y_n drives no top device of a stage on PWR3}}
+
+test load-10 {an output that drives a stage of its own phase breaks the rule} -body {
+    load_check loadsame
+} -result {{load rule: pfal_1 pin Y on net d drives no top device of a stage on PWR2} {load rule: pfal_1 pin Y_N on net d_n drives no top device of a stage on PWR2}}
+
+test load-11 {an output that drives a stage two phases on breaks the rule} -body {
+    load_check loadskip
+} -result {{load rule: ipfal_1 pin Y on net d drives no top device of a stage on PWR2} {load rule: ipfal_1 pin Y_N on net d_n drives no top device of a stage on PWR2}}
+
+test load-12 {one top pin of a next-phase stage on each output keeps the rule, from PWR3 to PWR0} -body {
+    load_check loadnext
+} -result {}
+
+# a cell of the next phase whose input B is not at the PWR end
+set roles {
+    stage {adiabatic 1 inputs {A B} outputs Y top A}
+    tie {adiabatic 0 inputs {} outputs Y top {}}
+}
+
+test load-13 {a next-phase input away from PWR, and a stage one phase back, are no load} -body {
+    ulrec::load::check {
+        {s1 stage {A a PWR PWR1 Y d}}
+        {s2 stage {A x B d PWR PWR2 Y {}}}
+        {s3 stage {A d PWR PWR0 Y {}}}
+    } {a x} $roles
+} -result {{load rule: s1 pin Y on net d drives no top device of a stage on PWR2}}
+
+test load-14 {an output on no net or on a net of its own drives nothing; a static output is free} -body {
+    ulrec::load::check {
+        {s1 stage {A a PWR PWR1 Y {}}}
+        {s2 stage {A a PWR PWR1 Y alone}}
+        {t1 tie {PWR PWR1 Y a}}
+    } {} $roles
+} -result {}
+
+test load-15 {a garbled entry, a cell with no schematic read and a stage off the power clocks fail} -body {
+    list [catch {ulrec::load::check {{s1 stage}} {} $roles} a] $a \
+        [catch {ulrec::load::check {{s1 other {A a}}} {} $roles} b] $b \
+        [catch {ulrec::load::check {{s1 stage {A a PWR VDD}}} {} $roles} c] $c \
+        [catch {ulrec::load::check {{s1 stage {A a Y d}}} {} $roles} d] $d \
+        [catch {ulrec::load::check {} {} $roles} e] $e
+} -result {1 {load: netlist entry 's1 stage' is not {instance cell {pin net ...}}} 1 {load: no schematic read for other (s1)} 1 {s1: block: 'VDD' is no power clock net (PWR0 to PWR3)} 1 {load: s1 has no net on its PWR pin} 1 {load: the netlist holds no instance}}
+
+test load-16 {a cell whose pins lack a port of its schematic fails} -body {
+    ulrec::load::check_pins stage [dict get $roles stage] {A B PWR}
+} -returnCodes error -result {load: stage has no pin Y, which its schematic has}
