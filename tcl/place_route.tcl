@@ -4,7 +4,9 @@
 # cell LEF and ULREC_BLOCKS the folder of blocks.
 
 proc fail {message} {
-    puts stderr "place_route: $message"
+    foreach line [split $message \n] {
+        puts stderr "place_route: $line"
+    }
     exit 1
 }
 
@@ -52,6 +54,30 @@ set top [[$db getChip] getBlock]
 set units [$top getDbUnitsPerMicron]
 proc um {value} { return [expr {double($value) / $::units}] }
 proc dbu {value} { return [expr {int(round($value * $::units))}] }
+
+# load rule, on the netlist as read
+set instances {}
+foreach inst [$top getInsts] {
+    set pins {}
+    foreach pin [$inst getITerms] {
+        set net [$pin getNet]
+        dict set pins [[$pin getMTerm] getName] [expr {$net eq "NULL" ? "" : [$net getName]}]
+    }
+    lappend instances [list [$inst getName] [[$inst getMaster] getName] $pins]
+}
+set ports [lmap term [$top getBTerms] {[$term getNet] getName}]
+if {[catch {
+    set roles [ulrec::load::roles [file join $root cells] [lmap entry $instances {lindex $entry 1}]]
+    dict for {cell role} $roles {
+        ulrec::load::check_pins $cell $role [lmap pin [[$db findMaster $cell] getMTerms] {$pin getName}]
+    }
+    set broken [ulrec::load::check $instances $ports $roles]
+} message]} {
+    fail $message
+}
+if {[llength $broken]} {
+    fail [join $broken \n]
+}
 
 # floorplan: whole sites and Metal1 tracks from the die origin
 set rows [dict get $block rows]

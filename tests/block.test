@@ -299,3 +299,7 @@ test load-15 {a garbled entry, a cell with no schematic read and a stage off the
 test load-16 {a cell whose pins lack a port of its schematic fails} -body {
     ulrec::load::check_pins stage [dict get $roles stage] {A B PWR}
 } -returnCodes error -result {load: stage has no pin Y, which its schematic has}
+
+test load-17 {a break of the load rule stops the script, naming instance, pin and net} -body {
+    place_route loadpin ULREC_BLOCKS=[file join $cases blocks]
+} -result {1 {{place_route: load rule: pfal_2 pin Y on net y drives no top device of a stage on PWR3} {place_route: load rule: pfal_2 pin Y_N on net y_n drives no top device of a stage on PWR3}}}

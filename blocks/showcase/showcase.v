@@ -1,7 +1,8 @@
 // Showcase block: a five-stage chain of each inverter family and both ties.
 // Stage k of the PFAL and MPFAL chains runs on phase k mod 4 and stage k of
 // the IPFAL chain on phase (k + 2) mod 4, since IPFAL evaluates on the
-// falling edge of PWR.
+// falling edge of PWR.  Stage 6 of each chain is the next-phase load that
+// the load rule asks for on the output pins, and its outputs stay open.
 
 module showcase (pfal_a, pfal_a_n, pfal_y, pfal_y_n,
                  ipfal_a, ipfal_a_n, ipfal_y, ipfal_y_n,
@@ -26,6 +27,7 @@ module showcase (pfal_a, pfal_a_n, pfal_y, pfal_y_n,
   ulrec_pfal_inv_1 pfal_3 (.A(pfal_d[2]), .A_N(pfal_d_n[2]), .PWR(PWR3), .Y(pfal_d[3]), .Y_N(pfal_d_n[3]));
   ulrec_pfal_inv_1 pfal_4 (.A(pfal_d[3]), .A_N(pfal_d_n[3]), .PWR(PWR0), .Y(pfal_d[4]), .Y_N(pfal_d_n[4]));
   ulrec_pfal_inv_1 pfal_5 (.A(pfal_d[4]), .A_N(pfal_d_n[4]), .PWR(PWR1), .Y(pfal_y), .Y_N(pfal_y_n));
+  ulrec_pfal_inv_1 pfal_6 (.A(pfal_y), .A_N(pfal_y_n), .PWR(PWR2), .Y(), .Y_N());
 
   // IPFAL chain
   ulrec_ipfal_inv_1 ipfal_1 (.A(ipfal_a), .A_N(ipfal_a_n), .PWR(PWR3), .Y(ipfal_d[1]), .Y_N(ipfal_d_n[1]));
@@ -33,6 +35,7 @@ module showcase (pfal_a, pfal_a_n, pfal_y, pfal_y_n,
   ulrec_ipfal_inv_1 ipfal_3 (.A(ipfal_d[2]), .A_N(ipfal_d_n[2]), .PWR(PWR1), .Y(ipfal_d[3]), .Y_N(ipfal_d_n[3]));
   ulrec_ipfal_inv_1 ipfal_4 (.A(ipfal_d[3]), .A_N(ipfal_d_n[3]), .PWR(PWR2), .Y(ipfal_d[4]), .Y_N(ipfal_d_n[4]));
   ulrec_ipfal_inv_1 ipfal_5 (.A(ipfal_d[4]), .A_N(ipfal_d_n[4]), .PWR(PWR3), .Y(ipfal_y), .Y_N(ipfal_y_n));
+  ulrec_ipfal_inv_1 ipfal_6 (.A(ipfal_y), .A_N(ipfal_y_n), .PWR(PWR0), .Y(), .Y_N());
 
   // MPFAL chain
   ulrec_mpfal_inv_1 mpfal_1 (.A(mpfal_a), .A_N(mpfal_a_n), .PWR(PWR1), .Y(mpfal_d[1]), .Y_N(mpfal_d_n[1]));
@@ -40,6 +43,7 @@ module showcase (pfal_a, pfal_a_n, pfal_y, pfal_y_n,
   ulrec_mpfal_inv_1 mpfal_3 (.A(mpfal_d[2]), .A_N(mpfal_d_n[2]), .PWR(PWR3), .Y(mpfal_d[3]), .Y_N(mpfal_d_n[3]));
   ulrec_mpfal_inv_1 mpfal_4 (.A(mpfal_d[3]), .A_N(mpfal_d_n[3]), .PWR(PWR0), .Y(mpfal_d[4]), .Y_N(mpfal_d_n[4]));
   ulrec_mpfal_inv_1 mpfal_5 (.A(mpfal_d[4]), .A_N(mpfal_d_n[4]), .PWR(PWR1), .Y(mpfal_y), .Y_N(mpfal_y_n));
+  ulrec_mpfal_inv_1 mpfal_6 (.A(mpfal_y), .A_N(mpfal_y_n), .PWR(PWR2), .Y(), .Y_N());
 
   // ties, each on a row of its own phase
   ulrec_tiehi_1 tie_1 (.L_HI(tie_hi), .PWR(PWR0));
