@@ -10,17 +10,22 @@ evaluates on the falling edge of PWR, so stage k of its chain runs two phases
 later, on phase (k + 2) mod 4. Each stage drives the next one rail to rail
 (Y to A, Y_N to A_N), as in the chain bench.
 
+Stage 5 drives the chain's output pins, and under the load rule
+(`doc/template.md`) it must also drive a stage of the next phase. Each chain
+therefore ends in a sixth inverter on the output pins' nets, whose own outputs
+are left open.
+
 | row | phase | net | cells |
 |---|---|---|---|
-| 0 | 0 | PWR0 | pfal_4, mpfal_4, ipfal_2, tie_1 (ulrec_tiehi_1) |
+| 0 | 0 | PWR0 | pfal_4, mpfal_4, ipfal_2, ipfal_6, tie_1 (ulrec_tiehi_1) |
 | 1 | 1 | PWR1 | pfal_1, pfal_5, mpfal_1, mpfal_5, ipfal_3 |
-| 2 | 2 | PWR2 | pfal_2, mpfal_2, ipfal_4, tie_0 (ulrec_tielo_1) |
+| 2 | 2 | PWR2 | pfal_2, pfal_6, mpfal_2, mpfal_6, ipfal_4, tie_0 (ulrec_tielo_1) |
 | 3 | 3 | PWR3 | pfal_3, mpfal_3, ipfal_1, ipfal_5 |
 
 | pin | direction | meaning |
 |---|---|---|
 | pfal_a, pfal_a_n (ipfal_, mpfal_) | input | dual-rail data into stage 1 of each chain |
-| pfal_y, pfal_y_n (ipfal_, mpfal_) | output | dual-rail data out of stage 5 |
+| pfal_y, pfal_y_n (ipfal_, mpfal_) | output | dual-rail data out of stage 5, which stage 6 loads |
 | tie_hi, tie_lo | output | the two tie cells |
 | PWR0 to PWR3 | input | the four power clocks, on Metal5 at the left edge |
 | VDD, VSS | supply | Metal2 at the bottom edge |
@@ -35,52 +40,61 @@ block is in `blocks/NAME/block.tcl`.
 
 The script works in this order:
 
-1. Floorplan on CoreSite with one row per phase, and tracks on the site pitch.
-2. Taps in the same columns in every row, at both ends and with centres at
+1. The load rule on the netlist as read (`doc/template.md`, Load rule). Every
+   adiabatic output that drives no top pin of a cell of the next phase is
+   named with its instance, pin and net, and the script stops.
+2. Floorplan on CoreSite with one row per phase, and tracks on the site pitch.
+3. Taps in the same columns in every row, at both ends and with centres at
    most 20 um apart (`doc/template.md`, Rows in a block).
-3. Each logic instance on the row of the phase on its PWR pin, near its
+4. Each logic instance on the row of the phase on its PWR pin, near its
    chain's column, packed between the taps.
-4. VDD and VSS followpins, the Metal2 stripes up the first tap column, and the
+5. VDD and VSS followpins, the Metal2 stripes up the first tap column, and the
    PWR straps with a via stack on every tap.
-5. Signal pins on the left and right edges, kept 0.42 um clear of each strap,
+6. Signal pins on the left and right edges, kept 0.42 um clear of each strap,
    then fill, joined to the PWR line of its row.
-6. The phase check: every instance, taps and fill included, must sit on a row
+7. The phase check: every instance, taps and fill included, must sit on a row
    of the phase on its PWR pin. Where the floorplan sets `every_cell`, as the
    showcase does, every row cell of the library must be used as well. Either
    failure stops the script.
-7. Global and detailed routing on Metal2 to Metal4. Any violation that the
+8. Global and detailed routing on Metal2 to Metal4. Any violation that the
    router leaves stops the script.
 
 The script also stops with a message on a missing LEF, netlist or floorplan, a
 margin that is not a whole number of sites or rows, a row count other than
 the four phases, an instance named like the script's own taps (`tap_`), a PWR
-pin on no power clock net, or a row whose cells do not fit between its taps. `tests/block.test` covers these refusals and the row, tap and
-resistance arithmetic of `tcl/ulrec/block.tcl`.
+pin on no power clock net, or a row whose cells do not fit between its taps.
+For the load rule it stops on a cell whose schematic in `cells/` is missing or
+unreadable (kit cells have none), on an adiabatic cell with no top pin, and on
+a cell whose LEF lacks a port of its schematic. `tests/block.test` covers
+these refusals, the load rule of `tcl/ulrec/load.tcl` on the netlists of
+`tests/cases/blocks/`, and the row, tap and resistance arithmetic of
+`tcl/ulrec/block.tcl`.
 
 ## Results
 
-From `make block` (OpenROAD 26Q2) in a clean clone's `.ci/run` of commit
-95ce478, as written to `build/block/showcase/showcase.txt`:
+From `make block` (OpenROAD 26Q2) in a working tree of commit 23f72bf, as
+written to `build/block/showcase/showcase.txt`. It has not been through a
+clean clone's `.ci/run` yet.
 
 | figure | value |
 |---|---|
 | die | 34.56 x 22.68 um (783.8 um2) |
 | core | 30.72 x 15.12 um, 4 rows of 64 sites |
-| instances | 58: 15 inverters, 2 ties, 12 taps, 29 fill (16 of 4 sites, 7 of 2, 6 of 1) |
-| utilisation | 67.2 % of the core, fill excluded |
-| signal wire length | 392.0 um |
+| instances | 51: 18 inverters, 2 ties, 12 taps, 19 fill (12 of 4 sites, 3 of 2, 4 of 1) |
+| utilisation | 77.3 % of the core, fill excluded |
+| signal wire length | 503.5 um |
 | router violations | 0 |
-| OpenROAD wall time | 3.2 s on 2 cores (a clean clone's `.ci/run` of commit 95ce478 under `taskset -c 0,1`), the router on 2 threads; 4.3 s for `make block` with the GDS and the picture |
+| OpenROAD wall time | 6.2 s on 2 cores (`taskset -c 0,1`), the router on 2 threads; 7.5 s for `make block` with the GDS and the picture |
 
 Two of these can be worked out from the layout. The cells other than fill
-cover 5 x 16.33 (PFAL) + 5 x 16.33 (IPFAL) + 5 x 14.52 (MPFAL) + 2 x 5.44
-(ties) + 12 x 5.44 (taps) = 312.1 um2 of the 464.5 um2 core, 67.2 %. The
-net pfal_d[4] runs 2.52 um on Metal2 (x = 11.52, y = 5.88 to 8.40) and 5.28 um
-on Metal3 (y = 5.88, x = 6.24 to 11.52) in the DEF, 7.80 um, which is its line
+cover 6 x 16.33 (PFAL) + 6 x 16.33 (IPFAL) + 6 x 14.52 (MPFAL) + 2 x 5.44
+(ties) + 12 x 5.44 (taps) = 359.2 um2 of the 464.5 um2 core, 77.3 %. The
+net pfal_d[2] runs 2.52 um on Metal2 (x = 8.64, y = 13.44 to 15.96) and 3.84 um
+on Metal3 (y = 13.44, x = 4.80 to 8.64) in the DEF, 6.36 um, which is its line
 in `build/block/showcase/wire_length.csv`.
 
 signoff's routed check passes on it: the block's GDS holds every row cell as
-now drawn, the kit's KLayout deck finds no violation, and LVS matches its 99
+now drawn, the kit's KLayout deck finds no violation, and LVS matches its 118
 devices. The planted fault `tests/faults/pwr_stack_dropped.patch` leaves the
 via stacks of row 1 out, and the routed check's LVS then fails, with the pin
 PWR1 cut off from the ten devices on that row's PWR line.
@@ -97,9 +111,9 @@ these figures are upper bounds.
 
 | phase | farthest cell | resistance |
 |---|---|---|
-| PWR0 | mpfal_4 | 85.7 ohm |
+| PWR0 | ipfal_2 | 84.0 ohm |
 | PWR1 | mpfal_5 | 85.1 ohm |
-| PWR2 | mpfal_2 | 85.7 ohm |
+| PWR2 | mpfal_6 | 85.9 ohm |
 | PWR3 | ipfal_5 | 85.5 ohm |
 
 Worked through for PWR1: mpfal_5 sits at x = 21.60 and is 3.84 wide, so its

@@ -105,6 +105,33 @@ edge is the phase's pin. A block with more rows would have to join the straps
 of a phase at its edge, which the script does not draw yet, so it stops on a
 floorplan whose row count differs from the phase count.
 
+## Load rule
+
+After recovery, the output of a stage that was high keeps about |Vtp|,
+because its latch PMOS runs out of gate drive. What pulls it down is the
+evaluation gate of the stage it drives, which is coupled to that stage's power
+clock and ramps down one quarter later. A plain capacitance does not do this,
+so every adiabatic output (Y, Y_N) must drive at least one top device of an
+adiabatic cell of the next phase, (phase + 1) mod 4. The phase of a cell is
+the index of the power clock net on its PWR pin.
+
+A top device is a transistor with its drain or source on PWR whose gate is an
+input pin. In the inverters these are the evaluation devices, so A and A_N are
+both top pins. A cell counts as adiabatic when its schematic has a PWR port
+and a device with its drain or source on it. In the ties, the tap and the
+fill the PWR line only passes through, so they are not adiabatic and the tie
+outputs are free of the rule.
+
+A pipeline end that leaves the block, or feeds static logic, still drives a
+stage of the next phase on the same net. That stage's outputs stay open. An
+output that drives nothing (no net, or a net with no other pin and no block
+pin) is not held to the rule, since nothing reads it.
+
+The placement script checks the rule on the netlist before placement. It
+reads each cell's top pins from its schematic, `cells/CELL.spice`, not from a
+list of its own, and stops on a schematic it cannot read or on an adiabatic
+cell with no top pin.
+
 ## Stage layout
 
 All three families share one generator (`tcl/ulrec/stage.tcl`). The latch is a
