@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitgatd|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -50,6 +50,17 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {miss: stage: case_cell_1 output landing at 0.480 misses its contact at 0.72} \
     {link: stage: case_cell_1 strip of two 0.425 is too short for the Via1 of its Metal2 link, which needs 0.43} \
     {nocross: stage: the placement of pfal has no crossovers} \
+    {splitmissing: stage: case_cell_9 has no 'gap'} \
+    {splitfingers: stage: case_cell_9 has 5 evaluation fingers, where 2, 4 or 6 are drawn} \
+    {splitlatch: stage: case_cell_9 latch 0.965 is wider than its evaluation devices 0.96} \
+    {splitstrap: stage: case_cell_9 evaluation devices 0.57 are too short for the output strap, which needs 0.575} \
+    {splitvia: stage: case_cell_9 latch 0.57 is too short for the Via1 of the output strap, which needs 0.575} \
+    {splitlink: stage: case_cell_9 strip of two 0.425 is too short for the Via1 of its Metal2 link, which needs 0.43} \
+    {splitgap: stage: case_cell_9 gap 0.605 leaves no room for the near cut, which needs 0.6055} \
+    {splitjoin: stage: case_cell_9 strip of two 0.735 leaves its joining wire at 0.515, outside the signal band} \
+    {splitshared: stage: case_cell_9 pitch_shared: '0.57u' is not a number} \
+    {splitgatd: stage: case_cell_9 pitch_shared 0.565 brings the outer latch gate within Gat.d of the evaluation diffusion, which needs 0.570} \
+    {splitcross: stage: the placement of pfal must put the crossovers in one strip} \
     {tielevel: tie: case_cell_7 has unknown level 'mid'} \
     {tiemissing: tie: case_cell_7 has no 'w_drive'} \
     {tieedge: tie: case_cell_7 has a contact pad at 0.125 that reaches past the cell edge} \
@@ -63,7 +74,7 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {region: layout: nmos active 0.480..0.930 of case_cell_5 lies outside the NMOS region 0.600..1.440} \
     {coverage: metal outside the recorded shapes: metal1}]
 
-test build-3b {a stage at the limits of its finger count, latch width, strap and landing, and a tie at the limit of its landing, are drawn} -body {
+test build-3b {stages at the limits of their finger count, latch width, strap, landing, link, gap, joining wire and shared pitch, and a tie at the limit of its landing, are drawn} -body {
     lassign [magic_run [file join $root tests cases generator_limits.tcl]] status output
     lsearch -inline -regexp [split $output \n] {^limits: }
 } -result {limits: drawn}

@@ -381,3 +381,306 @@ proc ulrec::stage::diode {xs x_last latch_span span} {
     ulrec::layout::rect m2 X [expr {$xs - 0.145}] [expr {$y - 0.105}] [expr {$c6 + 0.145}] [expr {$y + 0.105}]
     ulrec::layout::net_label X $xs $y
 }
+
+# Dual-rail inverter with a latch of two fingers a device.  Each latch device
+# of the strip of four shares its outer contact with its evaluation device,
+# so the strip reads, from the left,
+#   eval(A_N) ... Y | Y_N-gate src Y_N-gate | Y  gap  Y_N | Y-gate src Y-gate | Y_N ... eval(A)
+# with a break in the diffusion between the two latch devices.  The strip of
+# two repeats the latch contacts with its sources on PWR, and the two fingers
+# of each latch gate meet on a poly bar under the PWR line.  The crossovers
+# lie in the strip that the placement marks: the near wire joins the Y latch
+# contacts and reaches the Y gates through a cut in the gap, the far wire
+# runs from the inner Y_N contact to a cut over the inner Y_N gate.  The strip
+# without crossovers joins its Y contacts through the output strap on Metal2
+# (strip of four) or a Metal1 wire beyond its diffusion (strip of two).
+proc ulrec::stage::split_inverter {name family sizes} {
+    set place [family $family]
+    set four [dict get $place four]
+    set two [dict get $place two]
+    foreach key {sites x0 fingers pitch_eval pitch_latch gap w_eval w_latch w_two} {
+        if {![dict exists $sizes $key]} {
+            error "stage: $name has no '$key'"
+        }
+        set $key [dict get $sizes $key]
+        ulrec::geometry::number [set $key] "stage: $name $key"
+    }
+    set pitch_shared [ulrec::geometry::number [expr {[dict exists $sizes pitch_shared] ?
+        [dict get $sizes pitch_shared] : $pitch_latch}] "stage: $name pitch_shared"]
+    if {$fingers ni {2 4 6}} {
+        error "stage: $name has $fingers evaluation fingers, where 2, 4 or 6 are drawn"
+    }
+    if {$w_latch > $w_eval + 1e-6} {
+        error "stage: $name latch $w_latch is wider than its evaluation devices $w_eval"
+    }
+
+    # a latch gate beside the taller evaluation diffusion keeps Gat.d from it
+    set shared_min [expr {2 * (0.15 + [ulrec::template::get poly_active_space] + 0.065)}]
+    if {$w_latch < $w_eval - 1e-6 && $pitch_shared < $shared_min - 1e-6} {
+        error [format "stage: %s pitch_shared %s brings the outer latch gate within Gat.d of the evaluation diffusion, which needs %.3f" \
+            $name $pitch_shared $shared_min]
+    }
+    if {[dict get $four cross] == [dict get $two cross]} {
+        error "stage: the placement of $family must put the crossovers in one strip"
+    }
+    set space [ulrec::template::get m1_space]
+    set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
+    set need [expr {abs($strap_y - [dict get $four anchor]) + 0.145 + 0.07}]
+    if {$w_eval < $need - 1e-6} {
+        error [format "stage: %s evaluation devices %s are too short for the output strap, which needs %.3f" \
+            $name $w_eval $need]
+    }
+    if {[dict get $two cross] && $w_latch < $need - 1e-6} {
+        error [format "stage: %s latch %s is too short for the Via1 of the output strap, which needs %.3f" \
+            $name $w_latch $need]
+    }
+    if {$w_two < 0.43 - 1e-6} {
+        error "stage: $name strip of two $w_two is too short for the Via1 of its Metal2 link, which needs 0.43"
+    }
+
+    # The near cut sits in the gap, its poly clear of the inner Y_N gate and
+    # of the far cut's poly on that gate, corner to corner, and its Metal1
+    # clear of the Y_N riser beside it.
+    set cross [expr {[dict get $four cross] ? $four : $two}]
+    set riser [expr {[dict get $cross riser] / 2.0}]
+    set wire_half [expr {[ulrec::template::get wire_width] / 2.0}]
+    set poly_space [ulrec::template::get poly_space]
+    set near_low [expr {$poly_space + 0.15 + 0.065 - $pitch_latch / 2.0}]
+    set rise [expr {abs([dict get $cross far] - [dict get $cross near]) - 0.30}]
+    if {$rise < $poly_space} {
+        set corner [expr {0.30 + sqrt($poly_space ** 2 - max($rise, 0.0) ** 2) - $pitch_latch / 2.0}]
+        set near_low [expr {max($near_low, $corner)}]
+    }
+    set near_high [expr {$gap - 0.13 - $space - $wire_half}]
+    if {$near_low > $near_high + 1e-6} {
+        error [format "stage: %s gap %s leaves no room for the near cut, which needs %.4f" \
+            $name $gap [expr {$gap + $near_low - $near_high}]]
+    }
+
+    ulrec::layout::begin $name $sites
+    set width [ulrec::geometry::cell_width $sites]
+    set height [ulrec::template::get height]
+    set line_y [ulrec::geometry::track_y [ulrec::template::get pwr_track]]
+    set line_half [expr {[ulrec::template::get pwr_width] / 2.0}]
+    set pin_w [ulrec::template::get pin_width]
+
+    # contacts: evaluation outermost first on each side, latch left to right
+    set left {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend left [expr {$x0 + $k * $pitch_eval}]
+    }
+    set xa [lindex $left end]
+    set xb [expr {$xa + $pitch_shared}]
+    set xc [expr {$xb + $pitch_latch}]
+    set xd [expr {$xc + $gap}]
+    set xe [expr {$xd + $pitch_latch}]
+    set xf [expr {$xe + $pitch_shared}]
+    set right {}
+    for {set k $fingers} {$k >= 0} {incr k -1} {
+        lappend right [expr {$xf + $k * $pitch_eval}]
+    }
+    foreach x [list [lindex $left 0] [lindex $right 0]] {
+        if {$x - 0.13 < -1e-6 || $x + 0.13 > $width + 1e-6} {
+            error "stage: $name has a contact pad at $x that reaches past the cell edge"
+        }
+    }
+    set gates(A_N) {}
+    set gates(A) {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend gates(A_N) [expr {([lindex $left $k] + [lindex $left $k+1]) / 2.0}]
+        lappend gates(A) [expr {([lindex $right $k] + [lindex $right $k+1]) / 2.0}]
+    }
+    set gates(Y_N) [list [expr {($xa + $xb) / 2.0}] [expr {($xb + $xc) / 2.0}]]
+    set gates(Y) [list [expr {($xd + $xe) / 2.0}] [expr {($xe + $xf) / 2.0}]]
+    foreach side {left right} out {Y Y_N} {
+        set nets($side) {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend nets($side) [expr {($fingers - $k) % 2 ? "PWR" : $out}]
+        }
+    }
+
+    # strip of four: evaluation devices outside, latch devices inside
+    set type [dict get $four type]
+    set anchor [dict get $four anchor]
+    set dir [dict get $four dir]
+    set eval_span [span $anchor $dir $w_eval]
+    set latch_span [span $anchor $dir $w_latch]
+    ulrec::layout::mos $type $x0 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
+    latch_pair $type $xa $xd [lindex $latch_span 0] $w_latch $pitch_shared $pitch_latch
+    ulrec::layout::mos $type $xf [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
+    foreach side {left right} {
+        foreach x [set $side] net $nets($side) {
+            pad $net $x $eval_span
+        }
+    }
+    set source [dict get $four source]
+    foreach {net x} [list $source $xb Y $xc Y_N $xd $source $xe] {
+        pad $net $x $latch_span
+    }
+
+    # evaluation drains to the PWR line, latch sources to their rail
+    set line_edge [expr {$line_y - $dir * $line_half}]
+    foreach x [concat $left $right] net [concat $nets(left) $nets(right)] {
+        if {$net eq "PWR"} {
+            ulrec::layout::wire PWR $x [pad_edge $eval_span $dir] $x $line_edge
+        }
+    }
+    set rail_y [expr {$dir > 0 ? 0.0 : $height}]
+    foreach x [list $xb $xe] {
+        ulrec::layout::wire $source $x [pad_edge $latch_span [expr {-$dir}]] $x $rail_y
+    }
+
+    # strip of two: the opposite latch devices, sources on PWR
+    set type2 [dict get $two type]
+    set anchor2 [dict get $two anchor]
+    set dir2 [dict get $two dir]
+    set two_span [span $anchor2 $dir2 $w_two]
+    latch_pair $type2 $xa $xd [lindex $two_span 0] $w_two $pitch_shared $pitch_latch
+    foreach {net x} [list Y $xa PWR $xb Y $xc Y_N $xd PWR $xe Y_N $xf] {
+        pad $net $x $two_span
+    }
+    set line_edge2 [expr {$line_y + $dir2 * $line_half}]
+    foreach x [list $xb $xe] {
+        ulrec::layout::wire PWR $x [pad_edge $two_span [expr {-$dir2}]] $x $line_edge2
+    }
+
+    # crossovers
+    set cdir [dict get $cross dir]
+    set near [dict get $cross near]
+    set far [dict get $cross far]
+    set cspan [expr {[dict get $four cross] ? $latch_span : $two_span}]
+    set cut_near [ulrec::geometry::snap [expr {$xc + ($near_low + $near_high) / 2.0}]]
+    set cut_far [lindex $gates(Y_N) 1]
+    set edge [pad_edge $cspan $cdir]
+    set level_near [expr {$near + $cdir * 0.08}]
+    foreach x [list $xa $xc] {
+        set from [expr {[dict get $four cross] && $x == $xa ? [pad_edge $eval_span $cdir] : $edge}]
+        if {$cdir * ($level_near - $from) > 0} {
+            ulrec::layout::rect m1 Y [expr {$x - $riser}] [expr {min($from, $level_near)}] \
+                [expr {$x + $riser}] [expr {max($from, $level_near)}]
+        }
+    }
+    ulrec::layout::wire Y $xa $near $cut_near $near
+    ulrec::layout::poly_contact Y $cut_near $near
+    ulrec::layout::poly [expr {$cut_near - 0.15}] [expr {$near - 0.15}] \
+        [expr {[lindex $gates(Y) 0] + 0.065}] [expr {$near + 0.15}]
+    foreach x [list $xd $xf] {
+        ulrec::layout::wire Y_N $x $edge $x $far
+    }
+    ulrec::layout::wire Y_N $cut_far $far $xf $far
+    ulrec::layout::poly_contact Y_N $cut_far $far
+
+    # the strip without crossovers joins its latch contacts beyond its diffusion
+    if {[dict get $four cross]} {
+        set from [pad_edge $two_span $dir2]
+        set beyond [expr {$from + $dir2 * ($space + $wire_half)}]
+        set low [ulrec::template::get signal_low]
+        set high [ulrec::template::get signal_high]
+        if {$beyond - $wire_half < $low - 1e-6 || $beyond + $wire_half > $high + 1e-6} {
+            error [format "stage: %s strip of two %s leaves its joining wire at %.3f, outside the signal band" \
+                $name $w_two $beyond]
+        }
+        foreach {net xs} [list Y [list $xa $xc] Y_N [list $xd $xf]] {
+            foreach x $xs {
+                ulrec::layout::wire $net $x $from $x $beyond
+            }
+            ulrec::layout::wire $net [lindex $xs 0] $beyond [lindex $xs 1] $beyond
+        }
+    }
+
+    # latch gates: fingers through both strips, joined under the PWR line,
+    # and on to the crossover levels
+    foreach net {Y_N Y} {
+        foreach g $gates($net) {
+            set ends [list [lindex $latch_span 0] [lindex $latch_span 1] \
+                [lindex $two_span 0] [lindex $two_span 1]]
+            if {$net eq "Y" && $g == [lindex $gates(Y) 0]} { lappend ends $near }
+            if {$net eq "Y_N" && $g == $cut_far} { lappend ends $far }
+            ulrec::layout::poly [expr {$g - 0.065}] [tcl::mathfunc::min {*}$ends] \
+                [expr {$g + 0.065}] [tcl::mathfunc::max {*}$ends]
+        }
+        ulrec::layout::poly [expr {[lindex $gates($net) 0] - 0.065}] [expr {$line_y - 0.065}] \
+            [expr {[lindex $gates($net) 1] + 0.065}] [expr {$line_y + 0.065}]
+    }
+
+    # Metal2 link from the output strap to the latch of the strip of two
+    set y2 [expr {([lindex $two_span 0] + [lindex $two_span 1]) / 2.0}]
+    foreach {net x} [list Y $xa Y_N $xf] {
+        ulrec::layout::via1 $net $x $y2
+        ulrec::layout::rect m2 $net [expr {$x - 0.105}] [expr {min($strap_y, $y2) - 0.145}] \
+            [expr {$x + 0.105}] [expr {max($strap_y, $y2) + 0.145}]
+    }
+
+    ulrec::layout::pwr_line {}
+
+    # input gates cross the PWR line, where the fingers join, and take their
+    # pins in the other half
+    set input [dict get $place input]
+    set half [expr {[dict get $input width] / 2.0}]
+    set cut [dict get $input cut]
+    set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
+    set columns [ulrec::geometry::m2_columns $width]
+    foreach {net px} [list A_N [lindex $columns 0] A [lindex $columns end]] {
+        foreach g $gates($net) {
+            ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
+                [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
+        }
+        set xs [concat $gates($net) $px]
+        ulrec::layout::poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] [expr {$line_y - 0.065}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] [expr {$line_y + 0.065}]
+        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
+            [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
+        ulrec::layout::poly_contact $net $px $cut upright
+        set pin($net) [list [expr {$px - $half}] [dict get $input low] \
+            [expr {$px + $half}] [dict get $input high]]
+        ulrec::layout::rect m1 $net {*}$pin($net)
+    }
+
+    # output landing on the outer contact; the strap joins every output
+    # contact of the strip of four
+    foreach {net inner side} [list Y [list $xa $xc] $left Y_N [list $xd $xf] $right] {
+        lassign $side outer pwr
+        set y [ulrec::geometry::track_y [dict get $place pins $net]]
+        set px [landing_column $name $outer $pwr $width]
+        set pin($net) [list [expr {$px - $pin_w / 2.0}] [expr {$y - 0.145}] \
+            [expr {$px + $pin_w / 2.0}] [expr {$y + 0.145}]]
+        set xs [list $px]
+        for {set k 2} {$k <= $fingers} {incr k 2} {
+            lappend xs [lindex $side $k]
+        }
+        if {[dict get $two cross]} {
+            lappend xs {*}$inner
+        }
+        foreach x [lsort -real -unique $xs] {
+            ulrec::layout::via1 $net $x $y
+        }
+        ulrec::layout::rect m2 $net [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.105}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.105}]
+        ulrec::layout::rect m1 $net {*}$pin($net)
+    }
+
+    set rail [expr {[ulrec::template::get rail_width] / 2.0}]
+    ulrec::layout::pin A {*}$pin(A) input signal
+    ulrec::layout::pin A_N {*}$pin(A_N) input signal
+    ulrec::layout::pin PWR 0 [expr {$line_y - $line_half}] $width [expr {$line_y + $line_half}] input clock
+    ulrec::layout::pin Y {*}$pin(Y) output signal
+    ulrec::layout::pin Y_N {*}$pin(Y_N) output signal
+    ulrec::layout::pin VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}] inout power
+    ulrec::layout::pin VSS 0 [expr {-$rail}] $width $rail inout ground
+}
+
+# The two latch devices of one strip, two fingers each.  The outer finger of
+# each takes pitch_shared from the contact it shares with its evaluation
+# device, so a latch shorter than that device keeps its gate Gat.d clear of
+# the taller diffusion; with unequal pitches each finger is its own device.
+proc ulrec::stage::latch_pair {type xa xd y w shared pitch} {
+    if {abs($shared - $pitch) < 1e-6} {
+        ulrec::layout::mos $type $xa $y $w nf 2 pitch $pitch
+        ulrec::layout::mos $type $xd $y $w nf 2 pitch $pitch
+        return
+    }
+    ulrec::layout::mos $type $xa $y $w pitch $shared
+    ulrec::layout::mos $type [expr {$xa + $shared}] $y $w pitch $pitch
+    ulrec::layout::mos $type $xd $y $w pitch $pitch
+    ulrec::layout::mos $type [expr {$xd + $pitch}] $y $w pitch $shared
+}

@@ -28,6 +28,8 @@ namespace eval ulrec::template {
         signal_high     3.34 \
         wire_width      0.16 \
         m1_space        0.18 \
+        poly_space      0.18 \
+        poly_active_space 0.07 \
         pin_width       0.21 \
         pin_length      0.29 \
         nwell_bottom    1.75 \

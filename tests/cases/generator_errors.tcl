@@ -6,6 +6,8 @@ package require ulrec
 set sizes {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.45 w_two 0.45}
 set wide {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6}
 set tie {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.80}
+set split {sites 16 x0 0.40 fingers 4 pitch_eval 0.52 pitch_latch 0.52 gap 0.61 w_eval 0.96 w_latch 0.96 w_two 0.6}
+set isplit {sites 21 x0 0.44 fingers 6 pitch_eval 0.52 pitch_latch 0.52 pitch_shared 0.57 gap 0.78 w_eval 1.2 w_latch 0.6 w_two 0.73}
 set calls [list \
     missing   [list ulrec::stage::inverter case_cell_1 pfal [dict remove $sizes w_eval]] \
     garbled   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes w_two 0.3u]] \
@@ -25,6 +27,22 @@ set calls [list \
         set status [catch {ulrec::stage::inverter case_cell_1 pfal $sizes} message]
         dict set ulrec::template::values stage_placement $saved
         return -code $status $message }} $wide] \
+    splitmissing [list ulrec::stage::split_inverter case_cell_9 pfal [dict remove $split gap]] \
+    splitfingers [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split fingers 5]] \
+    splitlatch [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split w_latch 0.965]] \
+    splitstrap [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split w_eval 0.57 w_latch 0.57]] \
+    splitvia  [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split w_latch 0.57 pitch_shared 0.57]] \
+    splitlink [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split w_two 0.425]] \
+    splitgap  [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split gap 0.605]] \
+    splitjoin [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit w_two 0.735]] \
+    splitshared [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit pitch_shared 0.57u]] \
+    splitgatd [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit pitch_shared 0.565]] \
+    splitcross [list apply {{sizes} {
+        set saved [ulrec::template::get stage_placement]
+        dict set ulrec::template::values stage_placement pfal four cross 1
+        set status [catch {ulrec::stage::split_inverter case_cell_9 pfal $sizes} message]
+        dict set ulrec::template::values stage_placement $saved
+        return -code $status $message }} $split] \
     tielevel  [list ulrec::tie::cell case_cell_7 mid $tie] \
     tiemissing [list ulrec::tie::cell case_cell_7 hi [dict remove $tie w_drive]] \
     tieedge   [list ulrec::tie::cell case_cell_7 lo [dict replace $tie x0 0.125 pitch 0.835]] \

@@ -1,4 +1,4 @@
-# Run in magic -dnull: a stage and a tie drawn exactly at the size limits of
+# Run in magic -dnull: stages and a tie drawn exactly at the size limits of
 # their generators
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require ulrec
@@ -7,6 +7,14 @@ if {[catch {
     ulrec::stage::inverter case_cell_6 ipfal {
         sites 9 x0 0.375 fingers 2 pitch_eval 0.52 pitch_latch 0.72
         w_eval 0.575 w_latch 0.575 w_two 0.43
+    }
+    ulrec::stage::split_inverter case_cell_10 pfal {
+        sites 16 x0 0.40 fingers 4 pitch_eval 0.52 pitch_latch 0.52 gap 0.61
+        w_eval 0.575 w_latch 0.575 w_two 0.43
+    }
+    ulrec::stage::split_inverter case_cell_11 ipfal {
+        sites 21 x0 0.44 fingers 6 pitch_eval 0.52 pitch_latch 0.52 pitch_shared 0.57 gap 0.78
+        w_eval 1.2 w_latch 0.6 w_two 0.73
     }
     ulrec::tie::cell case_cell_8 hi {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.675}
 } message]} {
