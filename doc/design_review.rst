@@ -513,3 +513,59 @@ devices' biases, the toggle share of 20 in 32, the weighting of Eq. (2) by it
 0.861 fJ), positive leakage in both families, and the fault patch. Not looked
 at in it: slow process, -40 and 125 C, IPFAL and MPFAL at fanout 10, and a DC
 sweep that fails to converge.
+
+Findings of the third review
+----------------------------
+
+The third plan review ran schematic chains at the cold slow corner and read
+the plan for release 2 and the datasheets. Its findings W1 to W5 and what
+covers each here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - covered by
+     - state
+   * - W1
+     - The release-2 chain rows overran the CI budget.
+     - ``.ci/run`` prints the wall time of each stage and of signoff's spec
+       check, which now holds the 24 wired inverter runs as well. XOR2 and
+       MAJ3 have no chain yet, so their share of the budget is not measured.
+     - Open for XOR2 and MAJ3 (``ulrec-todo:bench:xor2-maj3-chain``).
+   * - W2
+     - Rows that judge stage 3 alone pass a cell that loses data at every
+       block output.
+     - Every chain bench prints ``all_stage_errors`` and stage 5's
+       ``stage5_hold_high_pct`` and ``stage5_hold_low_pct``, judged as stage
+       3's are, and the plain, wired and mismatch rows gate on them.
+       ``tests/chain.test`` stages-1 to stages-10 place a wrong hold in
+       stage 1 or 5 alone and read stage 5's worst levels in both orders;
+       ``tests/crosscheck.test`` compares the three figures with ngspice's
+       own measures. The wired decks are checked by wired-1 to wired-5.
+     - Covered; the rows that the cells still miss are listed in
+       ``signoff/pending`` with their figures (``doc/cells/inverters.md``).
+   * - W3
+     - The same networks with the device type swapped make IPFAL's XOR2 an
+       XNOR by voltage.
+     - Nothing yet: the XOR2 cells are not drawn.
+     - Open (``ulrec-todo:cell:ulrec_ipfal_xor2_1``).
+   * - W4
+     - A stale output is pulled down only through a top device, so an input
+       that gates only lower devices leaves its driver stuck.
+     - The block flow reads the top pins of every adiabatic cell from its
+       schematic and stops on an output that drives no top pin of a
+       next-phase cell (``tcl/ulrec/load.tcl``; ``tests/block.test`` load-1 to
+       load-17, with the netlists of ``tests/cases/blocks/``). The showcase
+       closes each chain with a next-phase inverter. The same test reads
+       the top pins of the three inverters (A and A_N). The unit test on the
+       networks of XOR2 and MAJ3 comes with those cells.
+     - Covered for the inverters and the block flow; open for the release-2
+       networks.
+   * - W5
+     - Datasheets built in the views step have no report to read on a clean
+       build.
+     - Nothing yet: ``make datasheets`` is not written.
+     - Open (``ulrec-todo:view:datasheets``).

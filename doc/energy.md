@@ -281,3 +281,26 @@ quarter. MPFAL's estimate is made at 125 C, fanout 1 only (1.02). At the
 other five points the recovery sweep's output moves less than 1 % of the
 swing: with its gate at the diode level, the recovering PMOS at slow process
 stops at or above VDD, so the estimate stops and names the reason.
+
+## Results on the cells of the second redesign
+
+The Results above are those of the nine-site PFAL and IPFAL. The cells of the
+second redesign (doc/cells/inverters.md) have wider evaluation and latch
+devices, so both the measured energy and the estimate grow. From
+`signoff run signoff/ulrec.toml --only spec` on those cells, at typical
+process and 100 MHz, as energy_fj / estimate_fj / energy_ratio (fJ):
+
+| family | temp (C) | fanout 1 | fanout 10 |
+|---|---|---|---|
+| PFAL | -40 | 2.493 / 2.949 / 0.85 | 23.617 / 23.029 / 1.03 |
+| PFAL | 27 | 2.247 / 2.642 / 0.85 | 23.312 / 21.291 / 1.09 |
+| PFAL | 125 | 2.045 / 2.300 / 0.89 | 23.426 / 19.078 / 1.23 |
+| IPFAL | -40 | 1.967 / 2.179 / 0.90 | 13.857 / 15.483 / 0.89 |
+| IPFAL | 27 | 1.697 / 1.948 / 0.87 | 13.785 / 13.962 / 0.99 |
+| IPFAL | 125 | 1.566 / 1.789 / 0.88 | 14.664 / 12.619 / 1.16 |
+| MPFAL | -40 | 0.999 / 1.185 / 0.84 | 4.485 / 5.638 / 0.80 |
+| MPFAL | 27 | 1.114 / 0.957 / 1.16 | 5.064 / 5.058 / 1.00 |
+| MPFAL | 125 | 0.962 / 0.672 / 1.43 | 4.144 / 3.827 / 1.08 |
+
+Every PFAL and IPFAL ratio lies between 0.85 and 1.23, inside the binding
+band and the tight stretch band. MPFAL did not change and reads as before.

@@ -134,11 +134,16 @@ cell with no top pin.
 
 ## Stage layout
 
-All three families share one generator (`tcl/ulrec/stage.tcl`). The latch is a
+The stage generators are in `tcl/ulrec/stage.tcl`. PFAL and IPFAL are drawn by
+`split_inverter`, whose latch devices have two fingers each (see Split latch
+below). MPFAL and the generator's own tests use `inverter`, described first:
+one latch finger per device, and one or two evaluation fingers.
+
+In `inverter` the latch is a
 pair of cross-coupled inverters whose gates run as two poly lines from one half
 of the cell to the other, under the PWR line. One half holds a strip of four
-devices, the other a strip of two. In PFAL and IPFAL each evaluation device
-has two fingers, so the strip of four has seven contacts:
+devices, the other a strip of two. With two fingers per evaluation device,
+the strip of four has seven contacts:
 
 | contact or gate | e0 | A_N | e1 | A_N | c2 | Y_N | c3 | Y | c4 | A | e5 | A | e6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -190,12 +195,53 @@ strip on Metal2, because both crossover levels above the strip are in use; the
 LEF blocks that Metal2 as an obstruction. The Metal2 straps and links of PFAL
 and IPFAL belong to the output pins in the LEF, so the router may land on them.
 
+### Split latch (PFAL, IPFAL)
+
+A wider latch needs more than one finger a device, and one finger of a latch
+device cannot share its diffusion with the other device's finger next to it,
+because their outer contacts are Y and Y_N. So `split_inverter` breaks the
+strip of four in the middle. From the left it reads:
+
+| contacts | e0 ... eF = xa | xb | xc | (gap) | xd | xe | xf = e'F ... e'0 |
+|---|---|---|---|---|---|---|---|
+| strip of four | evaluation fingers (A_N), outputs Y at even positions, PWR between | source | Y | diffusion break | Y_N | source | evaluation fingers (A), Y_N |
+| strip of two | | PWR | Y at xa and xc | | Y_N at xd and xf | PWR | |
+
+The gates between xa and xc are Y_N and those between xd and xf are Y. Each
+pair of fingers runs as two poly lines through both halves and meets on a
+poly bar under the PWR line, as the input fingers do. The evaluation devices
+have F = 2, 4 or 6 fingers, and the contacts of each side alternate between
+Y (or Y_N) and PWR from the latch outwards, so the outer contact is an output.
+
+The crossovers lie in the half that the placement marks (the PMOS half in
+both families). The near wire joins the Y contacts of that half (xa and xc)
+and reaches the Y gates through a poly cut in the gap, whose poly runs under
+the Y_N riser at xd. The far wire joins the Y_N contacts (xd and xf) and
+reaches a cut on the inner Y_N gate, between xb and xc. In PFAL the other
+half's contacts are joined by the Metal2 output strap on the pin track, which
+takes a Via1 on every output contact of the NMOS strip; in IPFAL the NMOS
+latch contacts are joined by a Metal1 wire below their diffusion. A Metal2
+link at xa and at xf joins the two halves.
+
+The gap leaves room for the near cut: its poly keeps 0.18 from the inner
+Y_N gate line and, corner to corner, from the far cut's poly one level up,
+and its Metal1 keeps 0.18 from the Y_N riser beside it, so the gap is at
+least 0.6055 with a latch pitch of 0.52. Where the latch is shorter than the
+evaluation devices, the outer latch finger takes `pitch_shared` from the
+contact it shares with them, at least 0.57, so that its gate keeps Gat.d
+(0.07) from the taller diffusion; the fingers are then drawn as separate
+devices. The generator also stops on a latch taller than the evaluation
+devices, on a PFAL latch too short for the Via1 of the strap (0.575 at
+track 2), on a strip of two under 0.43, on an IPFAL strip of two whose
+joining wire would leave the signal band (over 0.73), and on a placement
+with crossovers in both or neither strip.
+
 ## Cells
 
 | cell | sites | width | area (um2) | against sg13g2_inv_1 (5.44 um2) |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
-| ulrec_ipfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
+| ulrec_pfal_inv_1 | 21 | 10.08 | 38.10 | 7.00 |
+| ulrec_ipfal_inv_1 | 21 | 10.08 | 38.10 | 7.00 |
 | ulrec_mpfal_inv_1 | 8 | 3.84 | 14.52 | 2.67 |
 | ulrec_tap_1 | 3 | 1.44 | 5.44 | 1.00 |
 | ulrec_tiehi_1, ulrec_tielo_1 | 3 | 1.44 | 5.44 | 1.00 |
@@ -204,15 +250,17 @@ and IPFAL belong to the output pins in the LEF, so the router may land on them.
 Areas are the cells' boundaries, as the kit's 5.44 um2 of sg13g2_inv_1 is.
 None of the three inverters meets the specification's stretch of twice
 sg13g2_inv_1 (10.89 um2). PFAL and IPFAL did at 6 sites until the chain bench
-showed that they lose their data at ss, 1.08 V, -40 and 27 C; doc/cells/inverters.md
-gives the cause and the redesign.
+showed that they lose their data at ss, 1.08 V, -40 and 27 C, and took 9 sites
+until stage 5 of the chain, loaded as a block output, and routed wire showed
+that a wider evaluation device and a latch of two fingers a device were
+needed; doc/cells/inverters.md gives the causes and the attempts.
 
 Device widths, in um, at L = 0.13:
 
 | cell | evaluation | latch, strip of four | latch, strip of two | diode |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 1.50 NMOS (2 x 0.75) | 0.60 NMOS | 0.60 PMOS | |
-| ulrec_ipfal_inv_1 | 2.40 PMOS (2 x 1.20) | 0.60 PMOS | 0.60 NMOS | |
+| ulrec_pfal_inv_1 | 5.76 NMOS (6 x 0.96) | 1.92 NMOS (2 x 0.96) | 1.20 PMOS (2 x 0.60) | |
+| ulrec_ipfal_inv_1 | 7.20 PMOS (6 x 1.20) | 1.20 PMOS (2 x 0.60) | 1.46 NMOS (2 x 0.73) | |
 | ulrec_mpfal_inv_1 | 0.45 NMOS | 0.30 NMOS | 0.30 PMOS | 0.55 NMOS |
 
 The circuits are those of "Improving the positive feedback adiabatic logic
@@ -227,9 +275,9 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | PMOS active | up to y = 3.48 | up to y = 3.30 | Magic grows pSD 0.30 round a PMOS gate, and pSD has to stop at 3.60, where the kit's N+ well-tie strip starts. |
 | pSD | over P+ active and the tie strip | two full-width bands in every cell | A kit cell's band that ends beside our cell otherwise leaves a notch (pSD.b, 0.31) or an island under 0.25 um2 (pSD.k). |
 | crossover wires | on tracks 2, 3, 5, 6, 7 | two levels, partly between tracks, in the PMOS half of PFAL (y = 2.88 and 3.22) and IPFAL (y = 2.48 and 2.14), and in both halves of MPFAL (y = 1.00 and 1.34 over NMOS, 2.58 and 3.02 over PMOS) | The cross-coupled pair needs two wire levels, with cuts 0.14 from active; pins stay on the pin tracks. |
-| latch outputs across the PWR line | poly gates only, no Metal2 | in PFAL and IPFAL, Metal2 from the NMOS outputs up to the PMOS half, and Metal2 straps on the pin track to the outer evaluation contacts | Crossovers in the NMOS half hold its latch to 0.30 or 0.36, and neither cell keeps its data at ss, -40 C with so weak a latch (doc/cells/inverters.md). Two fingers per evaluation device put a PWR riser between the output contacts. The Metal2 lies on the columns of c2, c4 and the output landings, and the router sees it as output pin metal. |
+| latch outputs across the PWR line | poly gates only, no Metal2 | in PFAL and IPFAL, a Metal2 link at each outer latch contact (xa, xf) from the output strap up or down to the strip of two, and Metal2 straps on the pin track over the output contacts of the strip of four | Crossovers in the NMOS half hold its latch to 0.30 or 0.36, and neither cell keeps its data at ss, -40 C with so weak a latch (doc/cells/inverters.md). Several fingers per evaluation device put PWR risers between the output contacts. The router sees the Metal2 as output pin metal. |
 | PWR line | 0.26 wide | 0.21 wide over 1.57 um of MPFAL (x = 0.69 to 2.26), from below; full width in PFAL and IPFAL | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. Counted in squares, it adds 10% to the line's resistance inside an MPFAL cell. |
-| width | estimated on tracks 2 and 3 | 9 sites for PFAL and IPFAL, 8 for MPFAL | Two fingers per evaluation device at a pitch of 0.52 and a latch pitch of 0.72. The latch pitch keeps IPFAL's crossover cuts 0.18 from its tall evaluation contacts, and with x0 = 0.40 it puts c2, c4 and both output landings of either cell on Metal2 columns (0.48, 1.44, 2.88, 3.84), so that columns 1.92 and 2.40 stay free. MPFAL adds its diode beyond the strip. |
+| width | estimated on tracks 2 and 3 | 21 sites for PFAL and IPFAL, 8 for MPFAL | Six fingers per evaluation device and two per latch device at a pitch of 0.52, with a gap of 0.78 between the latch devices, and in IPFAL a shared pitch of 0.57; x0 = 0.49 (PFAL) or 0.44 (IPFAL) puts both output landings on Metal2 columns with 0.18 to the PWR pads beside them. MPFAL adds its diode beyond the strip. |
 | MPFAL node X | Metal1 | Metal2 across the strip of four | See Stage layout. |
 | ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
 | tap spacing in a block | at most 38 um | at most 20 um | The PWR via stacks sit on the taps and must be at most 20 um apart (see Rows in a block). |

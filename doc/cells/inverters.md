@@ -1,10 +1,11 @@
 # PFAL, IPFAL and MPFAL inverters at the slow corner
 
 The inverters of the first release lost their data in the chain bench at ss,
-1.08 V, -40 and 27 C (doc/chain.md). This note gives the cause, the redesign
-of PFAL and IPFAL that keeps every chain row at both corners, three
-temperatures and both fanouts, and the attempts on MPFAL, which no sizing of
-its circuit brought through the slow corner.
+1.08 V, -40 and 27 C (doc/chain.md). This note gives the cause, the first
+redesign of PFAL and IPFAL, which kept stage 3 of the chain at both corners,
+three temperatures and both fanouts, the second redesign, which sizes them
+for a block output, routed wire and the kit's mismatch, and the attempts on
+MPFAL, which no sizing of its circuit brought through the slow corner.
 
 ## Cause
 
@@ -130,6 +131,122 @@ Against the cells as landed, the chosen cells cost little at fanout 1 (PFAL
 fanout 10 (PFAL 5.28 against 2.39 fJ, IPFAL 4.59 against 2.09 fJ), because
 each load's evaluation gates are 3.3 (PFAL) and 4 (IPFAL) times wider. In area
 the fix costs three sites, from 10.89 to 16.33 um2, 3.0 times sg13g2_inv_1.
+
+## Block outputs, wire and mismatch
+
+The chain now judges every stage and stage 5's hold levels, has a wired form
+with a capacitor on each rail of every net between stages, and runs under the
+kit's mismatch (doc/chain.md). Stage 5 drives one next-phase stage whose
+outputs stay open, which is how a block output is loaded under the load rule
+(doc/template.md). The cells of the first redesign keep stage 3 but not
+stage 5: at ss, -40 C, fanout 1 stage 5 holds at 55 % (PFAL) and 54 %
+(IPFAL), and with 5 fF of wire both chains lose bits.
+
+### What stage 5 sees
+
+The closing stage has nothing to clear its stale output, so at ss, -40 C it
+keeps its first state in every cycle. In a run of attempt 7's netlist with
+stage 6 probed (ngspice on a copy of signoff's deck), Y of stage 6 evaluates
+high in all 32 periods. Stage 5's stale output is then pulled down only by the
+gate coupling of that stuck stage, and it starts its next evaluation at 0.30
+to 0.35 V. The new output cannot rise above the evaluation device's ceiling
+(0.52 V, see Cause), so the latch decides on a small difference and resolves
+late, often past 10 % of the hold quarter. No bit is lost, but the hold
+levels miss. Wire on the nets dilutes the coupling further.
+
+During evaluation both outputs are lifted by their coupling to their own PWR.
+In attempt 6 the layout coupled each output to PWR with 0.88 fF of wiring,
+against 0.47 fF in the landed cell, because every finger puts a PWR contact
+beside an output contact. In copies of attempt 6's netlist at ss, -40 C,
+fanout 1, removing those two capacitors raised stage 5 from 63.1 to 97.9 %,
+halving them gave 82.1 %, and removing the 0.52 fF between Y and Y_N gave
+94.4 %. Extracting the generator's layout with two and with four evaluation
+fingers gives about 0.15 fF of this coupling a um of evaluation width, so a
+wider evaluation device brings its own share of the problem.
+
+Copies of attempt 6's netlist with the device widths scaled, and the PWR
+coupling scaled with them, show where the margin comes from. A wider latch
+NMOS does harm: at 2.5 um the chain stuck from stage 1, because the latch
+NMOS of the new output, gated by the stale output, overpowers the evaluation
+device. The latch PMOS changed little. Only the evaluation width raised
+stage 5, from 63 % at 3.0 um to 84 % at 3.84, 92 % at 4.8 and 97.5 % at
+5.76 um with a 1.92 um latch NMOS. The drawn cells came out about 5 points
+below these copies (attempt 7 84.2 % against 90.0 %, attempt 8 93.0 %
+against 97.5 %).
+
+Mismatch is smaller on wider devices. With the kit's 3.9 mV um (NMOS) and
+2.2 mV um (PMOS), the threshold sigma of a 0.60 x 0.13 latch NMOS is 14 mV,
+of 2 x 0.96 x 0.13 it is 7.8 mV, of the 1.2 um latch PMOS 5.6 mV and of the
+5.76 um evaluation device 4.5 mV. A stage that decides on a few millivolts
+still spreads widely, as the mismatch columns below show.
+
+IPFAL is the mirror image with a weaker start. Its evaluation PMOS pulls the
+new output down no further than floor_p above PWR (Cause), and in scaled
+copies of attempt 7 no latch up to 2.5 um (NMOS) and 2.4 um (PMOS) and no
+evaluation width up to 10 um brought stage 5 above 80 %.
+
+### Attempts
+
+Every attempt is drawn with `split_inverter` (doc/template.md, Split latch)
+except the landed cell, and passes drc, abutment and lvs. Widths are in um,
+areas in um2. Holds are hold_high_pct/hold_low_pct at ss, 1.08 V, -40 C,
+fanout 1, for stage 3 and for stage 5, and all-stage errors; wired columns
+are the wired chain at 2 and 5 fF. The mismatch column gives mean less three
+sigma of hold_high and mean plus three sigma of hold_low over seeds 1 to 10,
+for stage 3 and for stage 5, and the draws that lost any bit. Energy is
+energy_fj at tt, 27 C, fanout 1 and 10.
+
+| PFAL | evaluation | latch NMOS | latch PMOS | sites, area | plain | 2 fF | 5 fF | mismatch | energy fo1 / fo10 |
+|---|---|---|---|---|---|---|---|---|---|
+| landed (3, regridded) | 2 x 0.75 | 0.60 | 0.60 | 9, 16.33 | 99.1/0.20, 55.1/44.0, 0 | 60.7/37.6, 0.3/100.3, 8 | 0.04/100.3, 0.00/100.4, 75 | 55.3/40.8, not read, 0 of 10 at stage 3 | 0.87 / 5.28 |
+| 6 | 4 x 0.75 | 2 x 0.75 | 2 x 0.60 | 16, 29.03 | 100.1/0.19, 63.1/32.3, 0 | 97.8/0.24, 54.3/43.5, 0 | 63.3/32.6, 65.0/30.5, 0 | 99.2/0.3, -64.9/170.7, 3 of 10 | 1.64 / 9.93 |
+| 7 | 4 x 0.96 | 2 x 0.96 | 2 x 0.60 | 16, 29.03 | 100.1/0.18, 84.2/3.8, 0 | 99.9/0.14, 63.4/29.4, 0 | 87.7/1.85, 53.0/43.8, 0 | 100.1/0.2, 30.8/62.9, 0 of 10 | 1.95 / 13.38 |
+| 8, chosen | 6 x 0.96 | 2 x 0.96 | 2 x 0.60 | 21, 38.10 | 100.1/0.20, 93.0/0.53, 0 | 100.1/0.22, 77.4/10.4, 0 | 98.2/0.15, 63.3/30.1, 0 | 100.1/0.25, 51.7/37.3, 0 of 10 | 2.25 / 23.31 |
+
+| IPFAL | evaluation | latch PMOS | latch NMOS | sites, area | plain | 2 fF | 5 fF | mismatch | energy fo1 / fo10 |
+|---|---|---|---|---|---|---|---|---|---|
+| landed (3, regridded) | 2 x 1.20 | 0.60 | 0.60 | 9, 16.33 | 99.8/2.42, 54.3/48.0, 0 | not run | 54.5/46.4, 0.63/100.1, 8 | 72.3/32.6, not read, 0 of 10 at stage 3 | 0.84 / 4.59 |
+| 6 | 4 x 1.20 | 2 x 0.60 | 2 x 0.70 | 17, 30.85 | 100.0/0.36, 57.0/46.1, 0 | 99.0/6.32, 55.0/47.9, 0 | 69.6/34.9, 53.0/49.5, 0 | 99.9/2.7, 45.1/56.7, 0 of 10 | 1.53 / 8.25 |
+| 7, chosen | 6 x 1.20 | 2 x 0.60 | 2 x 0.73 | 21, 38.10 | 100.0/0.51, 64.7/39.5, 0 | 100.0/1.06, 60.5/42.6, 0 | 96.6/11.7, 57.3/44.9, 0 | 100.0/0.88, 39.5/60.2, 0 of 10 | 1.70 / 13.79 |
+
+Where the figures come from:
+
+- Landed cells: the plain and 5 fF columns are `signoff sim` runs of
+  chain_FAMILY and chain_FAMILY_wired on the landed cells at cdb8887 with
+  the new figures; the 2 fF column of PFAL is ngspice on a copy of signoff's
+  deck with the ten wire capacitors added; the mismatch column is the
+  signoff run of the previous issue (stage 5 was not read then).
+- Attempts 6 and 7 (PFAL) and 6 (IPFAL): `signoff sim signoff/ulrec.toml
+  chain_FAMILY --corner slow_1p08V_125C --at temp=-40 --at fanout=1
+  --samples 0` and the same for chain_FAMILY_wired with `--at
+  wire=2e-15,5e-15`; the mismatch and energy columns are ngspice on copies
+  of signoff's deck with the attempt's extracted netlist, mos_ss_mismatch and
+  seeds 1 to 10, read by `tcl/chain_figures.tcl`.
+- The chosen cells: `signoff run signoff/ulrec.toml --only spec` on the
+  committed cells, whose chain results doc/chain.md lists in full.
+
+### Choice
+
+PFAL attempt 8 passes every plain row at both corners, three temperatures
+and both fanouts, stage 5 included (93.0 % and 0.53 % at ss, -40 C, fanout 1,
+92.8 % and 0.56 % at fanout 10), and every wired row except stage 5's at ss,
+-40 C (77.4 % with 2 fF, 63.3 % with 5 fF). No stage of any run or sample
+loses a bit. Stage 3 meets the mismatch rows with all ten samples near
+100 %, but stage 5's three-sigma rows miss, with sample 2 at 63.1 %.
+Attempts 6 and 7 miss the plain stage-5 rows, and attempt 6 loses bits at
+stage 5 in 3 of 10 draws.
+
+IPFAL attempt 7 keeps every bit of every stage in every run and sample, and
+meets every row but those of stage 5 at ss, -40 C (plain, wired and
+mismatch) and hold_low with 5 fF (11.7 %). Attempt 6 misses the stage-3
+rows with 5 fF by far (69.6 % and 34.9 %).
+
+The rows that still miss are listed in `signoff/pending` with these three
+attempts. The cost is large. Both cells take 21 sites, 38.10 um2, 7.0 times
+sg13g2_inv_1 (5.44 um2) and 2.3 times the first redesign. At tt, 27 C PFAL
+takes 2.25 fJ a cycle at fanout 1 and 23.3 fJ at fanout 10 (0.87 and 5.28
+before), IPFAL 1.70 and 13.8 fJ (0.84 and 4.59), because every load's
+evaluation gates are three times wider.
 
 ## MPFAL
 
