@@ -294,28 +294,8 @@ proc ulrec::stage::inverter {name family sizes} {
             [expr {$g + 0.065}] [expr {max($end4, $end2)}]
     }
 
-    # input gates cross the PWR line, where the fingers join, and take their
-    # pins in the other half
-    set input [dict get $place input]
-    set half [expr {[dict get $input width] / 2.0}]
-    set cut [dict get $input cut]
     set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
-    set columns [ulrec::geometry::m2_columns $width]
-    foreach {net px} [list A_N [lindex $columns 0] A [lindex $columns end]] {
-        foreach g $gates($net) {
-            ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
-                [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
-        }
-        set xs [concat $gates($net) $px]
-        ulrec::layout::poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] [expr {$line_y - 0.065}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] [expr {$line_y + 0.065}]
-        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
-            [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
-        ulrec::layout::poly_contact $net $px $cut upright
-        set pin($net) [list [expr {$px - $half}] [dict get $input low] \
-            [expr {$px + $half}] [dict get $input high]]
-        ulrec::layout::rect m1 $net {*}$pin($net)
-    }
+    array set pin [input_pins $place $gates(A_N) $gates(A) $end_eval $width]
 
     # output pins: a via landing where a column crosses a pin track.  With one
     # finger it sits on the node's wire beside its own contact; with two it
@@ -339,15 +319,7 @@ proc ulrec::stage::inverter {name family sizes} {
         ulrec::layout::rect m1 $net {*}$pin($net)
     }
 
-    # ports in the order of the schematic
-    set rail [expr {[ulrec::template::get rail_width] / 2.0}]
-    ulrec::layout::pin A {*}$pin(A) input signal
-    ulrec::layout::pin A_N {*}$pin(A_N) input signal
-    ulrec::layout::pin PWR 0 [expr {$line_y - $line_half}] $width [expr {$line_y + $line_half}] input clock
-    ulrec::layout::pin Y {*}$pin(Y) output signal
-    ulrec::layout::pin Y_N {*}$pin(Y_N) output signal
-    ulrec::layout::pin VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}] inout power
-    ulrec::layout::pin VSS 0 [expr {-$rail}] $width $rail inout ground
+    ports [array get pin] $width
 }
 
 # MPFAL: the latch sources meet at X, which a diode-connected NMOS beyond the
@@ -613,28 +585,8 @@ proc ulrec::stage::split_inverter {name family sizes} {
 
     ulrec::layout::pwr_line {}
 
-    # input gates cross the PWR line, where the fingers join, and take their
-    # pins in the other half
-    set input [dict get $place input]
-    set half [expr {[dict get $input width] / 2.0}]
-    set cut [dict get $input cut]
     set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
-    set columns [ulrec::geometry::m2_columns $width]
-    foreach {net px} [list A_N [lindex $columns 0] A [lindex $columns end]] {
-        foreach g $gates($net) {
-            ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
-                [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
-        }
-        set xs [concat $gates($net) $px]
-        ulrec::layout::poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] [expr {$line_y - 0.065}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] [expr {$line_y + 0.065}]
-        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
-            [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
-        ulrec::layout::poly_contact $net $px $cut upright
-        set pin($net) [list [expr {$px - $half}] [dict get $input low] \
-            [expr {$px + $half}] [dict get $input high]]
-        ulrec::layout::rect m1 $net {*}$pin($net)
-    }
+    array set pin [input_pins $place $gates(A_N) $gates(A) $end_eval $width]
 
     # output landing on the outer contact; the strap joins every output
     # contact of the strip of four
@@ -659,14 +611,7 @@ proc ulrec::stage::split_inverter {name family sizes} {
         ulrec::layout::rect m1 $net {*}$pin($net)
     }
 
-    set rail [expr {[ulrec::template::get rail_width] / 2.0}]
-    ulrec::layout::pin A {*}$pin(A) input signal
-    ulrec::layout::pin A_N {*}$pin(A_N) input signal
-    ulrec::layout::pin PWR 0 [expr {$line_y - $line_half}] $width [expr {$line_y + $line_half}] input clock
-    ulrec::layout::pin Y {*}$pin(Y) output signal
-    ulrec::layout::pin Y_N {*}$pin(Y_N) output signal
-    ulrec::layout::pin VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}] inout power
-    ulrec::layout::pin VSS 0 [expr {-$rail}] $width $rail inout ground
+    ports [array get pin] $width
 }
 
 # The two latch devices of one strip, two fingers each.  The outer finger of
@@ -683,4 +628,48 @@ proc ulrec::stage::latch_pair {type xa xd y w shared pitch} {
     ulrec::layout::mos $type [expr {$xa + $shared}] $y $w pitch $pitch
     ulrec::layout::mos $type $xd $y $w pitch $pitch
     ulrec::layout::mos $type [expr {$xd + $pitch}] $y $w pitch $shared
+}
+
+# Input gates cross the PWR line, where the fingers join, and take their pins
+# in the other half, on the first and last Metal2 column.  Returns the pin
+# rectangles of A_N and A.
+proc ulrec::stage::input_pins {place gates_a_n gates_a end_eval width} {
+    set line_y [ulrec::geometry::track_y [ulrec::template::get pwr_track]]
+    set input [dict get $place input]
+    set half [expr {[dict get $input width] / 2.0}]
+    set cut [dict get $input cut]
+    set columns [ulrec::geometry::m2_columns $width]
+    set pins {}
+    foreach {net gates px} [list A_N $gates_a_n [lindex $columns 0] A $gates_a [lindex $columns end]] {
+        foreach g $gates {
+            ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
+                [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
+        }
+        set xs [concat $gates $px]
+        ulrec::layout::poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] [expr {$line_y - 0.065}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] [expr {$line_y + 0.065}]
+        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
+            [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
+        ulrec::layout::poly_contact $net $px $cut upright
+        set rect [list [expr {$px - $half}] [dict get $input low] [expr {$px + $half}] [dict get $input high]]
+        ulrec::layout::rect m1 $net {*}$rect
+        dict set pins $net $rect
+    }
+    return $pins
+}
+
+# Ports of a stage in the order of the schematic, from the pin rectangles of
+# A, A_N, Y and Y_N
+proc ulrec::stage::ports {pins width} {
+    set line_y [ulrec::geometry::track_y [ulrec::template::get pwr_track]]
+    set line_half [expr {[ulrec::template::get pwr_width] / 2.0}]
+    set height [ulrec::template::get height]
+    set rail [expr {[ulrec::template::get rail_width] / 2.0}]
+    ulrec::layout::pin A {*}[dict get $pins A] input signal
+    ulrec::layout::pin A_N {*}[dict get $pins A_N] input signal
+    ulrec::layout::pin PWR 0 [expr {$line_y - $line_half}] $width [expr {$line_y + $line_half}] input clock
+    ulrec::layout::pin Y {*}[dict get $pins Y] output signal
+    ulrec::layout::pin Y_N {*}[dict get $pins Y_N] output signal
+    ulrec::layout::pin VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}] inout power
+    ulrec::layout::pin VSS 0 [expr {-$rail}] $width $rail inout ground
 }
