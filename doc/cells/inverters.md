@@ -152,7 +152,10 @@ gate coupling of that stuck stage, and it starts its next evaluation at 0.30
 to 0.35 V. The new output cannot rise above the evaluation device's ceiling
 (0.52 V, see Cause), so the latch decides on a small difference and resolves
 late, often past 10 % of the hold quarter. No bit is lost, but the hold
-levels miss. Wire on the nets dilutes the coupling further.
+levels miss. Wire on the nets dilutes the coupling further. At tt, 27 C,
+fanout 1 the next stage's input is 8.3 fF of the 20.1 fF on a PFAL output of
+attempt 8 (41 %; 2.4 of 6.7 fF, 36 %, in the landed cell), so 5 fF of wire
+cuts its share to a third.
 
 During evaluation both outputs are lifted by their coupling to their own PWR.
 In attempt 6 the layout coupled each output to PWR with 0.88 fF of wiring,
@@ -188,8 +191,8 @@ evaluation width up to 10 um brought stage 5 above 80 %.
 ### Attempts
 
 Every attempt is drawn with `split_inverter` (doc/template.md, Split latch)
-except the landed cell, and passes drc, abutment and lvs. Widths are in um,
-areas in um2. Holds are hold_high_pct/hold_low_pct at ss, 1.08 V, -40 C,
+except the landed cell, and passes drc, abutment and lvs. Every device has
+L = 0.13 um. Widths are in um, areas in um2. Holds are hold_high_pct/hold_low_pct at ss, 1.08 V, -40 C,
 fanout 1, for stage 3 and for stage 5, and all-stage errors; wired columns
 are the wired chain at 2 and 5 fF. The mismatch column gives mean less three
 sigma of hold_high and mean plus three sigma of hold_low over seeds 1 to 10,
