@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitgatd|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitcrossw|splitcrossl|splitpitch|splitgatd|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -59,6 +59,9 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {splitgap: stage: case_cell_9 gap 0.605 leaves no room for the near cut, which needs 0.6055} \
     {splitjoin: stage: case_cell_9 strip of two 0.735 leaves its joining wire at 0.515, outside the signal band} \
     {splitshared: stage: case_cell_9 pitch_shared: '0.57u' is not a number} \
+    {splitcrossw: stage: case_cell_9 latch 0.605 of the strip of two comes within Gat.d of the near crossover, which allows 0.600} \
+    {splitcrossl: stage: case_cell_9 latch 0.605 of the strip of four comes within Gat.d of the near crossover, which allows 0.600} \
+    {splitpitch: stage: case_cell_9 pitch_latch 0.505 is under the contact pitch 0.51} \
     {splitgatd: stage: case_cell_9 pitch_shared 0.565 brings the outer latch gate within Gat.d of the evaluation diffusion, which needs 0.570} \
     {splitcross: stage: the placement of pfal must put the crossovers in one strip} \
     {tielevel: tie: case_cell_7 has unknown level 'mid'} \

@@ -395,6 +395,26 @@ proc ulrec::stage::split_inverter {name family sizes} {
     if {[dict get $four cross] == [dict get $two cross]} {
         error "stage: the placement of $family must put the crossovers in one strip"
     }
+
+    # contacts on both sides of a gate keep Cnt.f from it
+    set pitch_min [expr {[ulrec::template::get contact_size] + 2 * [ulrec::template::get contact_poly_space] \
+        + [ulrec::template::get gate_length]}]
+    foreach key {pitch_eval pitch_latch pitch_shared} {
+        if {[set $key] < $pitch_min - 1e-6} {
+            error [format "stage: %s %s %s is under the contact pitch %.2f" $name $key [set $key] $pitch_min]
+        }
+    }
+
+    # the latch under the crossovers keeps Gat.d from the near cut's poly
+    set cstrip [expr {[dict get $four cross] ? "four" : "two"}]
+    set cplace [expr {[dict get $four cross] ? $four : $two}]
+    set w_cross [expr {[dict get $four cross] ? $w_latch : $w_two}]
+    set w_room [expr {abs([dict get $cplace near] - [dict get $cplace anchor]) - 0.15 \
+        - [ulrec::template::get poly_active_space]}]
+    if {$w_cross > $w_room + 1e-6} {
+        error [format "stage: %s latch %s of the strip of %s comes within Gat.d of the near crossover, which allows %.3f" \
+            $name $w_cross $cstrip $w_room]
+    }
     set space [ulrec::template::get m1_space]
     set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
     set need [expr {abs($strap_y - [dict get $four anchor]) + 0.145 + 0.07}]

@@ -30,6 +30,8 @@ namespace eval ulrec::template {
         m1_space        0.18 \
         poly_space      0.18 \
         poly_active_space 0.07 \
+        contact_size    0.16 \
+        contact_poly_space 0.11 \
         pin_width       0.21 \
         pin_length      0.29 \
         nwell_bottom    1.75 \

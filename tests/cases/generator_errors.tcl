@@ -36,6 +36,9 @@ set calls [list \
     splitgap  [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split gap 0.605]] \
     splitjoin [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit w_two 0.735]] \
     splitshared [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit pitch_shared 0.57u]] \
+    splitcrossw [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split w_two 0.605]] \
+    splitcrossl [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit w_latch 0.605]] \
+    splitpitch [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split pitch_latch 0.505]] \
     splitgatd [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit pitch_shared 0.565]] \
     splitcross [list apply {{sizes} {
         set saved [ulrec::template::get stage_placement]

@@ -230,8 +230,10 @@ least 0.6055 with a latch pitch of 0.52. Where the latch is shorter than the
 evaluation devices, the outer latch finger takes `pitch_shared` from the
 contact it shares with them, at least 0.57, so that its gate keeps Gat.d
 (0.07) from the taller diffusion; the fingers are then drawn as separate
-devices. The generator also stops on a latch taller than the evaluation
-devices, on a PFAL latch too short for the Via1 of the strap (0.575 at
+devices. The generator also stops on a pitch under 0.51 (a contact of 0.16
+with 0.11 to the gate on both sides), on a latch under the crossovers taller
+than 0.60, where its diffusion would come within Gat.d of the near cut's
+poly, on a latch taller than the evaluation devices, on a PFAL latch too short for the Via1 of the strap (0.575 at
 track 2), on a strip of two under 0.43, on an IPFAL strip of two whose
 joining wire would leave the signal band (over 0.73), and on a placement
 with crossovers in both or neither strip.
