@@ -288,6 +288,18 @@ test load-14 {an output on no net or on a net of its own drives nothing; a stati
     } {} $roles
 } -result {}
 
+test load-14b {one open rail beside a rail that drives a next-phase stage breaks the rule, in either order} -body {
+    set dual {adiabatic 1 inputs {A A_N} outputs {Y Y_N} top {A A_N}}
+    set pair [dict replace $roles dual $dual]
+    list [ulrec::load::check {
+        {s1 dual {A a A_N b PWR PWR1 Y d Y_N {}}}
+        {s2 dual {A d A_N c PWR PWR2 Y {} Y_N {}}}
+    } {a b c} $pair] [ulrec::load::check {
+        {s1 dual {A a A_N b PWR PWR1 Y {} Y_N d}}
+        {s2 dual {A c A_N d PWR PWR2 Y {} Y_N {}}}
+    } {a b c} $pair]
+} -result {{{load rule: s1 pin Y_N drives nothing while another output of it does}} {{load rule: s1 pin Y drives nothing while another output of it does}}}
+
 test load-15 {a garbled entry, a cell with no schematic read and a stage off the power clocks fail} -body {
     list [catch {ulrec::load::check {{s1 stage}} {} $roles} a] $a \
         [catch {ulrec::load::check {{s1 other {A a}}} {} $roles} b] $b \

@@ -141,8 +141,10 @@ proc ulrec::load::check_pins {cell role pins} {
 # Outputs that break the load rule, as messages.  instances holds
 # {name cell pins}, with pins a dict of pin and net ("" where open); ports
 # holds the nets of the block's pins.  An output on no net, or on a net
-# that reaches nothing else, drives nothing and is left alone: that is how a
-# pipeline's closing stage has its outputs.
+# that reaches nothing else, drives nothing and is left alone where every
+# output of its stage is open: that is how a pipeline's closing stage has
+# its outputs.  One open rail beside a rail that drives something is a
+# plain-loaded output and breaks the rule.
 proc ulrec::load::check {instances ports roles} {
     if {![llength $instances]} {
         error "load: the netlist holds no instance"
@@ -181,11 +183,28 @@ proc ulrec::load::check {instances ports roles} {
         lassign $entry name cell pins
         if {![dict exists $phase $name]} { continue }
         set next [expr {([dict get $phase $name] + 1) % [ulrec::template::get phases]}]
+
+        # outputs that reach anything at all
+        set used {}
         foreach pin [dict get $roles $cell outputs] {
             set net [expr {[dict exists $pins $pin] ? [dict get $pins $pin] : ""}]
-            if {$net eq ""} { continue }
+            set others {}
+            if {$net ne ""} {
+                set others [lsearch -all -inline -not -exact [dict get $pins_on $net] [list $name $pin]]
+            }
+            dict set used $pin [expr {[llength $others] || ($net ne "" && $net in $ports)}]
+        }
+        set closing [expr {[lsearch -exact [dict values $used] 1] < 0}]
+
+        foreach pin [dict get $roles $cell outputs] {
+            set net [expr {[dict exists $pins $pin] ? [dict get $pins $pin] : ""}]
+            if {![dict get $used $pin]} {
+                if {!$closing} {
+                    lappend broken "load rule: $name pin $pin drives nothing while another output of it does"
+                }
+                continue
+            }
             set others [lsearch -all -inline -not -exact [dict get $pins_on $net] [list $name $pin]]
-            if {![llength $others] && $net ni $ports} { continue }
             set loaded 0
             foreach other $others {
                 lassign $other load load_pin
