@@ -2,7 +2,7 @@
 * the wired chain: five stages of ulrec_ipfal_inv_1, stage 3 measured, {wire} from every net between stages to vss; stimulus x^7 + x^6 + 1 from seed 0x5b
 
 .param vdd=1.2 fanout=1 freq=100e6 wire=2e-15
-.param period={1/freq} quarter={0.25/freq} step={1/(400*freq)}
+.param period={1/freq} quarter={0.25/freq} step={1/(200*freq)}
 
 * power clocks: stage k on phase k mod 4, a load stage after the last
 VPC1 pc1 0 PULSE({vdd} 0 {1*quarter} {quarter} {quarter} {quarter} {period})

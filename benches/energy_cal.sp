@@ -2,7 +2,7 @@
 * an RC load on the chain's trapezoid, read by the chain's energy code
 
 .param vdd=1.2 freq=100e6
-.param period={1/freq} quarter={0.25/freq} step={1/(400*freq)}
+.param period={1/freq} quarter={0.25/freq} step={1/(200*freq)}
 .param rcal=5e3 ccal=5e-15
 
 * the resistor and capacitor as one cell

@@ -70,10 +70,10 @@ test deck-3 {IPFAL clocks idle at VDD and fall to evaluate} -body {
     regexp -line {^VPC3 pwr3 0 PULSE\(\{vdd\} 0 \{3\*quarter\}} [ulrec::chain::deck ipfal test]
 } -result 1
 
-test deck-4 {the run is 35 periods at 400 steps a period} -body {
+test deck-4 {the run is 35 periods at 200 steps a period} -body {
     set deck [ulrec::chain::deck mpfal test]
     list [regexp -line {^\.tran \{step\} \{35\*period\} 0 \{step\}$} $deck] \
-        [regexp {step=\{1/\(400\*freq\)\}} $deck]
+        [regexp {step=\{1/\(200\*freq\)\}} $deck]
 } -result {1 1}
 
 test deck-5 {an unknown family is refused} -body {

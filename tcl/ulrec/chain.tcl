@@ -12,7 +12,7 @@ namespace eval ulrec::chain {
         seed            0x5b \
         settle          2 \
         judged          32 \
-        steps           400 \
+        steps           200 \
         stages          5 \
         measured        3 \
         window_start    0.1 \

@@ -37,7 +37,8 @@ pipeline stage would not.
 
 Stage 3 has its own PWR, VDD and VSS sources, and a 0 V source in series with
 each of its four signal terminals, so that every current into it is known. The
-run is 35 periods with the step and the largest time step both T/400.
+run is 35 periods with the step and the largest time step both T/200 (see
+Results for what halving them from T/400 changed).
 
 Each deck also carries a replica of the cell under test on nodes of its own,
 with a lone device for its threshold (two in MPFAL), and runs three DC sweeps of it after
