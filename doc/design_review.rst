@@ -569,3 +569,68 @@ covers each here:
        build.
      - Nothing yet: ``make datasheets`` is not written.
      - Open (``ulrec-todo:view:datasheets``).
+
+Review of the second redesign
+-----------------------------
+
+The split-latch layout and the cells of the second redesign went through one
+review by a reviewer who saw only the work item, the plan and the documents
+of the change, and worked in a copy of the project. It reran the chosen
+cells' chains at ss, -40 C, fanout 1 (plain, 2 and 5 fF, ten mismatch
+samples) and their energy at tt, 27 C, and every figure of
+``doc/cells/inverters.md`` reproduced. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - what was done
+     - state
+   * - S1
+     - The generator accepted a latch under the crossovers taller than 0.60
+       and pitches under 0.51: PFAL with a strip of two of 0.62 failed
+       Gat.d, 0.70 failed Gat.d, Cnt.f, Cnt.e, M1.b and LVS, a latch pitch
+       of 0.50 failed Cnt.f.
+     - ``split_inverter`` stops on both, from the near crossover level, the
+       poly pad and Gat.d, and from the contact and gate sizes in
+       ``tcl/ulrec/template.tcl``; ``tests/build.test`` build-3 has cases
+       at 0.605 (both families) and 0.505. The limit cases of build-3b are
+       drawn, not run through DRC.
+     - Fixed; the DRC of the limit cases is not run.
+   * - S2
+     - One next-phase stage with open outputs behind a block output leaves
+       that output outside the hold limits at ss, -40 C, while a stage one
+       further from the open end meets them; and an open rail beside a
+       loaded one was exempt from the load rule.
+     - The load rule now breaks on one open rail beside a rail that drives
+       something (``tests/block.test`` load-14b, both orders).
+       ``doc/template.md`` states that a block output needs two next-phase
+       stages to meet the hold limits at the cold slow corner. The chain's
+       set-up of stage 5 is the specification's and is kept.
+     - Fixed for the open rail; the two-stage tail is a question for the
+       specification.
+   * - S3
+     - The Metal2 output straps leave no Metal2 column across PFAL's NMOS
+       half and 4 of 20 across IPFAL's PMOS half.
+     - ``doc/template.md`` says so. The showcase routes with no violation.
+     - Open until a block of several rows of these cells is routed.
+   * - S4
+     - The chain runs of the larger cells take about 2.7 times as long, and
+       no current CI time was recorded.
+     - The chain and calibration benches step at T/200 (doc/chain.md gives
+       what that changed at one point). The CI time of the clean-clone run
+       is in the closing note of the work item and in doc/chain.md.
+     - Fixed.
+   * - S5
+     - The IPFAL rows were left with two drawn attempts of this redesign.
+     - The pending rows name the landed cell, measured on the new rows, as
+       the third, and doc/cells/inverters.md gives the scaled copies that
+       did not pass 80 %.
+     - Kept as listed.
+
+Found sound in the same review: the copied limits, the schematics against the
+device table, the sigma arithmetic, the landing clearance and the need for 21
+sites, the load rule's code against its text. Not looked at in it: the
+showcase block, the planted faults, the runs at ss, 27 and 125 C.

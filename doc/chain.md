@@ -124,51 +124,51 @@ The estimate does not count the wire, so energy_ratio is not judged here.
 
 From `signoff run signoff/ulrec.toml --only spec` on the PFAL and IPFAL cells
 of the second redesign (21 sites each) and MPFAL with its 0.55 um diode
-(eight sites), at 100 MHz; doc/cells/inverters.md gives the redesign and its
-attempts. Energy is in fJ a cycle.
+(eight sites), at 100 MHz and a step of T/200; doc/cells/inverters.md gives
+the redesign and its attempts. Energy is in fJ a cycle.
 
 | family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | all_stage_errors | stage 5 hold_high / hold_low | energy_fj |
 |---|---|---|---|---|---|---|---|---|---|
-| PFAL | tt | -40 | 1 | 0 | 100.2 | 0.06 | 0 | 100.2 / 0.10 | 2.49 |
-| PFAL | tt | -40 | 10 | 0 | 102.2 | 0.51 | 0 | 100.2 / 0.10 | 23.62 |
-| PFAL | tt | 27 | 1 | 0 | 100.3 | 0.06 | 0 | 100.3 / 0.12 | 2.25 |
-| PFAL | tt | 27 | 10 | 0 | 102.0 | 0.56 | 0 | 100.3 / 0.12 | 23.31 |
-| PFAL | tt | 125 | 1 | 0 | 100.3 | 0.07 | 0 | 100.3 / 0.11 | 2.04 |
-| PFAL | tt | 125 | 10 | 0 | 101.9 | 0.69 | 0 | 100.3 / 0.11 | 23.43 |
-| PFAL | ss | -40 | 1 | 0 | 100.1 | 0.20 | 0 | 93.0 / 0.53 | 4.58 |
-| PFAL | ss | -40 | 10 | 0 | 98.2 | 1.23 | 0 | 92.8 / 0.56 | 25.90 |
-| PFAL | ss | 27 | 1 | 0 | 100.2 | 0.07 | 0 | 100.2 / 0.23 | 3.38 |
-| PFAL | ss | 27 | 10 | 0 | 98.3 | 0.82 | 0 | 100.2 / 0.23 | 24.61 |
-| PFAL | ss | 125 | 1 | 0 | 100.3 | 0.09 | 0 | 100.3 / 0.10 | 2.47 |
-| PFAL | ss | 125 | 10 | 0 | 99.3 | 0.92 | 0 | 100.3 / 0.10 | 23.06 |
-| IPFAL | tt | -40 | 1 | 0 | 100.1 | 0.21 | 0 | 100.0 / 0.22 | 1.97 |
-| IPFAL | tt | -40 | 10 | 0 | 100.8 | 2.01 | 0 | 100.0 / 0.21 | 13.86 |
-| IPFAL | tt | 27 | 1 | 0 | 100.1 | 0.23 | 0 | 100.1 / 0.27 | 1.70 |
-| IPFAL | tt | 27 | 10 | 0 | 101.0 | 2.17 | 0 | 100.1 / 0.27 | 13.79 |
-| IPFAL | tt | 125 | 1 | 0 | 100.1 | 0.24 | 0 | 100.1 / 0.25 | 1.57 |
-| IPFAL | tt | 125 | 10 | 0 | 101.2 | 2.33 | 0 | 100.1 / 0.25 | 14.66 |
-| IPFAL | ss | -40 | 1 | 0 | 100.0 | 0.51 | 0 | 64.7 / 39.50 | 3.92 |
-| IPFAL | ss | -40 | 10 | 0 | 100.8 | 2.62 | 0 | 64.0 / 40.03 | 16.32 |
-| IPFAL | ss | 27 | 1 | 0 | 100.1 | 0.35 | 0 | 100.0 / 0.81 | 2.83 |
-| IPFAL | ss | 27 | 10 | 0 | 100.8 | 2.80 | 0 | 100.1 / 0.85 | 14.83 |
-| IPFAL | ss | 125 | 1 | 0 | 100.1 | 0.31 | 0 | 100.1 / 0.32 | 1.93 |
-| IPFAL | ss | 125 | 10 | 0 | 101.3 | 2.99 | 0 | 100.1 / 0.32 | 14.25 |
+| PFAL | tt | -40 | 1 | 0 | 100.2 | 0.06 | 0 | 100.2 / 0.10 | 2.51 |
+| PFAL | tt | -40 | 10 | 0 | 102.1 | 0.51 | 0 | 100.2 / 0.10 | 23.65 |
+| PFAL | tt | 27 | 1 | 0 | 100.3 | 0.06 | 0 | 100.3 / 0.12 | 2.27 |
+| PFAL | tt | 27 | 10 | 0 | 102.0 | 0.56 | 0 | 100.3 / 0.12 | 23.34 |
+| PFAL | tt | 125 | 1 | 0 | 100.3 | 0.07 | 0 | 100.3 / 0.11 | 2.07 |
+| PFAL | tt | 125 | 10 | 0 | 101.9 | 0.69 | 0 | 100.3 / 0.11 | 23.46 |
+| PFAL | ss | -40 | 1 | 0 | 100.1 | 0.19 | 0 | 92.6 / 0.65 | 4.59 |
+| PFAL | ss | -40 | 10 | 0 | 98.1 | 1.14 | 0 | 92.3 / 0.71 | 25.92 |
+| PFAL | ss | 27 | 1 | 0 | 100.2 | 0.07 | 0 | 100.2 / 0.23 | 3.40 |
+| PFAL | ss | 27 | 10 | 0 | 98.3 | 0.82 | 0 | 100.2 / 0.23 | 24.64 |
+| PFAL | ss | 125 | 1 | 0 | 100.3 | 0.09 | 0 | 100.3 / 0.10 | 2.48 |
+| PFAL | ss | 125 | 10 | 0 | 99.3 | 0.92 | 0 | 100.3 / 0.10 | 23.09 |
+| IPFAL | tt | -40 | 1 | 0 | 100.1 | 0.21 | 0 | 100.0 / 0.22 | 1.99 |
+| IPFAL | tt | -40 | 10 | 0 | 100.8 | 2.00 | 0 | 100.0 / 0.21 | 13.88 |
+| IPFAL | tt | 27 | 1 | 0 | 100.1 | 0.23 | 0 | 100.1 / 0.27 | 1.72 |
+| IPFAL | tt | 27 | 10 | 0 | 101.0 | 2.17 | 0 | 100.1 / 0.27 | 13.81 |
+| IPFAL | tt | 125 | 1 | 0 | 100.1 | 0.24 | 0 | 100.1 / 0.25 | 1.59 |
+| IPFAL | tt | 125 | 10 | 0 | 101.2 | 2.33 | 0 | 100.1 / 0.25 | 14.69 |
+| IPFAL | ss | -40 | 1 | 0 | 100.0 | 0.54 | 0 | 65.0 / 39.24 | 3.94 |
+| IPFAL | ss | -40 | 10 | 0 | 100.8 | 2.61 | 0 | 64.3 / 39.79 | 16.34 |
+| IPFAL | ss | 27 | 1 | 0 | 100.1 | 0.34 | 0 | 100.0 / 0.89 | 2.85 |
+| IPFAL | ss | 27 | 10 | 0 | 100.8 | 2.80 | 0 | 100.1 / 0.92 | 14.85 |
+| IPFAL | ss | 125 | 1 | 0 | 100.1 | 0.31 | 0 | 100.1 / 0.32 | 1.94 |
+| IPFAL | ss | 125 | 10 | 0 | 101.3 | 2.99 | 0 | 100.1 / 0.32 | 14.28 |
 | MPFAL | tt | -40 | 1 | 15 | 35.4 | 100.32 | 94 | 36.6 / 100.49 | 1.00 |
 | MPFAL | tt | -40 | 10 | 15 | 15.4 | 102.60 | 95 | 36.7 / 100.48 | 4.49 |
-| MPFAL | tt | 27 | 1 | 0 | 87.5 | 51.45 | 21 | 68.4 / 67.60 | 1.11 |
-| MPFAL | tt | 27 | 10 | 0 | 93.3 | 42.11 | 11 | 100.0 / 37.24 | 5.06 |
-| MPFAL | tt | 125 | 1 | 0 | 100.0 | 32.77 | 0 | 100.0 / 32.80 | 0.96 |
-| MPFAL | tt | 125 | 10 | 0 | 100.9 | 35.58 | 0 | 100.1 / 29.99 | 4.14 |
-| MPFAL | ss | -40 | 1 | 15 | 32.9 | 101.39 | 94 | 38.3 / 102.95 | 1.11 |
-| MPFAL | ss | -40 | 10 | 15 | 15.1 | 106.40 | 94 | 39.9 / 97.70 | 5.24 |
-| MPFAL | ss | 27 | 1 | 15 | 32.9 | 100.74 | 100 | 42.1 / 101.34 | 0.98 |
-| MPFAL | ss | 27 | 10 | 15 | 13.4 | 104.30 | 115 | 43.2 / 99.99 | 4.93 |
-| MPFAL | ss | 125 | 1 | 15 | 33.8 | 100.65 | 75 | 31.4 / 100.60 | 1.03 |
-| MPFAL | ss | 125 | 10 | 15 | 16.7 | 107.97 | 75 | 27.7 / 100.60 | 4.97 |
+| MPFAL | tt | 27 | 1 | 0 | 87.5 | 51.40 | 21 | 68.5 / 67.58 | 1.12 |
+| MPFAL | tt | 27 | 10 | 0 | 93.3 | 42.11 | 11 | 100.0 / 37.24 | 5.07 |
+| MPFAL | tt | 125 | 1 | 0 | 100.0 | 32.77 | 0 | 100.0 / 32.80 | 0.97 |
+| MPFAL | tt | 125 | 10 | 0 | 100.9 | 35.58 | 0 | 100.1 / 29.99 | 4.15 |
+| MPFAL | ss | -40 | 1 | 15 | 32.9 | 101.39 | 94 | 38.3 / 102.96 | 1.12 |
+| MPFAL | ss | -40 | 10 | 15 | 15.1 | 106.39 | 94 | 39.9 / 97.86 | 5.25 |
+| MPFAL | ss | 27 | 1 | 15 | 32.9 | 100.74 | 100 | 42.1 / 101.34 | 0.99 |
+| MPFAL | ss | 27 | 10 | 15 | 13.4 | 104.30 | 115 | 43.2 / 99.99 | 4.94 |
+| MPFAL | ss | 125 | 1 | 15 | 33.8 | 100.65 | 75 | 31.5 / 100.60 | 1.03 |
+| MPFAL | ss | 125 | 10 | 15 | 16.7 | 107.98 | 75 | 27.7 / 100.60 | 4.98 |
 
 PFAL keeps every plain row at both corners, three temperatures and both
 fanouts. IPFAL keeps every bit of every stage, but stage 5 holds late at ss,
--40 C (64.7 % and 39.5 % at fanout 1). MPFAL's stage 3 holds its data only at
+-40 C (65.0 % and 39.2 % at fanout 1). MPFAL's stage 3 holds its data only at
 tt, 27 and 125 C.
 
 The wired chain at fanout 1:
@@ -181,10 +181,10 @@ The wired chain at fanout 1:
 | PFAL | tt | 27 | 5 | 0 | 100.3 | 0.06 | 0 | 100.3 / 0.12 |
 | PFAL | tt | 125 | 2 | 0 | 100.3 | 0.07 | 0 | 100.3 / 0.11 |
 | PFAL | tt | 125 | 5 | 0 | 100.3 | 0.07 | 0 | 100.3 / 0.10 |
-| PFAL | ss | -40 | 2 | 0 | 100.1 | 0.22 | 0 | 77.4 / 10.38 |
-| PFAL | ss | -40 | 5 | 0 | 98.2 | 0.15 | 0 | 63.3 / 30.06 |
-| PFAL | ss | 27 | 2 | 0 | 100.2 | 0.07 | 0 | 100.2 / 0.20 |
-| PFAL | ss | 27 | 5 | 0 | 100.2 | 0.07 | 0 | 100.2 / 0.17 |
+| PFAL | ss | -40 | 2 | 0 | 100.1 | 0.22 | 0 | 78.3 / 10.09 |
+| PFAL | ss | -40 | 5 | 0 | 98.1 | 0.17 | 0 | 63.7 / 29.54 |
+| PFAL | ss | 27 | 2 | 0 | 100.2 | 0.07 | 0 | 100.2 / 0.19 |
+| PFAL | ss | 27 | 5 | 0 | 100.2 | 0.07 | 0 | 100.2 / 0.16 |
 | PFAL | ss | 125 | 2 | 0 | 100.3 | 0.08 | 0 | 100.3 / 0.10 |
 | PFAL | ss | 125 | 5 | 0 | 100.3 | 0.08 | 0 | 100.3 / 0.09 |
 | IPFAL | tt | -40 | 2 | 0 | 100.1 | 0.20 | 0 | 100.0 / 0.22 |
@@ -193,10 +193,10 @@ The wired chain at fanout 1:
 | IPFAL | tt | 27 | 5 | 0 | 100.1 | 0.21 | 0 | 100.1 / 0.25 |
 | IPFAL | tt | 125 | 2 | 0 | 100.1 | 0.23 | 0 | 100.1 / 0.25 |
 | IPFAL | tt | 125 | 5 | 0 | 100.1 | 0.23 | 0 | 100.1 / 0.25 |
-| IPFAL | ss | -40 | 2 | 0 | 100.0 | 1.06 | 0 | 60.5 / 42.59 |
-| IPFAL | ss | -40 | 5 | 0 | 96.6 | 11.67 | 0 | 57.3 / 44.95 |
-| IPFAL | ss | 27 | 2 | 0 | 100.1 | 0.38 | 0 | 100.0 / 1.06 |
-| IPFAL | ss | 27 | 5 | 0 | 100.1 | 0.40 | 0 | 100.1 / 0.92 |
+| IPFAL | ss | -40 | 2 | 0 | 100.0 | 1.04 | 0 | 60.6 / 42.48 |
+| IPFAL | ss | -40 | 5 | 0 | 96.1 | 11.71 | 0 | 57.3 / 44.91 |
+| IPFAL | ss | 27 | 2 | 0 | 100.1 | 0.36 | 0 | 100.0 / 1.02 |
+| IPFAL | ss | 27 | 5 | 0 | 100.1 | 0.39 | 0 | 100.1 / 0.91 |
 | IPFAL | ss | 125 | 2 | 0 | 100.1 | 0.30 | 0 | 100.1 / 0.32 |
 | IPFAL | ss | 125 | 5 | 0 | 100.1 | 0.29 | 0 | 100.1 / 0.32 |
 
@@ -204,6 +204,19 @@ With wire, every stage keeps every bit in both families. At ss, -40 C stage 5
 holds late in both, and IPFAL's stage 3 reaches 11.7 % on its complementary
 output with 5 fF. The energy on the wired chain includes the wire that stage
 3 drives and is not judged.
+
+The step was T/400 until the cells of the second redesign, whose chain runs
+took about twice as long as the nine-site cells'. Halving it moved PFAL's
+figures at ss, -40 C, fanout 1 from 93.00 % and 0.53 % to 92.58 % and 0.65 %
+at stage 5, and energy_fj from 4.578 to 4.593 fJ; the calibration bench's
+ratio moved from 0.9956 to 1.0087 and its port case stayed at 0.981
+(doc/energy.md). The attempts in doc/cells/inverters.md were run at T/400.
+One figure lost its agreement with the second reading: PFAL's well-bias part
+energy_ref_fj at tt, 27 C reads 0.0124 fJ against 0.0168 fJ from ngspice's
+own measure at fanout 1, and 0.0059 against 0.0073 fJ at fanout 10, past the
+floor of 0.001 fJ of `tests/crosscheck.test`. It is a small difference of
+large displacement currents through the well, and no row judges it;
+crosscheck-1 and crosscheck-2 stay in `tests/misses` with these figures.
 
 ## Results on the nine-site cells
 

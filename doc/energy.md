@@ -192,8 +192,9 @@ the second one's share back out. Leaving the port term out would read 2 times
 the hand value, and giving it the wrong sign 3 times. For RC much smaller
 than T both ratios approach 1 from below, by about RC / T for the plain case
 and 2 RC / T for the port case, so 0.990 and 0.980 are expected. The plain
-case reads 0.996 because the chain's step of T/400 (25 ps) equals its RC. The
-same deck with a step of T/4000 read 0.990 and 0.980 in a copy of the run
+case read 0.996 when the chain's step of T/400 (25 ps) equalled its RC, and
+reads 1.009 at the present step of T/200 (50 ps), twice its RC. The same
+deck with a step of T/4000 read 0.990 and 0.980 in a copy of the run
 folder. No row judges port_ratio, so `tests/crosscheck.test` holds it within
 5 % of 1.
 
@@ -288,19 +289,23 @@ The Results above are those of the nine-site PFAL and IPFAL. The cells of the
 second redesign (doc/cells/inverters.md) have wider evaluation and latch
 devices, so both the measured energy and the estimate grow. From
 `signoff run signoff/ulrec.toml --only spec` on those cells, at typical
-process and 100 MHz, as energy_fj / estimate_fj / energy_ratio (fJ):
+process, 100 MHz and the chain's present step of T/200, as energy_fj /
+estimate_fj / energy_ratio (fJ):
 
 | family | temp (C) | fanout 1 | fanout 10 |
 |---|---|---|---|
-| PFAL | -40 | 2.493 / 2.949 / 0.85 | 23.617 / 23.029 / 1.03 |
-| PFAL | 27 | 2.247 / 2.642 / 0.85 | 23.312 / 21.291 / 1.09 |
-| PFAL | 125 | 2.045 / 2.300 / 0.89 | 23.426 / 19.078 / 1.23 |
-| IPFAL | -40 | 1.967 / 2.179 / 0.90 | 13.857 / 15.483 / 0.89 |
-| IPFAL | 27 | 1.697 / 1.948 / 0.87 | 13.785 / 13.962 / 0.99 |
-| IPFAL | 125 | 1.566 / 1.789 / 0.88 | 14.664 / 12.619 / 1.16 |
-| MPFAL | -40 | 0.999 / 1.185 / 0.84 | 4.485 / 5.638 / 0.80 |
-| MPFAL | 27 | 1.114 / 0.957 / 1.16 | 5.064 / 5.058 / 1.00 |
-| MPFAL | 125 | 0.962 / 0.672 / 1.43 | 4.144 / 3.827 / 1.08 |
+| PFAL | -40 | 2.515 / 2.948 / 0.85 | 23.649 / 23.017 / 1.03 |
+| PFAL | 27 | 2.268 / 2.641 / 0.86 | 23.344 / 21.280 / 1.10 |
+| PFAL | 125 | 2.066 / 2.299 / 0.90 | 23.459 / 19.067 / 1.23 |
+| IPFAL | -40 | 1.992 / 2.178 / 0.91 | 13.884 / 15.475 / 0.90 |
+| IPFAL | 27 | 1.722 / 1.948 / 0.88 | 13.813 / 13.955 / 0.99 |
+| IPFAL | 125 | 1.590 / 1.789 / 0.89 | 14.692 / 12.613 / 1.16 |
+| MPFAL | -40 | 1.002 / 1.185 / 0.85 | 4.488 / 5.636 / 0.80 |
+| MPFAL | 27 | 1.118 / 0.956 / 1.17 | 5.069 / 5.056 / 1.00 |
+| MPFAL | 125 | 0.966 / 0.672 / 1.44 | 4.149 / 3.825 / 1.08 |
 
 Every PFAL and IPFAL ratio lies between 0.85 and 1.23, inside the binding
-band and the tight stretch band. MPFAL did not change and reads as before.
+band and the tight stretch band. MPFAL's cells did not change. In the same
+run the calibration bench reads 1.0087 (plain) and 0.981 (port): at T/200 the
+step is twice the bench's RC, and the plain case lands above its hand value
+where at T/400 it landed below.

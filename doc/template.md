@@ -125,7 +125,17 @@ outputs are free of the rule.
 A pipeline end that leaves the block, or feeds static logic, still drives a
 stage of the next phase on the same net. That stage's outputs stay open. An
 output that drives nothing (no net, or a net with no other pin and no block
-pin) is not held to the rule, since nothing reads it.
+pin) is not held to the rule where every output of its stage drives nothing,
+since nothing reads that stage. One open rail beside a rail that drives
+something breaks the rule, because the open rail is a plainly loaded output.
+
+The closing stage keeps its first state at ss, -40 C, since nothing clears
+its stale output, and the stage before it then holds late: stage 5 of the
+chain, set up this way, misses the hold rows there while stage 4, one stage
+further from the open end, meets them (doc/cells/inverters.md). A block
+output that must meet the hold limits at the cold slow corner therefore
+needs two next-phase stages behind it, the second on the first's outputs.
+The flow checks only the one that the rule asks for.
 
 The placement script checks the rule on the netlist before placement. It
 reads each cell's top pins from its schematic, `cells/CELL.spice`, not from a
@@ -189,6 +199,13 @@ fingers, the evaluation devices reach at least 0.145 + 0.07 past the strap
 track, so that the Via1 on every output contact keeps its Metal1 end cap. For
 the same reason a latch pad that carries a Metal2 link is at least 0.43 tall,
 and at least one strip of a placement makes the cross-coupling.
+
+The Metal2 straps of the split layout (below) run over most of the cell on
+the pin track. No Metal2 column crosses the NMOS half of PFAL (the gap
+between its straps is 0.49, where a column needs 0.62), and 4 of 20 cross
+the PMOS half of IPFAL, so the router reaches an input pad beyond a strap
+from Metal3. The showcase routes without violations, but a block of several
+rows of these cells has not been tried.
 
 MPFAL adds the diode NMOS from X to VSS beyond the strip of four. X crosses the
 strip on Metal2, because both crossover levels above the strip are in use; the

@@ -152,7 +152,12 @@ gate coupling of that stuck stage, and it starts its next evaluation at 0.30
 to 0.35 V. The new output cannot rise above the evaluation device's ceiling
 (0.52 V, see Cause), so the latch decides on a small difference and resolves
 late, often past 10 % of the hold quarter. No bit is lost, but the hold
-levels miss. Wire on the nets dilutes the coupling further. At tt, 27 C,
+levels miss. Stage 4, one stage further from the open end, meets them in the
+same runs: at ss, -40 C, fanout 1 IPFAL's stage 4 holds 100.0 % and 0.31 %
+where its stage 5 holds 65.0 % and 39.2 %, and with 5 fF of wire PFAL's
+stage 4 holds 98.4 % and 0.17 % where its stage 5 holds 63.7 % and 29.5 %
+(chain runs at T/200 of the chosen cells, stage 4 read by the chain's own
+hold code). Wire on the nets dilutes the coupling further. At tt, 27 C,
 fanout 1 the next stage's input is 8.3 fF of the 20.1 fF on a PFAL output of
 attempt 8 (41 %; 2.4 of 6.7 fF, 36 %, in the landed cell), so 5 fF of wire
 cuts its share to a third.
@@ -226,12 +231,14 @@ Where the figures come from:
   of signoff's deck with the attempt's extracted netlist, mos_ss_mismatch and
   seeds 1 to 10, read by `tcl/chain_figures.tcl`.
 - The chosen cells: `signoff run signoff/ulrec.toml --only spec` on the
-  committed cells, whose chain results doc/chain.md lists in full.
+  committed cells at the bench's step of T/400. At the present step of
+  T/200 their figures move by at most 1.2 points (doc/chain.md lists
+  them in full).
 
 ### Choice
 
 PFAL attempt 8 passes every plain row at both corners, three temperatures
-and both fanouts, stage 5 included (93.0 % and 0.53 % at ss, -40 C, fanout 1,
+and both fanouts, stage 5 included (at T/400, 93.0 % and 0.53 % at ss, -40 C, fanout 1,
 92.8 % and 0.56 % at fanout 10), and every wired row except stage 5's at ss,
 -40 C (77.4 % with 2 fF, 63.3 % with 5 fF). No stage of any run or sample
 loses a bit. Stage 3 meets the mismatch rows with all ten samples near
