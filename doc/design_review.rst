@@ -73,7 +73,11 @@ Findings of the plan review
        pfal_energy_ratio at fanout 1; two [[fault]] entries hold both. The
        estimate (doc/energy.md) puts PFAL and IPFAL at 0.84 to 1.11 and
        MPFAL at 0.80 to 1.43 at typical process.
-     - Covered. MPFAL's miss of its tight stretch band is listed
+     - Covered by the calibration entry. On the 21-site cells of the second
+       redesign the patched PFAL chain reads 0.60 to 1.97, inside the band,
+       so the chain entry no longer fails and is listed
+       (``ulrec:faults:energy_evaluate_only_chain``), which is the finding
+       itself seen again. MPFAL's miss of its tight stretch band is listed
        (``ulrec-stretch:mpfal_energy_ratio_tight``).
    * - R7
      - Metal1 tracks 1 and 8 break spacing to the rails.
@@ -88,7 +92,11 @@ Findings of the plan review
        of this machine's eight cores): unit tests 75 s, the showcase block
        2 s, signoff 537 s with its spec check 436 s (36 chain runs, each with
        the estimate's replica and sweeps, 20 mismatch samples and the
-       calibration bench) and its planted faults 100 s. One characterisation
+       calibration bench) and its planted faults 100 s. With the 21-site
+       cells, the wired chain and a chain step of T/200, a clean clone of
+       commit 57c420e took 341 s of unit tests, 1725 s of spec check (60
+       chain runs, 24 wired runs, 20 mismatch samples) and 299 s of faults
+       under the same two cores, about 43 minutes in all. One characterisation
        process per cell, corner and side state is a rule for the
        characteriser to come.
      - Covered for what is built; each later stage adds its own time.

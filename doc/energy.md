@@ -229,6 +229,15 @@ pfal_energy_ratio fails, while at fanout 10 it reads 0.66 to 0.69, inside the
 band. The second entry therefore names pfal_energy_ratio, which fails with the
 fault through its fanout-1 points only.
 
+On the cells of the second redesign the second entry no longer holds. In the
+fault check of a clean clone's `.ci/run` at commit 57c420e the patched PFAL
+chain reads 1.66, 1.77 and 1.97 at fanout 1 and 0.60 to 0.61 at fanout 10,
+all inside the band of 0.5 to 2.0, so pfal_energy_ratio passes with the
+fault. The tight stretch band (0.75 to 1.33) would see it at every point, and
+the calibration entry still does. The entry stays in `signoff/ulrec.toml`
+and is listed in `signoff/pending` as a fault that the binding row no longer
+catches.
+
 ## Results
 
 From the signoff run inside `.ci/run` on a clean clone of commit e714bfc
