@@ -28,6 +28,43 @@ proc ulrec::stage::span {anchor dir w} {
     return [list [expr {$anchor - $w}] $anchor]
 }
 
+# Evaluation contacts of both sides, outermost first, around a latch that
+# spans latch from the inner left contact to the inner right one, the input
+# gates between them, and the net of each contact
+proc ulrec::stage::sides {name x0 pitch fingers latch width} {
+    set left {}
+    set right {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend left [expr {$x0 + $k * $pitch}]
+    }
+    set inner [expr {[lindex $left end] + $latch}]
+    for {set k $fingers} {$k >= 0} {incr k -1} {
+        lappend right [expr {$inner + $k * $pitch}]
+    }
+    foreach x [list [lindex $left 0] [lindex $right 0]] {
+        if {$x - 0.13 < -1e-6 || $x + 0.13 > $width + 1e-6} {
+            error "stage: $name has a contact pad at $x that reaches past the cell edge"
+        }
+    }
+    set a_n {}
+    set a {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend a_n [expr {([lindex $left $k] + [lindex $left $k+1]) / 2.0}]
+        lappend a [expr {([lindex $right $k] + [lindex $right $k+1]) / 2.0}]
+    }
+
+    # from the latch outwards the contacts carry the output and PWR in turn
+    set nets {}
+    foreach out {Y Y_N} {
+        set side {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend side [expr {($fingers - $k) % 2 ? "PWR" : $out}]
+        }
+        lappend nets $side
+    }
+    return [list $left $right $a_n $a {*}$nets]
+}
+
 # Contact pad as the generator draws it
 proc ulrec::stage::pad {net x span} {
     lassign $span low high
@@ -165,36 +202,12 @@ proc ulrec::stage::inverter {name family sizes} {
     set pin_w [ulrec::template::get pin_width]
 
     # contacts, outermost first on each side
-    set left {}
-    set right {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend left [expr {$x0 + $k * $pitch_eval}]
-    }
+    lassign [sides $name $x0 $pitch_eval $fingers [expr {2 * $pitch_latch}] $width] left right gates(A_N) gates(A) nets(left) nets(right)
     set c2 [lindex $left end]
     set c3 [expr {$c2 + $pitch_latch}]
     set c4 [expr {$c3 + $pitch_latch}]
-    for {set k $fingers} {$k >= 0} {incr k -1} {
-        lappend right [expr {$c4 + $k * $pitch_eval}]
-    }
-    foreach x [list [lindex $left 0] [lindex $right 0]] {
-        if {$x - 0.13 < -1e-6 || $x + 0.13 > $width + 1e-6} {
-            error "stage: $name has a contact pad at $x that reaches past the cell edge"
-        }
-    }
     set g2 [expr {($c2 + $c3) / 2.0}]
     set g3 [expr {($c3 + $c4) / 2.0}]
-    set gates(A_N) {}
-    set gates(A) {}
-    for {set k 0} {$k < $fingers} {incr k} {
-        lappend gates(A_N) [expr {([lindex $left $k] + [lindex $left $k+1]) / 2.0}]
-        lappend gates(A) [expr {([lindex $right $k] + [lindex $right $k+1]) / 2.0}]
-    }
-    foreach side {left right} out {Y Y_N} {
-        set nets($side) {}
-        for {set k 0} {$k <= $fingers} {incr k} {
-            lappend nets($side) [expr {($fingers - $k) % 2 ? "PWR" : $out}]
-        }
-    }
 
     # strip of four: evaluation devices outside, latch pair inside
     set type [dict get $four type]
@@ -457,39 +470,16 @@ proc ulrec::stage::split_inverter {name family sizes} {
     set pin_w [ulrec::template::get pin_width]
 
     # contacts: evaluation outermost first on each side, latch left to right
-    set left {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend left [expr {$x0 + $k * $pitch_eval}]
-    }
+    set latch [expr {2 * ($pitch_shared + $pitch_latch) + $gap}]
+    lassign [sides $name $x0 $pitch_eval $fingers $latch $width] left right gates(A_N) gates(A) nets(left) nets(right)
     set xa [lindex $left end]
     set xb [expr {$xa + $pitch_shared}]
     set xc [expr {$xb + $pitch_latch}]
     set xd [expr {$xc + $gap}]
     set xe [expr {$xd + $pitch_latch}]
     set xf [expr {$xe + $pitch_shared}]
-    set right {}
-    for {set k $fingers} {$k >= 0} {incr k -1} {
-        lappend right [expr {$xf + $k * $pitch_eval}]
-    }
-    foreach x [list [lindex $left 0] [lindex $right 0]] {
-        if {$x - 0.13 < -1e-6 || $x + 0.13 > $width + 1e-6} {
-            error "stage: $name has a contact pad at $x that reaches past the cell edge"
-        }
-    }
-    set gates(A_N) {}
-    set gates(A) {}
-    for {set k 0} {$k < $fingers} {incr k} {
-        lappend gates(A_N) [expr {([lindex $left $k] + [lindex $left $k+1]) / 2.0}]
-        lappend gates(A) [expr {([lindex $right $k] + [lindex $right $k+1]) / 2.0}]
-    }
     set gates(Y_N) [list [expr {($xa + $xb) / 2.0}] [expr {($xb + $xc) / 2.0}]]
     set gates(Y) [list [expr {($xd + $xe) / 2.0}] [expr {($xe + $xf) / 2.0}]]
-    foreach side {left right} out {Y Y_N} {
-        set nets($side) {}
-        for {set k 0} {$k <= $fingers} {incr k} {
-            lappend nets($side) [expr {($fingers - $k) % 2 ? "PWR" : $out}]
-        }
-    }
 
     # strip of four: evaluation devices outside, latch devices inside
     set type [dict get $four type]
