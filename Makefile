@@ -12,13 +12,14 @@ PACKAGE  := $(wildcard tcl/ulrec/*.tcl)
 CONFIG   := signoff/ulrec.toml
 BLOCK    := showcase
 PYTHON   ?= $(PYTHON_EXE)
+JOBS     ?= 2
 TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 
 # wall time of one stage, printed after it
 STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
 
-.PHONY: all cells views block extract unit signoff test study update-views clean
+.PHONY: all cells views block extract characterise setup-bench update-lib unit signoff test study update-views clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -54,14 +55,27 @@ $(BUILD)/block/$(BLOCK)/$(BLOCK).gds: blocks/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)
 		$(CELLS:%=$(BUILD)/gds/%.gds)
 	@cat $(BUILD)/block/$(BLOCK)/$(BLOCK).txt
 
-# committed views and decks, compared with the built ones by signoff's rebuilt check
+# committed views and decks, compared with the built ones by signoff's rebuilt
+# check.  The Verilog takes its specify blocks from the committed typical
+# Liberty, so run make update-lib first after a change to the cells.
 update-views: views
 	cp $(BUILD)/lef/ulrec.lef lef/ulrec.lef
 	cp $(BUILD)/verilog/ulrec.v verilog/ulrec.v
 	cp $(BUILD)/benches/*.sp benches/
 
+update-lib: characterise
+	cp $(BUILD)/lib/*.lib lib/
+
 extract: cells
 	signoff extract $(CONFIG)
+
+# one ngspice run a cell, corner and side state, JOBS at a time
+characterise: extract
+	tclsh tcl/characterise.tcl $(BUILD) $(JOBS)
+
+# each stated setup and hold of the committed Liberty at one grid point
+setup-bench: extract
+	tclsh tcl/setup_bench.tcl $(BUILD) $(JOBS)
 
 unit:
 	tclsh tests/all.tcl
@@ -73,9 +87,12 @@ test:
 	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
 	$(call STAGE,views,$(MAKE) --no-print-directory views)
 	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
+	$(call STAGE,extract,signoff extract $(CONFIG))
+	$(call STAGE,characterise,tclsh tcl/characterise.tcl $(BUILD) $(JOBS))
+	$(call STAGE,setup,tclsh tcl/setup_bench.tcl $(BUILD) $(JOBS))
 	$(call STAGE,block,$(MAKE) --no-print-directory block)
 	$(call STAGE,signoff,signoff run $(CONFIG))
-	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec
+	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec arcs liberty logic
 
 # the studies stay out of CI; none is built yet (signoff/pending, ulrec-todo:study)
 study:

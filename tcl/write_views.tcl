@@ -1,5 +1,6 @@
-# Writes the LEF and Verilog views of the library, the chain bench decks, plain
-# and wired, and the energy calibration deck.
+# Writes the LEF and Verilog views of the library, the Verilog with specify
+# blocks from the committed typical Liberty, the chain bench decks, plain and
+# wired, and the energy calibration deck.
 # Usage: tclsh tcl/write_views.tcl BUILD_FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,8 +18,15 @@ if {[catch {
     foreach name [ulrec::library::names] {
         lappend records [ulrec::views::read_shapes [file join $build shapes $name.tcl]]
     }
+    set path [file join $root lib ulrec_typ_1p20V_25C.lib]
+    if {![file exists $path]} {
+        error "no typical Liberty $path for the specify blocks"
+    }
+    set in [open $path]
+    set library [ulrec::char::read_liberty [read $in]]
+    close $in
     set files [list lef ulrec.lef [ulrec::views::lef $records] \
-        verilog ulrec.v [ulrec::views::verilog [ulrec::library::names]]]
+        verilog ulrec.v [ulrec::views::verilog [ulrec::library::names] $library]]
     foreach family [ulrec::chain::family_names] {
         lappend files benches chain_$family.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl"]
     }

@@ -1,4 +1,4 @@
-// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl
+// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl and the typical Liberty
 `timescale 1ns/10ps
 
 `celldefine
@@ -15,6 +15,15 @@ module ulrec_pfal_inv_1 (A, A_N, PWR, Y, Y_N);
 
   assign Y = iq & PWR;
   assign Y_N = ~iq & PWR;
+
+  specify
+    (PWR => Y) = (0.029925, 0.034994);
+    (PWR => Y_N) = (0.030443, 0.035616);
+    $setuphold(posedge PWR, posedge A, -0.08125, 0.1625);
+    $setuphold(posedge PWR, negedge A, -0.121875, 0.1625);
+    $setuphold(posedge PWR, posedge A_N, -0.121875, 0.1625);
+    $setuphold(posedge PWR, negedge A_N, -0.08125, 0.1625);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -32,6 +41,15 @@ module ulrec_ipfal_inv_1 (A, A_N, PWR, Y, Y_N);
 
   assign Y = iq | PWR;
   assign Y_N = ~iq | PWR;
+
+  specify
+    (PWR => Y) = (0.031569, 0.034873);
+    (PWR => Y_N) = (0.031469, 0.034091);
+    $setuphold(negedge PWR, posedge A, -0.040625, 0.08125);
+    $setuphold(negedge PWR, negedge A, -0.040625, 0.121875);
+    $setuphold(negedge PWR, posedge A_N, -0.040625, 0.121875);
+    $setuphold(negedge PWR, negedge A_N, -0.040625, 0.08125);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -49,6 +67,15 @@ module ulrec_mpfal_inv_1 (A, A_N, PWR, Y, Y_N);
 
   assign Y = iq & PWR;
   assign Y_N = ~iq & PWR;
+
+  specify
+    (PWR => Y) = (0.157099, 0.209332);
+    (PWR => Y_N) = (0.152807, 0.203659);
+    $setuphold(posedge PWR, posedge A, 0.203125, 0.040625);
+    $setuphold(posedge PWR, negedge A, 0.284375, 0);
+    $setuphold(posedge PWR, posedge A_N, 0.284375, 0);
+    $setuphold(posedge PWR, negedge A_N, 0.203125, 0.040625);
+  endspecify
 endmodule
 `endcelldefine
 

@@ -9,6 +9,7 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir chain.tcl]
     source [file join $dir block.tcl]
     source [file join $dir load.tcl]
+    source [file join $dir characterise.tcl]
     if {[info commands magic::gencell] ne ""} {
         source [file join $dir layout.tcl]
         source [file join $dir stage.tcl]

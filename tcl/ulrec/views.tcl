@@ -127,7 +127,7 @@ proc ulrec::views::lef {records} {
 
 # Storage model of a stage: the latch takes the data on the evaluating PWR
 # edge and the outputs follow it only while PWR holds (pins named by voltage).
-proc ulrec::views::stage_model {name family function} {
+proc ulrec::views::stage_model {name family function {specify ""}} {
     switch -- $function {
         inv { set data A_N; set inputs {A A_N} }
         default { error "views: $name has unknown function '$function'" }
@@ -144,15 +144,21 @@ proc ulrec::views::stage_model {name family function} {
     }
     append text "  input PWR;\n  output Y;\n  output Y_N;\n  reg iq;\n\n"
     append text "  always @($edge PWR)\n    iq <= $data;\n\n"
-    append text "  assign Y = iq $gate PWR;\n  assign Y_N = ~iq $gate PWR;\nendmodule\n"
+    append text "  assign Y = iq $gate PWR;\n  assign Y_N = ~iq $gate PWR;\n$specify"
+    append text "endmodule\n"
     return $text
 }
 
-proc ulrec::views::verilog_cell {name} {
+# With the typical Liberty read, a stage gets its specify block from it
+proc ulrec::views::verilog_cell {name {library ""}} {
     set cell [ulrec::library::cell $name]
     switch -- [dict get $cell kind] {
         stage {
-            return [stage_model $name [dict get $cell family] [dict get $cell function]]
+            set specify ""
+            if {$library ne ""} {
+                set specify [ulrec::char::specify $library $name [dict get $cell family]]
+            }
+            return [stage_model $name [dict get $cell family] [dict get $cell function] $specify]
         }
         tap - fill {
             return "module $name (PWR);\n  input PWR;\nendmodule\n"
@@ -169,11 +175,11 @@ proc ulrec::views::verilog_cell {name} {
     }
 }
 
-proc ulrec::views::verilog {names} {
-    set text "// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl\n"
+proc ulrec::views::verilog {names {library ""}} {
+    set text "// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl and the typical Liberty\n"
     append text "`timescale 1ns/10ps\n"
     foreach name $names {
-        append text "\n`celldefine\n[verilog_cell $name]`endcelldefine\n"
+        append text "\n`celldefine\n[verilog_cell $name $library]`endcelldefine\n"
     }
     return $text
 }

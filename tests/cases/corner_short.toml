@@ -1,0 +1,5 @@
+# corner without its voltage
+[[corner]]
+name = "nokit_corner"
+process = "tt"
+temp = 25
