@@ -86,10 +86,10 @@ signoff: all
 test:
 	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
 	$(call STAGE,views,$(MAKE) --no-print-directory views)
-	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
 	$(call STAGE,extract,signoff extract $(CONFIG))
 	$(call STAGE,characterise,tclsh tcl/characterise.tcl $(BUILD) $(JOBS))
 	$(call STAGE,setup,tclsh tcl/setup_bench.tcl $(BUILD) $(JOBS))
+	$(call STAGE,unit,$(MAKE) --no-print-directory unit)
 	$(call STAGE,block,$(MAKE) --no-print-directory block)
 	$(call STAGE,signoff,signoff run $(CONFIG))
 	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec arcs liberty logic

@@ -37,17 +37,24 @@ Findings of the plan review
    * - R2
      - A combinational PWR function leaves setup and hold unsimulated.
      - The Verilog models store the data on the evaluating PWR edge and gate
-       the outputs with PWR (``tests/views.test``, verilog-1 to verilog-3);
-       the Liberty ff group and our own setup bench are still to come.
-     - Verilog covered; Liberty and the setup bench to come
-       (``ulrec-todo:view:liberty``, ``ulrec-todo:bench:setup``).
+       the outputs with PWR (``tests/views.test``, verilog-1 to verilog-3),
+       and so does each stage's ff group in ``lib/`` (doc/liberty.md).
+       Signoff simulates every setup and hold of the three inverters at both
+       corners. ``tcl/setup_bench.tcl``, a stage of ``make test``, holds each
+       stated value at one grid point a corner: the cell stores at it and
+       fails short of it.
+     - Covered, but for IPFAL's holds, which signoff's test of a change of
+       both rails during hold cannot pass at any value; they are listed with
+       a ``tool:`` reason and the setup bench stands in.
    * - R3
      - After recovery with idle inputs the outputs float near the PMOS
        threshold.
      - The chain bench drives every stage in the pipeline's own sequence, so
-       its hold and energy figures include the floating residual; the recover
-       arc with complementary inputs comes with the characteriser.
-     - Chain part covered; the arc to come (``ulrec-todo:view:liberty``).
+       its hold and energy figures include the floating residual. The
+       Liberty's recovering arc holds the inputs, as signoff drives them, and
+       its cycle energy runs in the pipeline's sequence, so it includes the
+       residual too (doc/liberty.md, Energy booking).
+     - Covered.
    * - R4
      - At ss, 1.08 V and -40 C a stage can keep its old value while the hold
        levels still pass.
@@ -96,9 +103,12 @@ Findings of the plan review
        cells, the wired chain and a chain step of T/200, a clean clone of
        commit 57c420e took 341 s of unit tests, 1725 s of spec check (60
        chain runs, 24 wired runs, 20 mismatch samples) and 299 s of faults
-       under the same two cores, about 43 minutes in all. One characterisation
-       process per cell, corner and side state is a rule for the
-       characteriser to come.
+       under the same two cores, about 43 minutes in all. The characteriser
+       runs one ngspice process per cell, corner and side state (14 in all)
+       and the setup bench one per cell and corner; a clean clone of commit
+       901d624, the first with both, took 2307 s, of which characterisation
+       384 s, the setup bench 16 s and signoff 1726 s (spec 1459 s, arcs
+       226 s, logic 167 s).
      - Covered for what is built; each later stage adds its own time.
    * - R9
      - One combined adder block cannot give energy or area per family.
@@ -642,3 +652,83 @@ Found sound in the same review: the copied limits, the schematics against the
 device table, the sigma arithmetic, the landing clearance and the need for 21
 sites, the load rule's code against its text. Not looked at in it: the
 showcase block, the planted faults, the runs at ss, 27 and 125 C.
+
+Review of the characterisation
+------------------------------
+
+The characteriser, the setup bench and the Liberty files went through one
+review by a reviewer who saw only the work item, the plan and the files of
+the change, and ran its own decks in a folder of its own. Its findings and
+what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - what was done
+     - state
+   * - C1
+     - The setup search stepped 41 ps at 1.5 ns, more than 30 % of most
+       stated values, so the setup bench's short trials rested on a floor of
+       5 % of the ramp; at exactly 30 % short, 16 of its 48 trials still
+       stored.
+     - The search takes 12 steps (2.5 ps at 1.5 ns) and the bench's floor is
+       four steps of it (``tests/liberty.test`` char-bench-1). Every trial
+       of the bench stores at the stated value and fails short of it.
+     - Fixed.
+   * - C2
+     - The energy runs did not check that the stage kept its data; with
+       quarters of one 167 ps ramp PFAL, IPFAL and MPFAL lost it at 0.1 ns.
+     - Each quarter lasts at least 1 ns, and every energy point records
+       whether the stage held its data (storage tests of
+       ``tests/liberty.test``). PFAL and IPFAL hold it at every point;
+       MPFAL loses it at 0.1 and 1.5 ns with 8 fF and more.
+     - Fixed for PFAL and IPFAL; MPFAL listed in ``tests/misses``.
+   * - C3
+     - Coupling the whole load to the next PWR over-states the energy at
+       large loads (17.4 fJ against 12.3 fJ with 8 fF coupled at 40 fF).
+     - The coupled part is the cell's own A pin capacitance, read in the
+       same run, and the rest is wire to VSS; the grid has 8 fF for fanout 1.
+     - Fixed.
+   * - C4
+     - energy-1's factor of 1.5 let half the cycle booked on each edge pass.
+     - energy-1 reads the grid's 8 fF directly and asks for 0.8 to 1.25 of
+       the chain (1.23 now); half the cycle would read about 0.6.
+     - Fixed.
+   * - C5
+     - Setup and hold are found apart, so a pulse that meets both is never
+       stored (PFAL, 2.5 ns ramps: the data peak at 0.04 V).
+     - doc/liberty.md says so; the pipeline holds each input for a quarter.
+     - Open.
+   * - C6
+     - A change after the stated hold leaves the other output at 29 % of the
+       swing (PFAL, typical), which the Liberty's function does not show.
+     - doc/liberty.md says so. A nochange constraint would state it; signoff
+       was not tried with one.
+     - Open.
+   * - C7
+     - hand-1 compared a point where the two PWR edges give delays within
+       6 %, and no test read ``stage_cell``.
+     - hand-1 reads 1.5 ns and 40 fF, where the recovering delay is 1.49
+       times the estimate; char-cell-1 and char-cell-2 check the edge,
+       power and constraint mapping of PFAL and IPFAL on synthetic results.
+     - Fixed.
+   * - C8
+     - The PWR capacitance is taken at 1 fF and under-states the clock
+       driver's load.
+     - doc/liberty.md gives the charge at 8 and 40 fF.
+     - Open, as the Liberty's pin capacitance is the cell's own.
+   * - C9
+     - A time precision of 10 ps rounded the specify values, and no notifier
+       made a violation visible.
+     - ``timescale 1ns/1ps`` and a notifier that sets the stored value to x;
+       signoff's logic check passes with both.
+     - Fixed.
+   * - C10
+     - PFAL's idle leakage is gate current of the input source, and the
+       pipeline's idle state is not among the stated ones.
+     - doc/liberty.md says so; signoff's legal key allows only the stated
+       states.
+     - Open.

@@ -30,13 +30,13 @@ library (ulrec_slow_1p08V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1.5, 15, 60, 250");
-    index_2 ("0.001, 0.005, 0.015, 0.04");
+    index_2 ("0.001, 0.008, 0.015, 0.04");
   }
   power_lut_template (energy) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 1.5, 15, 60, 250");
-    index_2 ("0.001, 0.005, 0.015, 0.04");
+    index_2 ("0.001, 0.008, 0.015, 0.04");
   }
   lu_table_template (constraint) {
     variable_1 : related_pin_transition;
@@ -69,22 +69,22 @@ library (ulrec_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00755871;
+      capacitance : 0.00756876;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0333332, -0.022396, 3.25808", \
-          "-0.11198, -0.1625, 3.27633", \
-          "0, 0, 19.536" \
+          "-0.0359374, -0.0251955, 2.85082", \
+          "-0.130177, -0.16504, 1.4334", \
+          "0, -1.22863, 17.094" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0374998, -0.044792, 0", \
-          "-0.11198, -0.1625, 0", \
-          "0, 0, 19.536" \
+          "-0.0374998, -0.0587895, -2.64719", \
+          "-0.130177, -0.172657, -1.02386", \
+          "0, -1.22863, 17.094" \
           );
         }
       }
@@ -93,38 +93,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0666665, 0.044792, 0", \
-          "0.627086, 0.203125, 0", \
-          "136.839, 134.328, -13.024" \
+          "0.0661456, 0.0293947, -2.64719", \
+          "0.613089, 0.200586, -1.22863", \
+          "136.024, 134.124, -16.687" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0708332, 0.067188, 3.25808", \
-          "0.627086, 0.24375, 3.27633", \
-          "136.839, 134.328, -13.024" \
+          "0.0684893, 0.0643885, 2.85082", \
+          "0.614488, 0.208203, 1.22863", \
+          "136.024, 134.124, -16.687" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00755533;
+      capacitance : 0.0075656;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0374998, -0.044792, 0", \
-          "-0.11198, -0.1625, 0", \
-          "0, 0, 19.536" \
+          "-0.0374998, -0.0587895, -2.64719", \
+          "-0.130177, -0.172657, -1.02386", \
+          "0, -1.22863, 17.094" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0333332, -0.022396, 3.25808", \
-          "-0.11198, -0.1625, 3.27633", \
-          "0, 0, 19.536" \
+          "-0.0359374, -0.0251955, 2.85082", \
+          "-0.130177, -0.16504, 1.4334", \
+          "0, -1.22863, 17.094" \
           );
         }
       }
@@ -133,16 +133,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0708332, 0.067188, 3.25808", \
-          "0.627086, 0.24375, 3.27633", \
-          "136.839, 134.328, -13.024" \
+          "0.0684893, 0.0643885, 2.85082", \
+          "0.614488, 0.208203, 1.22863", \
+          "136.024, 134.124, -16.687" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0666665, 0.044792, 0", \
-          "0.627086, 0.203125, 0", \
-          "136.839, 134.328, -13.024" \
+          "0.0661456, 0.0293947, -2.64719", \
+          "0.613089, 0.200586, -1.22863", \
+          "136.024, 134.124, -16.687" \
           );
         }
       }
@@ -163,38 +163,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0305087, 0.0387047, 0.0543457, 0.0818037", \
-          "0.052033, 0.064397, 0.096289, 0.174408", \
-          "0.0525, 0.06848, 0.10829, 0.20499", \
-          "0.05288, 0.07001, 0.11119, 0.2119", \
-          "0.053667, 0.072267, 0.113567, 0.214767" \
+          "0.0305087, 0.0439717, 0.0543457, 0.0818037", \
+          "0.052047, 0.073922, 0.096289, 0.174408", \
+          "0.0525, 0.08062, 0.10829, 0.20499", \
+          "0.05288, 0.08185, 0.11119, 0.2119", \
+          "0.053667, 0.084567, 0.113567, 0.214767" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.155819, 0.16839, 0.201665, 0.293053", \
-          "1.54542, 1.56195, 1.60599, 1.71448", \
-          "15.0425, 15.0561, 15.0906, 15.1773", \
-          "60.0423, 60.0568, 60.0913, 60.1757", \
-          "250.043, 250.057, 250.091, 250.176" \
+          "0.155819, 0.178084, 0.201666, 0.293054", \
+          "1.54542, 1.57493, 1.60599, 1.71448", \
+          "15.0425, 15.0665, 15.0906, 15.1773", \
+          "60.0423, 60.066, 60.0913, 60.1757", \
+          "250.043, 250.068, 250.091, 250.176" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.032872, 0.038419, 0.048981, 0.066567", \
-          "0.062667, 0.083889, 0.132269, 0.22728", \
-          "0.05434, 0.07128, 0.11603, 0.23579", \
-          "0.0532, 0.0712, 0.114, 0.2199", \
-          "0.05333, 0.06933, 0.11133, 0.21933" \
+          "0.032872, 0.041975, 0.04897, 0.066566", \
+          "0.062667, 0.099124, 0.132269, 0.22728", \
+          "0.05434, 0.08525, 0.11603, 0.23579", \
+          "0.0532, 0.0835, 0.114, 0.2199", \
+          "0.05333, 0.08233, 0.11133, 0.21933" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.07335, 0.068114, 0.059932, 0.056347", \
-          "1.45956, 1.44714, 1.41593, 1.341", \
-          "14.9575, 14.9432, 14.9102, 14.8275", \
-          "59.9575, 59.9437, 59.9093, 59.8267", \
-          "249.959, 249.943, 249.911, 249.821" \
+          "0.07335, 0.064941, 0.059963, 0.056392", \
+          "1.45981, 1.43788, 1.41593, 1.341", \
+          "14.9575, 14.9334, 14.9102, 14.8275", \
+          "59.9575, 59.9334, 59.9093, 59.8267", \
+          "249.959, 249.933, 249.911, 249.821" \
           );
         }
       }
@@ -202,11 +202,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.012592, 0.00762655, 0.0141479, 0.0411187", \
-          "0.00325666, 0.00243073, 0.00487008, 0.016779", \
-          "0.00172677, 0.00129526, 0.00285135, 0.00963401", \
-          "0.00155782, 0.00132343, 0.00281508, 0.00848267", \
-          "0.00252622, 0.00245386, 0.0038573, 0.00863302" \
+          "0.0105264, 0.010104, 0.014977, 0.0375231", \
+          "0.00325666, 0.00287444, 0.00455021, 0.0139533", \
+          "0.00172677, 0.00154516, 0.00211992, 0.00539114", \
+          "0.00155782, 0.00156908, 0.00192923, 0.00410364", \
+          "0.00252622, 0.00272624, 0.0029283, 0.00444342" \
           );
         }
         fall_power (energy) {
@@ -230,38 +230,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0312557, 0.0393967, 0.0548947, 0.0822007", \
-          "0.053318, 0.065604, 0.097403, 0.175477", \
-          "0.05395, 0.0698, 0.10945, 0.20611", \
-          "0.05426, 0.07053, 0.11203, 0.2137", \
-          "0.054867, 0.073467, 0.114067, 0.217767" \
+          "0.0312557, 0.0446067, 0.0548947, 0.0822007", \
+          "0.053318, 0.075061, 0.097403, 0.175477", \
+          "0.05395, 0.08161, 0.10945, 0.20611", \
+          "0.05426, 0.08348, 0.11203, 0.2137", \
+          "0.054867, 0.083867, 0.114067, 0.217767" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.157627, 0.170027, 0.203128, 0.294466", \
-          "1.54646, 1.56302, 1.60716, 1.71566", \
-          "15.0433, 15.057, 15.091, 15.1779", \
-          "60.0432, 60.0576, 60.0925, 60.1755", \
-          "250.044, 250.058, 250.093, 250.176" \
+          "0.157627, 0.179635, 0.203128, 0.294463", \
+          "1.54636, 1.57586, 1.60716, 1.71566", \
+          "15.0433, 15.0675, 15.091, 15.1779", \
+          "60.0432, 60.0678, 60.0925, 60.1755", \
+          "250.044, 250.068, 250.093, 250.176" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.033293, 0.038753, 0.049229, 0.06674", \
-          "0.064076, 0.085271, 0.13347, 0.228125", \
-          "0.05556, 0.07249, 0.11748, 0.23727", \
-          "0.0544, 0.0729, 0.1154, 0.2209", \
-          "0.05533, 0.07033, 0.11233, 0.21933" \
+          "0.033293, 0.042265, 0.04921, 0.066746", \
+          "0.064096, 0.100421, 0.13347, 0.228125", \
+          "0.05556, 0.08647, 0.11748, 0.23727", \
+          "0.0544, 0.0846, 0.1154, 0.2209", \
+          "0.05533, 0.08333, 0.11233, 0.21933" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.072837, 0.067679, 0.059723, 0.056351", \
-          "1.45873, 1.44627, 1.4151, 1.34012", \
-          "14.9565, 14.9422, 14.9092, 14.8265", \
-          "59.9566, 59.9426, 59.9082, 59.8246", \
-          "249.958, 249.942, 249.91, 249.82" \
+          "0.072837, 0.064574, 0.059753, 0.056259", \
+          "1.45894, 1.43703, 1.4151, 1.34012", \
+          "14.9565, 14.9325, 14.9092, 14.8265", \
+          "59.9566, 59.9324, 59.9082, 59.8246", \
+          "249.958, 249.932, 249.91, 249.82" \
           );
         }
       }
@@ -269,11 +269,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.0126722, 0.00752174, 0.0140735, 0.0409868", \
-          "0.00318061, 0.00235161, 0.00480217, 0.016737", \
-          "0.00164335, 0.00121533, 0.00277746, 0.00956351", \
-          "0.0014892, 0.00124808, 0.00274425, 0.00840761", \
-          "0.00245148, 0.00239292, 0.00379092, 0.0085677" \
+          "0.0108671, 0.0101412, 0.0150837, 0.0378921", \
+          "0.00318061, 0.00280437, 0.00452238, 0.0140386", \
+          "0.00164335, 0.00145136, 0.00204537, 0.00536585", \
+          "0.0014892, 0.00147711, 0.0018503, 0.00406026", \
+          "0.00245148, 0.00263125, 0.00284768, 0.00440094" \
           );
         }
         fall_power (energy) {
@@ -313,22 +313,22 @@ library (ulrec_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00702261;
+      capacitance : 0.00703247;
       timing () {
         related_pin : "PWR";
         timing_type : setup_falling;
         rise_constraint (constraint) {
           values ( \
-          "-0.0124999, 0.022396, 9.77423", \
-          "-0.11198, -0.08125, 3.27633", \
-          "0, 0, 19.536" \
+          "-0.0161457, 0.0027995, 7.12704", \
+          "-0.128777, -0.0888674, 3.07156", \
+          "0, -1.22863, 13.431" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0166666, -0.067188, -3.25808", \
-          "-0.11198, -0.08125, 0", \
-          "0, 0, 13.024" \
+          "-0.0182291, -0.0699875, -4.47986", \
+          "-0.128777, -0.101563, -2.45725", \
+          "0, -1.22863, 13.024" \
           );
         }
       }
@@ -337,38 +337,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint) {
           values ( \
-          "0.0416665, 0.022396, -3.25808", \
-          "0.515107, 0.121875, 0", \
-          "153.129, 150.709, -13.024" \
+          "0.0390623, 0.011198, -5.70163", \
+          "0.515107, 0.119336, -2.86679", \
+          "151.093, 150.095, -13.024" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0458331, 0.089584, 6.51615", \
-          "0.537503, 0.1625, 3.27633", \
-          "153.129, 150.709, -6.512" \
+          "0.044531, 0.0881842, 6.10889", \
+          "0.522105, 0.134571, 2.66202", \
+          "151.093, 150.095, -12.617" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00702989;
+      capacitance : 0.00703978;
       timing () {
         related_pin : "PWR";
         timing_type : setup_falling;
         rise_constraint (constraint) {
           values ( \
-          "-0.0166666, -0.067188, -3.25808", \
-          "-0.11198, -0.08125, 0", \
-          "0, 0, 13.024" \
+          "-0.0182291, -0.0699875, -4.47986", \
+          "-0.128777, -0.101563, -2.45725", \
+          "0, -1.22863, 13.024" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0124999, 0.022396, 9.77423", \
-          "-0.11198, -0.08125, 3.27633", \
-          "0, 0, 19.536" \
+          "-0.0161457, 0.0027995, 7.12704", \
+          "-0.128777, -0.0888674, 3.07156", \
+          "0, -1.22863, 13.431" \
           );
         }
       }
@@ -377,16 +377,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint) {
           values ( \
-          "0.0458331, 0.089584, 6.51615", \
-          "0.537503, 0.1625, 3.27633", \
-          "153.129, 150.709, -6.512" \
+          "0.044531, 0.0881842, 6.10889", \
+          "0.522105, 0.134571, 2.66202", \
+          "151.093, 150.095, -12.617" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0416665, 0.022396, -3.25808", \
-          "0.515107, 0.121875, 0", \
-          "153.129, 150.709, -13.024" \
+          "0.0390623, 0.011198, -5.70163", \
+          "0.515107, 0.119336, -2.86679", \
+          "151.093, 150.095, -13.024" \
           );
         }
       }
@@ -407,38 +407,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_fall (delay) {
           values ( \
-          "0.0318357, 0.0399407, 0.0533637, 0.0763027", \
-          "0.053299, 0.067291, 0.101723, 0.181236", \
-          "0.05091, 0.06802, 0.11034, 0.21186", \
-          "0.0508, 0.06733, 0.10991, 0.21588", \
-          "0.051767, 0.068367, 0.111367, 0.218167" \
+          "0.0318357, 0.0446227, 0.0533647, 0.0763027", \
+          "0.053299, 0.077768, 0.101723, 0.181236", \
+          "0.05091, 0.08085, 0.11034, 0.21186", \
+          "0.0508, 0.08063, 0.10991, 0.21588", \
+          "0.051767, 0.081267, 0.111367, 0.218167" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.132662, 0.135394, 0.145061, 0.179959", \
-          "1.50965, 1.51324, 1.52319, 1.55692", \
-          "15.0089, 15.012, 15.0192, 15.0385", \
-          "60.0089, 60.0121, 60.0192, 60.0392", \
-          "250.009, 250.012, 250.02, 250.039" \
+          "0.132662, 0.137847, 0.145062, 0.179959", \
+          "1.50971, 1.5159, 1.52319, 1.55692", \
+          "15.0089, 15.0142, 15.0192, 15.0385", \
+          "60.0089, 60.0143, 60.0192, 60.0392", \
+          "250.009, 250.015, 250.02, 250.039" \
           );
         }
         cell_rise (delay) {
           values ( \
-          "0.023772, 0.030792, 0.044057, 0.065705", \
-          "0.047184, 0.064, 0.104107, 0.190798", \
-          "0.0498, 0.06704, 0.1108, 0.22188", \
-          "0.05, 0.067, 0.1101, 0.2176", \
-          "0.04933, 0.06633, 0.10833, 0.21533" \
+          "0.023772, 0.03526, 0.04407, 0.065753", \
+          "0.04746, 0.076332, 0.104107, 0.190798", \
+          "0.0498, 0.07995, 0.1108, 0.22188", \
+          "0.05, 0.0802, 0.1101, 0.2176", \
+          "0.04933, 0.07833, 0.10833, 0.21533" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.097892, 0.097902, 0.097547, 0.095283", \
-          "1.49201, 1.48939, 1.48301, 1.46712", \
-          "14.9916, 14.9887, 14.9804, 14.9617", \
-          "59.9915, 59.988, 59.9809, 59.9609", \
-          "249.992, 249.988, 249.982, 249.963" \
+          "0.097892, 0.097897, 0.097526, 0.095239", \
+          "1.49216, 1.48737, 1.48301, 1.46712", \
+          "14.9916, 14.9855, 14.9804, 14.9617", \
+          "59.9915, 59.9862, 59.9809, 59.9609", \
+          "249.992, 249.986, 249.982, 249.963" \
           );
         }
       }
@@ -446,11 +446,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         fall_power (energy) {
           values ( \
-          "0.0062742, 0.00692287, 0.0150501, 0.0487294", \
-          "0.00254302, 0.00195334, 0.00422045, 0.0155463", \
-          "0.00155046, 0.00123631, 0.00285192, 0.00951221", \
-          "0.00185378, 0.00168974, 0.00320023, 0.00867296", \
-          "0.00441472, 0.00443833, 0.00575405, 0.0102244" \
+          "0.00794735, 0.00845987, 0.0126937, 0.0342949", \
+          "0.00254302, 0.00232527, 0.00359779, 0.0110405", \
+          "0.00155046, 0.00146518, 0.00197321, 0.00475818", \
+          "0.00185378, 0.00190907, 0.00225146, 0.00426162", \
+          "0.00441472, 0.00466221, 0.0048611, 0.00633746" \
           );
         }
         rise_power (energy) {
@@ -474,38 +474,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_fall (delay) {
           values ( \
-          "0.0307117, 0.0387897, 0.0523587, 0.0755587", \
-          "0.051768, 0.06584, 0.100215, 0.179338", \
-          "0.05035, 0.06745, 0.10962, 0.21121", \
-          "0.05031, 0.06695, 0.10945, 0.21442", \
-          "0.051267, 0.067967, 0.110567, 0.216767" \
+          "0.0307117, 0.0435257, 0.0523587, 0.0755577", \
+          "0.051767, 0.076357, 0.100215, 0.179338", \
+          "0.05035, 0.08001, 0.10962, 0.21121", \
+          "0.05031, 0.07999, 0.10945, 0.21442", \
+          "0.051267, 0.081167, 0.110567, 0.216767" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.130002, 0.133152, 0.143215, 0.178359", \
-          "1.5096, 1.51303, 1.52307, 1.55627", \
-          "15.0087, 15.0117, 15.0193, 15.0383", \
-          "60.0089, 60.012, 60.0189, 60.0381", \
-          "250.009, 250.012, 250.02, 250.04" \
+          "0.130002, 0.135888, 0.143213, 0.178358", \
+          "1.50969, 1.5158, 1.52307, 1.55627", \
+          "15.0087, 15.014, 15.0193, 15.0383", \
+          "60.0089, 60.0139, 60.0189, 60.0381", \
+          "250.009, 250.015, 250.02, 250.04" \
           );
         }
         cell_rise (delay) {
           values ( \
-          "0.023833, 0.030853, 0.044124, 0.065655", \
-          "0.047239, 0.064126, 0.10418, 0.190872", \
-          "0.04942, 0.06666, 0.11008, 0.22148", \
-          "0.0496, 0.0667, 0.1096, 0.2179", \
-          "0.04833, 0.06533, 0.10733, 0.21433" \
+          "0.023833, 0.03532, 0.044123, 0.065718", \
+          "0.047181, 0.076352, 0.10418, 0.190872", \
+          "0.04942, 0.0797, 0.11008, 0.22148", \
+          "0.0496, 0.0798, 0.1096, 0.2179", \
+          "0.04833, 0.07833, 0.10733, 0.21433" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.097988, 0.098026, 0.097693, 0.095515", \
-          "1.49212, 1.48949, 1.48296, 1.46708", \
-          "14.9917, 14.9885, 14.9804, 14.962", \
-          "59.9916, 59.9881, 59.9811, 59.9608", \
-          "249.992, 249.988, 249.982, 249.963" \
+          "0.097988, 0.098041, 0.097692, 0.09559", \
+          "1.49225, 1.48748, 1.48296, 1.46708", \
+          "14.9917, 14.9857, 14.9804, 14.962", \
+          "59.9916, 59.9859, 59.9811, 59.9608", \
+          "249.992, 249.986, 249.982, 249.963" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         fall_power (energy) {
           values ( \
-          "0.00642205, 0.00681152, 0.0148757, 0.0485936", \
-          "0.00241219, 0.0019037, 0.00422208, 0.0155873", \
-          "0.00150358, 0.00122456, 0.00287235, 0.0095455", \
-          "0.00182341, 0.00168576, 0.00321615, 0.00869879", \
-          "0.00440424, 0.00443975, 0.00576577, 0.0102416" \
+          "0.00685578, 0.00819288, 0.0124753, 0.0341448", \
+          "0.00241219, 0.00229078, 0.0035967, 0.0110915", \
+          "0.00150358, 0.001442, 0.00197886, 0.00481793", \
+          "0.00182341, 0.00188077, 0.00225377, 0.00431053", \
+          "0.00440424, 0.00462576, 0.00485426, 0.00637358" \
           );
         }
         rise_power (energy) {
@@ -557,22 +557,22 @@ library (ulrec_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00103441;
+      capacitance : 0.0010348;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "0, 0.067188, 16.2904", \
-          "0.403127, 0.1625, 6.55265", \
-          "13.0323, 13.1053, 19.536" \
+          "-0.0033854, 0.0629887, 15.2723", \
+          "0.396128, 0.149805, 3.89064", \
+          "10.1815, 10.8528, 14.245" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.00416665, 0.268751, 52.129", \
-          "0.559899, 0.24375, 13.1053", \
-          "19.5484, 19.6579, 19.536" \
+          "0.00390623, 0.251955, 49.6854", \
+          "0.5571, 0.24375, 12.0815", \
+          "17.1049, 17.4055, 17.501" \
           );
         }
       }
@@ -581,38 +581,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0749999, 0.134376, 16.2904", \
-          "0.559899, 0.08125, 6.55265", \
-          "78.1935, 72.0789, -6.512" \
+          "0.072656, 0.118979, 15.6795", \
+          "0.5529, 0.043164, 3.4811", \
+          "76.5645, 70.4407, -10.989" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0624998, -0.022396, -13.0323", \
-          "0.425523, 0.040625, -3.27633", \
-          "68.4193, 65.5262, -13.024" \
+          "0.0622394, -0.0251955, -15.0687", \
+          "0.411525, 0.0203125, -4.09541", \
+          "67.6048, 64.7071, -13.024" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.000964723;
+      capacitance : 0.000965197;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.00416665, 0.268751, 52.129", \
-          "0.559899, 0.24375, 13.1053", \
-          "19.5484, 19.6579, 19.536" \
+          "0.00390623, 0.251955, 49.6854", \
+          "0.5571, 0.24375, 12.0815", \
+          "17.1049, 17.4055, 17.501" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0, 0.067188, 16.2904", \
-          "0.403127, 0.1625, 6.55265", \
-          "13.0323, 13.1053, 19.536" \
+          "-0.0033854, 0.0629887, 15.2723", \
+          "0.396128, 0.149805, 3.89064", \
+          "10.1815, 10.8528, 14.245" \
           );
         }
       }
@@ -621,16 +621,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0624998, -0.022396, -13.0323", \
-          "0.425523, 0.040625, -3.27633", \
-          "68.4193, 65.5262, -13.024" \
+          "0.0622394, -0.0251955, -15.0687", \
+          "0.411525, 0.0203125, -4.09541", \
+          "67.6048, 64.7071, -13.024" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0749999, 0.134376, 16.2904", \
-          "0.559899, 0.08125, 6.55265", \
-          "78.1935, 72.0789, -6.512" \
+          "0.072656, 0.118979, 15.6795", \
+          "0.5529, 0.043164, 3.4811", \
+          "76.5645, 70.4407, -10.989" \
           );
         }
       }
@@ -651,38 +651,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0650607, 0.0958867, 0.1877, 0.692364", \
-          "0.153677, 0.315147, 0.529025, 1.04827", \
-          "0.19105, 0.43367, 0.91045, 2.52279", \
-          "0.2047, 0.46479, 0.99854, 2.78352", \
-          "0.214367, 0.499067, 1.05867, 3.04407" \
+          "0.0650607, 0.120639, 0.187703, 0.691966", \
+          "0.153678, 0.391666, 0.529025, 1.04827", \
+          "0.19105, 0.58258, 0.91045, 2.52279", \
+          "0.2047, 0.63163, 0.99854, 2.78352", \
+          "0.214367, 0.668867, 1.05867, 3.04407" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.238451, 0.26455, 0.468206, 2.04131", \
-          "1.77289, 1.72565, 1.83825, 2.60961", \
-          "15.2262, 15.1661, 15.2629, 16.8266", \
-          "60.1709, 60.1627, 60.2541, 61.244", \
-          "250.12, 250.159, 250.259, 251.107" \
+          "0.238451, 0.317467, 0.468215, 2.03931", \
+          "1.77324, 1.75395, 1.83825, 2.60961", \
+          "15.2262, 15.186, 15.2629, 16.8266", \
+          "60.1709, 60.1821, 60.2541, 61.244", \
+          "250.12, 250.186, 250.259, 251.107" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.057673, 0.08351, 0.13609, 0.268822", \
-          "0.216332, 0.349273, 0.517879, 0.879793", \
-          "0.16959, 0.55226, 1.10582, 2.88146", \
-          "0.1294, 0.468, 1.1247, 4.1853", \
-          "0.10133, 0.39033, 1.07033, 3.50533" \
+          "0.057673, 0.098373, 0.136086, 0.268877", \
+          "0.216007, 0.405615, 0.517879, 0.879793", \
+          "0.16959, 0.73256, 1.10582, 2.88146", \
+          "0.1294, 0.6854, 1.1247, 4.1853", \
+          "0.10133, 0.60833, 1.07033, 3.50533" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.067864, 0.078898, 0.148477, 0.360175", \
-          "1.40243, 1.35612, 1.3272, 0.938347", \
-          "14.9405, 14.8513, 14.7481, 13.9684", \
-          "59.9567, 59.8646, 59.7411, 58.9423", \
-          "249.968, 249.894, 249.744, 249.011" \
+          "0.067864, 0.097332, 0.148413, 0.360243", \
+          "1.40391, 1.3446, 1.3272, 0.938347", \
+          "14.9405, 14.8184, 14.7481, 13.9684", \
+          "59.9567, 59.8216, 59.7411, 58.9423", \
+          "249.968, 249.841, 249.744, 249.011" \
           );
         }
       }
@@ -690,11 +690,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.00059056, 0.00278835, 0.00533859, 0.00692177", \
-          "0.00119247, 0.00291606, 0.0104282, 0.0361769", \
-          "0.000622295, 0.00173944, 0.00584319, 0.0190278", \
-          "0.000605314, 0.00171988, 0.00586494, 0.017646", \
-          "0.000762561, 0.00196689, 0.00622592, 0.0180032" \
+          "0.00180266, 0.00479165, 0.00853024, 0.0209939", \
+          "0.00119247, 0.00252434, 0.00417158, 0.0100978", \
+          "0.000622295, 0.00266821, 0.00512158, 0.0160728", \
+          "0.000605314, 0.0016749, 0.00325949, 0.0101247", \
+          "0.000762561, 0.00119003, 0.0022207, 0.00651699" \
           );
         }
         fall_power (energy) {
@@ -718,38 +718,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0606337, 0.0910787, 0.182221, 0.673274", \
-          "0.154182, 0.298661, 0.514924, 1.03179", \
-          "0.19753, 0.42621, 0.8862, 2.48821", \
-          "0.21224, 0.45832, 0.9777, 2.79112", \
-          "0.224267, 0.481667, 1.01827, 3.02107" \
+          "0.0606337, 0.115797, 0.182221, 0.672739", \
+          "0.154179, 0.373429, 0.514924, 1.03179", \
+          "0.19753, 0.56834, 0.8862, 2.48821", \
+          "0.21224, 0.62248, 0.9777, 2.79112", \
+          "0.224267, 0.649967, 1.01827, 3.02107" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.211113, 0.249963, 0.453082, 1.95327", \
-          "1.72538, 1.70067, 1.82142, 2.56838", \
-          "15.1827, 15.1468, 15.2435, 16.7234", \
-          "60.1506, 60.1461, 60.2381, 61.1608", \
-          "250.115, 250.146, 250.241, 251.06" \
+          "0.211113, 0.303809, 0.453093, 1.95065", \
+          "1.72513, 1.73301, 1.82142, 2.56838", \
+          "15.1827, 15.1692, 15.2435, 16.7234", \
+          "60.1506, 60.1657, 60.2381, 61.1608", \
+          "250.115, 250.171, 250.241, 251.06" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.058624, 0.082975, 0.13536, 0.272415", \
-          "0.226198, 0.34248, 0.511609, 0.875998", \
-          "0.18784, 0.53895, 1.06723, 2.8587", \
-          "0.1425, 0.4731, 1.0877, 4.138", \
-          "0.11133, 0.40833, 1.04433, 3.48833" \
+          "0.058624, 0.097769, 0.135412, 0.272523", \
+          "0.226493, 0.39852, 0.511609, 0.875998", \
+          "0.18784, 0.70403, 1.06723, 2.8587", \
+          "0.1425, 0.6645, 1.0877, 4.138", \
+          "0.11133, 0.62133, 1.04433, 3.48833" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.071377, 0.083768, 0.151372, 0.36318", \
-          "1.40145, 1.37252, 1.34172, 0.962523", \
-          "14.9366, 14.8604, 14.7702, 14.0353", \
-          "59.9542, 59.8662, 59.761, 58.9913", \
-          "249.966, 249.889, 249.764, 249.03" \
+          "0.071377, 0.101604, 0.151433, 0.363162", \
+          "1.4026, 1.36005, 1.34172, 0.962523", \
+          "14.9366, 14.8362, 14.7702, 14.0353", \
+          "59.9542, 59.8314, 59.761, 58.9913", \
+          "249.966, 249.843, 249.764, 249.03" \
           );
         }
       }
@@ -757,11 +757,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.000577332, 0.00277068, 0.00537086, 0.00692452", \
-          "0.000974827, 0.0028195, 0.0103786, 0.036208", \
-          "0.000494141, 0.00169368, 0.00591088, 0.0191443", \
-          "0.000477203, 0.00172535, 0.00602662, 0.0179274", \
-          "0.000632236, 0.00197574, 0.00633454, 0.0182157" \
+          "0.00185511, 0.00474675, 0.0084845, 0.0209346", \
+          "0.000974827, 0.00255313, 0.00416856, 0.01007", \
+          "0.000494141, 0.00253267, 0.00502079, 0.0159735", \
+          "0.000477203, 0.00156078, 0.00316917, 0.0100434", \
+          "0.000632236, 0.001098, 0.00213917, 0.0064587" \
           );
         }
         fall_power (energy) {

@@ -7,16 +7,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require ulrec
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: tclsh tcl/setup_bench.tcl BUILD_FOLDER \[JOBS\]"
+if {[catch {ulrec::char::arguments setup_bench.tcl $argv} arguments]} {
+    puts stderr "setup_bench: $arguments"
     exit 2
 }
-set build [lindex $argv 0]
-set jobs [expr {[llength $argv] == 2 ? [lindex $argv 1] : 2}]
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "setup_bench: JOBS must be a positive count, not '$jobs'"
-    exit 2
-}
+lassign $arguments build jobs
 set generator "tclsh tcl/setup_bench.tcl"
 
 proc fail {message} {

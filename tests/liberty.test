@@ -16,7 +16,7 @@ proc complete_output {} {
     set constraints [expr {[llength [ulrec::char::get clock_transitions]] * [llength [ulrec::char::get data_transitions]]}]
     set lines {"Doing analysis at TEMP = 25.000000" "leakage_idle = 1E-10" "leakage_active = 2E-10"}
     for {set index 0} {$index < $points} {incr index} {
-        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same input_cap input_n_cap pwr_cap} {
+        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same energy_stored input_cap input_n_cap pwr_cap} {
             lappend lines "$name $index = 1"
         }
     }
@@ -53,7 +53,7 @@ test char-slowest-2 {side states with tables of different sizes fail} -body {
 test char-results-1 {a complete run is read} -body {
     set results [ulrec::char::results [complete_output]]
     list [dict get $results "setup 0"] [dict get $results leakage_active] [dict size $results]
-} -result [list 2 2E-10 [expr {2 + 9 * 20 + 2 * 9}]]
+} -result [list 2 2E-10 [expr {2 + 10 * 20 + 2 * 9}]]
 
 test char-results-2 {a measure that ngspice did not print fails} -body {
     ulrec::char::results [string map {"recover_slew 7 = 1\n" ""} [complete_output]]
@@ -71,13 +71,17 @@ test char-results-5 {a figure printed twice fails} -body {
     ulrec::char::results "[complete_output]\nsetup 0 = 3"
 } -returnCodes error -result {char: ngspice gave setup 0 twice}
 
+test char-results-6 {a storage flag other than 0 or 1 fails} -body {
+    ulrec::char::results [string map {"energy_stored 2 = 1" "energy_stored 2 = 0.5"} [complete_output]]
+} -returnCodes error -result {char: ngspice gave '0.5' for energy_stored 2}
+
 test char-static-1 {a static cell without its capacitance fails} -body {
     ulrec::char::static_results "static_leakage 0 = 1E-12\nstatic_leakage 1 = 2E-12\nstatic_cap 0 = 1E-16" {ulrec_fill_1 ulrec_tiehi_1}
 } -returnCodes error -result {char: ngspice gave no static_cap for ulrec_tiehi_1}
 
 test char-corners-1 {a corner line that is not key = value fails} -body {
     ulrec::char::corners [file join $root tests cases corner_garbled.toml]
-} -returnCodes error -match glob -result {char: unreadable corner line in *: process tt}
+} -returnCodes error -match glob -result {limits: unreadable line in *: process tt}
 
 test char-corners-2 {a corner without its voltage fails} -body {
     ulrec::char::corners [file join $root tests cases corner_short.toml]
@@ -99,16 +103,16 @@ test char-specify-1 {a specify point off the grid fails} -body {
     ulrec::char::position 2.5 [ulrec::char::get transitions] transition
 } -returnCodes error -result {char: the transition 2.5 of the specify point is not a grid value}
 
-# shares of the setup bench: 30 % of the value or 5 % of the longer ramp
+# shares of the setup bench: 30 % of the value, or four steps of the search
+# (2 x 5.2 ns / 4096 = 2.54 ps at 1.5 ns on both pins), whichever is more
 test char-bench-1 {setup and hold offsets, short by the share or by the floor} -body {
-    set ramp [ulrec::char::ramp 1.5]
     set results {}
-    foreach {kind value} {setup 0.5 setup -0.1 hold 0.5 hold 0.1} {
+    foreach {kind value} {setup 0.5 setup -0.01 hold 0.5 hold 0.01} {
         lassign [ulrec::char::bench_offsets $kind $value 1.5 1.5] stated short
-        lappend results [format %.4f [expr {$stated * 1e9}]] [format %.4f [expr {$short * 1e9}]]
+        lappend results [format %.5f [expr {$stated * 1e9}]] [format %.5f [expr {$short * 1e9}]]
     }
     set results
-} -result {-0.5000 -0.3500 0.1000 0.2250 0.5000 0.3500 0.1000 -0.0250}
+} -result {-0.50000 -0.35000 0.01000 0.02016 0.50000 0.35000 0.01000 -0.00016}
 
 test char-bench-2 {a bench trial with no verdict or a garbled one fails} -body {
     list [catch {ulrec::char::bench_results "bench A_setup_rise_stated = 1" {A_setup_rise_stated A_setup_rise_short}} first] $first \
@@ -138,47 +142,127 @@ proc pfal_chain {} {
 }
 set chain [pfal_chain]
 
-# A slow ramp moves the output with the current C VDD / T through the
-# charging path, whose drop lags the output by R C behind PWR.  R is the
-# chain's r_charge_kohm at 100 MHz and C the output node plus the load.  A
-# delay taken from the recovering PWR edge or from the other output misses by
-# ns; evaluate and recover delays of this cell agree within 6 %, so this
-# comparison cannot tell those two tables apart.
-test hand-1 {PFAL PWR to Y rising at tt, 15 ns and 40 fF, against R C of the charging path} -body {
-    set table [table_at $typical_lib ulrec_pfal_inv_1 Y combinational cell_rise 15 0.04]
+# A ramp much slower than R C moves the output with the current C VDD / T
+# through the charging path, whose drop lags the output by R C behind PWR.
+# R is the chain's r_charge_kohm at 100 MHz and C the output node plus the
+# load.  At 1.5 ns and 40 fF the evaluating delay of PFAL is 83 ps and the
+# recovering one 122 ps, so a table taken from the other PWR edge, or from
+# the wrong output, falls outside the band.
+test hand-1 {PFAL PWR to Y rising at tt, 1.5 ns and 40 fF, against R C of the charging path} -body {
+    set table [table_at $typical_lib ulrec_pfal_inv_1 Y combinational cell_rise 1.5 0.04]
     set hand [expr {[dict get $chain r_charge_kohm] * 1e3 * ([dict get $chain c_out_ff] + 40) * 1e-15 * 1e9}]
     set ratio [expr {$table / $hand}]
-    list [expr {$ratio > 0.75 && $ratio < 1.33}] [format "%.1f ps against %.1f ps" [expr {$table * 1e3}] [expr {$hand * 1e3}]]
+    list [expr {$ratio > 0.8 && $ratio < 1.25}] [format "%.1f ps against %.1f ps" [expr {$table * 1e3}] [expr {$hand * 1e3}]]
 } -match glob -result {1 *}
 
-# The Liberty books a stage's energy a cycle on its evaluating output.  At
-# 100 MHz (a transition of 1.5 ns) and the input capacitance of one load
-# cell, interpolated between the load points, it must lie within a factor of
-# 1.5 of the chain's stage 3 at fanout 1.
-proc energy_at {library cell output transition load} {
-    set row [ulrec::char::position $transition [ulrec::char::get transitions] transition]
-    set loads [ulrec::char::get loads]
-    set pin [ulrec::char::group [ulrec::char::group $library cell $cell] pin $output]
-    set rows [ulrec::char::attribute [ulrec::char::group [ulrec::char::group $pin internal_power] rise_power] values]
-    set values [lindex $rows $row]
-    for {set index 1} {$index < [llength $loads]} {incr index} {
-        set low [lindex $loads [expr {$index - 1}]]
-        set high [lindex $loads $index]
-        if {$load >= $low && $load <= $high} {
-            set share [expr {($load - $low) / ($high - $low)}]
-            return [expr {[lindex $values [expr {$index - 1}]] + $share * ([lindex $values $index] - [lindex $values [expr {$index - 1}]])}]
+# Synthetic results with a figure for each side state: in {0 1} the delays
+# are 10 ns (evaluating) and 20 ns (recovering), setup 30 and hold 40 ns, the
+# cycle energy 50 pJ; in {1 0} each is 1 more
+proc synthetic_results {} {
+    set points [expr {[llength [ulrec::char::get transitions]] * [llength [ulrec::char::get loads]]}]
+    set constraints [expr {[llength [ulrec::char::get clock_transitions]] * [llength [ulrec::char::get data_transitions]]}]
+    set results [dict create]
+    foreach state {{0 1} {1 0}} offset {0 1} {
+        set values [dict create leakage_idle 1e-10 leakage_active 2e-10]
+        for {set index 0} {$index < $points} {incr index} {
+            foreach {name base scale} {evaluate_delay 10 1e-9 recover_delay 20 1e-9 evaluate_slew 60 1e-9 recover_slew 70 1e-9 \
+                    energy_changed 50 1e-12 energy_same 50 1e-12 input_cap 5 1e-15 input_n_cap 5 1e-15 pwr_cap 20 1e-15} {
+                dict set values "$name $index" [expr {($base + $offset) * $scale}]
+            }
+            dict set values "energy_stored $index" 1
         }
+        for {set index 0} {$index < $constraints} {incr index} {
+            dict set values "setup $index" [expr {(30 + $offset) * 1e-9}]
+            dict set values "hold $index" [expr {(40 + $offset) * 1e-9}]
+        }
+        dict set results $state $values
     }
-    error "load $load lies outside the table"
+    return $results
 }
 
+proc synthetic_cell {family} {
+    set text "library (nokit) \x7b\n[ulrec::char::stage_cell case_cell $family 10 [synthetic_results]]\x7d\n"
+    ulrec::char::read_liberty $text
+}
+
+test char-cell-1 {PFAL: Y rises on the evaluating edge, books the cycle on rise_power, and takes A's rising setup from {1 0}} -body {
+    set library [synthetic_cell pfal]
+    set arc [ulrec::char::timing $library case_cell Y combinational]
+    set cell [ulrec::char::group $library cell case_cell]
+    set power [ulrec::char::group [ulrec::char::group $cell pin Y] internal_power]
+    list [ulrec::char::entry $arc cell_rise 0 0] [ulrec::char::entry $arc cell_fall 0 0] \
+        [ulrec::char::entry $arc rise_transition 0 0] \
+        [lindex [ulrec::char::attribute [ulrec::char::group $power rise_power] values] 0 0] \
+        [lindex [ulrec::char::attribute [ulrec::char::group $power fall_power] values] 0 0] \
+        [ulrec::char::entry [ulrec::char::timing $library case_cell A setup_rising] rise_constraint 0 0] \
+        [ulrec::char::entry [ulrec::char::timing $library case_cell A hold_rising] rise_constraint 0 0] \
+        [ulrec::char::attribute [ulrec::char::group $cell ff {IQ, IQN}] clocked_on]
+} -result {10 20 60 50 0 31 40 PWR}
+
+test char-cell-2 {IPFAL: Y falls on the evaluating edge, books the cycle on fall_power, and times its data against the falling edge} -body {
+    set library [synthetic_cell ipfal]
+    set arc [ulrec::char::timing $library case_cell Y combinational]
+    set cell [ulrec::char::group $library cell case_cell]
+    set power [ulrec::char::group [ulrec::char::group $cell pin Y] internal_power]
+    list [ulrec::char::entry $arc cell_fall 0 0] [ulrec::char::entry $arc cell_rise 0 0] \
+        [lindex [ulrec::char::attribute [ulrec::char::group $power fall_power] values] 0 0] \
+        [lindex [ulrec::char::attribute [ulrec::char::group $power rise_power] values] 0 0] \
+        [ulrec::char::entry [ulrec::char::timing $library case_cell A_N setup_falling] rise_constraint 0 0] \
+        [ulrec::char::attribute [ulrec::char::group $cell pin Y_N] function] \
+        [ulrec::char::attribute [ulrec::char::group $cell ff {IQ, IQN}] clocked_on]
+} -result {11 21 51 0 30 {(IQN | PWR)} !PWR}
+
+# The Liberty books a stage's energy a cycle on its evaluating output.  At
+# 100 MHz (a transition of 1.5 ns) and the grid's 8 fF, next to the input
+# capacitance of one load cell (7.96 fF), it must lie within 25 % of the
+# chain's stage 3 at fanout 1.  Half the cycle booked on each edge, or the
+# energy of one ramp alone, reads about half.
 test energy-1 {PFAL cycle energy at 100 MHz and fanout 1 against the chain's energy_fj} -body {
-    set load [ulrec::char::attribute [ulrec::char::group [ulrec::char::group $typical_lib cell ulrec_pfal_inv_1] pin A] capacitance]
-    set liberty [expr {[energy_at $typical_lib ulrec_pfal_inv_1 Y 1.5 $load] * 1e3}]
+    set row [ulrec::char::position 1.5 [ulrec::char::get transitions] transition]
+    set column [ulrec::char::position 0.008 [ulrec::char::get loads] load]
+    set pin [ulrec::char::group [ulrec::char::group $typical_lib cell ulrec_pfal_inv_1] pin Y]
+    set rows [ulrec::char::attribute [ulrec::char::group [ulrec::char::group $pin internal_power] rise_power] values]
+    set liberty [expr {[lindex $rows $row $column] * 1e3}]
     set ratio [expr {$liberty / [dict get $chain energy_fj]}]
-    list [expr {$ratio > 1 / 1.5 && $ratio < 1.5}] [format "%.3f fJ against %.3f fJ" $liberty [dict get $chain energy_fj]]
+    list [expr {$ratio > 0.8 && $ratio < 1.25}] [format "%.3f fJ against %.3f fJ" $liberty [dict get $chain energy_fj]]
 } -match glob -result {1 *}
 
-test energy-2 {the interpolation refuses a load outside the table} -body {
-    energy_at $typical_lib ulrec_pfal_inv_1 Y 1.5 0.05
-} -returnCodes error -result {load 0.05 lies outside the table}
+# Every energy point of every stage must hold its data in both measured
+# cycles, read from the runs of the last characterisation
+proc losses {corner cell} {
+    set lost {}
+    foreach state {a01 a10} {
+        set folder [file join $::root build char $corner $cell $state]
+        if {![file exists [file join $folder run.log]]} {
+            error "no characterisation run in $folder: run make characterise first"
+        }
+        set results [ulrec::char::results [ulrec::char::log_text $folder]]
+        set points [expr {[llength [ulrec::char::get transitions]] * [llength [ulrec::char::get loads]]}]
+        for {set index 0} {$index < $points} {incr index} {
+            if {![dict get $results "energy_stored $index"]} {
+                set transition [lindex [ulrec::char::get transitions] [expr {$index / [llength [ulrec::char::get loads]]}]]
+                set load [lindex [ulrec::char::get loads] [expr {$index % [llength [ulrec::char::get loads]]}]]
+                lappend lost "$state:${transition}ns/[expr {round($load * 1000)}]fF"
+            }
+        }
+    }
+    return $lost
+}
+
+foreach {name cell} {pfal ulrec_pfal_inv_1 ipfal ulrec_ipfal_inv_1 mpfal ulrec_mpfal_inv_1} {
+    foreach {tag corner} {typ typ_1p20V_25C slow slow_1p08V_125C} {
+        test storage-$name-$tag "$cell holds its data in every energy cycle at $corner" -body {
+            losses $corner $cell
+        } -result {}
+    }
+}
+
+test char-specify-2 {the Verilog of a stage takes delays and constraints on its evaluating edge from the typical Liberty} -body {
+    set pfal [ulrec::views::verilog_cell ulrec_pfal_inv_1 $typical_lib]
+    set ipfal [ulrec::views::verilog_cell ulrec_ipfal_inv_1 $typical_lib]
+    set delay [ulrec::char::number [table_at $typical_lib ulrec_pfal_inv_1 Y combinational cell_rise 1.5 0.008]]
+    list [string match "*(PWR => Y) = ($delay, *" $pfal] \
+        [regexp -all {\$setuphold\(posedge PWR, (pos|neg)edge A(_N)?, [-0-9.e]+, [-0-9.e]+, notifier\);} $pfal] \
+        [regexp -all {\$setuphold\(negedge PWR, } $ipfal] \
+        [string match "*reg notifier;*always @(notifier)\n    iq <= 1'bx;*" $pfal]
+} -result {1 4 4 1}

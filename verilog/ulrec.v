@@ -1,5 +1,5 @@
 // written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl and the typical Liberty
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
 `celldefine
 module ulrec_pfal_inv_1 (A, A_N, PWR, Y, Y_N);
@@ -9,20 +9,25 @@ module ulrec_pfal_inv_1 (A, A_N, PWR, Y, Y_N);
   output Y;
   output Y_N;
   reg iq;
+  reg notifier;
 
   always @(posedge PWR)
     iq <= A_N;
+
+  // a setup or hold violation leaves the stored value unknown
+  always @(notifier)
+    iq <= 1'bx;
 
   assign Y = iq & PWR;
   assign Y_N = ~iq & PWR;
 
   specify
-    (PWR => Y) = (0.029925, 0.034994);
-    (PWR => Y_N) = (0.030443, 0.035616);
-    $setuphold(posedge PWR, posedge A, -0.08125, 0.1625);
-    $setuphold(posedge PWR, negedge A, -0.121875, 0.1625);
-    $setuphold(posedge PWR, posedge A_N, -0.121875, 0.1625);
-    $setuphold(posedge PWR, negedge A_N, -0.08125, 0.1625);
+    (PWR => Y) = (0.03457, 0.04227);
+    (PWR => Y_N) = (0.035065, 0.042958);
+    $setuphold(posedge PWR, posedge A, -0.116797, 0.139649, notifier);
+    $setuphold(posedge PWR, negedge A, -0.121875, 0.144727, notifier);
+    $setuphold(posedge PWR, posedge A_N, -0.121875, 0.144727, notifier);
+    $setuphold(posedge PWR, negedge A_N, -0.116797, 0.139649, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -35,20 +40,25 @@ module ulrec_ipfal_inv_1 (A, A_N, PWR, Y, Y_N);
   output Y;
   output Y_N;
   reg iq;
+  reg notifier;
 
   always @(negedge PWR)
     iq <= A_N;
+
+  // a setup or hold violation leaves the stored value unknown
+  always @(notifier)
+    iq <= 1'bx;
 
   assign Y = iq | PWR;
   assign Y_N = ~iq | PWR;
 
   specify
-    (PWR => Y) = (0.031569, 0.034873);
-    (PWR => Y_N) = (0.031469, 0.034091);
-    $setuphold(negedge PWR, posedge A, -0.040625, 0.08125);
-    $setuphold(negedge PWR, negedge A, -0.040625, 0.121875);
-    $setuphold(negedge PWR, posedge A_N, -0.040625, 0.121875);
-    $setuphold(negedge PWR, negedge A_N, -0.040625, 0.08125);
+    (PWR => Y) = (0.037749, 0.040224);
+    (PWR => Y_N) = (0.037746, 0.039472);
+    $setuphold(negedge PWR, posedge A, -0.0533202, 0.0736328, notifier);
+    $setuphold(negedge PWR, negedge A, -0.0634765, 0.0863282, notifier);
+    $setuphold(negedge PWR, posedge A_N, -0.0634765, 0.0863282, notifier);
+    $setuphold(negedge PWR, negedge A_N, -0.0533202, 0.0736328, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -61,20 +71,25 @@ module ulrec_mpfal_inv_1 (A, A_N, PWR, Y, Y_N);
   output Y;
   output Y_N;
   reg iq;
+  reg notifier;
 
   always @(posedge PWR)
     iq <= A_N;
+
+  // a setup or hold violation leaves the stored value unknown
+  always @(notifier)
+    iq <= 1'bx;
 
   assign Y = iq & PWR;
   assign Y_N = ~iq & PWR;
 
   specify
-    (PWR => Y) = (0.157099, 0.209332);
-    (PWR => Y_N) = (0.152807, 0.203659);
-    $setuphold(posedge PWR, posedge A, 0.203125, 0.040625);
-    $setuphold(posedge PWR, negedge A, 0.284375, 0);
-    $setuphold(posedge PWR, posedge A_N, 0.284375, 0);
-    $setuphold(posedge PWR, negedge A_N, 0.203125, 0.040625);
+    (PWR => Y) = (0.208971, 0.251939);
+    (PWR => Y_N) = (0.202617, 0.246102);
+    $setuphold(posedge PWR, posedge A, 0.180274, 0.0152343, notifier);
+    $setuphold(posedge PWR, negedge A, 0.281836, -0.0050781, notifier);
+    $setuphold(posedge PWR, posedge A_N, 0.281836, -0.0050781, notifier);
+    $setuphold(posedge PWR, negedge A_N, 0.180274, 0.0152343, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 # netlists, their results, and the Liberty tables built from them.  One deck
 # runs one cell at one corner in one side state and sweeps its whole grid with
 # alter.  Times are in s and capacitances in F inside the decks; Liberty takes
-# ns, pF and fJ.
+# ns, pF and pJ.
 
 # Transitions are 20 to 80 % of a straight ramp, so a ramp lasts a transition
 # over slew_share.  A constraint search starts from a window of the two ramps
@@ -12,10 +12,10 @@
 namespace eval ulrec::char {
     variable values [dict create \
         transitions       {0.1 1.5 15 60 250} \
-        loads             {0.001 0.005 0.015 0.04} \
+        loads             {0.001 0.008 0.015 0.04} \
         data_transitions  {0.1 1.5 250} \
         clock_transitions {0.1 1.5 250} \
-        specify_point     {transition 1.5 load 0.005 clock 1.5 data 1.5} \
+        specify_point     {transition 1.5 load 0.008 clock 1.5 data 1.5} \
         delay_threshold   0.5 \
         slew_low          0.2 \
         slew_high         0.8 \
@@ -25,12 +25,13 @@ namespace eval ulrec::char {
         precondition_ramp    100e-12 \
         precondition_plateau 1e-9 \
         plateau_least        3e-9 \
+        quarter_least        1e-9 \
         settle               1e-9 \
         search_margin        200e-12 \
-        search_steps         8 \
+        search_steps         12 \
         bench_point          {clock 1.5 data 1.5} \
         short_share          0.3 \
-        short_floor          0.05 \
+        short_floor          4 \
         steps_per_ramp       10 \
         options {noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15} \
     ]
@@ -45,6 +46,18 @@ namespace eval ulrec::char {
 
     # side states of an inverter: the levels of A and A_N
     variable states {{0 1} {1 0}}
+}
+
+# BUILD_FOLDER and an optional count of parallel runs, for the scripts
+proc ulrec::char::arguments {script arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        error "usage: tclsh tcl/$script BUILD_FOLDER \[JOBS\]"
+    }
+    set jobs [expr {[llength $arguments] == 2 ? [lindex $arguments 1] : 2}]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "JOBS must be a positive count, not '$jobs'"
+    }
+    return [list [lindex $arguments 0] $jobs]
 }
 
 proc ulrec::char::get {key} {
@@ -70,24 +83,8 @@ proc ulrec::char::ramp {transition_ns} {
 # Corners of the specification: name, process, vdd and temp of each
 # [[corner]] block of the limits file
 proc ulrec::char::corners {path} {
-    if {![file exists $path]} {
-        error "char: no limits file $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
     set corners [dict create]
-    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
-        set corner [dict create]
-        foreach line [split $block \n] {
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} { continue }
-            if {[string index $line 0] eq "\["} { break }
-            if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-                error "char: unreadable corner line in $path: $line"
-            }
-            dict set corner $key [string trim $value {"}]
-        }
+    foreach corner [ulrec::limits::blocks $path corner] {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 error "char: a corner of $path has no $key"
@@ -290,6 +287,9 @@ proc ulrec::char::delay_point {family vdd state index transition load} {
     foreach name $names {
         append text "echo \"$name $index = \$&$name\"\n"
     }
+    if {$index == 0} {
+        append text "set pin_cap = \"\$&input_cap\"\n"
+    }
     append text "destroy all\n"
     return $text
 }
@@ -299,20 +299,27 @@ proc ulrec::char::delay_point {family vdd state index transition load} {
 # stage recovers through its latch alone and leaves the charge that Eq. (2)
 # counts.  Three cycles run: the other state, then this state twice, so the
 # second cycle changes the data and the third keeps it.  Each quarter lasts a
-# ramp, as in the chain's trapezoid, and the loads couple to the PWR of the
-# next phase, which ramps a quarter later and pulls the output that did not
-# recover down, as a next stage does (doc/liberty.md).
+# ramp, at least quarter_least.  Of the load, as much as the cell's own
+# input takes (pin_cap, read at point 0 of the deck) couples to the PWR of
+# the next phase, which ramps a quarter later and pulls the output that did
+# not recover down, as a next stage does; the rest is wire to VSS.
+# energy_stored tells whether the stage held its data in both measured
+# cycles, which tests/liberty.test reads.
 proc ulrec::char::energy_point {family vdd state index transition load} {
     set ramp [ramp $transition]
-    set quarter $ramp
+    set quarter [expr {max($ramp, [get quarter_least])}]
     lassign [pwr_levels $family $vdd] idle active
     lassign $state a a_n
     set other [list [expr {!$a}] [expr {!$a_n}]]
+    lassign [moving $family $state] out standing
+    set out [node $out]
+    set standing [node $standing]
     set begin 0.2e-9
 
     set pwr {}
     set inputs {{} {}}
     set windows {}
+    set holds {}
     foreach cycle {0 1 2} bits [list $other $state $state] {
         set evaluate [expr {$begin + $quarter + 4 * $quarter * $cycle}]
         lappend pwr [list $evaluate $ramp $active] [list [expr {$evaluate + 2 * $quarter}] $ramp $idle]
@@ -323,8 +330,10 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
             }
         }
         lappend windows [expr {$evaluate - $quarter}] [expr {$evaluate + 3 * $quarter}]
+        lappend holds [expr {$evaluate + 1.5 * $quarter}]
     }
     set stop [lindex $windows end]
+    set farad [expr {$load * 1e-12}]
 
     set text "* energy point $index: transition $transition ns, load $load pF\n"
     append text [alter va [pwl $idle [lindex $inputs 0]]]
@@ -336,7 +345,9 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
         lappend next $step
     }
     append text [alter vnext [pwl $idle $next]]
-    append text "alter cy = 0\nalter cy_n = 0\nalter cx = [expr {$load * 1e-12}]\nalter cx_n = [expr {$load * 1e-12}]\n"
+    append text "if \$pin_cap lt $farad\n  set coupled = \$pin_cap\nelse\n  set coupled = $farad\nend\n"
+    append text "let wire = $farad - \$coupled\n"
+    append text "alter cx = \$coupled\nalter cx_n = \$coupled\nalter cy = \$&wire\nalter cy_n = \$&wire\n"
     set step [expr {$ramp / [get steps_per_ramp] / 10}]
     set largest [expr {$ramp / [get steps_per_ramp]}]
     append text "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
@@ -345,6 +356,19 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
         append text "meas tran $name integ power from=[format %.9g $from] to=[format %.9g $to]\n"
         append text "echo \"$name $index = \$&$name\"\n"
     }
+
+    # the moving output within stored_share of its rail and the standing one
+    # within glitch_share of its own, at mid hold of both measured cycles
+    set stored [expr {$vdd * [get stored_share]}]
+    set glitch [expr {$vdd * [get glitch_share]}]
+    append text "let energy_stored = 1\n"
+    foreach time [lrange $holds 1 end] tag {first second} {
+        append text "meas tran moving_$tag find v($out) at=[format %.9g $time]\n"
+        append text "meas tran standing_$tag find v($standing) at=[format %.9g $time]\n"
+        append text "if (abs(moving_$tag - $active) gt $stored) or (abs(standing_$tag - $idle) gt $glitch)\n"
+        append text "  let energy_stored = 0\nend\n"
+    }
+    append text "echo \"energy_stored $index = \$&energy_stored\"\n"
     append text "destroy all\n"
     return $text
 }
@@ -522,7 +546,7 @@ proc ulrec::char::results {output} {
     set found [dict create]
     foreach line [split $output \n] {
         set line [string trim $line]
-        if {[regexp {^((?:evaluate|recover)_(?:delay|slew)|energy_changed|energy_same|input_cap|input_n_cap|pwr_cap|setup|hold)\s+(\d+)\s*=\s*(.*)$} $line -> name index value]} {
+        if {[regexp {^((?:evaluate|recover)_(?:delay|slew)|energy_changed|energy_same|energy_stored|input_cap|input_n_cap|pwr_cap|setup|hold)\s+(\d+)\s*=\s*(.*)$} $line -> name index value]} {
             set key "$name $index"
         } elseif {[regexp {^(leakage_(?:idle|active))\s*=\s*(.*)$} $line -> name value]} {
             set key $name
@@ -543,7 +567,7 @@ proc ulrec::char::results {output} {
     set constraints [expr {[llength [get clock_transitions]] * [llength [get data_transitions]]}]
     set expected {leakage_idle leakage_active}
     for {set index 0} {$index < $points} {incr index} {
-        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same input_cap input_n_cap pwr_cap} {
+        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same energy_stored input_cap input_n_cap pwr_cap} {
             lappend expected "$name $index"
         }
     }
@@ -553,6 +577,11 @@ proc ulrec::char::results {output} {
     foreach key $expected {
         if {![dict exists $found $key]} {
             error "char: ngspice gave no $key"
+        }
+    }
+    for {set index 0} {$index < $points} {incr index} {
+        if {[dict get $found "energy_stored $index"] ni {0 1}} {
+            error "char: ngspice gave '[dict get $found "energy_stored $index"]' for energy_stored $index"
         }
     }
     return $found
@@ -1026,7 +1055,7 @@ proc ulrec::char::specify {library cell family} {
         foreach sense {rise fall} data_edge {posedge negedge} {
             set setup_value [entry $setup ${sense}_constraint $clock_row $data_column]
             set hold_value [entry $hold ${sense}_constraint $clock_row $data_column]
-            append text "    \$setuphold($edge PWR, $data_edge $pin, [number $setup_value], [number $hold_value]);\n"
+            append text "    \$setuphold($edge PWR, $data_edge $pin, [number $setup_value], [number $hold_value], notifier);\n"
         }
     }
     append text "  endspecify\n"
@@ -1035,13 +1064,14 @@ proc ulrec::char::specify {library cell family} {
 
 # Offsets of the setup bench, in s from the mid point of the evaluating edge:
 # the stated value, and the value short of it by short_share of itself or by
-# short_floor of the longer ramp, whichever is more
+# short_floor steps of the search that found it, whichever is more
 proc ulrec::char::bench_offsets {kind value clock data} {
     if {![string is double -strict $value]} {
         error "char: $kind value '$value' is not a number"
     }
-    set longer [expr {max([ramp $clock], [ramp $data])}]
-    set short [expr {max([get short_share] * abs($value * 1e-9), [get short_floor] * $longer)}]
+    set window [expr {[ramp $clock] + [ramp $data] + [get search_margin]}]
+    set step [expr {2 * $window / 2 ** [get search_steps]}]
+    set short [expr {max([get short_share] * abs($value * 1e-9), [get short_floor] * $step)}]
     set seconds [expr {$value * 1e-9}]
     switch -- $kind {
         setup { return [list [expr {-$seconds}] [expr {-($seconds - $short)}]] }

@@ -3,16 +3,17 @@
 
 namespace eval ulrec::limits {}
 
-# Keys of one [[spec]] row, by its name.  Only the flat key = value lines of
-# the row are read; a line of the row that is neither fails.
-proc ulrec::limits::spec {path name} {
+# Flat key = value lines of each [[kind]] block of a limits file, as dicts.
+# A line of a block that is neither fails.
+proc ulrec::limits::blocks {path kind} {
     if {![file exists $path]} {
         error "limits: no file $path"
     }
     set in [open $path]
     set text [read $in]
     close $in
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+    set found {}
+    foreach block [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end] {
         set row [dict create]
         foreach line [split $block \n] {
             set line [string trim $line]
@@ -23,6 +24,14 @@ proc ulrec::limits::spec {path name} {
             }
             dict set row $key [string trim $value {"}]
         }
+        lappend found $row
+    }
+    return $found
+}
+
+# Keys of one [[spec]] row, by its name
+proc ulrec::limits::spec {path name} {
+    foreach row [blocks $path spec] {
         if {[dict exists $row name] && [dict get $row name] eq $name} {
             return $row
         }

@@ -142,8 +142,15 @@ proc ulrec::views::stage_model {name family function {specify ""}} {
     foreach input $inputs {
         append text "  input $input;\n"
     }
-    append text "  input PWR;\n  output Y;\n  output Y_N;\n  reg iq;\n\n"
-    append text "  always @($edge PWR)\n    iq <= $data;\n\n"
+    append text "  input PWR;\n  output Y;\n  output Y_N;\n  reg iq;\n"
+    if {$specify ne ""} {
+        append text "  reg notifier;\n"
+    }
+    append text "\n  always @($edge PWR)\n    iq <= $data;\n\n"
+    if {$specify ne ""} {
+        append text "  // a setup or hold violation leaves the stored value unknown\n"
+        append text "  always @(notifier)\n    iq <= 1'bx;\n\n"
+    }
     append text "  assign Y = iq $gate PWR;\n  assign Y_N = ~iq $gate PWR;\n$specify"
     append text "endmodule\n"
     return $text
@@ -177,7 +184,7 @@ proc ulrec::views::verilog_cell {name {library ""}} {
 
 proc ulrec::views::verilog {names {library ""}} {
     set text "// written by tclsh tcl/write_views.tcl from tcl/ulrec/library.tcl and the typical Liberty\n"
-    append text "`timescale 1ns/10ps\n"
+    append text "`timescale 1ns/1ps\n"
     foreach name $names {
         append text "\n`celldefine\n[verilog_cell $name $library]`endcelldefine\n"
     }

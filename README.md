@@ -20,10 +20,16 @@ a Python with KLayout's module.
 tcllib, patch, gawk, git) and checks that the EDA tools and the kit are
 there. `make` writes every layout, view and bench deck into `build/`;
 `make update-views` copies the LEF and Verilog views and the decks over the
-committed ones in `lef/`, `verilog/` and `benches/`. `make block` places and
+committed ones in `lef/`, `verilog/` and `benches/`. `make update-lib`
+extracts the cells, characterises them at both corners of the specification
+and copies the Liberty files over those in `lib/` (`doc/liberty.md`); the
+Verilog takes its specify blocks from the committed typical Liberty, so run
+it before `make update-views`. `make block` places and
 routes the showcase block and streams its GDS (`doc/blocks.md`). CI runs
 `.ci/run`, which calls the same two steps, prints the open items of `signoff/pending` and the
-wall time of each stage, with that of signoff's spec check, which runs the 36
+wall time of each stage (characterisation and the setup bench among them,
+on `JOBS=2` ngspice runs at a time), with that of signoff's spec, arcs,
+liberty and logic checks. The spec check runs the 36
 chain runs, 24 runs of the wired chain (PFAL and IPFAL at both corners, three
 temperatures and 2 and 5 fF of wire, at fanout 1), 20 mismatch samples of the
 chain at the cold slow corner and the energy calibration bench.
@@ -33,9 +39,9 @@ chain at the cold slow corner and the energy calibration bench.
 | tool | used for |
 |---|---|
 | magic (with the kit's magicrc) | drawing the cells from `tcl/ulrec/cells/*.tcl` |
-| tclsh, tcllib | view and bench writers, the chain figures, and the tcltest unit tests in `tests/` |
-| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, spec rows, rebuilt views and planted faults |
-| netgen, klayout, ngspice | run by signoff, ngspice also for the chain benches through `signoff sim` in `tests/crosscheck.test` |
+| tclsh, tcllib | view and bench writers, the chain figures, the characteriser and setup bench, and the tcltest unit tests in `tests/` |
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and its arcs, spec rows, rebuilt views and planted faults |
+| netgen, klayout, ngspice | run by signoff; ngspice also for the characterisation and the setup bench (`tcl/characterise.tcl`, `tcl/setup_bench.tcl`) and for the chain benches through `signoff sim` in `tests/crosscheck.test` and `tests/liberty.test` |
 | openroad | placing and routing the showcase block (`tcl/place_route.tcl`) |
 | KLayout's Python module | streaming the block's GDS and drawing it (`scripts/stream_block.py`) |
 
@@ -53,6 +59,7 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
+| `lib/` | committed Liberty of each corner, written by `tcl/characterise.tcl` |
 | `benches/` | chain bench decks and the energy calibration deck, written by `tcl/write_views.tcl` (see `doc/chain.md` and `doc/energy.md`), and the threshold bench `threshold.sp`, kept as a plain deck (see `doc/cells/inverters.md`) |
 | `blocks/` | block netlists and floorplans, placed and routed by `tcl/place_route.tcl` |
 | `scripts/` | machine setup, and the KLayout script that streams a block to GDS |
