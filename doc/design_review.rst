@@ -705,8 +705,11 @@ what was done:
    * - C6
      - A change after the stated hold leaves the other output at 29 % of the
        swing (PFAL, typical), which the Liberty's function does not show.
-     - doc/liberty.md says so. A nochange constraint would state it; signoff
-       was not tried with one.
+     - doc/liberty.md says so. A nochange constraint would state it; on a
+       copy of the Liberty with ``nochange_high_high`` and
+       ``nochange_high_low`` groups OpenSTA read them without a warning and
+       signoff's arcs check neither simulated nor mentioned them, so they
+       would need a bench of our own.
      - Open.
    * - C7
      - hand-1 compared a point where the two PWR edges give delays within

@@ -55,7 +55,7 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 
 | path | content |
 |---|---|
-| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, the energy estimate and its calibration bench, row and tap arithmetic of the block flow, and its load rule |
+| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, the energy estimate and its calibration bench, row and tap arithmetic of the block flow, its load rule, and the characteriser with its Liberty writer and reader |
 | `tcl/ulrec/cells/` | one generator call per cell |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
