@@ -373,11 +373,6 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
     return $text
 }
 
-# Constraint search at one pair of transitions.  setup: the data arrive in
-# the side state at offset x from the mid point of the evaluating edge, and
-# the moving output must end within stored_share of its active level;
-# passing x are the early ones.  hold: the data leave the side state at x,
-# and the moving output must keep that level; passing x are the late ones.
 # One trial of a constraint: the PWR and load settings, then the text of a
 # run whose data move at offset $x (a shell variable, in s) from the mid point
 # of the evaluating edge and which sets the variable passed.  The data start
@@ -457,6 +452,11 @@ proc ulrec::char::constraint_trial {kind family vdd state clock data} {
     return [list $text $trial $window]
 }
 
+# Constraint search at one pair of transitions.  setup: the data arrive in
+# the side state at offset x from the mid point of the evaluating edge, and
+# the moving output must end within stored_share of its active level;
+# passing x are the early ones.  hold: the data leave the side state at x,
+# and the moving output must keep that level; passing x are the late ones.
 proc ulrec::char::constraint_point {kind family vdd state index clock data} {
     lassign [constraint_trial $kind $family $vdd $state $clock $data] text trial window
     set text "* $kind point $index: clock $clock ns, data $data ns\n$text"
