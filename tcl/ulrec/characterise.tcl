@@ -226,11 +226,14 @@ proc ulrec::char::alter {source points} {
     return "alter @$source\[pwl\] = \[ [join $points] \]\n"
 }
 
-# Power into the cell through each of its terminals
-proc ulrec::char::power_vector {} {
-    set text "let power = -v(pwr)*i(vpwr) - v(vdd)*i(vvdd) - v(a)*i(va) - v(a_n)*i(va_n)"
-    append text " - v(y)*(@cy\[i\] + @cx\[i\]) - v(y_n)*(@cy_n\[i\] + @cx_n\[i\])\n"
-    return $text
+# Power into the cell through each of its terminals: the sources, and with
+# loads the capacitors on the outputs, which carry no current in an op
+proc ulrec::char::power_vector {name {loads 1}} {
+    set text "let $name = -v(pwr)*i(vpwr) - v(vdd)*i(vvdd) - v(a)*i(va) - v(a_n)*i(va_n)"
+    if {$loads} {
+        append text " - v(y)*(@cy\[i\] + @cx\[i\]) - v(y_n)*(@cy_n\[i\] + @cx_n\[i\])"
+    }
+    return "$text\n"
 }
 
 # One grid point of the delay sweep: delays and transitions of the moving
@@ -351,7 +354,7 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
     set step [expr {$ramp / [get steps_per_ramp] / 10}]
     set largest [expr {$ramp / [get steps_per_ramp]}]
     append text "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
-    append text [power_vector]
+    append text [power_vector power]
     foreach name {energy_changed energy_same} {from to} [lrange $windows 2 end] {
         append text "meas tran $name integ power from=[format %.9g $from] to=[format %.9g $to]\n"
         append text "echo \"$name $index = \$&$name\"\n"
@@ -498,7 +501,7 @@ proc ulrec::char::leakage_points {family vdd state} {
         append text [alter va_n [list 0 [level $a_n $vdd] 1 [level $a_n $vdd]]]
         append text [alter vpwr [list 0 $level 1 $level]]
         append text "op\n"
-        append text "let leakage = -v(pwr)*i(vpwr) - v(vdd)*i(vvdd) - v(a)*i(va) - v(a_n)*i(va_n)\n"
+        append text [power_vector leakage 0]
         append text "echo \"leakage_$tag = \$&leakage\"\n"
         append text "destroy all\n"
     }
