@@ -22,6 +22,31 @@ IN ns 0 {ith}
 XP2 0 0 ps vf sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 IP vf ps {ith}
 
+* thresholds against length: W = 0.96 um, drain 50 mV from the source, each
+* NMOS drain and PMOS source on a supply of its own to read its current
+VDN0P13 dn0p13 0 50m
+VDN0P18 dn0p18 0 50m
+VDN0P25 dn0p25 0 50m
+VDN0P35 dn0p35 0 50m
+VDN0P50 dn0p50 0 50m
+XN0P13 dn0p13 g 0 0 sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
+XN0P18 dn0p18 g 0 0 sg13_lv_nmos w=0.96u l=0.18u ng=1 m=1
+XN0P25 dn0p25 g 0 0 sg13_lv_nmos w=0.96u l=0.25u ng=1 m=1
+XN0P35 dn0p35 g 0 0 sg13_lv_nmos w=0.96u l=0.35u ng=1 m=1
+XN0P50 dn0p50 g 0 0 sg13_lv_nmos w=0.96u l=0.50u ng=1 m=1
+
+VDP dp 0 {vdd-50m}
+VSP0P13 sp0p13 0 {vdd}
+VSP0P18 sp0p18 0 {vdd}
+VSP0P25 sp0p25 0 {vdd}
+VSP0P35 sp0p35 0 {vdd}
+VSP0P50 sp0p50 0 {vdd}
+XP0P13 dp gp sp0p13 sp0p13 sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1
+XP0P18 dp gp sp0p18 sp0p18 sg13_lv_pmos w=0.96u l=0.18u ng=1 m=1
+XP0P25 dp gp sp0p25 sp0p25 sg13_lv_pmos w=0.96u l=0.25u ng=1 m=1
+XP0P35 dp gp sp0p35 sp0p35 sg13_lv_pmos w=0.96u l=0.35u ng=1 m=1
+XP0P50 dp gp sp0p50 sp0p50 sg13_lv_pmos w=0.96u l=0.50u ng=1 m=1
+
 * signoff runs decks that hold one of the library's cells; the tap holds no
 * devices and changes nothing here
 XT vf vf 0 ulrec_tap_1
@@ -34,5 +59,32 @@ meas dc vtn find v(g) when in=769.23e-9
 meas dc vtp find v(g) when ip=769.23e-9
 meas dc ceiling_n find v(ns) at=0
 meas dc floor_p find v(ps) at=0
+
+* drain current a square of channel
+let square_n0p13 = -i(vdn0p13)*0.13/0.96
+let square_n0p18 = -i(vdn0p18)*0.18/0.96
+let square_n0p25 = -i(vdn0p25)*0.25/0.96
+let square_n0p35 = -i(vdn0p35)*0.35/0.96
+let square_n0p50 = -i(vdn0p50)*0.50/0.96
+let square_p0p13 = -i(vsp0p13)*0.13/0.96
+let square_p0p18 = -i(vsp0p18)*0.18/0.96
+let square_p0p25 = -i(vsp0p25)*0.25/0.96
+let square_p0p35 = -i(vsp0p35)*0.35/0.96
+let square_p0p50 = -i(vsp0p50)*0.50/0.96
+meas dc vtn_l0p13 find v(g) when square_n0p13=100e-9
+meas dc vtn_l0p18 find v(g) when square_n0p18=100e-9
+meas dc vtn_l0p25 find v(g) when square_n0p25=100e-9
+meas dc vtn_l0p35 find v(g) when square_n0p35=100e-9
+meas dc vtn_l0p50 find v(g) when square_n0p50=100e-9
+meas dc vtp_l0p13 find v(g) when square_p0p13=100e-9
+meas dc vtp_l0p18 find v(g) when square_p0p18=100e-9
+meas dc vtp_l0p25 find v(g) when square_p0p25=100e-9
+meas dc vtp_l0p35 find v(g) when square_p0p35=100e-9
+meas dc vtp_l0p50 find v(g) when square_p0p50=100e-9
+
+* raw sweep for a second reading of the crossings (tests/threshold.test)
+set wr_singlescale
+set wr_vecnames
+wrdata threshold_sweep.dat i(vdn0p13) i(vdn0p18) i(vdn0p25) i(vdn0p35) i(vdn0p50) i(vsp0p13) i(vsp0p18) i(vsp0p25) i(vsp0p35) i(vsp0p50)
 .endc
 .end

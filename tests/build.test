@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitcrossw|splitcrossl|splitpitch|splitgatd|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|diagonal|notch|device|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nolength|badlength|shortgate|evalpitch|latchpitch|offgrid|nearcut|farcut|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitcrossw|splitcrossl|splitpitch|splitgatd|splitgatdlong|splitgaplong|splitevalpitch|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|tielength|tiepitch|diagonal|notch|device|nogate|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -49,6 +49,14 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {landing: stage: case_cell_1 output landing at 0.480 comes 0.175 from the PWR pad beside it} \
     {miss: stage: case_cell_1 output landing at 0.480 misses its contact at 0.72} \
     {link: stage: case_cell_1 strip of two 0.425 is too short for the Via1 of its Metal2 link, which needs 0.43} \
+    {nolength: stage: case_cell_1 has no 'l_eval'} \
+    {badlength: stage: case_cell_1 l_two: '0.13u' is not a number} \
+    {shortgate: stage: case_cell_1 l_latch 0.125 is under the shortest gate 0.13} \
+    {evalpitch: stage: case_cell_1 pitch_eval 0.62 is under the contact pitch 0.630 of a gate 0.25 long} \
+    {latchpitch: stage: case_cell_1 pitch_latch 0.72 is under the contact pitch 0.730 of a gate 0.35 long} \
+    {offgrid: stage: case_cell_1 pitch_eval 0.63 puts the edges of a gate 0.245 long off the grid} \
+    {nearcut: stage: the near cut of case_cell_1 comes 0.165 from the latch gate beside it, where Gat.b asks 0.18} \
+    {farcut: stage: the far cut of case_cell_1 comes 0.175 from the latch gate beside it, where Gat.b asks 0.18} \
     {nocross: stage: the placement of pfal has no crossovers} \
     {splitmissing: stage: case_cell_9 has no 'gap'} \
     {splitfingers: stage: case_cell_9 has 5 evaluation fingers, where 2, 4 or 6 are drawn} \
@@ -61,23 +69,29 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {splitshared: stage: case_cell_9 pitch_shared: '0.57u' is not a number} \
     {splitcrossw: stage: case_cell_9 latch 0.605 of the strip of two comes within Gat.d of the near crossover, which allows 0.600} \
     {splitcrossl: stage: case_cell_9 latch 0.605 of the strip of four comes within Gat.d of the near crossover, which allows 0.600} \
-    {splitpitch: stage: case_cell_9 pitch_latch 0.505 is under the contact pitch 0.51} \
+    {splitpitch: stage: case_cell_9 pitch_latch 0.505 is under the contact pitch 0.510 of a gate 0.13 long} \
     {splitgatd: stage: case_cell_9 pitch_shared 0.565 brings the outer latch gate within Gat.d of the evaluation diffusion, which needs 0.570} \
+    {splitgatdlong: stage: case_cell_9 pitch_shared 0.68 brings the outer latch gate within Gat.d of the evaluation diffusion, which needs 0.690} \
+    {splitgaplong: stage: case_cell_9 gap 0.55 leaves no room for the near cut, which needs 0.5505} \
+    {splitevalpitch: stage: case_cell_9 pitch_eval 0.62 is under the contact pitch 0.630 of a gate 0.25 long} \
     {splitcross: stage: the placement of pfal must put the crossovers in one strip} \
     {tielevel: tie: case_cell_7 has unknown level 'mid'} \
     {tiemissing: tie: case_cell_7 has no 'w_drive'} \
     {tieedge: tie: case_cell_7 has a contact pad at 0.125 that reaches past the cell edge} \
     {tiecolumn: tie: case_cell_7 output contact at 0.97 is off the Metal2 columns} \
     {tiepin: tie: case_cell_7 output landing at 2.520 lies beyond its contact pad} \
+    {tielength: tie: case_cell_7 has no 'l'} \
+    {tiepitch: tie: case_cell_7 pitch 0.51 is under the contact pitch 0.630 of a gate 0.25 long} \
     {diagonal: layout: wire Y is neither horizontal nor vertical} \
     {notch: layout: notch 0.5 1.0 of the PWR line lies outside the cell or overlaps} \
     {device: layout: mos takes nmos or pmos, not jfet} \
+    {nogate: layout: mos in case_cell_2 has no l} \
     {empty: layout: empty rectangle 1.000 1.000 1.000 2.000 in case_cell_2} \
     {twice: layout: port A drawn twice in case_cell_3} \
     {region: layout: nmos active 0.480..0.930 of case_cell_5 lies outside the NMOS region 0.600..1.440} \
     {coverage: metal outside the recorded shapes: metal1}]
 
-test build-3b {stages at the limits of their finger count, latch width, strap, landing, link, gap, joining wire and shared pitch, and a tie at the limit of its landing, are drawn} -body {
+test build-3b {stages at the limits of their finger count, latch width, strap, landing, link, gap, joining wire, shared pitch, contact pitch of a long gate and cut spacing, and a tie at the limit of its landing, are drawn} -body {
     lassign [magic_run [file join $root tests cases generator_limits.tcl]] status output
     lsearch -inline -regexp [split $output \n] {^limits: }
 } -result {limits: drawn}

@@ -140,13 +140,18 @@ proc ulrec::layout::poly {x1 y1 x2 y2} {
 
 # One transistor or a row of fingers from the kit's generator.  x is the
 # centre of the first diffusion contact and y the bottom of the diffusion;
-# pitch is the contact-to-contact distance across one gate.
+# pitch is the contact-to-contact distance across one gate and l its length.
 proc ulrec::layout::mos {type x y w args} {
     variable devices
-    set options [dict merge {nf 1 pitch 0.51} $args]
+    set options [dict merge {nf 1} $args]
+    foreach key {pitch l} {
+        if {![dict exists $options $key]} {
+            error "layout: mos in $ulrec::layout::cell has no $key"
+        }
+    }
     set nf [dict get $options nf]
     set pitch [dict get $options pitch]
-    set length [t gate_length]
+    set length [dict get $options l]
     set to_contact [expr {$pitch / 2.0 - $length / 2.0}]
     switch -- $type {
         nmos { set generator sg13g2::sg13_lv_nmos; set dx 0; set dy 0.18 }

@@ -28,6 +28,40 @@ proc ulrec::stage::span {anchor dir w} {
     return [list [expr {$anchor - $w}] $anchor]
 }
 
+# Contact-to-contact pitch across one gate: a contact with Cnt.f to the gate
+# on both sides
+proc ulrec::stage::contact_pitch {length} {
+    return [expr {[ulrec::template::get contact_size] + 2 * [ulrec::template::get contact_poly_space] + $length}]
+}
+
+# Gate length of a device, from the cell's sizes
+proc ulrec::stage::gate_length {name key sizes {generator stage}} {
+    if {![dict exists $sizes $key]} {
+        error "$generator: $name has no '$key'"
+    }
+    set length [ulrec::geometry::number [dict get $sizes $key] "$generator: $name $key"]
+    set shortest [ulrec::template::get poly_width]
+    if {$length < $shortest - 1e-6} {
+        error [format "%s: %s %s %s is under the shortest gate %.2f" $generator $name $key $length $shortest]
+    }
+    return $length
+}
+
+# A pitch leaves room for a contact between gates of the given lengths, and
+# puts the edges of each gate on the grid
+proc ulrec::stage::check_pitch {name key pitch lengths {generator stage}} {
+    foreach length $lengths {
+        set need [contact_pitch $length]
+        if {$pitch < $need - 1e-6} {
+            error [format "%s: %s %s %s is under the contact pitch %.3f of a gate %s long" \
+                $generator $name $key $pitch $need $length]
+        }
+        if {![ulrec::geometry::on_grid [expr {($pitch - $length) / 2.0}]]} {
+            error "$generator: $name $key $pitch puts the edges of a gate $length long off the grid"
+        }
+    }
+}
+
 # Evaluation contacts of both sides, outermost first, around a latch that
 # spans latch from the inner left contact to the inner right one, the input
 # gates between them, and the net of each contact
@@ -84,12 +118,23 @@ proc ulrec::stage::pad_edge {span dir} {
 # The near cut sits near_dx left of the right contact, the far cut far_dx
 # right of the left contact.  Where tall evaluation contacts flank the pair,
 # both cuts move in towards the source so that the wires keep clear of them.
-proc ulrec::stage::crossover {half xl xr pitch spans nets} {
+# The poly pad of each cut keeps Gat.b from the gate that it does not reach.
+proc ulrec::stage::crossover {half xl xr pitch length spans nets} {
     lassign $nets left right
     set dir [dict get $half dir]
     set near [dict get $half near]
     set far [dict get $half far]
     set riser [expr {[dict get $half riser] / 2.0}]
+    set pad_half [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_poly_enclosure]}]
+    set poly_space [ulrec::template::get poly_space]
+    set near_space [expr {($xr - [dict get $half near_dx] - $pad_half) - ($xl + $pitch / 2.0 + $length / 2.0)}]
+    set far_space [expr {($xr - $pitch / 2.0 - $length / 2.0) - ($xl + [dict get $half far_dx] + $pad_half)}]
+    foreach cut {near far} {
+        if {[set ${cut}_space] < $poly_space - 1e-6} {
+            error [format "stage: the %s cut of %s comes %.3f from the latch gate beside it, where Gat.b asks %.2f" \
+                $cut $ulrec::layout::cell [set ${cut}_space] $poly_space]
+        }
+    }
 
     set gate [expr {$xr - $pitch / 2.0}]
     set cx [expr {$xr - [dict get $half near_dx]}]
@@ -158,6 +203,11 @@ proc ulrec::stage::inverter {name family sizes} {
     if {$fingers ni {1 2}} {
         error "stage: $name has $fingers evaluation fingers, where 1 or 2 are drawn"
     }
+    foreach key {l_eval l_latch l_two} {
+        set $key [gate_length $name $key $sizes]
+    }
+    check_pitch $name pitch_eval $pitch_eval $l_eval
+    check_pitch $name pitch_latch $pitch_latch [list $l_latch $l_two]
 
     # The input gates pass the latch diffusion beside the shared contacts, so
     # a latch taller than the evaluation devices would bring them within
@@ -215,10 +265,10 @@ proc ulrec::stage::inverter {name family sizes} {
     set dir [dict get $four dir]
     set eval_span [span $anchor $dir $w_eval]
     set latch_span [span $anchor $dir $w_latch]
-    ulrec::layout::mos $type $x0 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
-    ulrec::layout::mos $type $c2 [lindex $latch_span 0] $w_latch pitch $pitch_latch
-    ulrec::layout::mos $type $c3 [lindex $latch_span 0] $w_latch pitch $pitch_latch
-    ulrec::layout::mos $type $c4 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
+    ulrec::layout::mos $type $x0 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval l $l_eval
+    ulrec::layout::mos $type $c2 [lindex $latch_span 0] $w_latch pitch $pitch_latch l $l_latch
+    ulrec::layout::mos $type $c3 [lindex $latch_span 0] $w_latch pitch $pitch_latch l $l_latch
+    ulrec::layout::mos $type $c4 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval l $l_eval
     foreach side {left right} {
         foreach x [set $side] net $nets($side) {
             pad $net $x $eval_span
@@ -243,14 +293,15 @@ proc ulrec::stage::inverter {name family sizes} {
             error "stage: $name has no 'w_diode'"
         }
         set w_diode [ulrec::geometry::number [dict get $sizes w_diode] "stage: $name w_diode"]
-        diode $c3 [lindex $right 0] $latch_span [span $anchor $dir $w_diode]
+        set l_diode [gate_length $name l_diode $sizes]
+        diode $c3 [lindex $right 0] $latch_span [span $anchor $dir $w_diode] $l_diode
     } else {
         set rail_y [expr {$dir > 0 ? 0.0 : $height}]
         ulrec::layout::wire $source $c3 [pad_edge $latch_span [expr {-$dir}]] $c3 $rail_y
     }
 
     if {[dict get $four cross]} {
-        set far_span [crossover $four $c2 $c4 $pitch_latch \
+        set far_span [crossover $four $c2 $c4 $pitch_latch $l_latch \
             [list $eval_span $latch_span $eval_span] {Y Y_N}]
     }
 
@@ -259,15 +310,15 @@ proc ulrec::stage::inverter {name family sizes} {
     set anchor2 [dict get $two anchor]
     set dir2 [dict get $two dir]
     set two_span [span $anchor2 $dir2 $w_two]
-    ulrec::layout::mos $type2 $c2 [lindex $two_span 0] $w_two pitch $pitch_latch
-    ulrec::layout::mos $type2 $c3 [lindex $two_span 0] $w_two pitch $pitch_latch
+    ulrec::layout::mos $type2 $c2 [lindex $two_span 0] $w_two pitch $pitch_latch l $l_two
+    ulrec::layout::mos $type2 $c3 [lindex $two_span 0] $w_two pitch $pitch_latch l $l_two
     pad Y $c2 $two_span
     pad PWR $c3 $two_span
     pad Y_N $c4 $two_span
     set line_edge2 [expr {$line_y + $dir2 * $line_half}]
     ulrec::layout::wire PWR $c3 [pad_edge $two_span [expr {-$dir2}]] $c3 $line_edge2
     if {[dict get $two cross]} {
-        crossover $two $c2 $c4 $pitch_latch [list $two_span $two_span $two_span] {Y Y_N}
+        crossover $two $c2 $c4 $pitch_latch $l_two [list $two_span $two_span $two_span] {Y Y_N}
     }
 
     # A strip without crossovers reaches the other half's outputs on Metal2,
@@ -295,7 +346,8 @@ proc ulrec::stage::inverter {name family sizes} {
     }
     ulrec::layout::pwr_line $notches
 
-    # latch gates run from one strip to the other and on to the crossovers
+    # latch gates run from one strip to the other and on to the crossovers,
+    # each half as long as the devices of its strip
     set end4 [expr {$dir > 0 ? [lindex $latch_span 1] : [lindex $latch_span 0]}]
     set end2 [expr {$dir2 > 0 ? [lindex $two_span 0] : [lindex $two_span 1]}]
     foreach {g level} {g2 far g3 near} {
@@ -303,12 +355,14 @@ proc ulrec::stage::inverter {name family sizes} {
         if {[dict get $two cross]} {
             set end2 [expr {[dict get $two $level] + $dir2 * 0.15}]
         }
-        ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end4, $end2)}] \
-            [expr {$g + 0.065}] [expr {max($end4, $end2)}]
+        foreach {from to length} [list $end4 $line_y $l_latch $line_y $end2 $l_two] {
+            ulrec::layout::poly [expr {$g - $length / 2.0}] [expr {min($from, $to)}] \
+                [expr {$g + $length / 2.0}] [expr {max($from, $to)}]
+        }
     }
 
     set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
-    array set pin [input_pins $place $gates(A_N) $gates(A) $end_eval $width]
+    array set pin [input_pins $place $gates(A_N) $gates(A) $end_eval $width $l_eval]
 
     # output pins: a via landing where a column crosses a pin track.  With one
     # finger it sits on the node's wire beside its own contact; with two it
@@ -338,12 +392,14 @@ proc ulrec::stage::inverter {name family sizes} {
 # MPFAL: the latch sources meet at X, which a diode-connected NMOS beyond the
 # strip ties to VSS.  X crosses the strip on Metal2, since both crossover
 # levels above the strip are taken.
-proc ulrec::stage::diode {xs x_last latch_span span} {
-    set c6 [expr {$x_last + 0.51}]
-    set c7 [expr {$c6 + 0.51}]
-    set gate [expr {$c6 + 0.255}]
+proc ulrec::stage::diode {xs x_last latch_span span length} {
+    set pitch [contact_pitch $length]
+    check_pitch $ulrec::layout::cell "diode pitch" $pitch $length
+    set c6 [expr {$x_last + $pitch}]
+    set c7 [expr {$c6 + $pitch}]
+    set gate [expr {$c6 + $pitch / 2.0}]
     lassign $span low high
-    ulrec::layout::mos nmos $c6 $low [expr {$high - $low}] pitch 0.51
+    ulrec::layout::mos nmos $c6 $low [expr {$high - $low}] pitch $pitch l $length
     pad X $c6 $span
     pad VSS $c7 $span
     ulrec::layout::wire VSS $c7 [expr {$low + 0.07}] $c7 0.0
@@ -353,7 +409,7 @@ proc ulrec::stage::diode {xs x_last latch_span span} {
     ulrec::layout::wire X $c6 [expr {$high - 0.07}] $c6 $y
     ulrec::layout::wire X $c6 $y $gate $y
     ulrec::layout::poly_contact X $gate $y
-    ulrec::layout::poly [expr {$gate - 0.065}] $high [expr {$gate + 0.065}] [expr {$y + 0.15}]
+    ulrec::layout::poly [expr {$gate - $length / 2.0}] $high [expr {$gate + $length / 2.0}] [expr {$y + 0.15}]
 
     # Metal2 strap from the latch sources to the diode
     lassign $latch_span low high
@@ -395,12 +451,16 @@ proc ulrec::stage::split_inverter {name family sizes} {
     if {$fingers ni {2 4 6}} {
         error "stage: $name has $fingers evaluation fingers, where 2, 4 or 6 are drawn"
     }
+    foreach key {l_eval l_latch l_two} {
+        set $key [gate_length $name $key $sizes]
+    }
     if {$w_latch > $w_eval + 1e-6} {
         error "stage: $name latch $w_latch is wider than its evaluation devices $w_eval"
     }
 
     # a latch gate beside the taller evaluation diffusion keeps Gat.d from it
-    set shared_min [expr {2 * (0.15 + [ulrec::template::get poly_active_space] + 0.065)}]
+    set past_contact [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
+    set shared_min [expr {2 * ($past_contact + [ulrec::template::get poly_active_space] + $l_latch / 2.0)}]
     if {$w_latch < $w_eval - 1e-6 && $pitch_shared < $shared_min - 1e-6} {
         error [format "stage: %s pitch_shared %s brings the outer latch gate within Gat.d of the evaluation diffusion, which needs %.3f" \
             $name $pitch_shared $shared_min]
@@ -410,12 +470,9 @@ proc ulrec::stage::split_inverter {name family sizes} {
     }
 
     # contacts on both sides of a gate keep Cnt.f from it
-    set pitch_min [expr {[ulrec::template::get contact_size] + 2 * [ulrec::template::get contact_poly_space] \
-        + [ulrec::template::get gate_length]}]
-    foreach key {pitch_eval pitch_latch pitch_shared} {
-        if {[set $key] < $pitch_min - 1e-6} {
-            error [format "stage: %s %s %s is under the contact pitch %.2f" $name $key [set $key] $pitch_min]
-        }
+    check_pitch $name pitch_eval $pitch_eval $l_eval
+    foreach key {pitch_latch pitch_shared} {
+        check_pitch $name $key [set $key] [list $l_latch $l_two]
     }
 
     # the latch under the crossovers keeps Gat.d from the near cut's poly
@@ -447,10 +504,12 @@ proc ulrec::stage::split_inverter {name family sizes} {
     # of the far cut's poly on that gate, corner to corner, and its Metal1
     # clear of the Y_N riser beside it.
     set cross [expr {[dict get $four cross] ? $four : $two}]
+    set l_cross [expr {[dict get $four cross] ? $l_latch : $l_two}]
     set riser [expr {[dict get $cross riser] / 2.0}]
     set wire_half [expr {[ulrec::template::get wire_width] / 2.0}]
     set poly_space [ulrec::template::get poly_space]
-    set near_low [expr {$poly_space + 0.15 + 0.065 - $pitch_latch / 2.0}]
+    set pad_half [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_poly_enclosure]}]
+    set near_low [expr {$poly_space + $pad_half + $l_cross / 2.0 - $pitch_latch / 2.0}]
     set rise [expr {abs([dict get $cross far] - [dict get $cross near]) - 0.30}]
     if {$rise < $poly_space} {
         set corner [expr {0.30 + sqrt($poly_space ** 2 - max($rise, 0.0) ** 2) - $pitch_latch / 2.0}]
@@ -487,9 +546,9 @@ proc ulrec::stage::split_inverter {name family sizes} {
     set dir [dict get $four dir]
     set eval_span [span $anchor $dir $w_eval]
     set latch_span [span $anchor $dir $w_latch]
-    ulrec::layout::mos $type $x0 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
-    latch_pair $type $xa $xd [lindex $latch_span 0] $w_latch $pitch_shared $pitch_latch
-    ulrec::layout::mos $type $xf [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval
+    ulrec::layout::mos $type $x0 [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval l $l_eval
+    latch_pair $type $xa $xd [lindex $latch_span 0] $w_latch $l_latch $pitch_shared $pitch_latch
+    ulrec::layout::mos $type $xf [lindex $eval_span 0] $w_eval nf $fingers pitch $pitch_eval l $l_eval
     foreach side {left right} {
         foreach x [set $side] net $nets($side) {
             pad $net $x $eval_span
@@ -517,7 +576,7 @@ proc ulrec::stage::split_inverter {name family sizes} {
     set anchor2 [dict get $two anchor]
     set dir2 [dict get $two dir]
     set two_span [span $anchor2 $dir2 $w_two]
-    latch_pair $type2 $xa $xd [lindex $two_span 0] $w_two $pitch_shared $pitch_latch
+    latch_pair $type2 $xa $xd [lindex $two_span 0] $w_two $l_two $pitch_shared $pitch_latch
     foreach {net x} [list Y $xa PWR $xb Y $xc Y_N $xd PWR $xe Y_N $xf] {
         pad $net $x $two_span
     }
@@ -545,7 +604,7 @@ proc ulrec::stage::split_inverter {name family sizes} {
     ulrec::layout::wire Y $xa $near $cut_near $near
     ulrec::layout::poly_contact Y $cut_near $near
     ulrec::layout::poly [expr {$cut_near - 0.15}] [expr {$near - 0.15}] \
-        [expr {[lindex $gates(Y) 0] + 0.065}] [expr {$near + 0.15}]
+        [expr {[lindex $gates(Y) 0] + $l_cross / 2.0}] [expr {$near + 0.15}]
     foreach x [list $xd $xf] {
         ulrec::layout::wire Y_N $x $edge $x $far
     }
@@ -570,19 +629,24 @@ proc ulrec::stage::split_inverter {name family sizes} {
         }
     }
 
-    # latch gates: fingers through both strips, joined under the PWR line,
-    # and on to the crossover levels
+    # latch gates: fingers through both strips, each half as long as the
+    # devices of its strip, joined under the PWR line, and on to the
+    # crossover levels
+    set bar [expr {[ulrec::template::get poly_width] / 2.0}]
+    set cstrip [expr {[dict get $four cross] ? "four" : "two"}]
     foreach net {Y_N Y} {
         foreach g $gates($net) {
-            set ends [list [lindex $latch_span 0] [lindex $latch_span 1] \
-                [lindex $two_span 0] [lindex $two_span 1]]
-            if {$net eq "Y" && $g == [lindex $gates(Y) 0]} { lappend ends $near }
-            if {$net eq "Y_N" && $g == $cut_far} { lappend ends $far }
-            ulrec::layout::poly [expr {$g - 0.065}] [tcl::mathfunc::min {*}$ends] \
-                [expr {$g + 0.065}] [tcl::mathfunc::max {*}$ends]
+            set ends(four) [list {*}$latch_span $line_y]
+            set ends(two) [list {*}$two_span $line_y]
+            if {$net eq "Y" && $g == [lindex $gates(Y) 0]} { lappend ends($cstrip) $near }
+            if {$net eq "Y_N" && $g == $cut_far} { lappend ends($cstrip) $far }
+            foreach strip {four two} length [list $l_latch $l_two] {
+                ulrec::layout::poly [expr {$g - $length / 2.0}] [tcl::mathfunc::min {*}$ends($strip)] \
+                    [expr {$g + $length / 2.0}] [tcl::mathfunc::max {*}$ends($strip)]
+            }
         }
-        ulrec::layout::poly [expr {[lindex $gates($net) 0] - 0.065}] [expr {$line_y - 0.065}] \
-            [expr {[lindex $gates($net) 1] + 0.065}] [expr {$line_y + 0.065}]
+        ulrec::layout::poly [expr {[lindex $gates($net) 0] - $bar}] [expr {$line_y - $bar}] \
+            [expr {[lindex $gates($net) 1] + $bar}] [expr {$line_y + $bar}]
     }
 
     # Metal2 link from the output strap to the latch of the strip of two
@@ -596,7 +660,7 @@ proc ulrec::stage::split_inverter {name family sizes} {
     ulrec::layout::pwr_line {}
 
     set end_eval [expr {$dir > 0 ? [lindex $eval_span 1] : [lindex $eval_span 0]}]
-    array set pin [input_pins $place $gates(A_N) $gates(A) $end_eval $width]
+    array set pin [input_pins $place $gates(A_N) $gates(A) $end_eval $width $l_eval]
 
     # output landing on the outer contact; the strap joins every output
     # contact of the strip of four
@@ -628,38 +692,42 @@ proc ulrec::stage::split_inverter {name family sizes} {
 # each takes pitch_shared from the contact it shares with its evaluation
 # device, so a latch shorter than that device keeps its gate Gat.d clear of
 # the taller diffusion; with unequal pitches each finger is its own device.
-proc ulrec::stage::latch_pair {type xa xd y w shared pitch} {
+proc ulrec::stage::latch_pair {type xa xd y w l shared pitch} {
     if {abs($shared - $pitch) < 1e-6} {
-        ulrec::layout::mos $type $xa $y $w nf 2 pitch $pitch
-        ulrec::layout::mos $type $xd $y $w nf 2 pitch $pitch
+        ulrec::layout::mos $type $xa $y $w nf 2 pitch $pitch l $l
+        ulrec::layout::mos $type $xd $y $w nf 2 pitch $pitch l $l
         return
     }
-    ulrec::layout::mos $type $xa $y $w pitch $shared
-    ulrec::layout::mos $type [expr {$xa + $shared}] $y $w pitch $pitch
-    ulrec::layout::mos $type $xd $y $w pitch $pitch
-    ulrec::layout::mos $type [expr {$xd + $pitch}] $y $w pitch $shared
+    ulrec::layout::mos $type $xa $y $w pitch $shared l $l
+    ulrec::layout::mos $type [expr {$xa + $shared}] $y $w pitch $pitch l $l
+    ulrec::layout::mos $type $xd $y $w pitch $pitch l $l
+    ulrec::layout::mos $type [expr {$xd + $pitch}] $y $w pitch $shared l $l
 }
 
 # Input gates cross the PWR line, where the fingers join, and take their pins
 # in the other half, on the first and last Metal2 column.  Returns the pin
 # rectangles of A_N and A.
-proc ulrec::stage::input_pins {place gates_a_n gates_a end_eval width} {
+proc ulrec::stage::input_pins {place gates_a_n gates_a end_eval width length} {
     set line_y [ulrec::geometry::track_y [ulrec::template::get pwr_track]]
     set input [dict get $place input]
     set half [expr {[dict get $input width] / 2.0}]
+    set bar [expr {[ulrec::template::get poly_width] / 2.0}]
     set cut [dict get $input cut]
     set columns [ulrec::geometry::m2_columns $width]
     set pins {}
     foreach {net gates px} [list A_N $gates_a_n [lindex $columns 0] A $gates_a [lindex $columns end]] {
+        set lows [list [expr {$px - $bar}]]
+        set highs [list [expr {$px + $bar}]]
         foreach g $gates {
-            ulrec::layout::poly [expr {$g - 0.065}] [expr {min($end_eval, $line_y)}] \
-                [expr {$g + 0.065}] [expr {max($end_eval, $line_y)}]
+            ulrec::layout::poly [expr {$g - $length / 2.0}] [expr {min($end_eval, $line_y)}] \
+                [expr {$g + $length / 2.0}] [expr {max($end_eval, $line_y)}]
+            lappend lows [expr {$g - $length / 2.0}]
+            lappend highs [expr {$g + $length / 2.0}]
         }
-        set xs [concat $gates $px]
-        ulrec::layout::poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] [expr {$line_y - 0.065}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] [expr {$line_y + 0.065}]
-        ulrec::layout::poly [expr {$px - 0.065}] [expr {min($line_y, $cut)}] \
-            [expr {$px + 0.065}] [expr {max($line_y, $cut)}]
+        ulrec::layout::poly [tcl::mathfunc::min {*}$lows] [expr {$line_y - $bar}] \
+            [tcl::mathfunc::max {*}$highs] [expr {$line_y + $bar}]
+        ulrec::layout::poly [expr {$px - $bar}] [expr {min($line_y, $cut)}] \
+            [expr {$px + $bar}] [expr {max($line_y, $cut)}]
         ulrec::layout::poly_contact $net $px $cut upright
         set rect [list [expr {$px - $half}] [dict get $input low] [expr {$px + $half}] [dict get $input high]]
         ulrec::layout::rect m1 $net {*}$rect

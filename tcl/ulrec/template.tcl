@@ -32,6 +32,9 @@ namespace eval ulrec::template {
         poly_active_space 0.07 \
         contact_size    0.16 \
         contact_poly_space 0.11 \
+        contact_active_enclosure 0.07 \
+        contact_poly_enclosure 0.07 \
+        poly_width      0.13 \
         pin_width       0.21 \
         pin_length      0.29 \
         nwell_bottom    1.75 \
@@ -45,7 +48,6 @@ namespace eval ulrec::template {
         psd_well        {1.76 3.60} \
         psd_side_ext    0.07 \
         pwr_notch_width 0.21 \
-        gate_length     0.13 \
         tap_spacing_max 38.0 \
         phases          4 \
         strap_layer     Metal5 \

@@ -10,12 +10,14 @@ proc ulrec::tie::cell {name level sizes} {
         error "tie: $name has unknown level '$level'"
     }
     set place [dict get $placements $level]
-    foreach key {sites x0 pitch w_diode w_drive} {
+    foreach key {sites x0 pitch w_diode w_drive l} {
         if {![dict exists $sizes $key]} {
             error "tie: $name has no '$key'"
         }
         set $key [ulrec::geometry::number [dict get $sizes $key] "tie: $name $key"]
     }
+    set length [ulrec::stage::gate_length $name l $sizes tie]
+    ulrec::stage::check_pitch $name pitch $pitch $length tie
 
     ulrec::layout::begin $name $sites
     set width [ulrec::geometry::cell_width $sites]
@@ -40,7 +42,7 @@ proc ulrec::tie::cell {name level sizes} {
         set type [dict get $device type]
         set span($part) [ulrec::stage::span [dict get $device anchor] [dict get $device dir] $w]
         lassign $span($part) low high
-        ulrec::layout::mos $type $source $low $w pitch $pitch
+        ulrec::layout::mos $type $source $low $w pitch $pitch l $length
         set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
         set rail_y [expr {$type eq "nmos" ? 0.0 : $height}]
         ulrec::stage::pad $rail $source $span($part)
@@ -57,8 +59,8 @@ proc ulrec::tie::cell {name level sizes} {
     ulrec::layout::wire G $drain $edge $drain $contact
     ulrec::layout::wire G $drain $contact $gate $contact
     ulrec::layout::poly_contact G $gate $contact
-    ulrec::layout::poly [expr {$gate - 0.065}] [tcl::mathfunc::min {*}$ends] \
-        [expr {$gate + 0.065}] [tcl::mathfunc::max {*}$ends]
+    ulrec::layout::poly [expr {$gate - $length / 2.0}] [tcl::mathfunc::min {*}$ends] \
+        [expr {$gate + $length / 2.0}] [tcl::mathfunc::max {*}$ends]
 
     ulrec::layout::pwr_line
 

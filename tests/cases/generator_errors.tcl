@@ -3,11 +3,15 @@
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require ulrec
 
-set sizes {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.45 w_two 0.45}
-set wide {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6}
-set tie {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.80}
-set split {sites 16 x0 0.40 fingers 4 pitch_eval 0.52 pitch_latch 0.52 gap 0.61 w_eval 0.96 w_latch 0.96 w_two 0.6}
-set isplit {sites 21 x0 0.44 fingers 6 pitch_eval 0.52 pitch_latch 0.52 pitch_shared 0.57 gap 0.78 w_eval 1.2 w_latch 0.6 w_two 0.73}
+set short {l_eval 0.13 l_latch 0.13 l_two 0.13}
+set sizes [dict merge {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.45 w_two 0.45} $short]
+set wide [dict merge {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6} $short]
+set long {sites 9 x0 0.27 fingers 2 pitch_eval 0.63 pitch_latch 0.63 w_eval 0.96 w_latch 0.96 w_two 0.6 l_eval 0.25 l_latch 0.13 l_two 0.13}
+set ilong {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.73 w_eval 1.2 w_latch 0.6 w_two 0.96 l_eval 0.13 l_latch 0.13 l_two 0.35}
+set tie {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.80 l 0.13}
+set split [dict merge {sites 16 x0 0.40 fingers 4 pitch_eval 0.52 pitch_latch 0.52 gap 0.61 w_eval 0.96 w_latch 0.96 w_two 0.6} $short]
+set isplit [dict merge {sites 21 x0 0.44 fingers 6 pitch_eval 0.52 pitch_latch 0.52 pitch_shared 0.57 gap 0.78 w_eval 1.2 w_latch 0.6 w_two 0.73} $short]
+set lsplit {sites 24 x0 0.44 fingers 6 pitch_eval 0.63 pitch_latch 0.63 pitch_shared 0.69 gap 0.78 w_eval 1.2 w_latch 0.6 w_two 0.73 l_eval 0.25 l_latch 0.25 l_two 0.25}
 set calls [list \
     missing   [list ulrec::stage::inverter case_cell_1 pfal [dict remove $sizes w_eval]] \
     garbled   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $sizes w_two 0.3u]] \
@@ -21,6 +25,19 @@ set calls [list \
     landing   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.37]] \
     miss      [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.72 sites 10]] \
     link      [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $wide w_eval 1.2 w_two 0.425]] \
+    nolength  [list ulrec::stage::inverter case_cell_1 pfal [dict remove $long l_eval]] \
+    badlength [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long l_two 0.13u]] \
+    shortgate [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long l_latch 0.125]] \
+    evalpitch [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long pitch_eval 0.62]] \
+    latchpitch [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $ilong pitch_latch 0.72]] \
+    offgrid   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long l_eval 0.245]] \
+    nearcut   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long pitch_latch 0.54]] \
+    farcut    [list apply {{sizes} {
+        set saved [ulrec::template::get stage_placement]
+        dict set ulrec::template::values stage_placement pfal two far_dx 0.555
+        set status [catch {ulrec::stage::inverter case_cell_1 pfal $sizes} message]
+        dict set ulrec::template::values stage_placement $saved
+        return -code $status $message }} $long] \
     nocross   [list apply {{sizes} {
         set saved [ulrec::template::get stage_placement]
         dict set ulrec::template::values stage_placement pfal two cross 0
@@ -40,6 +57,9 @@ set calls [list \
     splitcrossl [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit w_latch 0.605]] \
     splitpitch [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split pitch_latch 0.505]] \
     splitgatd [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $isplit pitch_shared 0.565]] \
+    splitgatdlong [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $lsplit pitch_shared 0.68]] \
+    splitgaplong [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $lsplit gap 0.55]] \
+    splitevalpitch [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $lsplit pitch_eval 0.62]] \
     splitcross [list apply {{sizes} {
         set saved [ulrec::template::get stage_placement]
         dict set ulrec::template::values stage_placement pfal four cross 1
@@ -48,12 +68,15 @@ set calls [list \
         return -code $status $message }} $split] \
     tielevel  [list ulrec::tie::cell case_cell_7 mid $tie] \
     tiemissing [list ulrec::tie::cell case_cell_7 hi [dict remove $tie w_drive]] \
-    tieedge   [list ulrec::tie::cell case_cell_7 lo [dict replace $tie x0 0.125 pitch 0.835]] \
+    tieedge   [list ulrec::tie::cell case_cell_7 lo [dict replace $tie x0 0.125 pitch 0.83]] \
     tiecolumn [list ulrec::tie::cell case_cell_7 hi [dict replace $tie x0 0.46]] \
     tiepin    [list ulrec::tie::cell case_cell_7 hi [dict replace $tie w_drive 0.67]] \
+    tielength [list ulrec::tie::cell case_cell_7 hi [dict remove $tie l]] \
+    tiepitch  [list ulrec::tie::cell case_cell_7 hi [dict replace $tie l 0.25]] \
     diagonal  [list ulrec::layout::wire Y 0 0 1 1] \
     notch     [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::pwr_line {0.5 1.0} }}] \
-    device    [list ulrec::layout::mos jfet 0.5 0.5 0.3] \
+    device    [list ulrec::layout::mos jfet 0.5 0.5 0.3 pitch 0.51 l 0.13] \
+    nogate    [list apply {{} { ulrec::layout::begin case_cell_2 2; ulrec::layout::mos nmos 0.5 0.5 0.3 pitch 0.51 }}] \
     empty     [list ulrec::layout::rect m1 Y 1 1 1 2] \
     twice     [list apply {{} { ulrec::layout::begin case_cell_3 2
         ulrec::layout::rect m1 A 0.3 2.3 0.6 2.7
