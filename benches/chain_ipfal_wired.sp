@@ -209,8 +209,8 @@ VESS ess 0 0
 XE ea ean ep ey eyn edd ess ulrec_ipfal_inv_1
 BEI ey 0 I=v(ed)*1e-15*4*freq*vdd*pow(2,v(ek))
 VEVD evd 0 {vdd}
-XEVT evd evd evt 0 sg13_lv_nmos w=1.46u l=0.13u ng=2 m=1
-IEVT evt 0 1.12308e-06
+XEVT evd evd evt 0 sg13_lv_nmos w=0.96u l=0.35u ng=1 m=1
+IEVT evt 0 2.74286e-07
 
 .tran {step} {35*period} 0 {step}
 

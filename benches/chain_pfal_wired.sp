@@ -209,8 +209,8 @@ VESS ess 0 0
 XE ea ean ep ey eyn edd ess ulrec_pfal_inv_1
 BEI ey 0 I=v(ed)*1e-15*4*freq*vdd*pow(2,v(ek))
 VEVD evd 0 {vdd}
-XEVT 0 0 evt evd sg13_lv_pmos w=1.2u l=0.13u ng=2 m=1
-IEVT 0 evt 9.23077e-07
+XEVT 0 0 evt evd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+IEVT 0 evt 4.61538e-07
 
 .tran {step} {35*period} 0 {step}
 

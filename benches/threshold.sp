@@ -22,6 +22,28 @@ IN ns 0 {ith}
 XP2 0 0 ps vf sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 IP vf ps {ith}
 
+* followers against length, W = 0.96 um, at 100 nA a square
+XNF0P13 vf vf nf0p13 0 sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
+INF0P13 nf0p13 0 {100n*0.96/0.13}
+XNF0P18 vf vf nf0p18 0 sg13_lv_nmos w=0.96u l=0.18u ng=1 m=1
+INF0P18 nf0p18 0 {100n*0.96/0.18}
+XNF0P25 vf vf nf0p25 0 sg13_lv_nmos w=0.96u l=0.25u ng=1 m=1
+INF0P25 nf0p25 0 {100n*0.96/0.25}
+XNF0P35 vf vf nf0p35 0 sg13_lv_nmos w=0.96u l=0.35u ng=1 m=1
+INF0P35 nf0p35 0 {100n*0.96/0.35}
+XNF0P50 vf vf nf0p50 0 sg13_lv_nmos w=0.96u l=0.50u ng=1 m=1
+INF0P50 nf0p50 0 {100n*0.96/0.50}
+XPF0P13 0 0 pf0p13 vf sg13_lv_pmos w=0.96u l=0.13u ng=1 m=1
+IPF0P13 vf pf0p13 {100n*0.96/0.13}
+XPF0P18 0 0 pf0p18 vf sg13_lv_pmos w=0.96u l=0.18u ng=1 m=1
+IPF0P18 vf pf0p18 {100n*0.96/0.18}
+XPF0P25 0 0 pf0p25 vf sg13_lv_pmos w=0.96u l=0.25u ng=1 m=1
+IPF0P25 vf pf0p25 {100n*0.96/0.25}
+XPF0P35 0 0 pf0p35 vf sg13_lv_pmos w=0.96u l=0.35u ng=1 m=1
+IPF0P35 vf pf0p35 {100n*0.96/0.35}
+XPF0P50 0 0 pf0p50 vf sg13_lv_pmos w=0.96u l=0.50u ng=1 m=1
+IPF0P50 vf pf0p50 {100n*0.96/0.50}
+
 * thresholds against length: W = 0.96 um, drain 50 mV from the source, each
 * NMOS drain and PMOS source on a supply of its own to read its current
 VDN0P13 dn0p13 0 50m
@@ -81,6 +103,17 @@ meas dc vtp_l0p18 find v(g) when square_p0p18=100e-9
 meas dc vtp_l0p25 find v(g) when square_p0p25=100e-9
 meas dc vtp_l0p35 find v(g) when square_p0p35=100e-9
 meas dc vtp_l0p50 find v(g) when square_p0p50=100e-9
+
+meas dc ceiling_n_l0p13 find v(nf0p13) at=0
+meas dc ceiling_n_l0p18 find v(nf0p18) at=0
+meas dc ceiling_n_l0p25 find v(nf0p25) at=0
+meas dc ceiling_n_l0p35 find v(nf0p35) at=0
+meas dc ceiling_n_l0p50 find v(nf0p50) at=0
+meas dc floor_p_l0p13 find v(pf0p13) at=0
+meas dc floor_p_l0p18 find v(pf0p18) at=0
+meas dc floor_p_l0p25 find v(pf0p25) at=0
+meas dc floor_p_l0p35 find v(pf0p35) at=0
+meas dc floor_p_l0p50 find v(pf0p50) at=0
 
 * raw sweep for a second reading of the crossings (tests/threshold.test)
 set wr_singlescale

@@ -735,3 +735,56 @@ what was done:
      - doc/liberty.md says so; signoff's legal key allows only the stated
        states.
      - Open.
+
+Findings of the fourth review
+-----------------------------
+
+The fourth plan review ran copies of the chain and characterisation decks on
+the 21-site cells' extracted netlists, edited as the channel-length trial
+cells are. Its findings G1 to G4 and what covers each here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - covered by
+     - state
+   * - G1
+     - A bound tight energy band for IPFAL fails the small trial cell
+       (1.58 to 1.61 at fanout 1).
+     - The locked limits bind the tight band for PFAL only (0.88 to 1.01 on
+       the 9-site cell), and the evaluate-only fault's second entry names
+       ``pfal_energy_ratio_tight``, which fails under the fault at fanout 10
+       (0.45 to 0.47). The drawn 9-site IPFAL, whose recovery NMOS is at
+       L = 0.35, reads 1.48 to 1.51 at fanout 1, as the trial did. In its
+       chain VDD delivers 2.05 fJ a cycle and PWR takes 1.06 fJ back, a path
+       that the estimate does not model; doc/energy.md gives what was
+       measured and tried.
+     - Covered for PFAL by the binding row; IPFAL's stretch row is listed
+       in ``signoff/pending``.
+   * - G2
+     - Release 2's chain rows do not fit 30 minutes, nor CI 60, on 2 cores.
+     - ``.ci/run`` prints the wall time of each stage and of signoff's spec
+       check. A chain run of the 9-site PFAL takes 7.4 s on one core where
+       the 21-site one takes 17.2 s in the same deck (doc/chain.md,
+       Results), which is the first lever the review named. XOR2 and MAJ3
+       have no chain yet.
+     - Open for release 2 (``ulrec-todo:bench:xor2-maj3-chain``).
+   * - G3
+     - The characterisation projection undercounted the constraint searches.
+     - Nothing yet: the constraint scheme for multi-input cells comes with
+       XOR2. The characterisation of the 9-site inverters is printed as its
+       own stage by ``.ci/run``.
+     - Open (``ulrec-todo:cell:ulrec_pfal_xor2_1``).
+   * - G4
+     - A longer IPFAL latch misses the hold limit at 500 MHz, typical,
+       -40 C.
+     - The attempts of the channel-length redesign were chosen by a typical
+       chain at 500 MHz, -40 C, fanout 1, plain and with 2 fF, run outside
+       CI (doc/cells/inverters.md, Channel length). Of the five IPFAL
+       attempts that pass every row at ss, -40 C only the chosen one keeps
+       hold_low under 10 % there (4.7 and 5.4 % plain, 8.8 and 9.6 % with
+       2 fF, stages 3 and 5); PFAL's chosen cell holds 98.1 and 93.6 %.
+     - Covered by a run outside CI; no row gates it.

@@ -45,22 +45,22 @@ library (ulrec_slow_1p08V_125C) {
     index_2 ("0.1, 1.5, 250");
   }
   cell (ulrec_pfal_inv_1) {
-    area : 38.1024;
-    cell_leakage_power : 1251.27;
+    area : 16.3296;
+    cell_leakage_power : 1460.11;
     leakage_power () {
-      value : 540.449;
+      value : 299.051;
       when : "!A & A_N & !PWR";
     }
     leakage_power () {
-      value : 1962.09;
+      value : 2621.17;
       when : "!A & A_N & PWR";
     }
     leakage_power () {
-      value : 540.449;
+      value : 299.051;
       when : "A & !A_N & !PWR";
     }
     leakage_power () {
-      value : 1962.09;
+      value : 2621.17;
       when : "A & !A_N & PWR";
     }
     ff (IQ, IQN) {
@@ -69,22 +69,22 @@ library (ulrec_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00756876;
+      capacitance : 0.00412031;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0359374, -0.0251955, 2.85082", \
-          "-0.130177, -0.16504, 1.4334", \
-          "0, -1.22863, 17.094" \
+          "-0.024479, 0.0083985, 5.70163", \
+          "0.016797, -0.175196, 2.45725", \
+          "20.7703, 19.6579, 4.477" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0374998, -0.0587895, -2.64719", \
-          "-0.130177, -0.172657, -1.02386", \
-          "0, -1.22863, 17.094" \
+          "-0.0278644, -0.0475915, -3.46171", \
+          "0.0153972, -0.192969, -2.04771", \
+          "20.7703, 19.6579, 4.07" \
           );
         }
       }
@@ -93,38 +93,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0661456, 0.0293947, -2.64719", \
-          "0.613089, 0.200586, -1.22863", \
-          "136.024, 134.124, -16.687" \
+          "0.0588539, 0.00419925, -4.47986", \
+          "0.559899, 0.228516, -2.25248", \
+          "128.694, 127.57, -4.07" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0684893, 0.0643885, 2.85082", \
-          "0.614488, 0.208203, 1.22863", \
-          "136.024, 134.124, -16.687" \
+          "0.0635414, 0.061589, 4.68349", \
+          "0.564099, 0.24375, 2.25248", \
+          "128.694, 127.57, -3.663" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.0075656;
+      capacitance : 0.00411803;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0374998, -0.0587895, -2.64719", \
-          "-0.130177, -0.172657, -1.02386", \
-          "0, -1.22863, 17.094" \
+          "-0.0278644, -0.0475915, -3.46171", \
+          "0.0153972, -0.192969, -2.04771", \
+          "20.7703, 19.6579, 4.07" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0359374, -0.0251955, 2.85082", \
-          "-0.130177, -0.16504, 1.4334", \
-          "0, -1.22863, 17.094" \
+          "-0.024479, 0.0083985, 5.70163", \
+          "0.016797, -0.175196, 2.45725", \
+          "20.7703, 19.6579, 4.477" \
           );
         }
       }
@@ -133,16 +133,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0684893, 0.0643885, 2.85082", \
-          "0.614488, 0.208203, 1.22863", \
-          "136.024, 134.124, -16.687" \
+          "0.0635414, 0.061589, 4.68349", \
+          "0.564099, 0.24375, 2.25248", \
+          "128.694, 127.57, -3.663" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0661456, 0.0293947, -2.64719", \
-          "0.613089, 0.200586, -1.22863", \
-          "136.024, 134.124, -16.687" \
+          "0.0588539, 0.00419925, -4.47986", \
+          "0.559899, 0.228516, -2.25248", \
+          "128.694, 127.57, -4.07" \
           );
         }
       }
@@ -150,7 +150,7 @@ library (ulrec_slow_1p08V_125C) {
     pin (PWR) {
       direction : input;
       clock : true;
-      capacitance : 0.0251697;
+      capacitance : 0.0121081;
       max_transition : 250;
     }
     pin (Y) {
@@ -163,38 +163,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0305087, 0.0439717, 0.0543457, 0.0818037", \
-          "0.052047, 0.073922, 0.096289, 0.174408", \
-          "0.0525, 0.08062, 0.10829, 0.20499", \
-          "0.05288, 0.08185, 0.11119, 0.2119", \
-          "0.053667, 0.084567, 0.113567, 0.214767" \
+          "0.0308517, 0.0556777, 0.0741227, 0.138835", \
+          "0.042591, 0.075207, 0.109297, 0.229397", \
+          "0.04081, 0.07993, 0.11873, 0.25402", \
+          "0.04082, 0.08091, 0.12011, 0.26075", \
+          "0.041267, 0.081567, 0.121367, 0.263867" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.155819, 0.178084, 0.201666, 0.293054", \
-          "1.54542, 1.57493, 1.60599, 1.71448", \
-          "15.0425, 15.0665, 15.0906, 15.1773", \
-          "60.0423, 60.066, 60.0913, 60.1757", \
-          "250.043, 250.068, 250.091, 250.176" \
+          "0.150466, 0.191734, 0.239597, 0.436591", \
+          "1.54094, 1.59397, 1.64751, 1.80909", \
+          "15.0381, 15.0819, 15.1264, 15.2917", \
+          "60.0381, 60.0813, 60.125, 60.2823", \
+          "250.038, 250.082, 250.126, 250.281" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.032872, 0.041975, 0.04897, 0.066566", \
-          "0.062667, 0.099124, 0.132269, 0.22728", \
-          "0.05434, 0.08525, 0.11603, 0.23579", \
-          "0.0532, 0.0835, 0.114, 0.2199", \
-          "0.05333, 0.08233, 0.11133, 0.21933" \
+          "0.03444, 0.054141, 0.067832, 0.103005", \
+          "0.044166, 0.096628, 0.149057, 0.305513", \
+          "0.041, 0.08204, 0.1232, 0.2808", \
+          "0.0408, 0.0814, 0.1218, 0.2674", \
+          "0.04033, 0.08033, 0.12033, 0.26433" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.07335, 0.064941, 0.059963, 0.056392", \
-          "1.45981, 1.43788, 1.41593, 1.341", \
-          "14.9575, 14.9334, 14.9102, 14.8275", \
-          "59.9575, 59.9334, 59.9093, 59.8267", \
-          "249.959, 249.933, 249.911, 249.821" \
+          "0.078625, 0.070631, 0.071333, 0.104273", \
+          "1.46405, 1.42384, 1.38543, 1.25952", \
+          "14.9626, 14.9182, 14.8769, 14.7238", \
+          "59.9621, 59.9188, 59.8724, 59.7136", \
+          "249.963, 249.918, 249.873, 249.721" \
           );
         }
       }
@@ -202,11 +202,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.0105264, 0.010104, 0.014977, 0.0375231", \
-          "0.00325666, 0.00287444, 0.00455021, 0.0139533", \
-          "0.00172677, 0.00154516, 0.00211992, 0.00539114", \
-          "0.00155782, 0.00156908, 0.00192923, 0.00410364", \
-          "0.00252622, 0.00272624, 0.0029283, 0.00444342" \
+          "0.00380682, 0.00803142, 0.0140917, 0.0442666", \
+          "0.00117941, 0.00226477, 0.00445433, 0.0168165", \
+          "0.000713118, 0.00115983, 0.00196258, 0.00619944", \
+          "0.000918374, 0.00127817, 0.00181866, 0.00463434", \
+          "0.00237401, 0.00270642, 0.00306719, 0.00508225" \
           );
         }
         fall_power (energy) {
@@ -230,38 +230,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0312557, 0.0446067, 0.0548947, 0.0822007", \
-          "0.053318, 0.075061, 0.097403, 0.175477", \
-          "0.05395, 0.08161, 0.10945, 0.20611", \
-          "0.05426, 0.08348, 0.11203, 0.2137", \
-          "0.054867, 0.083867, 0.114067, 0.217767" \
+          "0.0322277, 0.0568287, 0.0750877, 0.139822", \
+          "0.044552, 0.076795, 0.110779, 0.231027", \
+          "0.04216, 0.08142, 0.12034, 0.2555", \
+          "0.04229, 0.08237, 0.12186, 0.26221", \
+          "0.042667, 0.083167, 0.122767, 0.265367" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.157627, 0.179635, 0.203128, 0.294463", \
-          "1.54636, 1.57586, 1.60716, 1.71566", \
-          "15.0433, 15.0675, 15.091, 15.1779", \
-          "60.0432, 60.0678, 60.0925, 60.1755", \
-          "250.044, 250.068, 250.093, 250.176" \
+          "0.154033, 0.194532, 0.242341, 0.439317", \
+          "1.54269, 1.59593, 1.64977, 1.81029", \
+          "15.0397, 15.0832, 15.1283, 15.293", \
+          "60.0395, 60.083, 60.1262, 60.2842", \
+          "250.04, 250.083, 250.127, 250.282" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.033293, 0.042265, 0.04921, 0.066746", \
-          "0.064096, 0.100421, 0.13347, 0.228125", \
-          "0.05556, 0.08647, 0.11748, 0.23727", \
-          "0.0544, 0.0846, 0.1154, 0.2209", \
-          "0.05533, 0.08333, 0.11233, 0.21933" \
+          "0.035284, 0.054737, 0.068264, 0.103407", \
+          "0.045848, 0.098448, 0.150858, 0.306677", \
+          "0.04247, 0.08351, 0.12514, 0.28164", \
+          "0.0422, 0.0829, 0.1231, 0.269", \
+          "0.04233, 0.08233, 0.12233, 0.26633" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.072837, 0.064574, 0.059753, 0.056259", \
-          "1.45894, 1.43703, 1.4151, 1.34012", \
-          "14.9565, 14.9325, 14.9092, 14.8265", \
-          "59.9566, 59.9324, 59.9082, 59.8246", \
-          "249.958, 249.932, 249.91, 249.82" \
+          "0.077825, 0.070234, 0.071221, 0.104559", \
+          "1.46253, 1.42251, 1.38375, 1.25814", \
+          "14.9609, 14.9167, 14.8758, 14.723", \
+          "59.9607, 59.917, 59.8722, 59.7124", \
+          "249.962, 249.917, 249.871, 249.718" \
           );
         }
       }
@@ -269,11 +269,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.0108671, 0.0101412, 0.0150837, 0.0378921", \
-          "0.00318061, 0.00280437, 0.00452238, 0.0140386", \
-          "0.00164335, 0.00145136, 0.00204537, 0.00536585", \
-          "0.0014892, 0.00147711, 0.0018503, 0.00406026", \
-          "0.00245148, 0.00263125, 0.00284768, 0.00440094" \
+          "0.0039443, 0.00813451, 0.0142609, 0.0446341", \
+          "0.00112546, 0.0022226, 0.00444098, 0.0168803", \
+          "0.000651576, 0.00109726, 0.00190581, 0.00616899", \
+          "0.000860848, 0.00121537, 0.00176137, 0.00459159", \
+          "0.00232408, 0.00264497, 0.00301033, 0.00503733" \
           );
         }
         fall_power (energy) {
@@ -289,22 +289,22 @@ library (ulrec_slow_1p08V_125C) {
     }
   }
   cell (ulrec_ipfal_inv_1) {
-    area : 38.1024;
-    cell_leakage_power : 2693.49;
+    area : 16.3296;
+    cell_leakage_power : 2112.69;
     leakage_power () {
-      value : 37.6282;
+      value : 13.5686;
       when : "!A & A_N & PWR";
     }
     leakage_power () {
-      value : 5349.36;
+      value : 4211.81;
       when : "!A & A_N & !PWR";
     }
     leakage_power () {
-      value : 37.6283;
+      value : 13.5686;
       when : "A & !A_N & PWR";
     }
     leakage_power () {
-      value : 5349.36;
+      value : 4211.81;
       when : "A & !A_N & !PWR";
     }
     ff (IQ, IQN) {
@@ -313,22 +313,22 @@ library (ulrec_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00703247;
+      capacitance : 0.00250896;
       timing () {
         related_pin : "PWR";
         timing_type : setup_falling;
         rise_constraint (constraint) {
           values ( \
-          "-0.0161457, 0.0027995, 7.12704", \
-          "-0.128777, -0.0888674, 3.07156", \
-          "0, -1.22863, 13.431" \
+          "0.0260415, 0.302345, 58.2379", \
+          "0.083985, 0.238672, 4.70972", \
+          "21.5848, 29.4868, 48.026" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0182291, -0.0699875, -4.47986", \
-          "-0.128777, -0.101563, -2.45725", \
-          "0, -1.22863, 13.024" \
+          "0.0231769, 0.194566, 37.2642", \
+          "0.0755865, 0.225977, 0", \
+          "21.7884, 29.4868, 47.619" \
           );
         }
       }
@@ -337,38 +337,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint) {
           values ( \
-          "0.0390623, 0.011198, -5.70163", \
-          "0.515107, 0.119336, -2.86679", \
-          "151.093, 150.095, -13.024" \
+          "0.0153644, -0.00699875, -7.5343", \
+          "0.267352, -0.157422, -2.66202", \
+          "104.665, 103.614, -47.619" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.044531, 0.0881842, 6.10889", \
-          "0.522105, 0.134571, 2.66202", \
-          "151.093, 150.095, -12.617" \
+          "0.0223956, 0.0937832, 7.73793", \
+          "0.279949, -0.13711, 2.04771", \
+          "104.665, 103.614, -47.212" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00703978;
+      capacitance : 0.00251257;
       timing () {
         related_pin : "PWR";
         timing_type : setup_falling;
         rise_constraint (constraint) {
           values ( \
-          "-0.0182291, -0.0699875, -4.47986", \
-          "-0.128777, -0.101563, -2.45725", \
-          "0, -1.22863, 13.024" \
+          "0.0231769, 0.194566, 37.2642", \
+          "0.0755865, 0.225977, 0", \
+          "21.7884, 29.4868, 47.619" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0161457, 0.0027995, 7.12704", \
-          "-0.128777, -0.0888674, 3.07156", \
-          "0, -1.22863, 13.431" \
+          "0.0260415, 0.302345, 58.2379", \
+          "0.083985, 0.238672, 4.70972", \
+          "21.5848, 29.4868, 48.026" \
           );
         }
       }
@@ -377,16 +377,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : hold_falling;
         rise_constraint (constraint) {
           values ( \
-          "0.044531, 0.0881842, 6.10889", \
-          "0.522105, 0.134571, 2.66202", \
-          "151.093, 150.095, -12.617" \
+          "0.0223956, 0.0937832, 7.73793", \
+          "0.279949, -0.13711, 2.04771", \
+          "104.665, 103.614, -47.212" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0390623, 0.011198, -5.70163", \
-          "0.515107, 0.119336, -2.86679", \
-          "151.093, 150.095, -13.024" \
+          "0.0153644, -0.00699875, -7.5343", \
+          "0.267352, -0.157422, -2.66202", \
+          "104.665, 103.614, -47.619" \
           );
         }
       }
@@ -394,7 +394,7 @@ library (ulrec_slow_1p08V_125C) {
     pin (PWR) {
       direction : input;
       clock : true;
-      capacitance : 0.0242698;
+      capacitance : 0.0132603;
       max_transition : 250;
     }
     pin (Y) {
@@ -407,38 +407,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_fall (delay) {
           values ( \
-          "0.0318357, 0.0446227, 0.0533647, 0.0763027", \
-          "0.053299, 0.077768, 0.101723, 0.181236", \
-          "0.05091, 0.08085, 0.11034, 0.21186", \
-          "0.0508, 0.08063, 0.10991, 0.21588", \
-          "0.051767, 0.081267, 0.111367, 0.218167" \
+          "0.0412017, 0.0621817, 0.0766667, 0.133325", \
+          "0.075599, 0.116449, 0.154495, 0.285209", \
+          "0.0573, 0.10885, 0.1583, 0.32826", \
+          "0.05402, 0.1023, 0.15075, 0.32415", \
+          "0.054167, 0.102567, 0.150867, 0.322467" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.132662, 0.137847, 0.145062, 0.179959", \
-          "1.50971, 1.5159, 1.52319, 1.55692", \
-          "15.0089, 15.0142, 15.0192, 15.0385", \
-          "60.0089, 60.0143, 60.0192, 60.0392", \
-          "250.009, 250.015, 250.02, 250.039" \
+          "0.151096, 0.165355, 0.188352, 0.304901", \
+          "1.51832, 1.53301, 1.54896, 1.6131", \
+          "15.0152, 15.0253, 15.0359, 15.074", \
+          "60.0151, 60.0251, 60.0353, 60.0726", \
+          "250.015, 250.026, 250.036, 250.072" \
           );
         }
         cell_rise (delay) {
           values ( \
-          "0.023772, 0.03526, 0.04407, 0.065753", \
-          "0.04746, 0.076332, 0.104107, 0.190798", \
-          "0.0498, 0.07995, 0.1108, 0.22188", \
-          "0.05, 0.0802, 0.1101, 0.2176", \
-          "0.04933, 0.07833, 0.10833, 0.21533" \
+          "0.025239, 0.047591, 0.063616, 0.103008", \
+          "0.044347, 0.088025, 0.130204, 0.266334", \
+          "0.05141, 0.09869, 0.1465, 0.31633", \
+          "0.0526, 0.1009, 0.149, 0.32", \
+          "0.05233, 0.09933, 0.14733, 0.31933" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.097892, 0.097897, 0.097526, 0.095239", \
-          "1.49216, 1.48737, 1.48301, 1.46712", \
-          "14.9916, 14.9855, 14.9804, 14.9617", \
-          "59.9915, 59.9862, 59.9809, 59.9609", \
-          "249.992, 249.986, 249.982, 249.963" \
+          "0.09693, 0.09939, 0.104057, 0.142177", \
+          "1.48664, 1.47841, 1.47057, 1.45176", \
+          "14.9852, 14.9755, 14.9654, 14.9291", \
+          "59.9853, 59.9754, 59.9651, 59.9294", \
+          "249.986, 249.976, 249.966, 249.929" \
           );
         }
       }
@@ -446,11 +446,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         fall_power (energy) {
           values ( \
-          "0.00794735, 0.00845987, 0.0126937, 0.0342949", \
-          "0.00254302, 0.00232527, 0.00359779, 0.0110405", \
-          "0.00155046, 0.00146518, 0.00197321, 0.00475818", \
-          "0.00185378, 0.00190907, 0.00225146, 0.00426162", \
-          "0.00441472, 0.00466221, 0.0048611, 0.00633746" \
+          "0.00416945, 0.00865445, 0.0154066, 0.0554325", \
+          "0.00105193, 0.00194641, 0.00360815, 0.0131494", \
+          "0.000531256, 0.000840802, 0.00131043, 0.00381088", \
+          "0.000870989, 0.00109446, 0.00138237, 0.00289119", \
+          "0.00279835, 0.00297504, 0.00315652, 0.00415376" \
           );
         }
         rise_power (energy) {
@@ -474,38 +474,38 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : combinational;
         cell_fall (delay) {
           values ( \
-          "0.0307117, 0.0435257, 0.0523587, 0.0755577", \
-          "0.051767, 0.076357, 0.100215, 0.179338", \
-          "0.05035, 0.08001, 0.10962, 0.21121", \
-          "0.05031, 0.07999, 0.10945, 0.21442", \
-          "0.051267, 0.081167, 0.110567, 0.216767" \
+          "0.0396997, 0.0611347, 0.0758647, 0.1323", \
+          "0.073146, 0.1141, 0.152368, 0.283329", \
+          "0.05642, 0.1078, 0.15703, 0.32692", \
+          "0.05348, 0.10176, 0.15067, 0.32309", \
+          "0.053667, 0.101767, 0.150167, 0.322367" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.130002, 0.135888, 0.143213, 0.178358", \
-          "1.50969, 1.5158, 1.52307, 1.55627", \
-          "15.0087, 15.014, 15.0193, 15.0383", \
-          "60.0089, 60.0139, 60.0189, 60.0381", \
-          "250.009, 250.015, 250.02, 250.04" \
+          "0.147214, 0.163069, 0.186315, 0.302847", \
+          "1.51803, 1.53245, 1.54836, 1.61214", \
+          "15.0151, 15.025, 15.0356, 15.074", \
+          "60.015, 60.0251, 60.0353, 60.0725", \
+          "250.015, 250.025, 250.036, 250.072" \
           );
         }
         cell_rise (delay) {
           values ( \
-          "0.023833, 0.03532, 0.044123, 0.065718", \
-          "0.047181, 0.076352, 0.10418, 0.190872", \
-          "0.04942, 0.0797, 0.11008, 0.22148", \
-          "0.0496, 0.0798, 0.1096, 0.2179", \
-          "0.04833, 0.07833, 0.10733, 0.21433" \
+          "0.025189, 0.047648, 0.063567, 0.102938", \
+          "0.044092, 0.087911, 0.130183, 0.266528", \
+          "0.05105, 0.09811, 0.14561, 0.316", \
+          "0.0521, 0.1004, 0.1485, 0.3195", \
+          "0.05133, 0.09933, 0.14733, 0.31933" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.097988, 0.098041, 0.097692, 0.09559", \
-          "1.49225, 1.48748, 1.48296, 1.46708", \
-          "14.9917, 14.9857, 14.9804, 14.962", \
-          "59.9916, 59.9859, 59.9811, 59.9608", \
-          "249.992, 249.986, 249.982, 249.963" \
+          "0.097111, 0.099663, 0.104418, 0.142615", \
+          "1.48679, 1.47851, 1.47065, 1.45176", \
+          "14.9854, 14.9758, 14.9656, 14.9291", \
+          "59.9855, 59.9756, 59.9652, 59.9295", \
+          "249.986, 249.977, 249.966, 249.93" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (ulrec_slow_1p08V_125C) {
         related_pin : "PWR";
         fall_power (energy) {
           values ( \
-          "0.00685578, 0.00819288, 0.0124753, 0.0341448", \
-          "0.00241219, 0.00229078, 0.0035967, 0.0110915", \
-          "0.00150358, 0.001442, 0.00197886, 0.00481793", \
-          "0.00182341, 0.00188077, 0.00225377, 0.00431053", \
-          "0.00440424, 0.00462576, 0.00485426, 0.00637358" \
+          "0.0039557, 0.00849442, 0.015285, 0.055557", \
+          "0.000989237, 0.00192595, 0.00360894, 0.0131582", \
+          "0.000508117, 0.000828018, 0.00131482, 0.0038339", \
+          "0.000857312, 0.00108172, 0.00138387, 0.00291182", \
+          "0.00278897, 0.00296086, 0.00315545, 0.00416743" \
           );
         }
         rise_power (energy) {
@@ -563,16 +563,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0033854, 0.0629887, 15.2723", \
-          "0.396128, 0.149805, 3.89064", \
-          "10.1815, 10.8528, 14.245" \
+          "0.00911454, 0.208562, 42.1511", \
+          "0.61029, 0.335156, 10.4432", \
+          "28.1008, 29.4868, 21.164" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.00390623, 0.251955, 49.6854", \
-          "0.5571, 0.24375, 12.0815", \
-          "17.1049, 17.4055, 17.501" \
+          "0.0182291, 0.438121, 80.2299", \
+          "0.771261, 0.528125, 20.0675", \
+          "36.4496, 37.2681, 26.455" \
           );
         }
       }
@@ -603,16 +603,16 @@ library (ulrec_slow_1p08V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.00390623, 0.251955, 49.6854", \
-          "0.5571, 0.24375, 12.0815", \
-          "17.1049, 17.4055, 17.501" \
+          "0.0182291, 0.438121, 80.2299", \
+          "0.771261, 0.528125, 20.0675", \
+          "36.4496, 37.2681, 26.455" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0033854, 0.0629887, 15.2723", \
-          "0.396128, 0.149805, 3.89064", \
-          "10.1815, 10.8528, 14.245" \
+          "0.00911454, 0.208562, 42.1511", \
+          "0.61029, 0.335156, 10.4432", \
+          "28.1008, 29.4868, 21.164" \
           );
         }
       }

@@ -45,22 +45,22 @@ library (ulrec_typ_1p20V_25C) {
     index_2 ("0.1, 1.5, 250");
   }
   cell (ulrec_pfal_inv_1) {
-    area : 38.1024;
-    cell_leakage_power : 280.644;
+    area : 16.3296;
+    cell_leakage_power : 253.985;
     leakage_power () {
-      value : 197.141;
+      value : 220.355;
       when : "!A & A_N & !PWR";
     }
     leakage_power () {
-      value : 364.147;
+      value : 287.614;
       when : "!A & A_N & PWR";
     }
     leakage_power () {
-      value : 197.141;
+      value : 220.355;
       when : "A & !A_N & !PWR";
     }
     leakage_power () {
-      value : 364.147;
+      value : 287.614;
       when : "A & !A_N & PWR";
     }
     ff (IQ, IQN) {
@@ -69,22 +69,22 @@ library (ulrec_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00797363;
+      capacitance : 0.00439792;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0260415, 0.00139975, 2.23993", \
-          "-0.104981, -0.116797, 1.4334", \
-          "0, -1.22863, 19.129" \
+          "-0.0166666, 0.022396, 4.88712", \
+          "0.027995, -0.126954, 2.25248", \
+          "20.7703, 20.8865, 9.768" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0270832, -0.0251955, -2.0363", \
-          "-0.106381, -0.121875, -0.819085", \
-          "0, -1.22863, 18.722" \
+          "-0.0190103, -0.0237958, -2.64719", \
+          "0.027995, -0.142188, -1.63817", \
+          "20.7703, 20.6817, 9.361" \
           );
         }
       }
@@ -93,38 +93,38 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0458331, 0, -2.0363", \
-          "0.620088, 0.139649, -1.22863", \
-          "138.061, 136.785, -18.722" \
+          "0.041406, -0.0125977, -3.66534", \
+          "0.569698, 0.157422, -2.04771", \
+          "130.934, 129.822, -9.361" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.047656, 0.0265953, 2.23993", \
-          "0.620088, 0.144727, 1.02386", \
-          "138.061, 136.785, -18.315" \
+          "0.044531, 0.033594, 3.86897", \
+          "0.572496, 0.170118, 1.84294", \
+          "130.934, 129.822, -8.954" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00797022;
+      capacitance : 0.00439539;
       timing () {
         related_pin : "PWR";
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "-0.0270832, -0.0251955, -2.0363", \
-          "-0.106381, -0.121875, -0.819085", \
-          "0, -1.22863, 18.722" \
+          "-0.0190103, -0.0237958, -2.64719", \
+          "0.027995, -0.142188, -1.63817", \
+          "20.7703, 20.6817, 9.361" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0260415, 0.00139975, 2.23993", \
-          "-0.104981, -0.116797, 1.4334", \
-          "0, -1.22863, 19.129" \
+          "-0.0166666, 0.022396, 4.88712", \
+          "0.027995, -0.126954, 2.25248", \
+          "20.7703, 20.8865, 9.768" \
           );
         }
       }
@@ -133,16 +133,16 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.047656, 0.0265953, 2.23993", \
-          "0.620088, 0.144727, 1.02386", \
-          "138.061, 136.785, -18.315" \
+          "0.044531, 0.033594, 3.86897", \
+          "0.572496, 0.170118, 1.84294", \
+          "130.934, 129.822, -8.954" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0458331, 0, -2.0363", \
-          "0.620088, 0.139649, -1.22863", \
-          "138.061, 136.785, -18.722" \
+          "0.041406, -0.0125977, -3.66534", \
+          "0.569698, 0.157422, -2.04771", \
+          "130.934, 129.822, -9.361" \
           );
         }
       }
@@ -150,7 +150,7 @@ library (ulrec_typ_1p20V_25C) {
     pin (PWR) {
       direction : input;
       clock : true;
-      capacitance : 0.0250548;
+      capacitance : 0.0122065;
       max_transition : 250;
     }
     pin (Y) {
@@ -163,38 +163,38 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0173877, 0.0263077, 0.0340697, 0.0559137", \
-          "0.023655, 0.03457, 0.045261, 0.082753", \
-          "0.02364, 0.03554, 0.04773, 0.09038", \
-          "0.02344, 0.0364, 0.04858, 0.09191", \
-          "0.023667, 0.036967, 0.048767, 0.092667" \
+          "0.0177297, 0.0338927, 0.0478077, 0.0862527", \
+          "0.02181, 0.039542, 0.057038, 0.119151", \
+          "0.02091, 0.04039, 0.05971, 0.12799", \
+          "0.02092, 0.04073, 0.0602, 0.12996", \
+          "0.021067, 0.041067, 0.060567, 0.131167" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.132429, 0.146049, 0.16029, 0.214832", \
-          "1.52771, 1.54411, 1.56165, 1.62744", \
-          "15.027, 15.042, 15.0579, 15.1122", \
-          "60.0269, 60.0421, 60.0573, 60.1123", \
-          "250.027, 250.043, 250.058, 250.112" \
+          "0.129777, 0.154498, 0.182312, 0.296842", \
+          "1.52541, 1.55676, 1.59006, 1.70347", \
+          "15.0246, 15.053, 15.0816, 15.1853", \
+          "60.0247, 60.0528, 60.0811, 60.1828", \
+          "250.025, 250.053, 250.081, 250.182" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.022798, 0.030443, 0.036444, 0.051637", \
-          "0.025808, 0.04227, 0.059909, 0.122086", \
-          "0.02355, 0.03639, 0.0489, 0.0959", \
-          "0.0234, 0.0362, 0.0495, 0.0935", \
-          "0.02333, 0.03633, 0.04833, 0.09433" \
+          "0.022818, 0.038544, 0.049841, 0.076939", \
+          "0.021603, 0.04497, 0.071921, 0.172477", \
+          "0.02105, 0.04082, 0.06101, 0.1337", \
+          "0.0209, 0.0408, 0.0605, 0.131", \
+          "0.02133, 0.04033, 0.06033, 0.13033" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.079438, 0.070616, 0.064255, 0.055664", \
-          "1.4739, 1.4593, 1.44529, 1.39511", \
-          "14.9731, 14.9573, 14.9432, 14.8889", \
-          "59.9731, 59.9576, 59.9431, 59.8882", \
-          "249.973, 249.958, 249.942, 249.887" \
+          "0.081721, 0.070528, 0.067024, 0.074988", \
+          "1.47614, 1.44927, 1.42301, 1.33376", \
+          "14.9755, 14.947, 14.9184, 14.8164", \
+          "59.9753, 59.9471, 59.9174, 59.8193", \
+          "249.975, 249.946, 249.917, 249.818" \
           );
         }
       }
@@ -202,11 +202,11 @@ library (ulrec_typ_1p20V_25C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.00932814, 0.0105189, 0.0157009, 0.0391694", \
-          "0.00340397, 0.00278137, 0.00419404, 0.0123582", \
-          "0.00199895, 0.00161636, 0.00213817, 0.00534802", \
-          "0.00153958, 0.00141192, 0.00175249, 0.00401022", \
-          "0.00134087, 0.00145324, 0.00165719, 0.00333098" \
+          "0.00372697, 0.00828252, 0.0145753, 0.0444842", \
+          "0.001154, 0.00212489, 0.00403994, 0.0152445", \
+          "0.000660561, 0.00111119, 0.00187559, 0.00607805", \
+          "0.000553084, 0.000931957, 0.00147581, 0.00442366", \
+          "0.000601147, 0.000949687, 0.00135067, 0.00358432" \
           );
         }
         fall_power (energy) {
@@ -230,38 +230,38 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay) {
           values ( \
-          "0.0178437, 0.0267287, 0.0344657, 0.0562017", \
-          "0.024145, 0.035065, 0.045697, 0.083206", \
-          "0.02413, 0.03597, 0.04828, 0.09086", \
-          "0.02393, 0.03688, 0.04918, 0.09264", \
-          "0.024067, 0.037267, 0.049967, 0.094167" \
+          "0.0184747, 0.0346477, 0.0484907, 0.0868067", \
+          "0.022678, 0.040325, 0.05782, 0.11995", \
+          "0.02167, 0.04111, 0.06043, 0.12867", \
+          "0.02162, 0.0415, 0.06099, 0.13034", \
+          "0.021867, 0.041967, 0.060967, 0.131867" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.133278, 0.146864, 0.161088, 0.215524", \
-          "1.52834, 1.54485, 1.56233, 1.62817", \
-          "15.0276, 15.0427, 15.0584, 15.1129", \
-          "60.0275, 60.0427, 60.058, 60.1125", \
-          "250.028, 250.043, 250.058, 250.113" \
+          "0.13137, 0.155951, 0.183804, 0.298359", \
+          "1.52653, 1.5581, 1.59128, 1.70422", \
+          "15.0257, 15.054, 15.0826, 15.1863", \
+          "60.0256, 60.0538, 60.0821, 60.1838", \
+          "250.026, 250.054, 250.082, 250.183" \
           );
         }
         cell_fall (delay) {
           values ( \
-          "0.023111, 0.030696, 0.036655, 0.051762", \
-          "0.026347, 0.042958, 0.060612, 0.122701", \
-          "0.0241, 0.03704, 0.04934, 0.09643", \
-          "0.0239, 0.0368, 0.05, 0.0939", \
-          "0.02433, 0.03633, 0.04933, 0.09433" \
+          "0.023454, 0.038986, 0.050172, 0.077163", \
+          "0.022306, 0.045913, 0.07287, 0.17336", \
+          "0.02178, 0.04154, 0.06172, 0.13407", \
+          "0.0216, 0.0416, 0.0612, 0.1316", \
+          "0.02133, 0.04133, 0.06133, 0.13033" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.079001, 0.070259, 0.063987, 0.055498", \
-          "1.47333, 1.45872, 1.44472, 1.39456", \
-          "14.9722, 14.9567, 14.9426, 14.8883", \
-          "59.9725, 59.9569, 59.9424, 59.8877", \
-          "249.973, 249.957, 249.942, 249.886" \
+          "0.08097, 0.07013, 0.066863, 0.07497", \
+          "1.47514, 1.44849, 1.4219, 1.33289", \
+          "14.9744, 14.9462, 14.9175, 14.8153", \
+          "59.9744, 59.9459, 59.9172, 59.8178", \
+          "249.975, 249.946, 249.916, 249.818" \
           );
         }
       }
@@ -269,11 +269,11 @@ library (ulrec_typ_1p20V_25C) {
         related_pin : "PWR";
         rise_power (energy) {
           values ( \
-          "0.00946524, 0.0105399, 0.0157831, 0.0394415", \
-          "0.00330775, 0.00267309, 0.0041227, 0.0123857", \
-          "0.00189269, 0.00149525, 0.00203508, 0.00530213", \
-          "0.00144049, 0.00129083, 0.00165129, 0.00394944", \
-          "0.00125656, 0.00133313, 0.00156165, 0.00326657" \
+          "0.00382942, 0.0083769, 0.0147244, 0.0448173", \
+          "0.00107785, 0.0020567, 0.0039968, 0.0152806", \
+          "0.000584962, 0.0010282, 0.00180123, 0.00603142", \
+          "0.000479684, 0.00085099, 0.00140169, 0.00436871", \
+          "0.000532517, 0.000872065, 0.00127569, 0.00352829" \
           );
         }
         fall_power (energy) {
@@ -289,22 +289,22 @@ library (ulrec_typ_1p20V_25C) {
     }
   }
   cell (ulrec_ipfal_inv_1) {
-    area : 38.1024;
-    cell_leakage_power : 317.269;
+    area : 16.3296;
+    cell_leakage_power : 296.15;
     leakage_power () {
-      value : 118.456;
+      value : 39.4851;
       when : "!A & A_N & PWR";
     }
     leakage_power () {
-      value : 516.082;
+      value : 552.814;
       when : "!A & A_N & !PWR";
     }
     leakage_power () {
-      value : 118.456;
+      value : 39.4851;
       when : "A & !A_N & PWR";
     }
     leakage_power () {
-      value : 516.082;
+      value : 552.814;
       when : "A & !A_N & !PWR";
     }
     ff (IQ, IQN) {
@@ -313,22 +313,22 @@ library (ulrec_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00737638;
+      capacitance : 0.00262842;
       timing () {
         related_pin : "PWR";
         timing_type : setup_falling;
         rise_constraint (constraint) {
           values ( \
-          "-0.011979, 0.0237958, 5.498", \
-          "-0.106381, -0.0533202, 2.86679", \
-          "0, -1.22863, 18.315" \
+          "0.0242186, 0.22396, 39.0968", \
+          "0.095183, 0.208203, 3.07156", \
+          "24.0283, 30.9202, 46.398" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.0135415, -0.0321942, -3.25808", \
-          "-0.106381, -0.0634765, -2.25248", \
-          "0, -1.22863, 17.501" \
+          "0.0218748, 0.152573, 24.8427", \
+          "0.0881842, 0.198047, -1.4334", \
+          "24.0283, 31.1249, 45.991" \
           );
         }
       }
@@ -337,38 +337,38 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint) {
           values ( \
-          "0.027604, -0.0139975, -4.27623", \
-          "0.604691, 0.0736328, -2.66202", \
-          "157.813, 156.648, -17.908" \
+          "0.00494789, -0.0307945, -5.09075", \
+          "0.296746, -0.16504, -2.66202", \
+          "112.607, 111.598, -45.991" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0315102, 0.0419925, 4.47986", \
-          "0.61029, 0.0863282, 2.45725", \
-          "157.813, 156.648, -17.094" \
+          "0.00937495, 0.033594, 5.29437", \
+          "0.302345, -0.152344, 2.04771", \
+          "112.607, 111.598, -45.584" \
           );
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00738332;
+      capacitance : 0.00263189;
       timing () {
         related_pin : "PWR";
         timing_type : setup_falling;
         rise_constraint (constraint) {
           values ( \
-          "-0.0135415, -0.0321942, -3.25808", \
-          "-0.106381, -0.0634765, -2.25248", \
-          "0, -1.22863, 17.501" \
+          "0.0218748, 0.152573, 24.8427", \
+          "0.0881842, 0.198047, -1.4334", \
+          "24.0283, 31.1249, 45.991" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "-0.011979, 0.0237958, 5.498", \
-          "-0.106381, -0.0533202, 2.86679", \
-          "0, -1.22863, 18.315" \
+          "0.0242186, 0.22396, 39.0968", \
+          "0.095183, 0.208203, 3.07156", \
+          "24.0283, 30.9202, 46.398" \
           );
         }
       }
@@ -377,16 +377,16 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : hold_falling;
         rise_constraint (constraint) {
           values ( \
-          "0.0315102, 0.0419925, 4.47986", \
-          "0.61029, 0.0863282, 2.45725", \
-          "157.813, 156.648, -17.094" \
+          "0.00937495, 0.033594, 5.29437", \
+          "0.302345, -0.152344, 2.04771", \
+          "112.607, 111.598, -45.584" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.027604, -0.0139975, -4.27623", \
-          "0.604691, 0.0736328, -2.66202", \
-          "157.813, 156.648, -17.908" \
+          "0.00494789, -0.0307945, -5.09075", \
+          "0.296746, -0.16504, -2.66202", \
+          "112.607, 111.598, -45.991" \
           );
         }
       }
@@ -394,7 +394,7 @@ library (ulrec_typ_1p20V_25C) {
     pin (PWR) {
       direction : input;
       clock : true;
-      capacitance : 0.0239719;
+      capacitance : 0.013144;
       max_transition : 250;
     }
     pin (Y) {
@@ -407,38 +407,38 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : combinational;
         cell_fall (delay) {
           values ( \
-          "0.0194087, 0.0289827, 0.0360467, 0.0545697", \
-          "0.027814, 0.040224, 0.052594, 0.095532", \
-          "0.02435, 0.03842, 0.05247, 0.10228", \
-          "0.02424, 0.03827, 0.05242, 0.10269", \
-          "0.024367, 0.038467, 0.052567, 0.102867" \
+          "0.0265837, 0.0426237, 0.0534817, 0.0842567", \
+          "0.042244, 0.062208, 0.082892, 0.157153", \
+          "0.02766, 0.05202, 0.07652, 0.16273", \
+          "0.02715, 0.05093, 0.07512, 0.15999", \
+          "0.027167, 0.050967, 0.074867, 0.160167" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.119039, 0.122104, 0.125223, 0.141464", \
-          "1.50516, 1.50824, 1.51153, 1.52466", \
-          "15.0049, 15.0078, 15.0109, 15.0214", \
-          "60.0049, 60.0077, 60.0108, 60.0216", \
-          "250.005, 250.008, 250.011, 250.022" \
+          "0.125186, 0.129516, 0.137947, 0.18662", \
+          "1.50779, 1.51228, 1.51767, 1.54104", \
+          "15.0073, 15.0111, 15.0152, 15.0308", \
+          "60.0072, 60.0111, 60.0153, 60.03", \
+          "250.007, 250.011, 250.015, 250.03" \
           );
         }
         cell_rise (delay) {
           values ( \
-          "0.015247, 0.023623, 0.030586, 0.048782", \
-          "0.023362, 0.037749, 0.052366, 0.10311", \
-          "0.02408, 0.03828, 0.05257, 0.10381", \
-          "0.0241, 0.0383, 0.0525, 0.1031", \
-          "0.02433, 0.03833, 0.05233, 0.10233" \
+          "0.015108, 0.030303, 0.043248, 0.074719", \
+          "0.023715, 0.046309, 0.068578, 0.146787", \
+          "0.02645, 0.05012, 0.07376, 0.15895", \
+          "0.0268, 0.0507, 0.0745, 0.1598", \
+          "0.02633, 0.05033, 0.07433, 0.16033" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.097636, 0.09694, 0.096727, 0.095673", \
-          "1.49543, 1.49267, 1.49007, 1.48055", \
-          "14.9949, 14.9923, 14.989, 14.9777", \
-          "59.9952, 59.9919, 59.9887, 59.978", \
-          "249.995, 249.992, 249.989, 249.978" \
+          "0.097409, 0.098973, 0.100936, 0.11635", \
+          "1.49345, 1.48998, 1.48663, 1.47621", \
+          "14.993, 14.989, 14.9848, 14.97", \
+          "59.9929, 59.9888, 59.985, 59.9699", \
+          "249.993, 249.99, 249.985, 249.97" \
           );
         }
       }
@@ -446,11 +446,11 @@ library (ulrec_typ_1p20V_25C) {
         related_pin : "PWR";
         fall_power (energy) {
           values ( \
-          "0.00732705, 0.00817785, 0.0123012, 0.0335497", \
-          "0.00247711, 0.00223787, 0.00326392, 0.00948634", \
-          "0.00151259, 0.00138787, 0.00184395, 0.00458977", \
-          "0.00123575, 0.00124268, 0.00156185, 0.0036289", \
-          "0.00122284, 0.00138783, 0.00158872, 0.00319221" \
+          "0.00420453, 0.00804445, 0.0143376, 0.0474505", \
+          "0.000972497, 0.00170617, 0.00304541, 0.0108515", \
+          "0.000433012, 0.000750026, 0.00122407, 0.00369127", \
+          "0.000371059, 0.000620274, 0.00094653, 0.0026333", \
+          "0.000537456, 0.00074744, 0.000986096, 0.00223199" \
           );
         }
         rise_power (energy) {
@@ -474,38 +474,38 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : combinational;
         cell_fall (delay) {
           values ( \
-          "0.0188047, 0.0282437, 0.0353557, 0.0540157", \
-          "0.026967, 0.039472, 0.051827, 0.094703", \
-          "0.02408, 0.03813, 0.05219, 0.10201", \
-          "0.02401, 0.03815, 0.05204, 0.1022", \
-          "0.024167, 0.038267, 0.052267, 0.102567" \
+          "0.0255977, 0.0418107, 0.0528207, 0.0837407", \
+          "0.040727, 0.061192, 0.082065, 0.156105", \
+          "0.02737, 0.05169, 0.07614, 0.16223", \
+          "0.02686, 0.05062, 0.07465, 0.15971", \
+          "0.026867, 0.050867, 0.074667, 0.159867" \
           );
         }
         fall_transition (delay) {
           values ( \
-          "0.117591, 0.121076, 0.124334, 0.140766", \
-          "1.50503, 1.5081, 1.51152, 1.52459", \
-          "15.0049, 15.0078, 15.0107, 15.0218", \
-          "60.0049, 60.0078, 60.0108, 60.0215", \
-          "250.005, 250.008, 250.011, 250.022" \
+          "0.123655, 0.128448, 0.137032, 0.1858", \
+          "1.50766, 1.51233, 1.51761, 1.54061", \
+          "15.0072, 15.011, 15.0152, 15.0305", \
+          "60.0071, 60.0109, 60.0152, 60.0301", \
+          "250.007, 250.011, 250.015, 250.03" \
           );
         }
         cell_rise (delay) {
           values ( \
-          "0.015293, 0.023668, 0.030628, 0.048773", \
-          "0.023225, 0.037746, 0.052365, 0.103264", \
-          "0.02392, 0.0381, 0.05235, 0.10362", \
-          "0.0239, 0.0381, 0.0523, 0.1029", \
-          "0.02333, 0.03833, 0.05233, 0.10233" \
+          "0.015074, 0.03033, 0.04323, 0.074683", \
+          "0.023511, 0.046091, 0.068607, 0.146726", \
+          "0.02622, 0.04989, 0.07374, 0.15887", \
+          "0.0266, 0.0504, 0.0743, 0.1595", \
+          "0.02633, 0.05033, 0.07433, 0.15933" \
           );
         }
         rise_transition (delay) {
           values ( \
-          "0.097674, 0.096996, 0.096793, 0.095768", \
-          "1.49546, 1.49278, 1.49009, 1.48061", \
-          "14.995, 14.992, 14.989, 14.9778", \
-          "59.9953, 59.9919, 59.9888, 59.9781", \
-          "249.995, 249.992, 249.989, 249.978" \
+          "0.097481, 0.099108, 0.101081, 0.116604", \
+          "1.49351, 1.49003, 1.48667, 1.47628", \
+          "14.993, 14.989, 14.9849, 14.97", \
+          "59.993, 59.9888, 59.9851, 59.9699", \
+          "249.993, 249.99, 249.985, 249.97" \
           );
         }
       }
@@ -513,11 +513,11 @@ library (ulrec_typ_1p20V_25C) {
         related_pin : "PWR";
         fall_power (energy) {
           values ( \
-          "0.0066922, 0.00791682, 0.0120802, 0.0334252", \
-          "0.00236278, 0.00219448, 0.00325584, 0.00954643", \
-          "0.00145641, 0.0013564, 0.00184584, 0.00465167", \
-          "0.00119311, 0.0012089, 0.00156048, 0.00368093", \
-          "0.00120087, 0.00134475, 0.00158058, 0.00323483" \
+          "0.00398188, 0.00787454, 0.0142187, 0.0472379", \
+          "0.000915279, 0.00168093, 0.0030434, 0.0108653", \
+          "0.000407787, 0.000736015, 0.00122979, 0.00371725", \
+          "0.000356416, 0.000608957, 0.000950854, 0.00265765", \
+          "0.000529347, 0.000736957, 0.000988084, 0.00225195" \
           );
         }
         rise_power (energy) {
@@ -563,16 +563,16 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.00807288, 0.072787, 10.9961", \
-          "0.414325, 0.180274, 1.63817", \
-          "14.8651, 17.4055, 13.838" \
+          "0.0177083, 0.160972, 27.0826", \
+          "0.613089, 0.385938, 6.55265", \
+          "34.2097, 38.292, 21.978" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.0124999, 0.187567, 32.5806", \
-          "0.564099, 0.281836, 9.62421", \
-          "21.992, 23.9581, 17.094" \
+          "0.0249999, 0.319142, 57.6271", \
+          "0.760063, 0.571289, 15.9721", \
+          "42.5585, 45.254, 27.676" \
           );
         }
       }
@@ -603,16 +603,16 @@ library (ulrec_typ_1p20V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           values ( \
-          "0.0124999, 0.187567, 32.5806", \
-          "0.564099, 0.281836, 9.62421", \
-          "21.992, 23.9581, 17.094" \
+          "0.0249999, 0.319142, 57.6271", \
+          "0.760063, 0.571289, 15.9721", \
+          "42.5585, 45.254, 27.676" \
           );
         }
         fall_constraint (constraint) {
           values ( \
-          "0.00807288, 0.072787, 10.9961", \
-          "0.414325, 0.180274, 1.63817", \
-          "14.8651, 17.4055, 13.838" \
+          "0.0177083, 0.160972, 27.0826", \
+          "0.613089, 0.385938, 6.55265", \
+          "34.2097, 38.292, 21.978" \
           );
         }
       }

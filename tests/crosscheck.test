@@ -105,12 +105,27 @@ test crosscheck-8 {PFAL, tt, 27 C: the estimate's capacitances against ngspice's
 # the same current a square, so the levels differ by the narrow-width effect
 # only.  IPFAL's threshold is a distance below VDD: a level read from the
 # wrong rail would be 0.24 V off.
-test crosscheck-9 {tt, 27 C: PFAL's threshold within 30 mV of the PMOS follower level, IPFAL's of VDD less the NMOS follower level} -body {
+# follower level of the threshold bench at the length of a cell's recovery device
+proc follower {followers type cell} {
+    lassign [ulrec::estimate::recovery_device [ulrec::estimate::devices [file join $::root cells $cell.spice]]] model parameters
+    set length [string map {. p} [format %.2f [expr {[ulrec::estimate::number [dict get $parameters l]] * 1e6}]]]
+    set name ${type}_l$length
+    if {![dict exists $followers $name]} {
+        error "crosscheck: the threshold bench prints no $name"
+    }
+    dict get $followers $name
+}
+
+test crosscheck-9 {tt, 27 C: PFAL's threshold within 30 mV of the PMOS follower level, IPFAL's of VDD less the NMOS follower level, each at its recovery device's length} -body {
     set pfal [dict get $typical 1 chain_pfal vth_v]
     set ipfal [dict get $others 1 chain_ipfal vth_v]
-    list [expr {abs($pfal - [dict get $followers floor_p]) < 0.03}] \
-        [expr {abs($ipfal - (1.2 - [dict get $followers ceiling_n])) < 0.03}]
+    list [expr {abs($pfal - [follower $followers floor_p ulrec_pfal_inv_1]) < 0.03}] \
+        [expr {abs($ipfal - (1.2 - [follower $followers ceiling_n ulrec_ipfal_inv_1])) < 0.03}]
 } -result {1 1}
+
+test crosscheck-9b {a recovery device at a length the threshold bench does not read fails} -body {
+    follower [dict remove $followers ceiling_n_l0p35] ceiling_n ulrec_ipfal_inv_1
+} -returnCodes error -result {crosscheck: the threshold bench prints no ceiling_n_l0p35}
 
 # MPFAL's diode carries the same current a square as the threshold bench's
 # NMOS, with its drain at its gate rather than at VDD, so it sits a little

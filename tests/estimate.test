@@ -17,9 +17,9 @@ proc reversed {columns} {
 test estimate-1 {the recovery device of each inverter is its PWR-side latch device} -body {
     lmap cell {ulrec_pfal_inv_1 ulrec_ipfal_inv_1 ulrec_mpfal_inv_1} {
         lassign [ulrec::estimate::recovery_device [ulrec::estimate::devices [file join $root cells $cell.spice]]] model parameters
-        list $model [dict get $parameters w]
+        list $model [dict get $parameters w] [dict get $parameters l]
     }
-} -result {{sg13_lv_pmos 1.2u} {sg13_lv_nmos 1.46u} {sg13_lv_pmos 0.3u}}
+} -result {{sg13_lv_pmos 0.6u 0.13u} {sg13_lv_nmos 0.96u 0.35u} {sg13_lv_pmos 0.3u 0.13u}}
 
 test estimate-2 {only MPFAL has a diode, of 0.55 um} -body {
     lmap cell {ulrec_pfal_inv_1 ulrec_mpfal_inv_1} {
@@ -50,9 +50,9 @@ test estimate-6 {the deck's replica: the cell of the chain, its threshold device
     set pfal [ulrec::chain::deck pfal test]
     set ipfal [ulrec::chain::deck ipfal test]
     list [regexp -line {^XE ea ean ep ey eyn edd ess ulrec_pfal_inv_1$} $pfal] \
-        [regexp -line {^XEVT 0 0 evt evd sg13_lv_pmos w=1.2u l=0.13u ng=2 m=1$} $pfal] \
-        [regexp -line {^XEVT evd evd evt 0 sg13_lv_nmos w=1.46u l=0.13u ng=2 m=1$} $ipfal] \
-        [regexp -line {^IEVT evt 0 1.12308e-06$} $ipfal] \
+        [regexp -line {^XEVT 0 0 evt evd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1$} $pfal] \
+        [regexp -line {^XEVT evd evd evt 0 sg13_lv_nmos w=0.96u l=0.35u ng=1 m=1$} $ipfal] \
+        [regexp -line {^IEVT evt 0 2.74286e-07$} $ipfal] \
         [regexp -line {^XEVX} $pfal] [regexp -line {^XEVX evx evx 0 0 } [ulrec::chain::deck mpfal test]]
 } -result {1 1 1 1 0 1}
 

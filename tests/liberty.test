@@ -119,6 +119,15 @@ test char-bench-2 {a bench trial with no verdict or a garbled one fails} -body {
         [catch {ulrec::char::bench_results "bench A_setup_rise_stated = 0.5" {A_setup_rise_stated}} second] $second
 } -result {1 {char: ngspice gave no bench A_setup_rise_short} 1 {char: ngspice gave '0.5' for bench A_setup_rise_stated}}
 
+# The setup search lets the output that must stand move 45 % of the swing
+# (0.486 V at 1.08 V), inside signoff's half a swing and tighter than the
+# storage check's 0.54 V; hold judges the stored output alone
+test char-trial-1 {setup allows the standing output 45 % of the swing, hold none of it} -body {
+    lassign [ulrec::char::constraint_trial setup ipfal 1.08 {1 0} 1.5 0.1] text setup
+    lassign [ulrec::char::constraint_trial hold ipfal 1.08 {1 0} 1.5 0.1] text hold
+    list [regexp {moved lt 0\.486\)} $setup] [regexp {let moved = 0\n} $hold] [regexp {moved lt 0\.54\)} $setup]
+} -result {1 1 0}
+
 # The committed typical Liberty
 set typical_lib [ulrec::char::read_liberty [read_text [file join $root lib ulrec_typ_1p20V_25C.lib]]]
 
@@ -213,19 +222,37 @@ test char-cell-2 {IPFAL: Y falls on the evaluating edge, books the cycle on fall
 } -result {11 21 51 0 30 {(IQN | PWR)} !PWR}
 
 # The Liberty books a stage's energy a cycle on its evaluating output.  At
-# 100 MHz (a transition of 1.5 ns) and the grid's 8 fF, next to the input
-# capacitance of one load cell (7.96 fF), it must lie within 25 % of the
-# chain's stage 3 at fanout 1.  Half the cycle booked on each edge, or the
-# energy of one ramp alone, reads about half.
+# 100 MHz (a transition of 1.5 ns) and the load of one load cell, read as the
+# Liberty's own A pin capacitance between the grid's loads, it must lie
+# within 25 % of the chain's stage 3 at fanout 1.  Half the cycle booked on
+# each edge, or the energy of one ramp alone, reads about half.
+proc load_energy {values loads load} {
+    for {set k 1} {$k < [llength $loads]} {incr k} {
+        set low [lindex $loads $k-1]
+        set high [lindex $loads $k]
+        if {$load >= $low && $load <= $high} {
+            set share [expr {($load - $low) / ($high - $low)}]
+            return [expr {[lindex $values $k-1] + $share * ([lindex $values $k] - [lindex $values $k-1])}]
+        }
+    }
+    error "liberty: load $load lies outside the grid $loads"
+}
+
 test energy-1 {PFAL cycle energy at 100 MHz and fanout 1 against the chain's energy_fj} -body {
     set row [ulrec::char::position 1.5 [ulrec::char::get transitions] transition]
-    set column [ulrec::char::position 0.008 [ulrec::char::get loads] load]
-    set pin [ulrec::char::group [ulrec::char::group $typical_lib cell ulrec_pfal_inv_1] pin Y]
+    set cell [ulrec::char::group $typical_lib cell ulrec_pfal_inv_1]
+    set load [ulrec::char::attribute [ulrec::char::group $cell pin A] capacitance]
+    set pin [ulrec::char::group $cell pin Y]
     set rows [ulrec::char::attribute [ulrec::char::group [ulrec::char::group $pin internal_power] rise_power] values]
-    set liberty [expr {[lindex $rows $row $column] * 1e3}]
+    set liberty [expr {[load_energy [lindex $rows $row] [ulrec::char::get loads] $load] * 1e3}]
     set ratio [expr {$liberty / [dict get $chain energy_fj]}]
-    list [expr {$ratio > 0.8 && $ratio < 1.25}] [format "%.3f fJ against %.3f fJ" $liberty [dict get $chain energy_fj]]
+    list [expr {$ratio > 0.8 && $ratio < 1.25}] [format "%.3f fJ at %.2f fF against %.3f fJ" $liberty [expr {$load * 1e3}] [dict get $chain energy_fj]]
 } -match glob -result {1 *}
+
+test energy-1b {the load energy is interpolated between grid loads, and a load past the grid fails} -body {
+    list [load_energy {1.0 2.0 4.0} {0.001 0.008 0.015} 0.0045] \
+        [catch {load_energy {1.0 2.0 4.0} {0.001 0.008 0.015} 0.016} message] $message
+} -result {1.5 1 {liberty: load 0.016 lies outside the grid 0.001 0.008 0.015}}
 
 # Every energy point of every stage must hold its data in both measured
 # cycles, read from the runs of the last characterisation

@@ -4,7 +4,7 @@ set threshold_corners {typ_1p20V_25C slow_1p08V_125C}
 set threshold_temps {-40 27 125}
 set threshold_lengths {0p13 0p18 0p25 0p35 0p50}
 set threshold_names {ceiling_n floor_p vtn vtp}
-foreach type {vtn vtp} {
+foreach type {vtn vtp ceiling_n floor_p} {
     foreach length $threshold_lengths {
         lappend threshold_names ${type}_l$length
     }

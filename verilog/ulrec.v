@@ -22,12 +22,12 @@ module ulrec_pfal_inv_1 (A, A_N, PWR, Y, Y_N);
   assign Y_N = ~iq & PWR;
 
   specify
-    (PWR => Y) = (0.03457, 0.04227);
-    (PWR => Y_N) = (0.035065, 0.042958);
-    $setuphold(posedge PWR, posedge A, -0.116797, 0.139649, notifier);
-    $setuphold(posedge PWR, negedge A, -0.121875, 0.144727, notifier);
-    $setuphold(posedge PWR, posedge A_N, -0.121875, 0.144727, notifier);
-    $setuphold(posedge PWR, negedge A_N, -0.116797, 0.139649, notifier);
+    (PWR => Y) = (0.039542, 0.04497);
+    (PWR => Y_N) = (0.040325, 0.045913);
+    $setuphold(posedge PWR, posedge A, -0.126954, 0.157422, notifier);
+    $setuphold(posedge PWR, negedge A, -0.142188, 0.170118, notifier);
+    $setuphold(posedge PWR, posedge A_N, -0.142188, 0.170118, notifier);
+    $setuphold(posedge PWR, negedge A_N, -0.126954, 0.157422, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -53,12 +53,12 @@ module ulrec_ipfal_inv_1 (A, A_N, PWR, Y, Y_N);
   assign Y_N = ~iq | PWR;
 
   specify
-    (PWR => Y) = (0.037749, 0.040224);
-    (PWR => Y_N) = (0.037746, 0.039472);
-    $setuphold(negedge PWR, posedge A, -0.0533202, 0.0736328, notifier);
-    $setuphold(negedge PWR, negedge A, -0.0634765, 0.0863282, notifier);
-    $setuphold(negedge PWR, posedge A_N, -0.0634765, 0.0863282, notifier);
-    $setuphold(negedge PWR, negedge A_N, -0.0533202, 0.0736328, notifier);
+    (PWR => Y) = (0.046309, 0.062208);
+    (PWR => Y_N) = (0.046091, 0.061192);
+    $setuphold(negedge PWR, posedge A, 0.208203, -0.16504, notifier);
+    $setuphold(negedge PWR, negedge A, 0.198047, -0.152344, notifier);
+    $setuphold(negedge PWR, posedge A_N, 0.198047, -0.152344, notifier);
+    $setuphold(negedge PWR, negedge A_N, 0.208203, -0.16504, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -86,10 +86,10 @@ module ulrec_mpfal_inv_1 (A, A_N, PWR, Y, Y_N);
   specify
     (PWR => Y) = (0.208971, 0.251939);
     (PWR => Y_N) = (0.202617, 0.246102);
-    $setuphold(posedge PWR, posedge A, 0.180274, 0.0152343, notifier);
-    $setuphold(posedge PWR, negedge A, 0.281836, -0.0050781, notifier);
-    $setuphold(posedge PWR, posedge A_N, 0.281836, -0.0050781, notifier);
-    $setuphold(posedge PWR, negedge A_N, 0.180274, 0.0152343, notifier);
+    $setuphold(posedge PWR, posedge A, 0.385938, 0.0152343, notifier);
+    $setuphold(posedge PWR, negedge A, 0.571289, -0.0050781, notifier);
+    $setuphold(posedge PWR, posedge A_N, 0.571289, -0.0050781, notifier);
+    $setuphold(posedge PWR, negedge A_N, 0.385938, 0.0152343, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -3,7 +3,7 @@
 # use every cell of the library.
 set block {
     rows     4
-    sites    132
+    sites    64
     margin_x 1.92
     margin_y 3.78
     columns  {pfal 0 ipfal 1 mpfal 2 tie 1}

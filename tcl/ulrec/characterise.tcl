@@ -22,6 +22,7 @@ namespace eval ulrec::char {
         slew_share        0.6 \
         stored_share      0.1 \
         glitch_share      0.5 \
+        setup_glitch_share 0.45 \
         precondition_ramp    100e-12 \
         precondition_plateau 1e-9 \
         plateau_least        3e-9 \
@@ -436,9 +437,13 @@ proc ulrec::char::constraint_trial {kind family vdd state clock data} {
     append trial "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
     append trial "let final = v($out)\[length(v($out)) - 1\]\n"
 
-    # In setup the output that must stand may move by glitch_share of the
-    # swing from its level when the edge starts, since data that arrive late
-    # let the old data evaluate it part way.  In hold only the stored output
+    # In setup the output that must stand may move by setup_glitch_share of
+    # the swing from its level when the edge starts, since data that arrive
+    # late let the old data evaluate it part way.  That share stays 5 points
+    # inside signoff's half a swing: the move grows steeply near the boundary,
+    # and with signoff's own preconditioning the 9-site IPFAL at slow, 1.5 ns
+    # and data of 0.1 ns still moved half a swing 2 ps earlier than a search
+    # at 0.5 had stated.  In hold only the stored output
     # is judged: a late change of both input rails moves the standing output
     # whenever it comes (doc/liberty.md).
     if {$kind eq "setup"} {
@@ -449,7 +454,7 @@ proc ulrec::char::constraint_trial {kind family vdd state clock data} {
     } else {
         append trial "let moved = 0\n"
     }
-    append trial "if (final $pass) and (moved lt [format %.6g [expr {[get glitch_share] * $vdd}]])\n"
+    append trial "if (final $pass) and (moved lt [format %.6g [expr {[get setup_glitch_share] * $vdd}]])\n"
     append trial "  set passed = 1\nelse\n  set passed = 0\nend\n"
     append trial "destroy all\n"
     return [list $text $trial $window]

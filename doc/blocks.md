@@ -72,33 +72,35 @@ these refusals, the load rule of `tcl/ulrec/load.tcl` on the netlists of
 
 ## Results
 
-From `make block` (OpenROAD 26Q2) in the working tree of the second
-redesign of PFAL and IPFAL (21 sites each), as written to
-`build/block/showcase/showcase.txt`. The rows grew from 64 to 132 sites, the
-narrowest that fits two 21-site cells in a chain's third of a row.
+From `make block` (OpenROAD 26Q2) on the 9-site PFAL and IPFAL of the
+channel-length redesign, as written to `build/block/showcase/showcase.txt`
+by the `make test` run behind doc/chain.md's Results. The rows are back to
+64 sites, the narrowest that fits two cells and a tap in a chain's third of
+a row, from the 132 that the 21-site cells needed.
 
 | figure | value |
 |---|---|
-| die | 67.20 x 22.68 um (1524.1 um2) |
-| core | 63.36 x 15.12 um, 4 rows of 132 sites |
-| instances | 85: 18 inverters, 2 ties, 20 taps, 45 fill (38 of 4 sites, 3 of 2, 4 of 1) |
-| utilisation | 69.3 % of the core, fill excluded |
-| signal wire length | 747.8 um |
+| die | 34.56 x 22.68 um (783.8 um2) |
+| core | 30.72 x 15.12 um, 4 rows of 64 sites |
+| instances | 51: 18 inverters, 2 ties, 12 taps, 19 fill (12 of 4 sites, 3 of 2, 4 of 1) |
+| utilisation | 77.3 % of the core, fill excluded |
+| signal wire length | 504.8 um |
 | router violations | 0 |
-| OpenROAD wall time | 15.5 s for `make block` with the GDS and the picture, on a shared 8-core machine |
+| OpenROAD wall time | 3.0 s for the place and route script |
 
 The utilisation can be worked out from the cells. The cells other than fill
-cover 6 x 38.10 (PFAL) + 6 x 38.10 (IPFAL) + 6 x 14.52 (MPFAL) + 2 x 5.44
-(ties) + 20 x 5.44 (taps) = 664.1 um2 of the 958.0 um2 core, 69.3 %. The
-longest net between stages of the PFAL chain, pfal_d[2], is 22.8 um in
+cover 6 x 16.33 (PFAL) + 6 x 16.33 (IPFAL) + 6 x 14.52 (MPFAL) + 2 x 5.44
+(ties) + 12 x 5.44 (taps) = 359.2 um2 of the 464.5 um2 core, 77.3 %. The
+longest net between stages of the PFAL chain, pfal_d_n[3], is 19.1 um in
 `build/block/showcase/wire_length.csv`, which at 0.173 fF per um is about
-4 fF, between the two wires of the wired chain.
+3.3 fF, between the two wires of the wired chain; the longest of the block,
+ipfal_y at 39.2 um (6.8 fF), is a block output.
 
 signoff's routed check passes on it: the block's GDS holds every row cell as
-now drawn, the kit's KLayout deck finds no violation, and LVS matches its 118
-devices. The planted fault `tests/faults/pwr_stack_dropped.patch` leaves the
-via stacks of row 1 out, and the routed check's LVS then fails, with the pin
-PWR1 cut off from the ten devices on that row's PWR line.
+now drawn, the kit's KLayout deck finds no violation, and LVS matches its 138
+devices (each finger of an evaluation device is one). The planted fault
+`tests/faults/pwr_stack_dropped.patch` leaves the via stacks of row 1 out,
+and the routed check's LVS then fails.
 
 ## PWR resistance
 
@@ -112,22 +114,23 @@ these figures are upper bounds.
 
 | phase | farthest cell | resistance |
 |---|---|---|
-| PWR0 | tie_1 | 87.0 ohm |
-| PWR1 | tap_1_129 | 86.6 ohm |
-| PWR2 | mpfal_6 | 88.4 ohm |
-| PWR3 | mpfal_3 | 88.3 ohm |
+| PWR0 | ipfal_2 | 84.0 ohm |
+| PWR1 | mpfal_5 | 85.1 ohm |
+| PWR2 | mpfal_6 | 85.9 ohm |
+| PWR3 | ipfal_5 | 85.5 ohm |
 
-Worked through for PWR1: tap_1_129 sits at x = 63.84 and is 1.44 wide, and
-its own via stack stands at its centre, 64.56 from the left edge. The strap
-gives 64.56 / 1.0 x 0.103 = 6.65 ohm and the stack 4 x 20 = 80 ohm, 86.6 ohm
-in all, with no length of PWR line. With the typical values of the kit's
-Magic extraction rules (Metal5 0.088 ohm per square, 9 ohm a cut) the same
-path is 41.7 ohm. The single-cut vias carry most of it, and a stack of two
-cuts on each level would halve that part.
+Worked through for PWR1: mpfal_5 sits at x = 21.60 and is 3.84 wide, so its
+centre is 23.52 from the left edge, and the stack on tap_1_30, centred at
+17.04, gives the least. The strap gives 17.04 / 1.0 x 0.103 = 1.76 ohm, the
+stack 4 x 20 = 80 ohm and 6.48 of PWR line, 0.26 wide, 6.48 / 0.26 x 0.135 =
+3.36 ohm, 85.1 ohm in all. With the typical values of the kit's Magic
+extraction rules for Metal5 and the cuts (0.088 ohm per square, 9 ohm a cut)
+the same path is 40.9 ohm. The single-cut vias carry most of it, and a stack
+of two cuts on each level would halve that part.
 
 A row of five stages that each move about 5 fF through a quarter period of
 2.5 ns at 100 MHz draws about 12 uA through one stack, which dissipates about
-0.06 fJ a cycle in 85 ohm, or about 0.01 fJ a stage. That is under 1 % of a
-stage's 1.7 to 2.5 fJ at tt, 27 C, fanout 1 (doc/chain.md), inside the
+0.06 fJ a cycle in 85 ohm, or about 0.01 fJ a stage. That is about 1 % of a
+stage's 0.96 to 1.21 fJ at tt, 27 C, fanout 1 (doc/chain.md), inside the
 budget of 5 % for the line and its straps. This is an estimate from the
 figures above, not a simulation of the block.

@@ -122,10 +122,104 @@ The estimate does not count the wire, so energy_ratio is not judged here.
 
 ## Results
 
+From the signoff run of `make test` on the 9-site PFAL and IPFAL of the
+channel-length redesign and MPFAL with its 0.55 um diode (eight sites), at
+100 MHz and a step of T/200; doc/cells/inverters.md gives the redesign and
+its attempts. Energy is in fJ a cycle.
+
+| family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | all_stage_errors | stage 5 hold_high / hold_low | energy_fj |
+|---|---|---|---|---|---|---|---|---|---|
+| PFAL | tt | -40 | 1 | 0 | 100.2 | 0.04 | 0 | 100.2 / 0.08 | 1.34 |
+| PFAL | tt | -40 | 10 | 0 | 101.9 | 0.48 | 0 | 100.2 / 0.10 | 10.96 |
+| PFAL | tt | 27 | 1 | 0 | 100.2 | 0.04 | 0 | 100.2 / 0.08 | 1.21 |
+| PFAL | tt | 27 | 10 | 0 | 101.7 | 0.42 | 0 | 100.2 / 0.10 | 10.88 |
+| PFAL | tt | 125 | 1 | 0 | 100.2 | 0.05 | 0 | 100.2 / 0.07 | 1.12 |
+| PFAL | tt | 125 | 10 | 0 | 101.6 | 0.52 | 0 | 100.2 / 0.08 | 11.10 |
+| PFAL | ss | -40 | 1 | 0 | 100.2 | 0.04 | 0 | 100.1 / 0.08 | 2.23 |
+| PFAL | ss | -40 | 10 | 0 | 91.9 | 0.85 | 0 | 99.7 / 0.10 | 11.96 |
+| PFAL | ss | 27 | 1 | 0 | 100.2 | 0.05 | 0 | 100.2 / 0.05 | 1.68 |
+| PFAL | ss | 27 | 10 | 0 | 96.2 | 0.66 | 0 | 100.2 / 0.09 | 11.46 |
+| PFAL | ss | 125 | 1 | 0 | 100.3 | 0.06 | 0 | 100.3 / 0.06 | 1.30 |
+| PFAL | ss | 125 | 10 | 0 | 98.3 | 0.71 | 0 | 100.3 / 0.10 | 10.83 |
+| IPFAL | tt | -40 | 1 | 0 | 100.0 | 0.16 | 0 | 100.0 / 0.17 | 1.04 |
+| IPFAL | tt | -40 | 10 | 0 | 100.6 | 1.61 | 0 | 100.0 / 0.17 | 4.37 |
+| IPFAL | tt | 27 | 1 | 0 | 100.1 | 0.17 | 0 | 100.1 / 0.16 | 0.96 |
+| IPFAL | tt | 27 | 10 | 0 | 100.9 | 1.69 | 0 | 100.1 / 0.16 | 4.82 |
+| IPFAL | tt | 125 | 1 | 0 | 100.1 | 0.17 | 0 | 100.1 / 0.18 | 0.97 |
+| IPFAL | tt | 125 | 10 | 0 | 101.3 | 1.72 | 0 | 100.1 / 0.18 | 5.72 |
+| IPFAL | ss | -40 | 1 | 0 | 100.0 | 0.39 | 0 | 99.9 / 0.64 | 1.69 |
+| IPFAL | ss | -40 | 10 | 0 | 100.5 | 2.53 | 0 | 99.9 / 0.64 | 4.47 |
+| IPFAL | ss | 27 | 1 | 0 | 100.0 | 0.22 | 0 | 100.0 / 0.51 | 1.34 |
+| IPFAL | ss | 27 | 10 | 0 | 100.7 | 2.25 | 0 | 100.0 / 0.51 | 4.64 |
+| IPFAL | ss | 125 | 1 | 0 | 100.1 | 0.23 | 0 | 100.1 / 0.23 | 1.07 |
+| IPFAL | ss | 125 | 10 | 0 | 101.5 | 2.30 | 0 | 100.1 / 0.23 | 5.22 |
+| MPFAL | tt | -40 | 1 | 15 | 35.4 | 100.32 | 94 | 36.6 / 100.49 | 1.00 |
+| MPFAL | tt | -40 | 10 | 15 | 15.4 | 102.60 | 95 | 36.7 / 100.48 | 4.49 |
+| MPFAL | tt | 27 | 1 | 0 | 87.5 | 51.40 | 21 | 68.5 / 67.58 | 1.12 |
+| MPFAL | tt | 27 | 10 | 0 | 93.3 | 42.11 | 11 | 100.0 / 37.24 | 5.07 |
+| MPFAL | tt | 125 | 1 | 0 | 100.0 | 32.77 | 0 | 100.0 / 32.80 | 0.97 |
+| MPFAL | tt | 125 | 10 | 0 | 100.9 | 35.58 | 0 | 100.1 / 29.99 | 4.15 |
+| MPFAL | ss | -40 | 1 | 15 | 32.9 | 101.39 | 94 | 38.3 / 102.96 | 1.12 |
+| MPFAL | ss | -40 | 10 | 15 | 15.1 | 106.39 | 94 | 39.9 / 97.86 | 5.25 |
+| MPFAL | ss | 27 | 1 | 15 | 32.9 | 100.74 | 100 | 42.1 / 101.34 | 0.99 |
+| MPFAL | ss | 27 | 10 | 15 | 13.4 | 104.30 | 115 | 43.2 / 99.99 | 4.94 |
+| MPFAL | ss | 125 | 1 | 15 | 33.8 | 100.65 | 75 | 31.5 / 100.60 | 1.03 |
+| MPFAL | ss | 125 | 10 | 15 | 16.7 | 107.98 | 75 | 27.7 / 100.60 | 4.98 |
+
+PFAL and IPFAL keep every plain row at both corners, three temperatures and
+both fanouts, stage 5 included. PFAL's least margin is stage 3 at ss, -40 C,
+fanout 10 (91.9 %), where its 0.60 um latch PMOS charges ten loads. MPFAL's
+stage 3 holds its data only at tt, 27 and 125 C.
+
+The wired chain at fanout 1:
+
+| family | corner | temp (C) | wire (fF) | errors | hold_high_pct | hold_low_pct | all_stage_errors | stage 5 hold_high / hold_low |
+|---|---|---|---|---|---|---|---|---|
+| PFAL | tt | -40 | 2 | 0 | 100.2 | 0.03 | 0 | 100.2 / 0.05 |
+| PFAL | tt | -40 | 5 | 0 | 100.2 | 0.03 | 0 | 100.2 / 0.04 |
+| PFAL | tt | 27 | 2 | 0 | 100.2 | 0.04 | 0 | 100.2 / 0.05 |
+| PFAL | tt | 27 | 5 | 0 | 100.2 | 0.04 | 0 | 100.2 / 0.04 |
+| PFAL | tt | 125 | 2 | 0 | 100.2 | 0.05 | 0 | 100.2 / 0.05 |
+| PFAL | tt | 125 | 5 | 0 | 100.2 | 0.04 | 0 | 100.2 / 0.05 |
+| PFAL | ss | -40 | 2 | 0 | 100.2 | 0.05 | 0 | 100.1 / 0.05 |
+| PFAL | ss | -40 | 5 | 0 | 96.0 | 0.19 | 0 | 96.3 / 0.20 |
+| PFAL | ss | 27 | 2 | 0 | 100.2 | 0.05 | 0 | 100.2 / 0.05 |
+| PFAL | ss | 27 | 5 | 0 | 100.3 | 0.05 | 0 | 100.3 / 0.06 |
+| PFAL | ss | 125 | 2 | 0 | 100.3 | 0.05 | 0 | 100.3 / 0.06 |
+| PFAL | ss | 125 | 5 | 0 | 100.3 | 0.05 | 0 | 100.3 / 0.07 |
+| IPFAL | tt | -40 | 2 | 0 | 100.0 | 0.15 | 0 | 100.0 / 0.16 |
+| IPFAL | tt | -40 | 5 | 0 | 100.0 | 0.14 | 0 | 100.0 / 0.15 |
+| IPFAL | tt | 27 | 2 | 0 | 100.1 | 0.16 | 0 | 100.1 / 0.16 |
+| IPFAL | tt | 27 | 5 | 0 | 100.1 | 0.15 | 0 | 100.1 / 0.17 |
+| IPFAL | tt | 125 | 2 | 0 | 100.1 | 0.17 | 0 | 100.1 / 0.18 |
+| IPFAL | tt | 125 | 5 | 0 | 100.1 | 0.16 | 0 | 100.1 / 0.19 |
+| IPFAL | ss | -40 | 2 | 0 | 100.0 | 0.38 | 0 | 99.9 / 0.63 |
+| IPFAL | ss | -40 | 5 | 0 | 100.0 | 0.70 | 0 | 99.9 / 2.41 |
+| IPFAL | ss | 27 | 2 | 0 | 100.0 | 0.20 | 0 | 100.0 / 0.49 |
+| IPFAL | ss | 27 | 5 | 0 | 100.0 | 0.24 | 0 | 100.0 / 0.44 |
+| IPFAL | ss | 125 | 2 | 0 | 100.1 | 0.22 | 0 | 100.1 / 0.25 |
+| IPFAL | ss | 125 | 5 | 0 | 100.1 | 0.24 | 0 | 100.1 / 0.27 |
+
+With wire, every stage keeps every bit in both families, and every hold row
+is met. The tightest is PFAL with 5 fF at ss, -40 C (96.0 % at stage 3,
+96.3 % at stage 5). The energy on the wired chain includes the wire that
+stage 3 drives and is not judged.
+
+A chain run of the 9-site cells takes 7.2 to 8.3 s on one core at the
+bench's step (`taskset -c 7 ngspice -b run.sp` in copies of this run's
+folders: PFAL 7.4 s at ss, -40 C, fanout 1 and 8.3 s at tt, 27 C, fanout 10,
+IPFAL 7.2 and 6.6 s), where the same deck with the 21-site PFAL's extracted
+netlist takes 17.2 s. One figure still disagrees with the second reading: PFAL's well-bias
+part energy_ref_fj at tt, 27 C, fanout 1 reads 0.0079 fJ against 0.0106 fJ
+from ngspice's own measure, past the floor of 0.001 fJ of
+`tests/crosscheck.test`, and crosscheck-1 stays in `tests/misses`; at fanout
+10 the two now agree, so crosscheck-2 passes.
+
+## Results on the cells of the second redesign
+
 From `signoff run signoff/ulrec.toml --only spec` on the PFAL and IPFAL cells
 of the second redesign (21 sites each) and MPFAL with its 0.55 um diode
-(eight sites), at 100 MHz and a step of T/200; doc/cells/inverters.md gives
-the redesign and its attempts. Energy is in fJ a cycle.
+(eight sites), at 100 MHz and a step of T/200. Energy is in fJ a cycle.
 
 | family | corner | temp (C) | fanout | errors | hold_high_pct | hold_low_pct | all_stage_errors | stage 5 hold_high / hold_low | energy_fj |
 |---|---|---|---|---|---|---|---|---|---|
@@ -215,8 +309,7 @@ One figure lost its agreement with the second reading: PFAL's well-bias part
 energy_ref_fj at tt, 27 C reads 0.0124 fJ against 0.0168 fJ from ngspice's
 own measure at fanout 1, and 0.0059 against 0.0073 fJ at fanout 10, past the
 floor of 0.001 fJ of `tests/crosscheck.test`. It is a small difference of
-large displacement currents through the well, and no row judges it;
-crosscheck-1 and crosscheck-2 stay in `tests/misses` with these figures.
+large displacement currents through the well, and no row judges it.
 
 ## Results on the nine-site cells
 

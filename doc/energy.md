@@ -7,7 +7,9 @@ equations of "Improving the positive feedback adiabatic logic family"
 (Section 2), Eq. (1) for a ramp through the charging path and Eq. (2) for the
 residual charge that is dumped when the data changes, plus the leakage over the
 cycle. energy_ratio is energy_fj over estimate_fj, and the rows
-pfal_energy_ratio and ipfal_energy_ratio ask for 0.5 to 2.0 at typical process.
+pfal_energy_ratio and ipfal_energy_ratio ask for 0.5 to 2.0 at typical
+process. pfal_energy_ratio_tight holds PFAL to 0.75 to 1.33 as well, and the
+same band is a stretch row for IPFAL and MPFAL.
 
 The estimate is worked out inside the chain run, because signoff takes a
 row's figure from one run of one bench. Every chain deck carries a replica of
@@ -234,9 +236,15 @@ fault check of a clean clone's `.ci/run` at commit 57c420e the patched PFAL
 chain reads 1.66, 1.77 and 1.97 at fanout 1 and 0.60 to 0.61 at fanout 10,
 all inside the band of 0.5 to 2.0, so pfal_energy_ratio passes with the
 fault. The tight stretch band (0.75 to 1.33) would see it at every point, and
-the calibration entry still does. The entry stays in `signoff/ulrec.toml`
-and is listed in `signoff/pending` as a fault that the binding row no longer
-catches.
+the calibration entry still does.
+
+The second entry now names pfal_energy_ratio_tight, which binds PFAL. On the
+9-site PFAL of the channel-length redesign the patched chain reads 0.98, 1.00
+and 1.01 at fanout 1 and 0.47, 0.46 and 0.45 at fanout 10 (at -40, 27 and
+125 C, in the fault check of the signoff run of `make test` on those cells),
+so the tight row fails through its fanout-10 points. With a smaller cell the
+load's share of the energy at fanout 1 is smaller, and so is the share that
+falls outside the evaluate quarter.
 
 ## Results
 
@@ -291,6 +299,48 @@ quarter. MPFAL's estimate is made at 125 C, fanout 1 only (1.02). At the
 other five points the recovery sweep's output moves less than 1 % of the
 swing: with its gate at the diode level, the recovering PMOS at slow process
 stops at or above VDD, so the estimate stops and names the reason.
+
+## Results on the cells of the channel-length redesign
+
+From the signoff run of `make test` on the 9-site PFAL and IPFAL
+(doc/cells/inverters.md, Channel length), at typical process and 100 MHz, as
+energy_fj / estimate_fj / energy_ratio (fJ):
+
+| family | temp (C) | fanout 1 | fanout 10 |
+|---|---|---|---|
+| PFAL | -40 | 1.342 / 1.507 / 0.89 | 10.964 / 12.222 / 0.90 |
+| PFAL | 27 | 1.210 / 1.372 / 0.88 | 10.882 / 11.616 / 0.94 |
+| PFAL | 125 | 1.118 / 1.263 / 0.88 | 11.098 / 10.996 / 1.01 |
+| IPFAL | -40 | 1.040 / 0.700 / 1.49 | 4.375 / 3.947 / 1.11 |
+| IPFAL | 27 | 0.960 / 0.636 / 1.51 | 4.820 / 3.854 / 1.25 |
+| IPFAL | 125 | 0.973 / 0.657 / 1.48 | 5.719 / 4.005 / 1.43 |
+
+PFAL meets the tight band at every point. IPFAL meets the binding band and
+misses the tight one at fanout 1 and at 125 C, fanout 10, as the fourth plan
+review found on its trial cell. Its estimate's threshold is read on the
+recovery NMOS, now at L = 0.35, and falls to 0.361 V at 27 C (0.484 V on the
+device of the second redesign), so Eq. (2) gives 0.373 fJ. The attempt
+runs of doc/cells/inverters.md used the committed decks of the time, whose
+replica still carried the older device, and read 0.668 fJ and a ratio near
+1.03, so their energy_ratio is not quoted there.
+
+We looked for the missing part in the chain run at 27 C, fanout 1, and did
+not find a term to add:
+
+- The output that was low ends its recovery 0.27 to 0.28 V below VDD and
+  the next stage's coupling lifts it to within 0.05 V of VDD by the end of
+  idle, so the residual the estimate counts is, if anything, set too high.
+- VDD delivers 2.05 fJ a cycle into stage 3 and PWR takes 1.06 fJ back
+  (the ports add -0.04 fJ). The estimate's Eq. (1) and Eq. (2) model a
+  charge through PWR only, so the share that flows from VDD through the
+  latch PMOS is the likely missing term, but we did not separate it.
+- Counting Eq. (2) in every cycle rather than in the toggling ones, which
+  a probe of the characterisation decks suggested for PFAL, gives IPFAL
+  1.12 and 1.03 at fanout 1 and 10, but PFAL 0.64 and 0.77 (worked from
+  the parts that the same runs print), which would break PFAL's binding
+  tight row, so the estimate is left as it is.
+
+ipfal_energy_ratio_tight stays a stretch row, listed in `signoff/pending`.
 
 ## Results on the cells of the second redesign
 

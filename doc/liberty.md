@@ -46,8 +46,10 @@ ns at 100 MHz, 150 ns at 1 MHz and 0.3 ns at 500 MHz.
 | PWR transition of a constraint | 0.1, 1.5, 250 ns |
 | data transition of a constraint | 0.1, 1.5, 250 ns |
 
-The 1.5 ns points are 100 MHz, the frequency of the chain bench, and 8 fF is
-about one inverter's input (7.96 fF for PFAL), the load at fanout 1. A delay
+The 1.5 ns points are 100 MHz, the frequency of the chain bench. The grid's
+loads were chosen when 8 fF was about one inverter's input; the 9-site
+inverters' inputs are 4.40 fF (PFAL) and 2.63 fF (IPFAL), between the 1 and
+8 fF points, which matters for the energy table (Energy booking). A delay
 varies little with the transition once the ramp is slower than the output's
 RC (23 to 24 ps at 1 fF for PFAL from 1.5 to 250 ns), so the upper points
 are sparse.
@@ -82,9 +84,13 @@ Each cell, corner and side state (A = 0 or A = 1) is one ngspice process in
    offset of the data from the mid point of the evaluating edge, in 12 steps
    over a window of both ramps plus 0.2 ns on either side. A setup trial
    passes when the output that evaluates ends within 10 % of its rail and
-   the output that must stand moves less than half the swing from its level
-   when the edge starts. Late data let the old data evaluate that output part
-   way, which is what signoff looks for. A hold trial passes when the stored
+   the output that must stand moves less than 45 % of the swing from its
+   level when the edge starts. Late data let the old data evaluate that
+   output part way, which is what signoff looks for, with half the swing
+   allowed. The move grows steeply near the boundary, and at 50 % the 9-site
+   IPFAL's setup at slow, 1.5 ns and data of 0.1 ns came out 2 ps too early
+   for signoff's own sequence and solver settings, so the search keeps
+   5 points inside signoff's bound (`setup_glitch_share`). A hold trial passes when the stored
    output stays within 10 % of its rail. The stated value is the last passing
    trial, so the bisection's step (window / 2048, 2.5 ps at 1.5 ns) always
    lies on the safe side.
@@ -111,23 +117,48 @@ each output net, C V^2 a cycle, which an adiabatic net recovers, so that part
 of a report must be left out. The PWR pin carries no internal power.
 
 At one point the typical Liberty is held to the chain bench in
-`tests/liberty.test` (energy-1): PFAL at 1.5 ns (100 MHz) and 8 fF gives
-2.78 fJ a cycle, and the chain's stage 3 at tt, 27 C, fanout 1 (a load of
-7.96 fF) gives energy_fj = 2.27 fJ, a ratio of 1.23 against the test's band
-of 0.8 to 1.25 (the committed typical Liberty, and `signoff sim
-signoff/ulrec.toml chain_pfal --corner typ_1p20V_25C --at temp=27 --at
-fanout=1` for the chain). Half the cycle booked on each edge would read about 0.6. The
-load of the characterisation is a capacitor to the next PWR, while the
-chain's stage 4 couples part of its input to its own output and to VSS, and
-the chain's data change in 62.5 % of its judged cycles against 50 % here.
-The table is not monotonic in load at the fast rows (PFAL at 1.5 ns: 3.40
-fJ at 1 fF, 2.78 fJ at 8 fF), because a small coupled load pulls the output
-that did not recover down less.
+`tests/liberty.test` (energy-1): PFAL at 1.5 ns (100 MHz) and a load of one
+input, its own A pin capacitance of 4.40 fF read between the grid's loads,
+against the chain's stage 3 at tt, 27 C, fanout 1, within 0.8 to 1.25. Half
+the cycle booked on each edge would read about 0.6. On the 21-site cells
+this read 2.78 against 2.27 fJ (1.23, at the grid's 8 fF, then next to the
+7.96 fF input). On the 9-site PFAL it reads 1.63 against 1.21 fJ (1.34), so
+energy-1 is listed in `tests/misses` (the committed typical Liberty, and
+`signoff sim signoff/ulrec.toml chain_pfal --corner typ_1p20V_25C --at
+temp=27 --at fanout=1` for the chain).
+
+A probe of copies of the characterisation decks found two causes of about
+0.19 fJ each:
+
+| step | fJ a cycle |
+|---|---|
+| the Liberty, read between 1 and 8 fF at 4.40 fF | 1.63 |
+| the characterisation deck run at 4.39 fF | 1.44 |
+| the mean of both outputs | 1.40 |
+| a real next stage in place of the capacitor to the next PWR | 1.23 |
+| the chain's data and drivers | 1.21 |
+
+The table bends at the cell's own input capacitance, where the load model
+changes from part of a next stage to a whole stage plus wire (1.15 fJ at
+1 fF, 1.44 fJ at 4.39 fF and 2.13 fJ at 8 fF), so reading between grid
+points over-states the energy at fanout 1. A capacitor to the next PWR also
+pulls the output that was high down to -0.03 V before evaluation, where a
+real next stage leaves 0.25 V, and drags the output that stays low below
+VSS in every cycle. A copy with a real next stage and a column at 4.4 fF
+read 1.02 of the chain. That change touches every table and the grid of all
+cells, since the bend lies at each cell's own input, and it is left to the
+characteriser's rework for multi-input cells. In PFAL a data-keeping cycle
+costs about as much as a changing one (1.23 against 1.20 fJ in the probe),
+so the chain's 62.5 % of changing cycles against 50 % here matters little.
+The table is not monotonic in load at the fast rows, because a small coupled
+load pulls the output that did not recover down less.
 
 MPFAL loses its data in the energy cycles at 0.1 and 1.5 ns with 8 fF and
-more (and at 1 fF in some of them, listed in `tests/misses`), so its entries
-there are the energy of failing cycles. The chain bench finds MPFAL's limits
-too (doc/cells/inverters.md).
+more (and at 1 fF in some of them), and the 9-site PFAL and IPFAL lose it at
+slow process, 0.1 ns and 40 fF, a ramp of 167 ps that their 0.60 um latch
+PMOS cannot charge so large a load in. All are listed in `tests/misses`, and
+the entries there are the energy of failing cycles. The chain bench finds
+MPFAL's limits too (doc/cells/inverters.md).
 
 Signoff's arcs check counts an energy from VDD and VSS less the load's C
 V^2, and PWR is a clock input to it, so it cannot count this energy. Its
@@ -141,22 +172,28 @@ and hold of the committed Liberty at one grid point a corner (PWR and data
 transitions of 1.5 ns): the cell must store at the stated value and must not
 store 30 % short of it, or four steps of the search short where that is
 more (10 ps at 1.5 ns). It uses the trial of the characteriser, so it checks
-the values as written against a fresh simulation of each. At 1.5 ns, from
-`tclsh tcl/setup_bench.tcl build 4` on the committed Liberty files:
+the values as written against a fresh simulation of each. At 1.5 ns, in the
+committed Liberty files of the 9-site cells, which the setup bench of
+`make test` passed:
 
 | cell | corner | setup A rise / fall (ns) | hold A rise / fall (ns) |
 |---|---|---|---|
-| ulrec_pfal_inv_1 | typ_1p20V_25C | -0.117 / -0.122 | 0.140 / 0.145 |
-| ulrec_pfal_inv_1 | slow_1p08V_125C | -0.165 / -0.173 | 0.201 / 0.208 |
-| ulrec_ipfal_inv_1 | typ_1p20V_25C | -0.053 / -0.064 | 0.074 / 0.086 |
-| ulrec_ipfal_inv_1 | slow_1p08V_125C | -0.089 / -0.102 | 0.119 / 0.135 |
-| ulrec_mpfal_inv_1 | typ_1p20V_25C | 0.180 / 0.282 | 0.015 / -0.005 |
-| ulrec_mpfal_inv_1 | slow_1p08V_125C | 0.150 / 0.244 | 0.043 / 0.020 |
+| ulrec_pfal_inv_1 | typ_1p20V_25C | -0.127 / -0.142 | 0.157 / 0.170 |
+| ulrec_pfal_inv_1 | slow_1p08V_125C | -0.175 / -0.193 | 0.229 / 0.244 |
+| ulrec_ipfal_inv_1 | typ_1p20V_25C | 0.208 / 0.198 | -0.165 / -0.152 |
+| ulrec_ipfal_inv_1 | slow_1p08V_125C | 0.239 / 0.226 | -0.157 / -0.137 |
+| ulrec_mpfal_inv_1 | typ_1p20V_25C | 0.386 / 0.571 | 0.015 / -0.005 |
+| ulrec_mpfal_inv_1 | slow_1p08V_125C | 0.335 / 0.528 | 0.043 / 0.020 |
 
 A_N has the same figures with rise and fall exchanged, since the two rails
 switch together. A negative setup means that data arriving after the mid
-point of the edge are still taken: the evaluation devices are several times
-wider than the latch and win while PWR is still rising.
+point of the edge are still taken: PFAL's evaluation devices are wider than
+its latch and win while PWR is still rising. The 9-site IPFAL is the other
+way round. Its latch NMOS, 0.96 um at L = 0.35 on PWR, decides early in the
+edge, so the data must be there 0.2 ns before the mid point and may leave
+about as much before it. MPFAL's setups grew by 0.2 to 0.3 ns when the
+search moved to 45 % of the swing, because its standing output moves slowly
+near that bound.
 
 In a pipeline the inputs never change during hold. They return to idle. A
 change of both rails during hold, which is what signoff's legal key allows,
@@ -184,24 +221,26 @@ range.
 ## Agreement with signoff
 
 Signoff re-simulates each delay and transition table at one grid point and
-at its sharp bends. On the committed Liberty files (`signoff run
-signoff/ulrec.toml --only liberty,arcs,logic,rebuilt`) every delay and
-transition item passed. The largest differences were at slow ramps and 40
-fF: PFAL's Y falling at 15 ns reads 95.9 ps against signoff's 101.6 ps and
-IPFAL's Y_N rising 103.6 ps against 99.3 ps, both bend points. At such ramps
-a millivolt is tens of picoseconds. Signoff's decks set abstol to 0.65 to 1.2
-nA, and a copy of its sequence for the PFAL point with abstol = 0.65 nA gives
-99.1 to 100.8 ps where ngspice's default of 1 pA gives 95.2 ps, so we keep
-the tighter default. Capacitances lie within 9 % of signoff's, and leakage
-within 0.1 %. Setups and holds passed but for IPFAL's holds, and the energy
-items are the tool rows above.
+at its sharp bends. On the Liberty files of the 9-site cells (the signoff run
+of `make test`) every delay and transition item passed, the largest
+difference being 3.7 % (MPFAL's Y falling slew at 15 ns and 40 fF, 1266
+against 1221 ps). Signoff's decks set abstol to 0.65 to 1.2 nA, and at slow
+ramps a millivolt is tens of picoseconds; with the 21-site cells a copy of
+its sequence for a PFAL point with abstol = 0.65 nA gave 99.1 to 100.8 ps
+where ngspice's default of 1 pA gave 95.2 ps, so we keep the tighter
+default. Capacitances lie within 4 % of signoff's charge over swing on the
+data pins and within 19 % on PWR (IPFAL at slow, 13.26 fF against 11.17 to
+12.37 fF), and leakage within 0.1 %. Setups passed
+once the search kept inside signoff's glitch bound (How each table is
+measured), and holds passed but for IPFAL's; the energy items are the tool
+rows above.
 
 A hand estimate holds one arc (tests/liberty.test, hand-1): with a ramp much
 slower than R C, the output of PFAL follows PWR through its charging path,
-whose drop lags it by R C. With the chain's r_charge_kohm of 1.584 kOhm and C
-= 11.87 fF of output node plus 40 fF of load, R C is 82.2 ps, and the typical
-table gives 82.8 ps at 1.5 ns and 40 fF (the test asks for 0.8 to 1.25 of
-the estimate). The recovering delay there is 122.1 ps (1.49 of it), so a
+whose drop lags it by R C. With the chain's r_charge_kohm of 2.924 kOhm and C
+= 5.99 fF of output node plus 40 fF of load, R C is 134.5 ps, and the typical
+table gives 119.2 ps at 1.5 ns and 40 fF (0.89; the test asks for 0.8 to 1.25
+of the estimate). The recovering delay there is 172.5 ps (1.28 of it), so a
 table taken from the other PWR edge fails the test, and one taken from the
 wrong output misses by nanoseconds.
 

@@ -31,7 +31,7 @@ them from there. Coordinates are in um from the cell's lower left corner.
 | pSD | two bands, -0.18 to 0.18 and 1.76 to 3.60, each 0.07 past both sides |
 | NMOS active | between y = 0.48 and 1.44 |
 | PMOS active | between y = 2.06 and 3.30 |
-| gate length | 0.13, sg13_lv_nmos and sg13_lv_pmos only |
+| gate length | at least 0.13 (Gat.a), set for each device in its cell file; sg13_lv_nmos and sg13_lv_pmos only |
 
 Tracks 1 and 8 hold no wiring: a 0.16 wire there is 0.12 from a rail, where
 M1.b asks 0.18 and M1.e 0.22 beside wide metal. A pin landing takes a Via1 of
@@ -144,10 +144,11 @@ cell with no top pin.
 
 ## Stage layout
 
-The stage generators are in `tcl/ulrec/stage.tcl`. PFAL and IPFAL are drawn by
-`split_inverter`, whose latch devices have two fingers each (see Split latch
-below). MPFAL and the generator's own tests use `inverter`, described first:
-one latch finger per device, and one or two evaluation fingers.
+The stage generators are in `tcl/ulrec/stage.tcl`. The three inverters are
+drawn by `inverter`, described first: one latch finger per device, and one or
+two evaluation fingers. `split_inverter`, whose latch devices have two
+fingers each, drew the 21-site cells of the second redesign and is kept with
+its tests for wider latches (see Split latch below).
 
 In `inverter` the latch is a
 pair of cross-coupled inverters whose gates run as two poly lines from one half
@@ -200,12 +201,25 @@ track, so that the Via1 on every output contact keeps its Metal1 end cap. For
 the same reason a latch pad that carries a Metal2 link is at least 0.43 tall,
 and at least one strip of a placement makes the cross-coupling.
 
-The Metal2 straps of the split layout (below) run over most of the cell on
-the pin track. No Metal2 column crosses the NMOS half of PFAL (the gap
-between its straps is 0.49, where a column needs 0.62), and 4 of 20 cross
-the PMOS half of IPFAL, so the router reaches an input pad beyond a strap
-from Metal3. The showcase routes without violations, but a block of several
-rows of these cells has not been tried.
+Each device takes its gate length from the cell file (`l_eval`, `l_latch`
+for the strip of four, `l_two` for the strip of two, and `l_diode` in
+MPFAL). A length is at least 0.13 (Gat.a). A contact between two gates keeps
+0.11 from each (Cnt.f), so a pitch is at least 0.38 plus the longest gate
+beside it, and it has to put both edges of each gate on the 5 nm grid. The
+two latch gate lines run through both strips, so the latch pitch carries
+both latch lengths, and each half of a line is as wide as the gates of its
+own strip. The poly pad of each crossover cut keeps 0.18 (Gat.b) from the
+latch gate that it does not reach, which with the PFAL cut offsets asks a
+latch pitch of at least 0.55 at L = 0.13. In `split_inverter` the outer
+latch finger's Gat.d clearance and the near cut's room in the gap grow
+with half the latch length. The poly bars under the PWR line stay 0.13
+wide whatever the gate length.
+
+The Metal2 straps and links leave few free Metal2 columns. Counted from the
+LEF with a Metal2 wire of 0.20 and 0.21 of space, no column crosses the NMOS
+half of PFAL and 2 of 8 cross the PMOS half of IPFAL, so the router reaches
+an input pad beyond a strap from Metal3. The showcase routes without
+violations, but a block of several rows of these cells has not been tried.
 
 MPFAL adds the diode NMOS from X to VSS beyond the strip of four. X crosses the
 strip on Metal2, because both crossover levels above the strip are in use; the
@@ -259,8 +273,8 @@ with crossovers in both or neither strip.
 
 | cell | sites | width | area (um2) | against sg13g2_inv_1 (5.44 um2) |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 21 | 10.08 | 38.10 | 7.00 |
-| ulrec_ipfal_inv_1 | 21 | 10.08 | 38.10 | 7.00 |
+| ulrec_pfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
+| ulrec_ipfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
 | ulrec_mpfal_inv_1 | 8 | 3.84 | 14.52 | 2.67 |
 | ulrec_tap_1 | 3 | 1.44 | 5.44 | 1.00 |
 | ulrec_tiehi_1, ulrec_tielo_1 | 3 | 1.44 | 5.44 | 1.00 |
@@ -269,18 +283,19 @@ with crossovers in both or neither strip.
 Areas are the cells' boundaries, as the kit's 5.44 um2 of sg13g2_inv_1 is.
 None of the three inverters meets the specification's stretch of twice
 sg13g2_inv_1 (10.89 um2). PFAL and IPFAL did at 6 sites until the chain bench
-showed that they lose their data at ss, 1.08 V, -40 and 27 C, and took 9 sites
-until stage 5 of the chain, loaded as a block output, and routed wire showed
-that a wider evaluation device and a latch of two fingers a device were
-needed; doc/cells/inverters.md gives the causes and the attempts.
+showed that they lose their data at ss, 1.08 V, -40 and 27 C. They then took
+9 sites, and 21 once stage 5 of the chain, loaded as a block output, and
+routed wire were judged, until a longer channel on the device that decides
+the latch brought them back to 9 sites. doc/cells/inverters.md gives the
+causes and the attempts.
 
-Device widths, in um, at L = 0.13:
+Device widths and lengths, in um:
 
 | cell | evaluation | latch, strip of four | latch, strip of two | diode |
 |---|---|---|---|---|
-| ulrec_pfal_inv_1 | 5.76 NMOS (6 x 0.96) | 1.92 NMOS (2 x 0.96) | 1.20 PMOS (2 x 0.60) | |
-| ulrec_ipfal_inv_1 | 7.20 PMOS (6 x 1.20) | 1.20 PMOS (2 x 0.60) | 1.46 NMOS (2 x 0.73) | |
-| ulrec_mpfal_inv_1 | 0.45 NMOS | 0.30 NMOS | 0.30 PMOS | 0.55 NMOS |
+| ulrec_pfal_inv_1 | 1.92 NMOS (2 x 0.96), L = 0.22 | 0.96 NMOS, L = 0.13 | 0.60 PMOS, L = 0.13 | |
+| ulrec_ipfal_inv_1 | 2.40 PMOS (2 x 1.20), L = 0.13 | 0.60 PMOS, L = 0.13 | 0.96 NMOS, L = 0.35 | |
+| ulrec_mpfal_inv_1 | 0.45 NMOS, L = 0.13 | 0.30 NMOS, L = 0.13 | 0.30 PMOS, L = 0.13 | 0.55 NMOS, L = 0.13 |
 
 The circuits are those of "Improving the positive feedback adiabatic logic
 family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
@@ -296,7 +311,7 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | crossover wires | on tracks 2, 3, 5, 6, 7 | two levels, partly between tracks, in the PMOS half of PFAL (y = 2.88 and 3.22) and IPFAL (y = 2.48 and 2.14), and in both halves of MPFAL (y = 1.00 and 1.34 over NMOS, 2.58 and 3.02 over PMOS) | The cross-coupled pair needs two wire levels, with cuts 0.14 from active; pins stay on the pin tracks. |
 | latch outputs across the PWR line | poly gates only, no Metal2 | in PFAL and IPFAL, a Metal2 link at each outer latch contact (xa, xf) from the output strap up or down to the strip of two, and Metal2 straps on the pin track over the output contacts of the strip of four | Crossovers in the NMOS half hold its latch to 0.30 or 0.36, and neither cell keeps its data at ss, -40 C with so weak a latch (doc/cells/inverters.md). Several fingers per evaluation device put PWR risers between the output contacts. The router sees the Metal2 as output pin metal. |
 | PWR line | 0.26 wide | 0.21 wide over 1.57 um of MPFAL (x = 0.69 to 2.26), from below; full width in PFAL and IPFAL | Between NMOS active at 0.48 and the line at 1.55 two wire levels 0.18 apart do not fit with 0.30 um devices. Counted in squares, it adds 10% to the line's resistance inside an MPFAL cell. |
-| width | estimated on tracks 2 and 3 | 21 sites for PFAL and IPFAL, 8 for MPFAL | Six fingers per evaluation device and two per latch device at a pitch of 0.52, with a gap of 0.78 between the latch devices, and in IPFAL a shared pitch of 0.57; x0 = 0.49 (PFAL) or 0.44 (IPFAL) puts both output landings on Metal2 columns with 0.18 to the PWR pads beside them. MPFAL adds its diode beyond the strip. |
+| width | estimated on tracks 2 and 3 | 9 sites for PFAL and IPFAL, 8 for MPFAL | Two fingers per evaluation device at a pitch of 0.60 (PFAL, L = 0.22) or 0.52 (IPFAL), and a latch pitch of 0.63 (PFAL) or 0.73 (IPFAL, whose strip of two is at L = 0.35); x0 = 0.33 (PFAL) or 0.40 (IPFAL) puts both output landings on Metal2 columns with 0.18 to the PWR pads beside them. MPFAL adds its diode beyond the strip. |
 | MPFAL node X | Metal1 | Metal2 across the strip of four | See Stage layout. |
 | ties | ntap1 and ptap1 | plain well and substrate ties (Magic's nsd and psd) | See Ties and taps. |
 | tap spacing in a block | at most 38 um | at most 20 um | The PWR via stacks sit on the taps and must be at most 20 um apart (see Rows in a block). |

@@ -1,11 +1,21 @@
 # PFAL, IPFAL and MPFAL inverters at the slow corner
 
-The inverters of the first release lost their data in the chain bench at ss,
-1.08 V, -40 and 27 C (doc/chain.md). This note gives the cause, the first
-redesign of PFAL and IPFAL, which kept stage 3 of the chain at both corners,
-three temperatures and both fanouts, the second redesign, which sizes them
-for a block output, routed wire and the kit's mismatch, and the attempts on
-MPFAL, which no sizing of its circuit brought through the slow corner.
+PFAL and IPFAL are drawn at 9 sites, with the longer channel on the device
+that decides the latch at ss, 1.08 V, -40 C: the evaluation NMOS of PFAL at
+L = 0.22 um and the latch NMOS of IPFAL, whose sources are on PWR, at
+L = 0.35 um. The kit's LV devices have a strong reverse short-channel
+effect, so a longer channel lowers the threshold and gives the latch the
+headroom that width could not. Both cells keep every bit of every stage of
+the chain at both corners, three temperatures and both fanouts, with 2 and
+5 fF of routed wire, and under the kit's mismatch (Channel length, below).
+
+The cells got there in three redesigns. The inverters of the first release
+lost their data at ss, -40 and 27 C. The first redesign widened them to
+9 sites at L = 0.13 um and kept stage 3 of the chain. The second went to
+21 sites, to hold a block output (stage 5), routed wire and mismatch, and
+still missed stage 5 at ss, -40 C. The third, the channel length, replaced
+it. MPFAL is as the first redesign left it, since no sizing of its circuit
+brought it through the slow corner.
 
 ## Cause
 
@@ -58,6 +68,32 @@ changed, stage 1 stayed stuck when Y_N's coupling to PWR was cut to Y's
 followed its data once every wiring capacitor on Y and Y_N (1.12 and 1.56 fF in
 all) was removed. No single coupling is the cause. What counts is the total
 charge on the stale output, which a nearly-off latch NMOS has to remove.
+
+## Threshold against channel length
+
+The threshold bench (`benches/threshold.sp`) also reads the constant-current threshold of sg13_lv_nmos and sg13_lv_pmos at five channel lengths.
+Each device is 0.96 um wide with one finger, and its source and bulk sit on their rail with the drain 50 mV from the source.
+We sweep the gate until the drain current reaches 100 nA times W/L, and the bench prints the gate voltage there as vtn_l0p13 to vtn_l0p50 and the distance of the PMOS gate below VDD as vtp_l0p13 to vtp_l0p50.
+
+| L (um) | ss, -40 C, vtn | ss, -40 C, \|vtp\| | ss, 27 C, vtn | ss, 27 C, \|vtp\| | ss, 125 C, vtn | ss, 125 C, \|vtp\| | tt, -40 C, vtn | tt, -40 C, \|vtp\| | tt, 27 C, vtn | tt, 27 C, \|vtp\| | tt, 125 C, vtn | tt, 125 C, \|vtp\| |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.13 | 0.551 | 0.568 | 0.514 | 0.525 | 0.448 | 0.448 | 0.494 | 0.496 | 0.452 | 0.449 | 0.382 | 0.368 |
+| 0.18 | 0.489 | 0.522 | 0.445 | 0.484 | 0.370 | 0.411 | 0.430 | 0.468 | 0.383 | 0.426 | 0.305 | 0.351 |
+| 0.25 | 0.438 | 0.494 | 0.390 | 0.457 | 0.311 | 0.387 | 0.379 | 0.445 | 0.330 | 0.406 | 0.249 | 0.333 |
+| 0.35 | 0.399 | 0.475 | 0.350 | 0.439 | 0.268 | 0.370 | 0.342 | 0.427 | 0.291 | 0.390 | 0.208 | 0.319 |
+| 0.50 | 0.369 | 0.461 | 0.318 | 0.426 | 0.235 | 0.358 | 0.313 | 0.414 | 0.262 | 0.378 | 0.178 | 0.308 |
+
+In volts.
+The threshold falls as the channel gets longer because of the kit's reverse short-channel effect.
+Between 0.13 um and 0.5 um it drops by 0.18 V to 0.21 V for the NMOS and by 0.06 V to 0.11 V for the PMOS.
+Note that the entries at 0.13 um are not the bench's vtn and vtp, which are read on 1 um devices with the drain at VDD and so lie 0.05 V to 0.09 V lower.
+
+The table was made with these two commands, at commit 8ff3229:
+
+```
+signoff sim signoff/ulrec.toml threshold --corner slow_1p08V_125C --at temp=-40,27,125
+signoff sim signoff/ulrec.toml threshold --corner typ_1p20V_25C --at temp=-40,27,125
+```
 
 ## Redesign of PFAL and IPFAL
 
@@ -235,7 +271,7 @@ Where the figures come from:
   T/200 their figures move by at most 1.2 points (doc/chain.md lists
   them in full).
 
-### Choice
+### Choice in the second redesign
 
 PFAL attempt 8 passes every plain row at both corners, three temperatures
 and both fanouts, stage 5 included (at T/400, 93.0 % and 0.53 % at ss, -40 C, fanout 1,
@@ -257,6 +293,112 @@ sg13g2_inv_1 (5.44 um2) and 2.3 times the first redesign. At tt, 27 C PFAL
 takes 2.25 fJ a cycle at fanout 1 and 23.3 fJ at fanout 10 (0.87 and 5.28
 before), IPFAL 1.70 and 13.8 fJ (0.84 and 4.59), because every load's
 evaluation gates are three times wider.
+
+## Channel length
+
+The second redesign bought margin with width, and width brought its own
+coupling to PWR, so stage 5 still missed at ss, -40 C in a cell of 21
+sites. The third redesign goes the other way. The kit's LV devices have a
+strong reverse short-channel effect (Threshold against channel length), so
+we give the longer channel to the device that decides the latch at the cold
+slow corner and keep every other device short and narrow. Both cells are
+drawn by `inverter` (doc/template.md, Stage layout): one latch finger a
+device and two evaluation fingers a side, which share one PWR contact, so
+each side has a single PWR contact beside its outputs.
+
+In PFAL the deciding device is the evaluation NMOS. It lifts the new output
+no higher than its own threshold below PWR, and the latch NMOS that clears
+the stale output has only that level on its gate (Cause). At L = 0.22 the
+evaluation NMOS has about 90 mV more headroom at ss, -40 C than at 0.13.
+In IPFAL the attempts point at the latch NMOS, whose sources are on PWR.
+Its gate sits on the stale output, near VDD, and it pulls the new output the
+rest of the way down to PWR after the evaluation PMOS stops at floor_p above
+it, which in turn gives the latch PMOS full gate drive on the stale output.
+A longer latch NMOS (0.25, then 0.35) raised stage 5's hold with 5 fF of
+wire at each step, a wider one (0.73 to 0.96) helped too, and a longer latch
+PMOS did harm (IPFAL attempts 4, 5 and 8 below). A longer evaluation PMOS
+helped little (attempt 6 against 2), in line with the trial on an edited
+netlist, which lost data with the evaluation at 0.25 and the latch at 0.13.
+
+Every attempt below is drawn, passes lvs in `signoff extract`, and was run
+on its extracted netlist in a copy of the work tree at commit 8ff3229 with
+the attempt's sizes in its cell file. The runs are
+`signoff sim signoff/ulrec.toml chain_FAMILY chain_FAMILY_wired --corner slow_1p08V_125C --at temp=-40 --at fanout=1 --samples 0`
+for the plain and wired columns, the same with `--at fanout=10` for the
+fanout-10 column, `signoff sim signoff/ulrec.toml chain_FAMILY --corner slow_1p08V_125C --at temp=-40 --at fanout=1`
+for the mismatch column (signoff's ten samples), and `--corner typ_1p20V_25C --at temp=27 --at fanout=1,10`
+for the energy. The 500 MHz column runs the chain at typical process, -40 C,
+fanout 1 with `--at freq=500e6`, plain and with `--at wire=2e-15`, and is
+outside CI. The chosen cells and the passing ones (PFAL 1, 4 and 5, IPFAL 8)
+also ran every row of both benches with `signoff sim signoff/ulrec.toml chain_FAMILY chain_FAMILY_wired`.
+Widths and lengths are in um, holds are hold_high_pct/hold_low_pct of stage
+3, then of stage 5, then all-stage errors, at ss, 1.08 V, -40 C, fanout 1.
+The mismatch column gives mean less three sigma of hold_high and mean plus
+three sigma of hold_low over the ten samples, for stage 3 and stage 5, and
+the largest all-stage error count of any sample. Energy is energy_fj at
+tt, 27 C, fanout 1 and 10. All are 9 sites (16.33 um2), and a row that
+misses a limit is marked.
+
+| PFAL | evaluation | latch NMOS | latch PMOS | plain | 2 fF | 5 fF | fanout 10 | mismatch | energy fo1 / fo10 | 500 MHz, plain; 2 fF |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2 x 0.96, 0.25 | 0.96, 0.13 | 0.60, 0.13 | 100.2/0.04, 100.2/0.05, 0 | 100.2/0.05, 100.2/0.05, 0 | 98.2/0.13, 98.2/0.14, 0 | 88.7/1.13, 0 (miss) | 100.2/0.05, 100.1/0.08, 0 | 1.26 / 12.49 | 97.9/0.41, 97.8/0.43, 0; 93.6/0.62, 93.8/0.64, 0 |
+| 2 | 2 x 0.80, 0.25 | 0.80, 0.13 | 0.60, 0.13 | 100.2/0.05, 100.1/0.05, 0 | 100.2/0.05, 100.1/0.06, 0 | 93.2/0.60, 93.1/0.62, 0 | 89.9/1.31, 0 (miss) | 100.1/0.05, 100.1/0.10, 0 | 1.11 / 10.08 | not run |
+| 3 | 2 x 0.96, 0.18 | 0.96, 0.13 | 0.60, 0.13 | 100.1/0.08, 100.1/0.23, 0 | 100.0/0.07, 100.1/0.07, 0 | 81.3/6.61, 86.3/2.75, 0 (miss) | 95.9/0.80, 0 | 100.1/0.17, 99.1/0.29, 0 | 1.15 / 8.98 | not run |
+| 4, chosen | 2 x 0.96, 0.22 | 0.96, 0.13 | 0.60, 0.13 | 100.2/0.04, 100.1/0.08, 0 | 100.2/0.05, 100.1/0.05, 0 | 96.0/0.19, 96.3/0.20, 0 | 91.9/0.85, 0 | 100.1/0.09, 96.3/0.31, 0 | 1.21 / 10.88 | 98.1/0.39, 98.1/0.42, 0; 93.6/0.63, 93.8/0.64, 0 |
+| 5 | 2 x 0.96, 0.20 | 0.96, 0.13 | 0.60, 0.13 | 100.2/0.07, 100.1/0.12, 0 | 100.2/0.05, 100.1/0.06, 0 | 91.7/0.58, 93.3/0.34, 0 | 93.9/0.74, 0 | 100.1/0.12, 96.9/0.29, 0 | 1.18 / 9.89 | 98.2/0.38, 98.1/0.41, 0; 93.3/0.65, 93.5/0.67, 0 |
+
+| IPFAL | evaluation | latch NMOS | latch PMOS | plain | 2 fF | 5 fF | fanout 10 | mismatch | energy fo1 / fo10 | 500 MHz, plain; 2 fF |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2 x 1.20, 0.13 | 0.73, 0.25 | 0.60, 0.25 | 100.0/0.46, 100.0/1.12, 0 | 100.0/0.99, 99.8/5.06, 0 | 99.7/6.68, 96.2/19.8, 0 (miss) | 100.6/3.00, 0 | 100.0/0.58, 99.9/2.32, 0 | 0.93 / 4.87 | not run |
+| 2 | 2 x 1.20, 0.13 | 0.96, 0.25 | 0.60, 0.25 | 100.0/0.48, 99.9/1.35, 0 | 100.0/1.09, 99.9/4.41, 0 | 99.9/5.20, 99.3/14.4, 0 (miss) | 100.4/3.13, 0 | 100.0/0.55, 99.9/3.75, 0 | 1.03 / 4.50 | not run |
+| 3 | 2 x 1.20, 0.13 | 0.96, 0.25 | 0.60, 0.18 | 100.0/0.47, 99.9/0.92, 0 | 100.0/0.47, 99.9/1.97, 0 | 100.0/2.61, 99.6/9.67, 0 | 100.4/2.83, 0 | 100.0/0.55, 99.9/2.63, 0 | 0.92 / 4.38 | 99.8/7.57, 99.7/8.63, 0; 99.3/13.2, 99.2/14.3, 0 |
+| 4 | 2 x 1.20, 0.13 | 0.96, 0.35 | 0.60, 0.25 | 100.0/0.43, 99.9/1.03, 0 | 100.0/0.93, 99.9/2.61, 0 | 99.9/3.43, 99.7/7.68, 0 | 100.5/3.26, 0 | 100.0/0.55, 99.9/2.93, 0 | 1.19 / 5.07 | 99.1/15.2, 99.0/16.7, 0; 98.3/20.2, 98.1/21.4, 0 |
+| 5 | 2 x 1.20, 0.13 | 0.96, 0.25 | 0.60, 0.35 | 100.0/1.23, 99.8/5.38, 0 | 99.9/3.61, 99.6/11.7, 0 (miss) | 99.7/11.2, 97.7/23.7, 0 (miss) | 100.4/3.99, 0 | 100.0/1.74, 99.6/10.41, 0 (miss) | 1.22 / 4.70 | not run |
+| 6 | 2 x 1.20, 0.18 | 0.96, 0.25 | 0.60, 0.25 | 100.0/0.44, 99.9/1.35, 0 | 100.0/1.05, 99.9/4.02, 0 | 100.0/4.62, 99.6/12.4, 0 (miss) | 100.5/3.08, 0 | 100.0/0.51, 99.8/4.91, 0 | 1.13 / 6.04 | not run |
+| 7 | 2 x 1.20, 0.13 | 0.96, 0.35 | 0.60, 0.18 | 100.0/0.37, 99.9/0.84, 0 | 100.0/0.39, 99.9/1.10, 0 | 100.0/1.60, 99.8/4.33, 0 | 100.5/2.64, 0 | 100.0/0.44, 99.9/0.99, 0 | 1.06 / 4.92 | 99.4/9.56, 99.3/10.7, 0; 98.8/14.7, 98.6/15.8, 0 |
+| 8, chosen | 2 x 1.20, 0.13 | 0.96, 0.35 | 0.60, 0.13 | 100.0/0.39, 99.9/0.64, 0 | 100.0/0.38, 99.9/0.63, 0 | 100.0/0.70, 99.9/2.41, 0 | 100.5/2.53, 0 | 100.0/0.47, 99.8/0.85, 0 | 0.96 / 4.82 | 99.7/4.74, 99.7/5.35, 0; 99.2/8.85, 99.1/9.58, 0 |
+| 9 | 2 x 1.20, 0.13 | 0.96, 0.30 | 0.60, 0.18 | 100.0/0.42, 99.9/0.93, 0 | 100.0/0.41, 99.9/1.18, 0 | 100.0/1.74, 99.8/5.30, 0 | 100.5/2.61, 0 | 100.0/0.46, 99.9/0.98, 0 | 0.97 / 4.64 | 99.7/8.20, 99.6/9.23, 0; 99.1/13.4, 99.0/14.4, 0 |
+
+### Choice
+
+At ss, -40 C the two limits that bind a PFAL cell pull against each other.
+Stage 3 at fanout 10 has to charge ten loads' evaluation gates through a
+latch PMOS that the crossovers hold to 0.60, so a shorter or narrower
+evaluation device helps it, while 5 fF of wire needs the headroom of a
+longer one. PFAL attempt 1 (L = 0.25) misses fanout 10 (88.7 %), attempt 3
+(L = 0.18) misses 5 fF (81.3 %), and attempt 2 shows that a narrower device
+at 0.25 loses on both. Attempts 4 (L = 0.22) and 5 (L = 0.20) pass every row
+of both benches. Their least margins are nearly equal (91.9 % at fanout 10
+against 91.7 % with 5 fF), and so are their 500 MHz runs (93.6 and 93.3 %
+with 2 fF). We chose attempt 4, which keeps its margin where a block needs
+it, on routed wire, and loses only 1 fJ at fanout 10 against attempt 5.
+
+IPFAL attempts 3, 4, 7, 8 and 9 pass every row at ss, -40 C. The typical
+chain at 500 MHz, -40 C decides between them (fourth plan review, G4).
+Only attempt 8 keeps hold_low under 10 % there, plain (4.7 % and 5.4 % at
+stages 3 and 5) and with 2 fF (8.8 % and 9.6 %). It also has the most margin
+at the cold slow corner, 2.4 % at stage 5 with 5 fF, and the least energy of
+the passing attempts but one (0.96 fJ at fanout 1), so it is chosen.
+
+Both chosen cells pass every plain, wired, stage-5 and all-stage row at both
+corners, three temperatures and both fanouts in the full runs, and every
+mismatch row, stage 5's included. PFAL's tight energy band, which now binds,
+reads 0.88 to 1.01 at typical process. The signoff run of the landed cells
+reproduces these figures (doc/chain.md, Results).
+
+### Cost
+
+| cell | sites, area (um2) | against sg13g2_inv_1 | energy_fj at tt, 27 C, fanout 1 / 10 | the 21-site cell |
+|---|---|---|---|---|
+| ulrec_pfal_inv_1 | 9, 16.33 | 3.0 | 1.21 / 10.88 | 21, 38.10, 2.25 / 23.31 |
+| ulrec_ipfal_inv_1 | 9, 16.33 | 3.0 | 0.96 / 4.82 | 21, 38.10, 1.70 / 13.79 |
+
+Against the cells of the second redesign the area falls to 0.43 times and the
+energy at fanout 10 to 0.47 (PFAL) and 0.35 (IPFAL) times, because each
+load's evaluation gates are a third as wide. Neither meets the
+specification's stretch of twice sg13g2_inv_1 (10.89 um2). The two fingers
+of each evaluation device and the strip of four set the width, and at ss,
+-40 C the narrower or shorter PFAL attempts above already fail a row.
 
 ## MPFAL
 
