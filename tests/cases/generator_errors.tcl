@@ -3,6 +3,15 @@
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require ulrec
 
+# Runs call with one template value changed, and puts the value back
+proc tweaked {key path value call} {
+    set saved [ulrec::template::get $key]
+    dict set ulrec::template::values $key {*}$path $value
+    set status [catch {uplevel #0 $call} message]
+    dict set ulrec::template::values $key $saved
+    return -code $status $message
+}
+
 set short {l_eval 0.13 l_latch 0.13 l_two 0.13}
 set sizes [dict merge {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.66 w_eval 0.45 w_latch 0.45 w_two 0.45} $short]
 set wide [dict merge {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6} $short]
@@ -32,18 +41,8 @@ set calls [list \
     latchpitch [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $ilong pitch_latch 0.72]] \
     offgrid   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long l_eval 0.245]] \
     nearcut   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long pitch_latch 0.54]] \
-    farcut    [list apply {{sizes} {
-        set saved [ulrec::template::get stage_placement]
-        dict set ulrec::template::values stage_placement pfal two far_dx 0.555
-        set status [catch {ulrec::stage::inverter case_cell_1 pfal $sizes} message]
-        dict set ulrec::template::values stage_placement $saved
-        return -code $status $message }} $long] \
-    nocross   [list apply {{sizes} {
-        set saved [ulrec::template::get stage_placement]
-        dict set ulrec::template::values stage_placement pfal two cross 0
-        set status [catch {ulrec::stage::inverter case_cell_1 pfal $sizes} message]
-        dict set ulrec::template::values stage_placement $saved
-        return -code $status $message }} $wide] \
+    farcut    [list tweaked stage_placement {pfal two far_dx} 0.555 [list ulrec::stage::inverter case_cell_1 pfal $long]] \
+    nocross   [list tweaked stage_placement {pfal two cross} 0 [list ulrec::stage::inverter case_cell_1 pfal $wide]] \
     splitmissing [list ulrec::stage::split_inverter case_cell_9 pfal [dict remove $split gap]] \
     splitfingers [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split fingers 5]] \
     splitlatch [list ulrec::stage::split_inverter case_cell_9 pfal [dict replace $split w_latch 0.965]] \
@@ -60,12 +59,7 @@ set calls [list \
     splitgatdlong [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $lsplit pitch_shared 0.68]] \
     splitgaplong [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $lsplit gap 0.55]] \
     splitevalpitch [list ulrec::stage::split_inverter case_cell_9 ipfal [dict replace $lsplit pitch_eval 0.62]] \
-    splitcross [list apply {{sizes} {
-        set saved [ulrec::template::get stage_placement]
-        dict set ulrec::template::values stage_placement pfal four cross 1
-        set status [catch {ulrec::stage::split_inverter case_cell_9 pfal $sizes} message]
-        dict set ulrec::template::values stage_placement $saved
-        return -code $status $message }} $split] \
+    splitcross [list tweaked stage_placement {pfal four cross} 1 [list ulrec::stage::split_inverter case_cell_9 pfal $split]] \
     tielevel  [list ulrec::tie::cell case_cell_7 mid $tie] \
     tiemissing [list ulrec::tie::cell case_cell_7 hi [dict remove $tie w_drive]] \
     tieedge   [list ulrec::tie::cell case_cell_7 lo [dict replace $tie x0 0.125 pitch 0.83]] \
@@ -82,12 +76,7 @@ set calls [list \
         ulrec::layout::rect m1 A 0.3 2.3 0.6 2.7
         ulrec::layout::pin A 0.3 2.3 0.6 2.7 input signal
         ulrec::layout::pin A 0.3 2.3 0.6 2.7 input signal }}] \
-    region    [list apply {{sizes} {
-        set saved [ulrec::template::get nmos_low]
-        dict set ulrec::template::values nmos_low 0.60
-        set status [catch {ulrec::stage::inverter case_cell_5 pfal $sizes} message]
-        dict set ulrec::template::values nmos_low $saved
-        return -code $status $message }} $sizes] \
+    region    [list tweaked nmos_low {} 0.60 [list ulrec::stage::inverter case_cell_5 pfal $sizes]] \
     coverage  [list apply {{} { ulrec::layout::begin case_cell_4 2
         ulrec::layout::paint_box m1 0.3 1.0 0.7 1.3
         ulrec::layout::check_coverage }}] \
