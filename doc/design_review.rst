@@ -769,8 +769,9 @@ cells are. Its findings G1 to G4 and what covers each here:
      - ``.ci/run`` prints the wall time of each stage and of signoff's spec
        check. A chain run of the 9-site PFAL takes 7.4 s on one core where
        the 21-site one takes 17.2 s in the same deck (doc/chain.md,
-       Results), which is the first lever the review named. XOR2 and MAJ3
-       have no chain yet.
+       Results), which is the first lever the review named. ``.ci/run`` on
+       a clean clone of af61792 took 539 s on 2 cores, 328 s of it signoff's
+       spec check. XOR2 and MAJ3 have no chain yet.
      - Open for release 2 (``ulrec-todo:bench:xor2-maj3-chain``).
    * - G3
      - The characterisation projection undercounted the constraint searches.
@@ -788,3 +789,76 @@ cells are. Its findings G1 to G4 and what covers each here:
        hold_low under 10 % there (4.7 and 5.4 % plain, 8.8 and 9.6 % with
        2 fF, stages 3 and 5); PFAL's chosen cell holds 98.1 and 93.6 %.
      - Covered by a run outside CI; no row gates it.
+
+Review of the channel-length redesign
+-------------------------------------
+
+The generator's gate lengths, the 9-site cells and the documents of the
+change went through one review by a reviewer who saw only the work item, the
+plan and the files of the change, and worked in a copy of the project. It
+reran the chains of the landed cells (every row but ipfal_energy_ratio_tight
+met, as listed), the mismatch rows, the 500 MHz runs and the threshold table,
+and every figure it checked matched the documents. Its findings and what was
+done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - what was done
+     - state
+   * - V1
+     - ``inverter`` did not keep a latch gate Gat.d from the taller
+       evaluation diffusion: PFAL with a 0.60 latch at L = 0.25 and a latch
+       pitch of 0.63 failed Gat.d twice, as did IPFAL with its strip of four
+       at L = 0.35 and a pitch of 0.73. The landed cells are clear of it.
+     - ``inverter`` stops on a latch pitch under 0.44 plus the latch length
+       where the latch is shorter than its evaluation devices, as
+       ``split_inverter`` did; ``tests/build.test`` build-3 (latchgatd, 0.73
+       against 0.79) and build-3b (case_cell_17 at 0.79).
+     - Fixed.
+   * - V2
+     - MPFAL's diode grows with its length and nothing kept it inside the
+       cell: at L = 0.25 abutment failed Act.b and M1.b, at 0.5 LVS found a
+       floating net. Its pitch check could not fail.
+     - Every stage's outer diffusion and the diode keep half of Act.b (0.21)
+       from the cell edge; the vacuous check is gone, and a gate length off
+       the grid stops the generator (diodeedge at 0.16, activeedge,
+       gridlength; case_cell_16 and case_cell_18 at the limits).
+     - Fixed.
+   * - V3
+     - With one evaluation finger the output landing was not checked against
+       the near crossover cut: MPFAL at a latch pitch of 0.63 failed M1.b.
+     - Each output landing of ``inverter`` keeps M1.b from the recorded
+       Metal1 of every other net (landingcut at 0.59, 0.178 from Y;
+       case_cell_19 at 0.58).
+     - Fixed.
+   * - V4
+     - The limit cases of build-3b are drawn but never run through DRC, so a
+       limit set on the unsafe side would still pass.
+     - The reviewer ran DRC by hand on the near-cut limit cell, which was
+       clean. The suite does not, since that check is signoff's.
+     - Open.
+   * - V5
+     - Two pending rows quoted the 21-site cells' figures.
+     - The IPFAL hold row now gives the 9-site cell's levels from copies of
+       signoff's deck (1.44 to 0.79 V at typical), and the energy row the
+       figures of this run.
+     - Fixed.
+   * - V6
+     - The stand-in of the energy tool row, energy-1, is a listed miss, so
+       nothing holds the Liberty's cycle energy to the chain.
+     - ``signoff/pending`` and doc/liberty.md say so, with the two causes
+       found in copies of the characterisation decks.
+     - Open, for the characteriser's rework.
+
+Found sound in the same review: DRC, LVS, abutment and LEF of the landed
+cells, the chain, wired and mismatch rows against doc/chain.md, the 500 MHz
+runs against the attempt table, the threshold table to 1 mV at ss, long
+latch gates of equal width, ties at L = 0.35, the schematics against the
+device table, and the PWR resistance example. At 500 MHz the IPFAL chain's
+energy_ratio reaches 2.24, which no row judges. Not looked at in it: the
+fault check, the re-characterisation, the block and the split generator's
+long gates.

@@ -33,7 +33,7 @@ test build-2 {a build without its folder setting stops with exit 1} -body {
 test build-3 {generator parameters that are missing, garbled or past a limit fail} -body {
     lassign [magic_run [file join $root tests cases generator_errors.tcl]] status output
     lmap line [split [string trim $output] \n] {
-        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nolength|badlength|shortgate|evalpitch|latchpitch|offgrid|nearcut|farcut|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitcrossw|splitcrossl|splitpitch|splitgatd|splitgatdlong|splitgaplong|splitevalpitch|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|tielength|tiepitch|diagonal|notch|device|nogate|empty|twice|region|coverage): } $line]} continue
+        if {![regexp {^(missing|garbled|family|sites|fingers|nofinger|latch|strap|edge|landing|miss|link|nolength|badlength|shortgate|evalpitch|latchpitch|offgrid|gridlength|latchgatd|activeedge|diodeedge|landingcut|nearcut|farcut|nocross|splitmissing|splitfingers|splitlatch|splitstrap|splitvia|splitlink|splitgap|splitjoin|splitshared|splitcrossw|splitcrossl|splitpitch|splitgatd|splitgatdlong|splitgaplong|splitevalpitch|splitcross|tielevel|tiemissing|tieedge|tiecolumn|tiepin|tielength|tiepitch|diagonal|notch|device|nogate|empty|twice|region|coverage): } $line]} continue
         set line
     }
 } -result [list \
@@ -56,6 +56,11 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {latchpitch: stage: case_cell_1 pitch_latch 0.72 is under the contact pitch 0.730 of a gate 0.35 long} \
     {offgrid: stage: case_cell_1 pitch_eval 0.63 puts the edges of a gate 0.245 long off the grid} \
     {nearcut: stage: the near cut of case_cell_1 comes 0.165 from the latch gate beside it, where Gat.b asks 0.18} \
+    {gridlength: stage: case_cell_1 l_eval 0.2525 is off the grid} \
+    {latchgatd: stage: case_cell_1 pitch_latch 0.73 brings a latch gate within Gat.d of the evaluation diffusion, which needs 0.790} \
+    {activeedge: stage: case_cell_1 evaluation diffusion from 0.100 to 3.920 comes within half of Act.b of the cell edge} \
+    {diodeedge: stage: case_cell_1 diode diffusion from 2.900 to 3.740 comes within half of Act.b of the cell edge} \
+    {landingcut: stage: case_cell_1 Y_N landing comes 0.178 from the Metal1 of Y} \
     {farcut: stage: the far cut of case_cell_1 comes 0.175 from the latch gate beside it, where Gat.b asks 0.18} \
     {nocross: stage: the placement of pfal has no crossovers} \
     {splitmissing: stage: case_cell_9 has no 'gap'} \
@@ -91,7 +96,7 @@ test build-3 {generator parameters that are missing, garbled or past a limit fai
     {region: layout: nmos active 0.480..0.930 of case_cell_5 lies outside the NMOS region 0.600..1.440} \
     {coverage: metal outside the recorded shapes: metal1}]
 
-test build-3b {stages at the limits of their finger count, latch width, strap, landing, link, gap, joining wire, shared pitch, contact pitch of a long gate and cut spacing, and a tie at the limit of its landing, are drawn} -body {
+test build-3b {stages at the limits of their finger count, latch width, strap, landing, link, gap, joining wire, shared pitch, contact pitch of a long gate, cut spacing, Gat.d of a short latch, Act.b to the cell edge, the diode's reach and the landing's clearance, and a tie at the limit of its landing, are drawn} -body {
     lassign [magic_run [file join $root tests cases generator_limits.tcl]] status output
     lsearch -inline -regexp [split $output \n] {^limits: }
 } -result {limits: drawn}

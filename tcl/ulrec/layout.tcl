@@ -93,6 +93,27 @@ proc ulrec::layout::rect {layer net x1 y1 x2 y2} {
     }
 }
 
+# Least distance from a rectangle to the recorded Metal1 of other nets, and
+# that net; a touching shape of another net is at 0
+proc ulrec::layout::clearance {net rect} {
+    variable shapes
+    lassign $rect x1 y1 x2 y2
+    set least {}
+    set other {}
+    foreach shape $shapes {
+        lassign $shape layer owner sx1 sy1 sx2 sy2
+        if {$layer ne "Metal1" || $owner eq $net} continue
+        set dx [expr {max(0.0, $sx1 - $x2, $x1 - $sx2)}]
+        set dy [expr {max(0.0, $sy1 - $y2, $y1 - $sy2)}]
+        set distance [expr {hypot($dx, $dy)}]
+        if {$least eq "" || $distance < $least} {
+            set least $distance
+            set other $owner
+        }
+    }
+    return [list $least $other]
+}
+
 # Via1 cut centred at x y, recorded on both metals
 proc ulrec::layout::via1 {net x y} {
     rect via1 $net [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]

@@ -44,6 +44,9 @@ proc ulrec::stage::gate_length {name key sizes {generator stage}} {
     if {$length < $shortest - 1e-6} {
         error [format "%s: %s %s %s is under the shortest gate %.2f" $generator $name $key $length $shortest]
     }
+    if {![ulrec::geometry::on_grid $length]} {
+        error "$generator: $name $key $length is off the grid"
+    }
     return $length
 }
 
@@ -59,6 +62,24 @@ proc ulrec::stage::check_pitch {name key pitch lengths {generator stage}} {
         if {![ulrec::geometry::on_grid [expr {($pitch - $length) / 2.0}]]} {
             error "$generator: $name $key $pitch puts the edges of a gate $length long off the grid"
         }
+    }
+}
+
+# Diffusion that ends at x keeps half of Act.b from the cell edge, so that
+# abutted cells keep all of it
+proc ulrec::stage::check_edge {name what low high width} {
+    set margin [expr {[ulrec::template::get active_space] / 2.0}]
+    if {$low < $margin - 1e-6 || $high > $width - $margin + 1e-6} {
+        error [format "stage: %s %s diffusion from %.3f to %.3f comes within half of Act.b of the cell edge" \
+            $name $what $low $high]
+    }
+}
+
+# Output landing keeps M1.b from the Metal1 of every other net
+proc ulrec::stage::check_landing {name net rect} {
+    lassign [ulrec::layout::clearance $net $rect] least other
+    if {$least ne "" && $least < [ulrec::template::get m1_space] - 1e-6} {
+        error [format "stage: %s %s landing comes %.3f from the Metal1 of %s" $name $net $least $other]
     }
 }
 
@@ -80,6 +101,8 @@ proc ulrec::stage::sides {name x0 pitch fingers latch width} {
             error "stage: $name has a contact pad at $x that reaches past the cell edge"
         }
     }
+    set past [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
+    check_edge $name evaluation [expr {[lindex $left 0] - $past}] [expr {[lindex $right 0] + $past}] $width
     set a_n {}
     set a {}
     for {set k 0} {$k < $fingers} {incr k} {
@@ -216,6 +239,14 @@ proc ulrec::stage::inverter {name family sizes} {
         error "stage: $name latch $w_latch is wider than its evaluation devices $w_eval"
     }
 
+    # a latch gate beside the taller evaluation diffusion keeps Gat.d from it
+    set past [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
+    set latch_min [expr {2 * ($past + [ulrec::template::get poly_active_space] + $l_latch / 2.0)}]
+    if {$w_latch < $w_eval - 1e-6 && $pitch_latch < $latch_min - 1e-6} {
+        error [format "stage: %s pitch_latch %s brings a latch gate within Gat.d of the evaluation diffusion, which needs %.3f" \
+            $name $pitch_latch $latch_min]
+    }
+
     # the output strap lands a Via1 on every output contact of the strip of four
     set strap_y [ulrec::geometry::track_y [dict get $place pins Y]]
     if {$fingers == 2} {
@@ -294,7 +325,7 @@ proc ulrec::stage::inverter {name family sizes} {
         }
         set w_diode [ulrec::geometry::number [dict get $sizes w_diode] "stage: $name w_diode"]
         set l_diode [gate_length $name l_diode $sizes]
-        diode $c3 [lindex $right 0] $latch_span [span $anchor $dir $w_diode] $l_diode
+        diode $name $c3 [lindex $right 0] $latch_span [span $anchor $dir $w_diode] $l_diode $width
     } else {
         set rail_y [expr {$dir > 0 ? 0.0 : $height}]
         ulrec::layout::wire $source $c3 [pad_edge $latch_span [expr {-$dir}]] $c3 $rail_y
@@ -383,6 +414,7 @@ proc ulrec::stage::inverter {name family sizes} {
             ulrec::layout::rect m2 $net [expr {min($px, $x) - 0.145}] [expr {$y - 0.105}] \
                 [expr {max($px, $x) + 0.145}] [expr {$y + 0.105}]
         }
+        check_landing $name $net $pin($net)
         ulrec::layout::rect m1 $net {*}$pin($net)
     }
 
@@ -392,11 +424,12 @@ proc ulrec::stage::inverter {name family sizes} {
 # MPFAL: the latch sources meet at X, which a diode-connected NMOS beyond the
 # strip ties to VSS.  X crosses the strip on Metal2, since both crossover
 # levels above the strip are taken.
-proc ulrec::stage::diode {xs x_last latch_span span length} {
+proc ulrec::stage::diode {name xs x_last latch_span span length width} {
     set pitch [contact_pitch $length]
-    check_pitch $ulrec::layout::cell "diode pitch" $pitch $length
     set c6 [expr {$x_last + $pitch}]
     set c7 [expr {$c6 + $pitch}]
+    set past [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
+    check_edge $name diode [expr {$c6 - $past}] [expr {$c7 + $past}] $width
     set gate [expr {$c6 + $pitch / 2.0}]
     lassign $span low high
     ulrec::layout::mos nmos $c6 $low [expr {$high - $low}] pitch $pitch l $length

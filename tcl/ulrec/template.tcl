@@ -30,6 +30,7 @@ namespace eval ulrec::template {
         m1_space        0.18 \
         poly_space      0.18 \
         poly_active_space 0.07 \
+        active_space    0.21 \
         contact_size    0.16 \
         contact_poly_space 0.11 \
         contact_active_enclosure 0.07 \

@@ -17,6 +17,7 @@ set sizes [dict merge {sites 7 x0 0.47 fingers 1 pitch_eval 0.51 pitch_latch 0.6
 set wide [dict merge {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.72 w_eval 0.75 w_latch 0.6 w_two 0.6} $short]
 set long {sites 9 x0 0.27 fingers 2 pitch_eval 0.63 pitch_latch 0.63 w_eval 0.96 w_latch 0.96 w_two 0.6 l_eval 0.25 l_latch 0.13 l_two 0.13}
 set ilong {sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.73 w_eval 1.2 w_latch 0.6 w_two 0.96 l_eval 0.13 l_latch 0.13 l_two 0.35}
+set mpfal {sites 8 x0 0.35 fingers 1 pitch_eval 0.51 pitch_latch 0.57 w_eval 0.45 w_latch 0.3 w_two 0.3 w_diode 0.55 l_eval 0.13 l_latch 0.13 l_two 0.13 l_diode 0.13}
 set tie {sites 3 x0 0.45 pitch 0.51 w_diode 0.30 w_drive 0.80 l 0.13}
 set split [dict merge {sites 16 x0 0.40 fingers 4 pitch_eval 0.52 pitch_latch 0.52 gap 0.61 w_eval 0.96 w_latch 0.96 w_two 0.6} $short]
 set isplit [dict merge {sites 21 x0 0.44 fingers 6 pitch_eval 0.52 pitch_latch 0.52 pitch_shared 0.57 gap 0.78 w_eval 1.2 w_latch 0.6 w_two 0.73} $short]
@@ -41,6 +42,11 @@ set calls [list \
     latchpitch [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $ilong pitch_latch 0.72]] \
     offgrid   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long l_eval 0.245]] \
     nearcut   [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long pitch_latch 0.54]] \
+    gridlength [list ulrec::stage::inverter case_cell_1 pfal [dict replace $long l_eval 0.2525 pitch_eval 0.6325]] \
+    latchgatd [list ulrec::stage::inverter case_cell_1 ipfal [dict replace $ilong l_latch 0.35]] \
+    activeedge [list ulrec::stage::inverter case_cell_1 pfal [dict replace $wide x0 0.25]] \
+    diodeedge [list ulrec::stage::inverter case_cell_1 mpfal [dict replace $mpfal l_diode 0.16]] \
+    landingcut [list ulrec::stage::inverter case_cell_1 mpfal [dict replace $mpfal sites 9 pitch_latch 0.59]] \
     farcut    [list tweaked stage_placement {pfal two far_dx} 0.555 [list ulrec::stage::inverter case_cell_1 pfal $long]] \
     nocross   [list tweaked stage_placement {pfal two cross} 0 [list ulrec::stage::inverter case_cell_1 pfal $wide]] \
     splitmissing [list ulrec::stage::split_inverter case_cell_9 pfal [dict remove $split gap]] \

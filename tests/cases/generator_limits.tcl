@@ -19,6 +19,22 @@ if {[catch {
         w_eval 0.96 w_latch 0.96 w_two 0.6 l_eval 0.25 l_latch 0.13 l_two 0.13
     }
     dict set ulrec::template::values stage_placement $saved
+    ulrec::stage::inverter case_cell_16 pfal {
+        sites 7 x0 0.255 fingers 1 pitch_eval 0.51 pitch_latch 0.66
+        w_eval 0.45 w_latch 0.45 w_two 0.45 l_eval 0.13 l_latch 0.13 l_two 0.13
+    }
+    ulrec::stage::inverter case_cell_17 ipfal {
+        sites 10 x0 0.62 fingers 2 pitch_eval 0.52 pitch_latch 0.79
+        w_eval 1.2 w_latch 0.6 w_two 0.96 l_eval 0.13 l_latch 0.35 l_two 0.35
+    }
+    ulrec::stage::inverter case_cell_18 mpfal {
+        sites 8 x0 0.35 fingers 1 pitch_eval 0.51 pitch_latch 0.57
+        w_eval 0.45 w_latch 0.3 w_two 0.3 w_diode 0.55 l_eval 0.13 l_latch 0.13 l_two 0.13 l_diode 0.155
+    }
+    ulrec::stage::inverter case_cell_19 mpfal {
+        sites 9 x0 0.35 fingers 1 pitch_eval 0.51 pitch_latch 0.58
+        w_eval 0.45 w_latch 0.3 w_two 0.3 w_diode 0.55 l_eval 0.13 l_latch 0.13 l_two 0.13 l_diode 0.13
+    }
     ulrec::stage::inverter case_cell_13 ipfal {
         sites 9 x0 0.40 fingers 2 pitch_eval 0.52 pitch_latch 0.73
         w_eval 1.2 w_latch 0.6 w_two 0.96 l_eval 0.13 l_latch 0.13 l_two 0.35

@@ -209,7 +209,11 @@ A chain run of the 9-site cells takes 7.2 to 8.3 s on one core at the
 bench's step (`taskset -c 7 ngspice -b run.sp` in copies of this run's
 folders: PFAL 7.4 s at ss, -40 C, fanout 1 and 8.3 s at tt, 27 C, fanout 10,
 IPFAL 7.2 and 6.6 s), where the same deck with the 21-site PFAL's extracted
-netlist takes 17.2 s. One figure still disagrees with the second reading: PFAL's well-bias
+netlist takes 17.2 s. On a clean clone of af61792, `.ci/run` on two cores
+(`taskset -c 0,1`) took 539 s in all, 328 s of it signoff's spec check for
+the 36 plain and 24 wired chain runs, 20 mismatch samples and the
+calibration bench. One figure
+still disagrees with the second reading: PFAL's well-bias
 part energy_ref_fj at tt, 27 C, fanout 1 reads 0.0079 fJ against 0.0106 fJ
 from ngspice's own measure, past the floor of 0.001 fJ of
 `tests/crosscheck.test`, and crosscheck-1 stays in `tests/misses`; at fanout

@@ -162,8 +162,9 @@ MPFAL's limits too (doc/cells/inverters.md).
 
 Signoff's arcs check counts an energy from VDD and VSS less the load's C
 V^2, and PWR is a clock input to it, so it cannot count this energy. Its
-energy items stand in `signoff/pending` with a `tool:` reason and the
-comparison above stands in.
+energy items stand in `signoff/pending` with a `tool:` reason. The
+comparison above stands in, and while energy-1 misses nothing holds the
+Liberty's cycle energy to the chain within its band.
 
 ## Setup and hold, and the setup bench
 
@@ -197,15 +198,15 @@ near that bound.
 
 In a pipeline the inputs never change during hold. They return to idle. A
 change of both rails during hold, which is what signoff's legal key allows,
-leaves the output that must stand part way down in IPFAL. In signoff's deck
-at typical it starts near 1.42 V, bootstrapped above VDD by the recovery edge,
-and it settles at 0.74 V however late the change comes (0.69 V of 1.08 V at
-the slow corner). Signoff counts that as a move of 57 % of the swing at
-typical, more than the half it allows, and it fails every IPFAL hold at both
-corners.
+leaves the output that must stand part way down in IPFAL. In copies of
+signoff's deck for the 9-site cell, with the data changed 0.3 to 3.0 ns
+after the mid point of the edge, it starts the edge at 1.44 V, bootstrapped
+above VDD by the recovery edge, and settles at 0.79 V however late the change
+comes (1.29 V and 0.73 V at the slow corner). Signoff counts that as a move
+of 54 % (typical) and 52 % (slow) of the swing, more than the half it allows,
+and it fails every IPFAL hold at both corners.
 Those items stand in `signoff/pending` with a `tool:` reason, and the setup
-bench stands in. PFAL's standing output stays within half the swing in the
-same test (it settles near 0.35 V at typical) and passes.
+bench stands in. PFAL's holds pass the same test.
 
 ## Verilog
 

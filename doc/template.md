@@ -213,7 +213,12 @@ latch gate that it does not reach, which with the PFAL cut offsets asks a
 latch pitch of at least 0.55 at L = 0.13. In `split_inverter` the outer
 latch finger's Gat.d clearance and the near cut's room in the gap grow
 with half the latch length. The poly bars under the PWR line stay 0.13
-wide whatever the gate length.
+wide whatever the gate length. In `inverter` a latch shorter than its
+evaluation devices needs a latch pitch of at least 0.44 plus its length, so
+that its gates keep Gat.d from the taller diffusion at c2 and c4. Every
+stage's outer diffusion, MPFAL's diode included, keeps half of Act.b (0.105)
+from the cell edge, so that abutted cells keep all of it, and each output
+landing keeps 0.18 (M1.b) from the Metal1 of every other net.
 
 The Metal2 straps and links leave few free Metal2 columns. Counted from the
 LEF with a Metal2 wire of 0.20 and 0.21 of space, no column crosses the NMOS
