@@ -838,8 +838,8 @@ done:
    * - V4
      - The limit cases of build-3b are drawn but never run through DRC, so a
        limit set on the unsafe side would still pass.
-     - The reviewer ran DRC by hand on the near-cut limit cell, which was
-       clean. The suite does not, since that check is signoff's.
+     - In the review's copy the near-cut limit cell passed signoff's DRC.
+       The suite does not run it, since that check is signoff's.
      - Open.
    * - V5
      - Two pending rows quoted the 21-site cells' figures.
