@@ -65,7 +65,22 @@ proc ulrec::stage::check_pitch {name key pitch lengths {generator stage}} {
     }
 }
 
-# Diffusion that ends at x keeps half of Act.b from the cell edge, so that
+# Reach of the diffusion past a contact's centre, and of a cut's poly pad
+proc ulrec::stage::past_contact {} {
+    return [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
+}
+
+proc ulrec::stage::cut_pad {} {
+    return [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_poly_enclosure]}]
+}
+
+# Least pitch from a contact to the next one that keeps a latch gate of the
+# given length Gat.d from the taller diffusion beyond the contact
+proc ulrec::stage::beside_taller {length} {
+    return [expr {2 * ([past_contact] + [ulrec::template::get poly_active_space] + $length / 2.0)}]
+}
+
+# Diffusion from low to high keeps half of Act.b from the cell edge, so that
 # abutted cells keep all of it
 proc ulrec::stage::check_edge {name what low high width} {
     set margin [expr {[ulrec::template::get active_space] / 2.0}]
@@ -101,7 +116,7 @@ proc ulrec::stage::sides {name x0 pitch fingers latch width} {
             error "stage: $name has a contact pad at $x that reaches past the cell edge"
         }
     }
-    set past [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
+    set past [past_contact]
     check_edge $name evaluation [expr {[lindex $left 0] - $past}] [expr {[lindex $right 0] + $past}] $width
     set a_n {}
     set a {}
@@ -148,7 +163,7 @@ proc ulrec::stage::crossover {half xl xr pitch length spans nets} {
     set near [dict get $half near]
     set far [dict get $half far]
     set riser [expr {[dict get $half riser] / 2.0}]
-    set pad_half [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_poly_enclosure]}]
+    set pad_half [cut_pad]
     set poly_space [ulrec::template::get poly_space]
     set near_space [expr {($xr - [dict get $half near_dx] - $pad_half) - ($xl + $pitch / 2.0 + $length / 2.0)}]
     set far_space [expr {($xr - $pitch / 2.0 - $length / 2.0) - ($xl + [dict get $half far_dx] + $pad_half)}]
@@ -240,8 +255,7 @@ proc ulrec::stage::inverter {name family sizes} {
     }
 
     # a latch gate beside the taller evaluation diffusion keeps Gat.d from it
-    set past [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
-    set latch_min [expr {2 * ($past + [ulrec::template::get poly_active_space] + $l_latch / 2.0)}]
+    set latch_min [beside_taller $l_latch]
     if {$w_latch < $w_eval - 1e-6 && $pitch_latch < $latch_min - 1e-6} {
         error [format "stage: %s pitch_latch %s brings a latch gate within Gat.d of the evaluation diffusion, which needs %.3f" \
             $name $pitch_latch $latch_min]
@@ -428,8 +442,7 @@ proc ulrec::stage::diode {name xs x_last latch_span span length width} {
     set pitch [contact_pitch $length]
     set c6 [expr {$x_last + $pitch}]
     set c7 [expr {$c6 + $pitch}]
-    set past [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
-    check_edge $name diode [expr {$c6 - $past}] [expr {$c7 + $past}] $width
+    check_edge $name diode [expr {$c6 - [past_contact]}] [expr {$c7 + [past_contact]}] $width
     set gate [expr {$c6 + $pitch / 2.0}]
     lassign $span low high
     ulrec::layout::mos nmos $c6 $low [expr {$high - $low}] pitch $pitch l $length
@@ -492,8 +505,7 @@ proc ulrec::stage::split_inverter {name family sizes} {
     }
 
     # a latch gate beside the taller evaluation diffusion keeps Gat.d from it
-    set past_contact [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_active_enclosure]}]
-    set shared_min [expr {2 * ($past_contact + [ulrec::template::get poly_active_space] + $l_latch / 2.0)}]
+    set shared_min [beside_taller $l_latch]
     if {$w_latch < $w_eval - 1e-6 && $pitch_shared < $shared_min - 1e-6} {
         error [format "stage: %s pitch_shared %s brings the outer latch gate within Gat.d of the evaluation diffusion, which needs %.3f" \
             $name $pitch_shared $shared_min]
@@ -541,7 +553,7 @@ proc ulrec::stage::split_inverter {name family sizes} {
     set riser [expr {[dict get $cross riser] / 2.0}]
     set wire_half [expr {[ulrec::template::get wire_width] / 2.0}]
     set poly_space [ulrec::template::get poly_space]
-    set pad_half [expr {[ulrec::template::get contact_size] / 2.0 + [ulrec::template::get contact_poly_enclosure]}]
+    set pad_half [cut_pad]
     set near_low [expr {$poly_space + $pad_half + $l_cross / 2.0 - $pitch_latch / 2.0}]
     set rise [expr {abs([dict get $cross far] - [dict get $cross near]) - 0.30}]
     if {$rise < $poly_space} {
