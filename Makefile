@@ -19,7 +19,7 @@ TECH_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 STAGE = @start=$$(date +%s.%N); $(2) || exit 1; \
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %-10s %7.1f s\n", "$(1)", e - s }'
 
-.PHONY: all cells views block extract characterise setup-bench update-lib unit signoff test study update-views clean
+.PHONY: all cells views block extract characterise setup-bench update-lib unit signoff test study datasheets update-views clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -84,6 +84,9 @@ signoff: all
 	signoff run $(CONFIG)
 
 test:
+	@mkdir -p $(BUILD)
+	@printf 'commit %s%s\ncommand make test\n' "$$(git rev-parse HEAD)" \
+		"$$(git status --porcelain --untracked-files=no | grep -q . && echo -dirty)" > $(BUILD)/run.txt
 	$(call STAGE,cells,$(MAKE) --no-print-directory -j2 cells)
 	$(call STAGE,views,$(MAKE) --no-print-directory views)
 	$(call STAGE,extract,signoff extract $(CONFIG))
@@ -94,10 +97,14 @@ test:
 	$(call STAGE,signoff,signoff run $(CONFIG))
 	@tclsh tcl/check_seconds.tcl $(BUILD)/signoff/ulrec/report.json spec arcs liberty logic
 
-# the studies stay out of CI; none is built yet (signoff/pending, ulrec-todo:study)
-study:
-	@echo "study: no study is built yet, see the ulrec-todo:study rows of signoff/pending" >&2
-	@exit 1
+# the studies stay out of CI; they rewrite the tables of doc/studies
+study: extract block
+	$(call STAGE,study,tclsh tcl/study.tcl $(BUILD) $(JOBS))
+
+# doc/cells/CELL.md from the last full make test run and the committed
+# studies, outside make test and CI
+datasheets:
+	tclsh tcl/datasheets.tcl $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

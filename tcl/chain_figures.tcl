@@ -1,6 +1,6 @@
 # Prints the figures of one chain run, or of the energy calibration bench, as
 # signoff's post step of the bench.
-# Usage: tclsh tcl/chain_figures.tcl FAMILY [RUN_FOLDER VDD FREQ FANOUT]
+# Usage: tclsh tcl/chain_figures.tcl FAMILY|static [RUN_FOLDER VDD FREQ FANOUT]
 #        tclsh tcl/chain_figures.tcl calibration [RUN_FOLDER VDD FREQ]
 # Without the settings, they come from signoff's SIGNOFF_DIR, SIGNOFF_VDD,
 # SIGNOFF_FREQ and SIGNOFF_FANOUT.
@@ -66,6 +66,9 @@ if {[catch {
             dict set sources $part [sweep $folder $part]
         }
         set figures [ulrec::chain::calibration_figures $sources $vdd $freq]
+    } elseif {$family eq "static"} {
+        set wave [ulrec::measure::read_data [file join $folder [dict get $ulrec::chain::static data]]]
+        set figures [ulrec::chain::static_figures $wave $vdd $freq]
     } else {
         ulrec::chain::family $family
         set wave [ulrec::measure::read_data [file join $folder [ulrec::chain::get data]]]
@@ -75,7 +78,7 @@ if {[catch {
     fail $message
 }
 show $figures
-if {$family eq "calibration"} {
+if {$family in {calibration static}} {
     exit 0
 }
 

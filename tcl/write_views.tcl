@@ -1,6 +1,6 @@
 # Writes the LEF and Verilog views of the library, the Verilog with specify
-# blocks from the committed typical Liberty, the chain bench decks, plain and
-# wired, and the energy calibration deck.
+# blocks from the committed typical Liberty, the chain bench decks (plain,
+# wired, coupled and the static reference) and the energy calibration deck.
 # Usage: tclsh tcl/write_views.tcl BUILD_FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -30,9 +30,13 @@ if {[catch {
     foreach family [ulrec::chain::family_names] {
         lappend files benches chain_$family.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl"]
     }
-    foreach family {pfal ipfal} {
+    foreach family [ulrec::chain::family_names] {
         lappend files benches chain_${family}_wired.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl" 1]
     }
+    foreach family {pfal ipfal} {
+        lappend files benches chain_${family}_coupled.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl" coupled]
+    }
+    lappend files benches chain_static.sp [ulrec::chain::static_deck "tclsh tcl/write_views.tcl"]
     lappend files benches chain_pfal_meas.sp [ulrec::chain::meas_deck pfal "tclsh tcl/write_views.tcl"]
     lappend files benches energy_cal.sp [ulrec::chain::calibration_deck "tclsh tcl/write_views.tcl"]
 } message]} {

@@ -436,3 +436,90 @@ test calibration-5 {without signoff's settings the script asks for three, not fa
     set status [catch {exec env -u SIGNOFF_FREQ SIGNOFF_DIR=x SIGNOFF_VDD=1.2 tclsh [file join $root tcl chain_figures.tcl] calibration 2>@1} output]
     list $status $output
 } -result {1 {chain_figures: SIGNOFF_FREQ is not set*}} -match glob
+
+# static reference chain
+
+test static-1 {the static deck names its writer and runs the kit's inverter with stage 3 behind sense sources} -body {
+    set deck [ulrec::chain::static_deck test]
+    list [lindex [split $deck \n] 0] [regexp -line {^X3 y3 a3 vdd3 vss3 sg13g2_inv_1$} $deck] \
+        [regexp -line {^X4 y4 y3x vdd vss sg13g2_inv_1 m=\{fanout\}$} $deck] \
+        [regexp -line {^VA3 y2 a3 0$} $deck] [regexp -line {^VY3 y3x y3 0$} $deck]
+} -result {{* chain_static: written by test} 1 1 1 1}
+
+test static-2 {the static stimulus changes level exactly where the bits change} -body {
+    set bits [ulrec::chain::bits]
+    set edges [regexp -all -line {^\+ \{\d+\*period\+ramp\}} [ulrec::chain::static_deck test]]
+    set changes 0
+    for {set n 1} {$n < [llength $bits]} {incr n} {
+        incr changes [expr {[lindex $bits $n] != [lindex $bits $n-1]}]
+    }
+    expr {$edges == $changes ? "equal" : "$edges edges against $changes changes"}
+} -result equal
+
+# Ideal levels on a grid of T/20, a leakage of 1 uA from vdd3 to vss3 and one
+# wrong level of stage 2.  Worked out: 1.2 V times 1 uA times 10 ns is 12 fJ a
+# period.
+proc static_wave {freq wrong_stage wrong_bit} {
+    set period [expr {1.0 / $freq}]
+    set bits [ulrec::chain::bits]
+    set data [dict create]
+    foreach column {time v(vdd3) i(vvdd3) v(vss3) i(vvss3) v(a3) i(va3) v(y3) i(vy3) v(y1) v(y2) v(y4) v(y5)} {
+        dict set data $column {}
+    }
+    for {set index 0} {$index <= 20 * [ulrec::chain::periods]} {incr index} {
+        set time [expr {$index * $period / 20}]
+        set bit [expr {min(int($index / 20), [llength $bits] - 1)}]
+        set values [dict create time $time v(vdd3) 1.2 i(vvdd3) -1e-6 v(vss3) 0 i(vvss3) 1e-6 i(va3) 0 i(vy3) 0]
+        foreach stage {1 2 3 4 5} {
+            set level [lindex [ulrec::chain::expected $bits $stage] $bit]
+            if {$stage == $wrong_stage && $bit == $wrong_bit} {
+                set level [expr {!$level}]
+            }
+            dict set values [expr {$stage == 3 ? "v(y3)" : "v(y$stage)"}] [expr {1.2 * $level}]
+        }
+        dict set values v(a3) [dict get $values v(y2)]
+        dict for {column value} $values {
+            dict lappend data $column $value
+        }
+    }
+    return $data
+}
+
+test static-3 {12 fJ a period of leakage, the share of toggling periods and one wrong level of stage 2} -body {
+    set figures [ulrec::chain::static_figures [static_wave 1e8 2 10] 1.2 1e8]
+    set bits [ulrec::chain::bits]
+    set toggles 0
+    for {set n 2} {$n < 34} {incr n} {
+        incr toggles [expr {[lindex $bits $n] != [lindex $bits $n-1]}]
+    }
+    list [format %.4f [dict get $figures energy_fj]] [format %.4f [dict get $figures energy_vdd_fj]] \
+        [expr {[dict get $figures toggle_share] == $toggles / 32.0}] [dict get $figures stage2_errors] \
+        [dict get $figures errors] [dict get $figures all_stage_errors]
+} -result {12.0000 12.0000 1 1 0 1}
+
+test static-4 {a wrong level in the settling periods is not judged, and a missing column stops the figures} -body {
+    set figures [ulrec::chain::static_figures [static_wave 1e8 4 1] 1.2 1e8]
+    set data [dict remove [static_wave 1e8 0 0] v(y4)]
+    list [dict get $figures all_stage_errors] [catch {ulrec::chain::static_figures $data 1.2 1e8} message] $message
+} -result {0 1 {measure: the waveform file has no column v(y4)}}
+
+# The kit's inverter at fanout 10 against a hand value from the kit's own
+# Liberty: each toggle of stage 3 dissipates half of C V^2, with C ten input
+# capacitances of sg13g2_inv_1.  The self-load and the short-circuit current
+# are left out of the hand value, so the run reads somewhat above it; a
+# factor of 2 or an energy counted once a period instead of once a toggle
+# falls far outside.
+test static-5 {the static chain's energy at fanout 10 against half C V^2 a toggle from the kit's input capacitance} -body {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp -indices {cell \("?sg13g2_inv_1"?\)} $text where]
+            || ![regexp -start [lindex $where 0] {pin \("?A"?\)\s*\{[^\}]*?\scapacitance : ([0-9.e-]+);} $text -> input]} {
+        error "no input capacitance of sg13g2_inv_1 in $path"
+    }
+    set record [lindex [simulate chain_static --corner typ_1p20V_25C --at temp=27 --at fanout=10 --at freq=1e8] 0 3]
+    set hand [expr {[dict get $record toggle_share] * 0.5 * 10 * $input * 1e-12 * 1.2 ** 2 * 1e15}]
+    set ratio [expr {[dict get $record energy_fj] / $hand}]
+    expr {$ratio >= 1.0 && $ratio <= 1.25 ? "within" : "ratio $ratio: [dict get $record energy_fj] fJ against $hand fJ from the Liberty"}
+} -result within

@@ -20,6 +20,8 @@ namespace eval ulrec::chain {
         balance         1e-6 \
         data            chain.dat \
         wire            2e-15 \
+        coupling        1e-15 \
+        static_ramp     50e-12 \
         estimate_unit              1e-15 \
         estimate_steps             40 \
         estimate_k_max             7 \
@@ -239,7 +241,20 @@ proc ulrec::chain::wire_nets {} {
     return $nets
 }
 
+# Wiring of the nets between stages: plain (0), wired (1, {wire} from each
+# rail to vss) or coupled ({wire} to vss and {coupling} between the two rails
+# of each net pair)
+proc ulrec::chain::wiring {value} {
+    switch -- $value {
+        0 - plain { return plain }
+        1 - wired { return wired }
+        coupled { return coupled }
+    }
+    error "chain: unknown wiring '$value'"
+}
+
 proc ulrec::chain::circuit {family {wired 0}} {
+    set wiring [wiring $wired]
     set cell [dict get [family $family] cell]
     set bits [bits]
     check_stimulus $bits
@@ -248,8 +263,11 @@ proc ulrec::chain::circuit {family {wired 0}} {
 
     set lines {}
     set parameters ".param vdd=1.2 fanout=1 freq=100e6"
-    if {$wired} {
+    if {$wiring ne "plain"} {
         append parameters " wire=[get wire]"
+    }
+    if {$wiring eq "coupled"} {
+        append parameters " coupling=[get coupling]"
     }
     lappend lines $parameters
     lappend lines ".param period={1/freq} quarter={0.25/freq} step={1/([get steps]*freq)}"
@@ -292,12 +310,17 @@ proc ulrec::chain::circuit {family {wired 0}} {
         }
     }
     lappend lines ""
-    if {$wired} {
+    if {$wiring ne "plain"} {
         # Stage 3's sense sources sit between its pins and the wires on both
         # sides, so that no wire current enters its balance or its energy.
         lappend lines "* wire on every net between stages"
         foreach net [wire_nets] {
             lappend lines "CW[string toupper $net] $net vss {wire}"
+        }
+        if {$wiring eq "coupled"} {
+            foreach {net partner} [wire_nets] {
+                lappend lines "CC[string toupper $net] $net $partner {coupling}"
+            }
         }
         lappend lines ""
     }
@@ -324,11 +347,15 @@ proc ulrec::chain::columns {} {
 }
 
 proc ulrec::chain::deck {family command {wired 0}} {
+    set wiring [wiring $wired]
     set cell [dict get [family $family] cell]
     set stimulus "stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]"
-    if {$wired} {
+    if {$wiring eq "wired"} {
         set head "* chain_${family}_wired: written by $command\n"
         append head "* the wired chain: five stages of $cell, stage [get measured] measured, {wire} from every net between stages to vss; $stimulus\n"
+    } elseif {$wiring eq "coupled"} {
+        set head "* chain_${family}_coupled: written by $command\n"
+        append head "* the coupled chain: five stages of $cell, stage [get measured] measured, {wire} from every net between stages to vss and {coupling} between its two rails; $stimulus\n"
     } else {
         set head "* chain_$family: written by $command\n"
         append head "* five stages of $cell, stage [get measured] measured; $stimulus\n"
@@ -420,6 +447,158 @@ proc ulrec::chain::energy_terms {} {
         lappend terms v($node) i($source) $sign
     }
     return $terms
+}
+
+# Static reference chain: five stages of the kit's inverter on the same bits,
+# one bit a period with the edges at the period's start, and stage 3 summed
+# over its terminals as the adiabatic stage 3 is
+
+namespace eval ulrec::chain {
+    variable static [dict create cell sg13g2_inv_1 data chain_static.dat]
+}
+
+proc ulrec::chain::static_terminals {} {
+    return {
+        vdd3 vvdd3 -1
+        vss3 vvss3 -1
+        a3   va3   1
+        y3   vy3   1
+    }
+}
+
+proc ulrec::chain::static_source {name node bits} {
+    set level [expr {[lindex $bits 0] ? "{vdd}" : 0}]
+    set lines [list "$name $node 0 PWL(" "+ 0 $level"]
+    for {set n 1} {$n < [llength $bits]} {incr n} {
+        if {[lindex $bits $n] == [lindex $bits $n-1]} {
+            continue
+        }
+        set next [expr {[lindex $bits $n] ? "{vdd}" : 0}]
+        lappend lines "+ {$n*period} $level" "+ {$n*period+ramp} $next"
+        set level $next
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+proc ulrec::chain::static_columns {} {
+    set columns {}
+    foreach {node source sign} [static_terminals] {
+        lappend columns "v($node)" "i($source)"
+    }
+    for {set stage 1} {$stage <= [get stages]} {incr stage} {
+        if {$stage != [get measured]} {
+            lappend columns "v(y$stage)"
+        }
+    }
+    return $columns
+}
+
+proc ulrec::chain::static_deck {command} {
+    variable static
+    set cell [dict get $static cell]
+    set bits [bits]
+    check_stimulus $bits
+    set last [get stages]
+    set measured [get measured]
+
+    set lines {}
+    lappend lines "* chain_static: written by $command"
+    lappend lines "* five stages of $cell on the adiabatic chains' bits, one a period, stage $measured measured; stimulus x^[join [get polynomial] { + x^}] + 1 from seed [get seed]" ""
+    lappend lines ".param vdd=1.2 fanout=1 freq=100e6"
+    lappend lines ".param period={1/freq} step={1/([get steps]*freq)} ramp=[get static_ramp]" ""
+    lappend lines "* stimulus into stage 1"
+    lappend lines [static_source VA0 y0 $bits] ""
+    lappend lines "* supplies; stage 3 has its own"
+    lappend lines "VVDD vdd 0 {vdd}" "VVSS vss 0 0" "VVDD3 vdd3 0 {vdd}" "VVSS3 vss3 0 0" ""
+    lappend lines "* stages; 0 V sources measure every signal terminal of stage 3"
+    for {set stage 1} {$stage <= $last + 1} {incr stage} {
+        set previous [expr {$stage - 1}]
+        set input y$previous
+        set supplies {vdd vss}
+        set scale ""
+        if {$stage == $measured} {
+            lappend lines "VA$stage y$previous a$stage 0"
+            set input a$stage
+            set supplies [list vdd$stage vss$stage]
+        } elseif {$stage == $measured + 1} {
+            set input y${previous}x
+        }
+        if {$stage > $measured} {
+            set scale " m={fanout}"
+        }
+        lappend lines "X$stage y$stage $input [join $supplies] $cell$scale"
+        if {$stage == $measured} {
+            lappend lines "VY$stage y${stage}x y$stage 0"
+        }
+    }
+    lappend lines ""
+    lappend lines "* signoff runs decks that hold one of the library's cells; the tap holds"
+    lappend lines "* no devices and only adds its rail capacitance to the shared supply"
+    lappend lines "XT vss vdd vss ulrec_tap_1" ""
+    lappend lines "* Gear with a tight truncation error, because the step of T/200 spans a"
+    lappend lines "* whole edge below 100 MHz and the default settings then read the energy"
+    lappend lines "* of stage 3 several times too high at 1 MHz"
+    lappend lines ".option trtol=1 method=gear"
+    lappend lines ".tran {step} {[periods]*period} 0 {step}" ""
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata [dict get $static data] [join [static_columns]]" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Judged periods of the static stage 3: each holds one input edge, from the
+# middle of the period before it
+proc ulrec::chain::static_window {freq} {
+    set period [expr {1.0 / $freq}]
+    set start [expr {([get settle] - 0.5) * $period}]
+    return [list $start [expr {$start + [get judged] * $period}] [get judged]]
+}
+
+# Errors of each stage at the middle of every judged period, the energy of
+# stage 3 a period and the share of periods whose edge toggles it
+proc ulrec::chain::static_figures {data vdd freq} {
+    set period [expr {1.0 / $freq}]
+    set measured [get measured]
+    foreach column [static_columns] {
+        ulrec::measure::column $data $column
+    }
+    set terms {}
+    foreach {node source sign} [static_terminals] {
+        lappend terms v($node) i($source) $sign
+    }
+    check_balance $data $terms "into static stage $measured"
+
+    set bits [bits]
+    set figures [dict create]
+    set all 0
+    for {set stage 1} {$stage <= [get stages]} {incr stage} {
+        set node [expr {$stage == $measured ? "v(y3)" : "v(y$stage)"}]
+        set levels [expected $bits $stage]
+        set wrong 0
+        for {set n [get settle]} {$n < [llength $levels]} {incr n} {
+            set value [ulrec::measure::at $data $node [expr {($n + 0.5) * $period}]]
+            if {[lindex $levels $n] ? $value < 0.5 * $vdd : $value > 0.5 * $vdd} {
+                incr wrong
+            }
+        }
+        set name [expr {$stage == $measured ? "errors" : "stage${stage}_errors"}]
+        dict set figures $name $wrong
+        incr all $wrong
+    }
+    dict set figures all_stage_errors $all
+
+    lassign [static_window $freq] start end count
+    set parts [ulrec::measure::energy $data $terms $start $end]
+    dict set figures energy_fj [expr {1e15 * [dict get $parts total] / $count}]
+    dict set figures energy_vdd_fj [expr {1e15 * [dict get $parts i(vvdd3)] / $count}]
+    dict set figures energy_ports_fj [expr {1e15 * ([dict get $parts i(va3)] + [dict get $parts i(vy3)]) / $count}]
+    set first [expr {[get settle]}]
+    set toggles 0
+    for {set n $first} {$n < $first + $count} {incr n} {
+        incr toggles [expr {[lindex $bits $n] != [lindex $bits $n-1]}]
+    }
+    dict set figures toggle_share [expr {double($toggles) / $count}]
+    return $figures
 }
 
 # Second reading of the same chain: ngspice's own measures over the same

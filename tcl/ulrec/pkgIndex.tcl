@@ -10,6 +10,9 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir block.tcl]
     source [file join $dir load.tcl]
     source [file join $dir characterise.tcl]
+    source [file join $dir datasheet.tcl]
+    source [file join $dir coupling.tcl]
+    source [file join $dir study.tcl]
     if {[info commands magic::gencell] ne ""} {
         source [file join $dir layout.tcl]
         source [file join $dir stage.tcl]

@@ -119,6 +119,37 @@ default is 2 fF. The figures are those of the plain chain, read by the same
 post step. A unit test checks that every capacitor of a wired deck takes
 `{wire}` and sits on one of the ten nets, and that the plain decks hold none.
 The estimate does not count the wire, so energy_ratio is not judged here.
+`chain_mpfal_wired.sp` is the same deck for MPFAL, run by the
+energy-versus-frequency study only, since MPFAL has no wired rows.
+
+## Study benches
+
+Two more decks are written by the same Tcl for the studies (`make study`,
+doc/studies), and no row reads them.
+
+`chain_pfal_coupled.sp` and `chain_ipfal_coupled.sp` keep `{wire}` to `vss`
+and add `{coupling}` between the two rails of each of the five net pairs.
+The study sets both so that a rail still carries 5 fF, split as on the
+routed block's worst pair or wholly between the rails.
+
+`chain_static.sp` runs five sg13g2_inv_1 on the same bits as the adiabatic
+chains, one bit a period with 50 ps edges at the start of each period, and
+loads stage 3 with stages 4 to 6 at `m={fanout}`. Stage 3 has its own
+supplies and a 0 V source on A and Y, and its energy a period is the same
+trapezoid sum over its terminals, over 32 periods from the middle of the
+settling period before the first judged edge. Errors are read at the middle
+of each period on every stage. The deck sets Gear integration with
+`trtol=1`: at the default settings the step of T/200 lets ngspice cross an
+edge of stage 2 in one step below 100 MHz, and at 1 MHz the energy read
+13.8 fJ against 2.5 fJ with steps of at most 20 ps. With the option it reads
+2.49 fJ at 1 MHz and 2.43 fJ at 100 MHz (tt, 27 C, fanout 1), against 2.47
+and 2.46 fJ with steps of at most 20 ps and 5 ps. The same option on the
+PFAL chain moved its energy by 1 % at 1 MHz and 0.5 % at 1 GHz, so the
+adiabatic decks keep ngspice's defaults. A unit test holds the energy at
+fanout 10 against half of C V^2 a toggle, with C ten input capacitances of
+sg13g2_inv_1 from the kit's typical Liberty: 13.9 fJ simulated against
+12.9 fJ by that count, the rest being stage 3's own drain and wire
+capacitance and its short-circuit current.
 
 ## Results
 
