@@ -1,5 +1,5 @@
 # Energy-versus-frequency and mismatch-yield studies on the extracted cells.
-# Usage: tclsh tcl/study.tcl BUILD_FOLDER JOBS [energy] [mismatch] [coupling]
+# Usage: tclsh tcl/study.tcl BUILD_FOLDER JOBS [energy] [mismatch] [coupling] [plots]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -11,17 +11,17 @@ proc fail {message} {
 }
 
 if {[llength $argv] < 2 || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 1} {
-    puts stderr "usage: tclsh tcl/study.tcl BUILD_FOLDER JOBS \[energy\] \[mismatch\] \[coupling\]"
+    puts stderr "usage: tclsh tcl/study.tcl BUILD_FOLDER JOBS \[energy\] \[mismatch\] \[coupling\] \[plots\]"
     exit 2
 }
 set build [file normalize [lindex $argv 0]]
 set jobs [lindex $argv 1]
 set parts [lrange $argv 2 end]
 if {![llength $parts]} {
-    set parts {energy mismatch coupling}
+    set parts {energy mismatch coupling plots}
 }
 foreach part $parts {
-    if {$part ni {energy mismatch coupling}} {
+    if {$part ni {energy mismatch coupling plots}} {
         fail "unknown part '$part'"
     }
 }
@@ -677,6 +677,48 @@ proc coupled_entry {figures} {
     format "%s / %s, %s / %s, %d" [figure [dict get $figures hold_high_pct]] [figure [dict get $figures hold_low_pct]] \
         [figure [dict get $figures stage5_hold_high_pct]] [figure [dict get $figures stage5_hold_low_pct]] \
         [expr {int([dict get $figures all_stage_errors])}]
+}
+
+# Plots of the committed energy points, into the build folder
+
+proc plots_study {} {
+    set header {cell chain corner temp fanout freq_hz energy_fj errors all_stage_errors hold_high_pct hold_low_pct
+        stage5_hold_high_pct stage5_hold_low_pct works}
+    set rows [ulrec::study::read_csv [file join $::root doc studies energy_frequency.csv] $header]
+    set colours {ulrec_pfal_inv_1 #1f77b4 ulrec_ipfal_inv_1 #d62728 ulrec_mpfal_inv_1 #2ca02c sg13g2_inv_1 #000000}
+    set dashes {-40 "6,3" 27 "" 125 "2,2"}
+    set coarse [lmap freq [ulrec::study::get frequencies] { format %g $freq }]
+    set folder [file join $::study plots]
+    file mkdir $folder
+    foreach process {tt ss} {
+        foreach fanout [ulrec::study::get fanouts] {
+            set series {}
+            set energies {}
+            foreach {cell colour} $colours {
+                foreach {temp dash} $dashes {
+                    set points {}
+                    foreach row $rows {
+                        if {[dict get $row cell] eq $cell && [dict get $row chain] eq "plain" && [dict get $row corner] eq $process
+                                && [dict get $row temp] == $temp && [dict get $row fanout] == $fanout
+                                && [format %g [dict get $row freq_hz]] in $coarse} {
+                            lappend points [list [dict get $row freq_hz] [dict get $row energy_fj] [dict get $row works]]
+                            lappend energies [dict get $row energy_fj]
+                        }
+                    }
+                    if {[llength $points] != [llength $coarse]} {
+                        error "[llength $points] points of $cell at $process, $temp C, fanout $fanout in the results, not [llength $coarse]"
+                    }
+                    lappend series [list "$cell, $temp C" $colour $dash $points]
+                }
+            }
+            set energies [lsort -real $energies]
+            set yrange [list [expr {10 ** floor(log10([lindex $energies 0]))}] [expr {10 ** ceil(log10([lindex $energies end]))}]]
+            set path [file join $folder energy_${process}_fanout$fanout.svg]
+            write_file $path [ulrec::study::svg "Energy of stage 3 a cycle, $process, fanout $fanout (hollow: data or hold lost)" \
+                {1e6 1e9} $yrange $series]
+            puts "study: plot $path"
+        }
+    }
 }
 
 set start [clock milliseconds]

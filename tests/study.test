@@ -267,3 +267,34 @@ test crossover-7 {the first crossover of the study against a hand calculation fr
     }
     expr {abs($hand / $reported - 1) < 1e-3 ? "agrees" : "hand $hand against $reported"}
 } -result agrees
+
+# plots and the committed CSV
+
+test plot-1 {the ends of both log axes and a hollow mark for a point that fails} -body {
+    set svg [ulrec::study::svg title {1e6 1e9} {0.1 10} {{cell red "" {{1e6 0.1 1} {1e9 10 0} {3.16227766e7 1.0 1}}}}]
+    list [regexp {<polyline points="70.0,400.0 350.0,220.0 630.0,40.0"} $svg] \
+        [regexp {<circle cx="630.0" cy="40.0" r="3" fill="white" stroke="red"/>} $svg] \
+        [regexp {<circle cx="70.0" cy="400.0" r="3" fill="red" stroke="red"/>} $svg]
+} -result {1 1 1}
+
+test plot-2 {an energy that a log axis cannot show fails} -body {
+    ulrec::study::svg title {1e6 1e9} {0.1 10} {{cell red "" {{1e6 0.0 1}}}}
+} -returnCodes error -result {study: cell has energy '0.0' at 1e6 Hz, which a log axis cannot show}
+
+proc study_file {name text} {
+    set path [file join $::root build test study $name]
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+test results-1 {the committed results read back, and a missing, restamped, reheaded or short file fails} -body {
+    set good "# written by tclsh tcl/study.tcl at commit 0123; make study\na,b\n1,2\n"
+    list [ulrec::study::read_csv [study_file good.csv $good] {a b}] \
+        [catch {ulrec::study::read_csv [file join $::root build test study nokit.csv] {a b}}] \
+        [catch {ulrec::study::read_csv [study_file stamp.csv [string range $good 2 end]] {a b}}] \
+        [catch {ulrec::study::read_csv [study_file header.csv [string map {a,b a,c} $good]] {a b}}] \
+        [catch {ulrec::study::read_csv [study_file short.csv "${good}3\n"] {a b}} message] $message
+} -match glob -result {{{a 1 b 2}} 1 1 1 1 {study: */short.csv line 4 has 1 fields, not 2}}

@@ -323,3 +323,105 @@ proc ulrec::study::hertz {value} {
     }
     return "[format %.4g $value] Hz"
 }
+
+# Plots
+
+# An SVG chart of energy against frequency, both on log axes.  Each series
+# is {label colour dash points}, each point {freq energy works}; a point
+# that does not work is drawn hollow.
+proc ulrec::study::svg {title xrange yrange series} {
+    lassign $xrange xlow xhigh
+    lassign $yrange ylow yhigh
+    foreach value [list $xlow $xhigh $ylow $yhigh] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "study: plot range '$xrange' '$yrange' is not positive"
+        }
+    }
+    set left 70
+    set top 40
+    set width 560
+    set height 360
+    set x [list apply {{value low high left width} {
+        expr {$left + $width * log($value / $low) / log($high / $low)}
+    }}]
+    set y [list apply {{value low high top height} {
+        expr {$top + $height * (1 - log($value / $low) / log($high / $low))}
+    }}]
+    set lines {}
+    lappend lines "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"[expr {$left + $width + 220}]\" height=\"[expr {$top + $height + 60}]\" font-family=\"sans-serif\" font-size=\"12\">"
+    lappend lines "<text x=\"$left\" y=\"24\" font-size=\"14\">$title</text>"
+    lappend lines "<rect x=\"$left\" y=\"$top\" width=\"$width\" height=\"$height\" fill=\"none\" stroke=\"black\"/>"
+
+    # decades
+    for {set decade [expr {floor(log10($xlow))}]} {10 ** $decade <= $xhigh * 1.0001} {set decade [expr {$decade + 1}]} {
+        set value [expr {10 ** $decade}]
+        if {$value < $xlow * 0.9999} { continue }
+        set at [format %.1f [{*}$x $value $xlow $xhigh $left $width]]
+        lappend lines "<line x1=\"$at\" y1=\"$top\" x2=\"$at\" y2=\"[expr {$top + $height}]\" stroke=\"#ddd\"/>"
+        lappend lines "<text x=\"$at\" y=\"[expr {$top + $height + 16}]\" text-anchor=\"middle\">[hertz $value]</text>"
+    }
+    for {set decade [expr {floor(log10($ylow))}]} {10 ** $decade <= $yhigh * 1.0001} {set decade [expr {$decade + 1}]} {
+        set value [expr {10 ** $decade}]
+        if {$value < $ylow * 0.9999} { continue }
+        set at [format %.1f [{*}$y $value $ylow $yhigh $top $height]]
+        lappend lines "<line x1=\"$left\" y1=\"$at\" x2=\"[expr {$left + $width}]\" y2=\"$at\" stroke=\"#ddd\"/>"
+        lappend lines "<text x=\"[expr {$left - 6}]\" y=\"$at\" text-anchor=\"end\">[format %g $value] fJ</text>"
+    }
+
+    set row 0
+    foreach item $series {
+        lassign $item label colour dash points
+        set coordinates {}
+        set marks {}
+        foreach point [lsort -real -index 0 $points] {
+            lassign $point freq energy works
+            if {![string is double -strict $energy] || $energy <= 0} {
+                error "study: $label has energy '$energy' at $freq Hz, which a log axis cannot show"
+            }
+            set px [format %.1f [{*}$x $freq $xlow $xhigh $left $width]]
+            set py [format %.1f [{*}$y $energy $ylow $yhigh $top $height]]
+            lappend coordinates $px,$py
+            set fill [expr {$works ? $colour : "white"}]
+            lappend marks "<circle cx=\"$px\" cy=\"$py\" r=\"3\" fill=\"$fill\" stroke=\"$colour\"/>"
+        }
+        lappend lines "<polyline points=\"[join $coordinates]\" fill=\"none\" stroke=\"$colour\" stroke-dasharray=\"$dash\"/>" {*}$marks
+        set key [expr {$top + 10 + 16 * $row}]
+        lappend lines "<line x1=\"[expr {$left + $width + 12}]\" y1=\"$key\" x2=\"[expr {$left + $width + 36}]\" y2=\"$key\" stroke=\"$colour\" stroke-dasharray=\"$dash\"/>"
+        lappend lines "<text x=\"[expr {$left + $width + 42}]\" y=\"[expr {$key + 4}]\">$label</text>"
+        incr row
+    }
+    lappend lines "</svg>"
+    return "[join $lines \n]\n"
+}
+
+# Rows of a study CSV as dicts, after its stamp line and header; a row with
+# another number of fields fails
+proc ulrec::study::read_csv {path header} {
+    if {![file exists $path]} {
+        error "study: no results $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    if {![string match "# written by tclsh tcl/study.tcl at commit *" [lindex $lines 0]]} {
+        error "study: $path does not start with the study's stamp"
+    }
+    if {[lindex $lines 1] ne [join $header ,]} {
+        error "study: $path has the header '[lindex $lines 1]', not '[join $header ,]'"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "study: $path line $number has [llength $fields] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach key $header value $fields {
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}

@@ -102,6 +102,13 @@ devices (each finger of an evaluation device is one). The planted fault
 `tests/faults/pwr_stack_dropped.patch` leaves the via stacks of row 1 out,
 and the routed check's LVS then fails.
 
+The energy-versus-frequency study extracts the routed block with OpenRCX and
+the platform's rules (`tcl/extract_block.tcl`, a SPEF into build/study) to
+see how much of each output pair's wire lies between its two rails. Three of
+the 15 pairs couple their rails, by at most 0.56 fF, and with that share of
+5 fF between the rails PFAL and IPFAL miss the hold limits at ss, -40 C
+(Energy against frequency, Wire between the rails).
+
 ## PWR resistance
 
 The script reports, for each phase, the resistance from its pin to the cell of
