@@ -551,6 +551,14 @@ proc ulrec::datasheet::fixed {value decimals} {
     return $text
 }
 
+# a path under the OpenROAD flow as the sheets name it, from FLOW_HOME
+proc ulrec::datasheet::flow_path {path} {
+    if {[info exists ::env(FLOW_HOME)] && [string first "$::env(FLOW_HOME)/" $path] == 0} {
+        return "\$FLOW_HOME/[string range $path [string length $::env(FLOW_HOME)/] end]"
+    }
+    return $path
+}
+
 proc ulrec::datasheet::megahertz {value} {
     if {$value in {none all}} { return $value }
     format %.4g [expr {$value / 1e6}]
@@ -1228,7 +1236,7 @@ proc ulrec::datasheet::size_section {sources name {more ""}} {
     }
 
     set text "## Size\n\n"
-    append text "From [dict get $sources paths lef] and the kit's LEF, [dict get $sources paths kit].\n\n"
+    append text "From [dict get $sources paths lef] and the kit's LEF, [flow_path [dict get $sources paths kit]].\n\n"
     if {$nearest ne ""} {
         set kit_record [macro $kit $nearest]
         lassign [dict get $kit_record size] kit_width kit_height

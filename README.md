@@ -28,8 +28,8 @@ it before `make update-views`. `make block` places and
 routes the showcase block and streams its GDS (`doc/blocks.md`).
 `make study JOBS=N` runs the energy-versus-frequency and mismatch-yield
 studies on the extracted cells, with N ngspice runs at a time, and rewrites
-the tables and CSV files of `doc/studies/`; on 7 of 8 cores it takes about
-an hour. `make datasheets` then writes `doc/cells/CELL.md` from the last
+the tables and CSV files of `doc/studies/`; from a fresh clone with
+`JOBS=6` it took 32.6 min. `make datasheets` then writes `doc/cells/CELL.md` from the last
 full `make test` and the committed study results. Neither is part of CI. CI runs
 `.ci/run`, which calls the same two steps, prints the open items of `signoff/pending` and the
 wall time of each stage (characterisation and the setup bench among them,

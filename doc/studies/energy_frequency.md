@@ -10,7 +10,11 @@ summed over its terminals with the same code (doc/chain.md, Study benches).
 Every run goes through `signoff sim` on the extracted netlists, and every
 figure below comes from `make study` (`tclsh tcl/study.tcl`), which also
 writes every point to energy_frequency.csv and the working ranges and
-crossovers to operating_limits.csv beside this page.
+crossovers to operating_limits.csv beside this page. The tables below are
+from `make study JOBS=6` in a fresh clone at commit 652899a, which built the
+cells, the extraction and the block and ran both studies in 32.6 min on six
+cores (the parts' own times are in each table's run line). The plots of
+energy against frequency go to build/study/plots and are not committed.
 
 A point works when every stage of the chain keeps its data and stage 3 and
 stage 5 meet the hold limits of the specification's rows (hold_high at least
@@ -61,7 +65,7 @@ that does not work and are marked so.
 
 <!-- energy tables: written by tclsh tcl/study.tcl -->
 
-Run: `make study` at commit a411fa0cbb61f139648cc0b42e9f66af8aae320c-dirty, 7 ngspice runs at a time; the energy part took 0.0 min.
+Run: `make study` at commit 652899a6221ed27088f97cb386d6c19853962b38, 6 ngspice runs at a time; the energy part took 15.7 min.
 
 ### Highest working frequency
 
@@ -236,7 +240,7 @@ signoff/pending.
 
 <!-- coupling tables: written by tclsh tcl/study.tcl -->
 
-Run: `make study` at commit a411fa0cbb61f139648cc0b42e9f66af8aae320c-dirty; the coupling part took 0.7 min.
+Run: `make study` at commit 652899a6221ed27088f97cb386d6c19853962b38; the coupling part took 0.7 min.
 
 | instance | cell | Y (fF) | Y_N (fF) | between the rails (fF) | share of Y | share of Y_N |
 |---|---|---|---|---|---|---|

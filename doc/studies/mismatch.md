@@ -25,7 +25,7 @@ mismatch it also loses data in 28 to 30 draws of every condition, at tt,
 
 <!-- mismatch tables: written by tclsh tcl/study.tcl -->
 
-Run: `make study` at commit a411fa0cbb61f139648cc0b42e9f66af8aae320c-dirty, seeds 101 to 130 at 100 MHz, 7 ngspice runs at a time; the mismatch part took 14.7 min.
+Run: `make study` at commit 652899a6221ed27088f97cb386d6c19853962b38, seeds 101 to 130 at 100 MHz, 6 ngspice runs at a time; the mismatch part took 15.9 min.
 
 | cell | corner | temp (C) | fanout | yield | worst seed | its hold_high / hold_low (%) | its stage 5 hold_high / hold_low (%) | its wrong holds, every stage |
 |---|---|---|---|---|---|---|---|---|
