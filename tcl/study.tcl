@@ -46,38 +46,16 @@ set stamp "written by tclsh tcl/study.tcl at commit $commit; make study"
 
 # Processes
 
-# Runs each {name command log} with at most jobs at a time and returns the
-# names of those that exited non-zero
-proc pool {commands jobs} {
-    set ::pool_failed {}
-    set ::pool_running 0
-    set queue $commands
-    while {[llength $queue] || $::pool_running} {
-        while {$::pool_running < $jobs && [llength $queue]} {
-            set queue [lassign $queue item]
-            lassign $item name command log
-            set channel [open |[list {*}$command 2>@1] r]
-            set output [open $log w]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list pool_read $channel $name $output]
-            incr ::pool_running
-        }
-        vwait ::pool_running
+# signoff sim calls, each {name command log}, jobs at a time on the
+# characteriser's pool, the output of each into its log
+proc run_calls {calls} {
+    set commands {}
+    foreach item $calls {
+        lassign $item name command log
+        lappend commands $name [list sh -c {exec "$@" >"$0" 2>&1} $log {*}$command]
     }
-    return $::pool_failed
-}
-
-proc pool_read {channel name output} {
-    puts -nonewline $output [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $output
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        lappend ::pool_failed $name
-    }
-    incr ::pool_running -1
+    ulrec::char::run_commands $commands $::jobs
+    finished $calls
 }
 
 proc signoff_sim {bench corner settings out} {
@@ -165,8 +143,7 @@ proc energy_runs {conditions label} {
         file mkdir [file dirname $out]
         lappend commands [list "$bench $corner $temp C fanout $fanout" [signoff_sim $bench $corner $settings $out] $out.log]
     }
-    pool $commands $::jobs
-    finished $commands
+    run_calls $commands
 }
 
 # signoff sim exits non-zero where a row of the bench is missed, which many
@@ -308,9 +285,7 @@ proc energy_tables {records benches minutes} {
         dict set energy $cell $chain $process $temp $fanout [format %g $freq] [list [dict get $figures energy_fj] $works]
     }
     set rows [lsort -dictionary -index 0 [lsort -index 2 [lsort -integer -index 3 [lsort -integer -index 4 [lsort -index 1 $rows]]]]]
-    set header {cell chain corner temp fanout freq_hz energy_fj errors all_stage_errors hold_high_pct hold_low_pct
-        stage5_hold_high_pct stage5_hold_low_pct works}
-    write_file [file join $::root doc studies energy_frequency.csv] [ulrec::study::csv $::stamp $header $rows]
+    write_file [file join $::root doc studies energy_frequency.csv] [ulrec::study::csv $::stamp [ulrec::study::header energy] $rows]
 
     # working range and crossover of each condition
     set limit_rows {}
@@ -349,9 +324,7 @@ proc energy_tables {records benches minutes} {
             }
         }
     }
-    set header {cell chain corner temp fanout lowest_hz highest_hz first_fail_hz failing_between_hz
-        static_cheaper_above_hz static_cheaper_below_hz}
-    write_file [file join $::root doc studies operating_limits.csv] [ulrec::study::csv $::stamp $header $limit_rows]
+    write_file [file join $::root doc studies operating_limits.csv] [ulrec::study::csv $::stamp [ulrec::study::header operating] $limit_rows]
 
     # document tables
     set lines {}
@@ -473,8 +446,7 @@ proc mismatch_study {} {
             lappend commands [list "chain_$family $corner" $command $out.log]
         }
     }
-    pool $commands $::jobs
-    finished $commands
+    run_calls $commands
 
     set runs {}
     set commands {}
@@ -501,7 +473,7 @@ proc mismatch_study {} {
                     set script "cd [list $run] && SPICE_USERINIT_DIR=[list $spice] ngspice -b run.sp >run.log 2>&1"
                     append script " && tclsh [list [file join $::root tcl chain_figures.tcl]] $family [list $run]"
                     append script " [dict get $settings vdd] [dict get $settings freq] [dict get $settings fanout] >post.log 2>&1"
-                    lappend commands [list "$family $corner [file tail $run]" [list sh -c $script] [file join $run sh.log]]
+                    lappend commands "$family $corner [file tail $run]" [list sh -c $script]
                     lappend runs [list $family $process [expr {int([dict get $settings temp])}] \
                         [expr {int([dict get $settings fanout])}] $seed $run]
                 }
@@ -513,9 +485,9 @@ proc mismatch_study {} {
         error "[llength $runs] mismatch runs set up against $expected"
     }
     puts "study: mismatch, [llength $runs] runs"
-    set failed [pool $commands $::jobs]
+    set failed [ulrec::char::run_commands $commands $::jobs]
     if {[llength $failed]} {
-        error "mismatch runs failed: [join [lrange $failed 0 4] {, }]"
+        error "mismatch runs failed: [join [lrange $failed 0 4] {; }]"
     }
 
     set draws [dict create]
@@ -573,9 +545,7 @@ proc mismatch_tables {draws minutes} {
             }
         }
     }
-    set header {cell corner temp fanout draws working yield_pct worst_seed worst_hold_high_pct worst_hold_low_pct
-        worst_stage5_hold_high_pct worst_stage5_hold_low_pct worst_all_stage_errors}
-    write_file [file join $::root doc studies mismatch.csv] [ulrec::study::csv $::stamp $header $rows]
+    write_file [file join $::root doc studies mismatch.csv] [ulrec::study::csv $::stamp [ulrec::study::header mismatch] $rows]
     replace_region [file join $::root doc studies mismatch.md] mismatch [join $lines \n]
 }
 
@@ -618,8 +588,7 @@ proc coupling_study {} {
             }
         }
     }
-    pool $commands $::jobs
-    finished $commands
+    run_calls $commands
     set minutes [elapsed $start]
     coupling_tables $pairs $largest $splits $minutes
     puts "study: coupling done in $minutes min"
@@ -682,9 +651,7 @@ proc coupled_entry {figures} {
 # Plots of the committed energy points, into the build folder
 
 proc plots_study {} {
-    set header {cell chain corner temp fanout freq_hz energy_fj errors all_stage_errors hold_high_pct hold_low_pct
-        stage5_hold_high_pct stage5_hold_low_pct works}
-    set rows [ulrec::study::read_csv [file join $::root doc studies energy_frequency.csv] $header]
+    set rows [ulrec::study::read_csv [file join $::root doc studies energy_frequency.csv] [ulrec::study::header energy]]
     set colours {ulrec_pfal_inv_1 #1f77b4 ulrec_ipfal_inv_1 #d62728 ulrec_mpfal_inv_1 #2ca02c sg13g2_inv_1 #000000}
     set dashes {-40 "6,3" 27 "" 125 "2,2"}
     set coarse [lmap freq [ulrec::study::get frequencies] { format %g $freq }]

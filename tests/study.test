@@ -210,16 +210,8 @@ test csv-1 {a row with a field too many fails} -body {
 
 # the committed study against a hand calculation
 
-proc study_csv {name} {
-    set in [open [file join $::root doc studies $name]]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    set header [split [lindex $lines 1] ,]
-    lmap line [lrange $lines 2 end] {
-        set row [dict create]
-        foreach key $header value [split $line ,] { dict set row $key $value }
-        set row
-    }
+proc study_csv {name kind} {
+    ulrec::study::read_csv [file join $::root doc studies $name] [ulrec::study::header $kind]
 }
 
 # The first crossover of the committed operating limits, recomputed from the
@@ -227,8 +219,8 @@ proc study_csv {name} {
 # cell and static energy is d1 at f1 and d2 at f2, and the line through them
 # in log f meets zero at f1 * (f2/f1)^(d1/(d1 - d2)).
 test crossover-7 {the first crossover of the study against a hand calculation from its energies} -body {
-    set limits [study_csv operating_limits.csv]
-    set energies [study_csv energy_frequency.csv]
+    set limits [study_csv operating_limits.csv operating]
+    set energies [study_csv energy_frequency.csv energy]
     set row ""
     foreach candidate $limits {
         if {[string is double -strict [dict get $candidate static_cheaper_above_hz]]} {
@@ -298,3 +290,9 @@ test results-1 {the committed results read back, and a missing, restamped, rehea
         [catch {ulrec::study::read_csv [study_file header.csv [string map {a,b a,c} $good]] {a b}}] \
         [catch {ulrec::study::read_csv [study_file short.csv "${good}3\n"] {a b}} message] $message
 } -match glob -result {{{a 1 b 2}} 1 1 1 1 {study: */short.csv line 4 has 1 fields, not 2}}
+
+test results-2 {the datasheets read the columns that the study writes} -body {
+    lmap kind {energy operating mismatch} {
+        expr {[join [dict keys [dict get $ulrec::datasheet::columns $kind]]] eq [join [ulrec::study::header $kind]]}
+    }
+} -result {1 1 1}

@@ -1139,8 +1139,18 @@ proc ulrec::char::spiceinit {folder} {
 # Runs deck.sp in each folder, jobs at a time, into run.log there.  Returns
 # the failures, one line each.
 proc ulrec::char::run_pool {folders jobs} {
+    set commands {}
+    foreach folder $folders {
+        lappend commands $folder [list sh -c "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp >run.log 2>&1"]
+    }
+    run_commands $commands $jobs
+}
+
+# Runs each command of a flat list of name and command, jobs at a time.
+# Returns the failures, one line each.
+proc ulrec::char::run_commands {commands jobs} {
     variable pool
-    set pool [dict create waiting $folders running 0 failed {} done 0 jobs $jobs]
+    set pool [dict create waiting $commands running 0 failed {} done 0 jobs $jobs]
     launch
     if {[dict get $pool running]} {
         vwait ulrec::char::pool
@@ -1154,12 +1164,11 @@ proc ulrec::char::run_pool {folders jobs} {
 proc ulrec::char::launch {} {
     variable pool
     while {[dict get $pool running] < [dict get $pool jobs] && [llength [dict get $pool waiting]]} {
-        set folder [lindex [dict get $pool waiting] 0]
-        dict set pool waiting [lrange [dict get $pool waiting] 1 end]
-        set command [list sh -c "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp >run.log 2>&1"]
+        set rest [lassign [dict get $pool waiting] name command]
+        dict set pool waiting $rest
         set channel [open "|$command" r]
         fconfigure $channel -blocking 0
-        fileevent $channel readable [list ulrec::char::finish $channel $folder [clock milliseconds]]
+        fileevent $channel readable [list ulrec::char::finish $channel $name [clock milliseconds]]
         dict incr pool running
     }
     if {![dict get $pool running]} {
@@ -1167,15 +1176,15 @@ proc ulrec::char::launch {} {
     }
 }
 
-proc ulrec::char::finish {channel folder began} {
+proc ulrec::char::finish {channel name began} {
     variable pool
     read $channel
     if {![eof $channel]} { return }
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        dict lappend pool failed "$folder: ngspice failed: $message"
+        dict lappend pool failed "$name: failed: $message"
     }
-    puts [format "run %-50s %6.1f s" $folder [expr {([clock milliseconds] - $began) / 1000.0}]]
+    puts [format "run %-50s %6.1f s" $name [expr {([clock milliseconds] - $began) / 1000.0}]]
     flush stdout
     dict incr pool running -1
     launch

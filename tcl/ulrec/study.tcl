@@ -15,6 +15,16 @@ namespace eval ulrec::study {
         static_cell sg13g2_inv_1 \
     ]
 
+    # columns of the result files, which the datasheets read too
+    variable headers [dict create \
+        energy {cell chain corner temp fanout freq_hz energy_fj errors all_stage_errors hold_high_pct
+            hold_low_pct stage5_hold_high_pct stage5_hold_low_pct works} \
+        operating {cell chain corner temp fanout lowest_hz highest_hz first_fail_hz failing_between_hz
+            static_cheaper_above_hz static_cheaper_below_hz} \
+        mismatch {cell corner temp fanout draws working yield_pct worst_seed worst_hold_high_pct
+            worst_hold_low_pct worst_stage5_hold_high_pct worst_stage5_hold_low_pct worst_all_stage_errors} \
+    ]
+
     # figures that every chain run must print, and those of the static chain
     variable chain_figures {errors all_stage_errors hold_high_pct hold_low_pct
         stage5_hold_high_pct stage5_hold_low_pct energy_fj}
@@ -27,6 +37,14 @@ proc ulrec::study::get {key} {
         error "study: no value for '$key'"
     }
     return [dict get $values $key]
+}
+
+proc ulrec::study::header {kind} {
+    variable headers
+    if {![dict exists $headers $kind]} {
+        error "study: no result file of kind '$kind'"
+    }
+    dict get $headers $kind
 }
 
 proc ulrec::study::number {value what} {
@@ -353,16 +371,12 @@ proc ulrec::study::svg {title xrange yrange series} {
     lappend lines "<rect x=\"$left\" y=\"$top\" width=\"$width\" height=\"$height\" fill=\"none\" stroke=\"black\"/>"
 
     # decades
-    for {set decade [expr {floor(log10($xlow))}]} {10 ** $decade <= $xhigh * 1.0001} {set decade [expr {$decade + 1}]} {
-        set value [expr {10 ** $decade}]
-        if {$value < $xlow * 0.9999} { continue }
+    foreach value [decades $xlow $xhigh] {
         set at [format %.1f [{*}$x $value $xlow $xhigh $left $width]]
         lappend lines "<line x1=\"$at\" y1=\"$top\" x2=\"$at\" y2=\"[expr {$top + $height}]\" stroke=\"#ddd\"/>"
         lappend lines "<text x=\"$at\" y=\"[expr {$top + $height + 16}]\" text-anchor=\"middle\">[hertz $value]</text>"
     }
-    for {set decade [expr {floor(log10($ylow))}]} {10 ** $decade <= $yhigh * 1.0001} {set decade [expr {$decade + 1}]} {
-        set value [expr {10 ** $decade}]
-        if {$value < $ylow * 0.9999} { continue }
+    foreach value [decades $ylow $yhigh] {
         set at [format %.1f [{*}$y $value $ylow $yhigh $top $height]]
         lappend lines "<line x1=\"$left\" y1=\"$at\" x2=\"[expr {$left + $width}]\" y2=\"$at\" stroke=\"#ddd\"/>"
         lappend lines "<text x=\"[expr {$left - 6}]\" y=\"$at\" text-anchor=\"end\">[format %g $value] fJ</text>"
@@ -392,6 +406,15 @@ proc ulrec::study::svg {title xrange yrange series} {
     }
     lappend lines "</svg>"
     return "[join $lines \n]\n"
+}
+
+# Powers of ten from low to high
+proc ulrec::study::decades {low high} {
+    set found {}
+    for {set decade [expr {ceil(log10($low) - 1e-9)}]} {10 ** $decade <= $high * (1 + 1e-9)} {set decade [expr {$decade + 1}]} {
+        lappend found [expr {10 ** $decade}]
+    }
+    return $found
 }
 
 # Rows of a study CSV as dicts, after its stamp line and header; a row with
