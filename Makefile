@@ -6,7 +6,7 @@ endif
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
-CELLS    := ulrec_pfal_inv_1 ulrec_ipfal_inv_1 ulrec_mpfal_inv_1 ulrec_tap_1 \
+CELLS    := ulrec_pfal_inv_1 ulrec_ipfal_inv_1 ulrec_mpfal_inv_1 ulrec_pfal_xor2_1 ulrec_ipfal_xor2_1 ulrec_tap_1 \
             ulrec_fill_1 ulrec_fill_2 ulrec_fill_4 ulrec_tiehi_1 ulrec_tielo_1
 PACKAGE  := $(wildcard tcl/ulrec/*.tcl)
 CONFIG   := signoff/ulrec.toml
@@ -37,7 +37,8 @@ $(BUILD)/gds/%.gds: tcl/ulrec/cells/%.tcl tcl/build_cell.tcl $(PACKAGE)
 
 views: $(BUILD)/lef/ulrec.lef
 
-$(BUILD)/lef/ulrec.lef: $(CELLS:%=$(BUILD)/gds/%.gds) tcl/write_views.tcl $(PACKAGE)
+# the Verilog's specify blocks come from the committed typical Liberty
+$(BUILD)/lef/ulrec.lef: $(CELLS:%=$(BUILD)/gds/%.gds) tcl/write_views.tcl $(PACKAGE) lib/ulrec_typ_1p20V_25C.lib
 	tclsh tcl/write_views.tcl $(BUILD)
 
 # the showcase block: placed and routed on the built LEF, streamed with the built cells

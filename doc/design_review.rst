@@ -862,3 +862,85 @@ device table, and the PWR resistance example. At 500 MHz the IPFAL chain's
 energy_ratio reaches 2.24, which no row judges. Not looked at in it: the
 fault check, the re-characterisation, the block and the split generator's
 long gates.
+
+Review of the network generator
+-------------------------------
+
+One fresh reviewer read the plan, the earlier reviews and the network
+generator's design in ``doc/template.md`` (Network stages) before the XOR2
+cells were drawn, with the description reader of ``tcl/ulrec/network.tcl``,
+the first PFAL XOR2 cell file and its schematic. It ran a schematic chain of
+its own (no layout parasitics) at ss, -40 C, fanout 1. Its findings and what
+was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - id
+     - finding, in short
+     - what was done
+     - state
+   * - N1
+     - Every device of a stack at depth times ``w_unit`` leaves the XOR2
+       short of the hold limits at the cold slow corner with wire, and wider
+       pairs are worse, since the lower device's inner node shares its
+       charge with the output whenever it conducts alone. In the reviewer's
+       schematic chain with 2 fF, all eight devices at 0.96 held 66.9 %, a
+       top device of 1.92 over a lower one of 0.48 held 92.5 %.
+     - A top device still grows with the depth of its chain; every lower
+       device takes ``w_low`` and the generator widens its pitch to keep
+       Gat.d from the taller diffusion beside it (networks.test stack-4,
+       stack-5). Both XOR2 cells take 0.48 below 0.96. The latch lengths
+       were set from the chain on the extracted cells, and the long output
+       strap leaves the other one's track (doc/cells/xor2.md, Sizing).
+     - Fixed for IPFAL; PFAL still misses the hold rows at ss, fanout 10
+       and the wired rows at ss, -40 C (``signoff/pending``).
+   * - N2
+     - The IPFAL XOR2 could not be drawn: its four input wires must run in
+       the NMOS half, which holds two levels.
+     - Where the half holds too few levels, two inputs whose spans nest are
+       joined on Metal2 (``metal2_scheme``), the inner one along a row of
+       Via1 landings between the two wires and the outer one on a row
+       beyond it. networks.test level-4 to level-7.
+     - Fixed.
+   * - N3
+     - The description reader needed ``ulrec::stage::gate_length`` from a
+       file loaded only inside Magic, and a factor's own length went
+       unchecked.
+     - stage.tcl is loaded in tclsh as well, and every factor's length is
+       held to Gat.a and the grid (networks.test expression-10,
+       expression-11, and every test that loads a cell file in tclsh).
+     - Fixed.
+   * - N4
+     - A Via1 on track 3 with its end caps along the contact comes within
+       M1.b of the PWR line, and the Y link's end cap below the via comes
+       within M2.b of the Y_N strap.
+     - Strap vias take their end caps sideways where that keeps M1.b, else
+       up and down (``strap_landing``); a link starts at the strap's edge.
+       Both XOR2 cells pass signoff's drc and abutment.
+     - Fixed.
+   * - N5
+     - A walk that starts at the output misses networks such as
+       ``A * (B + C)``, whose odd nodes are PWR and the inner node.
+     - The walk starts at an odd node where the output has even degree; an
+       inner node that a walk meets twice stops the generator with its name
+       (networks.test euler-6, euler-5).
+     - Fixed.
+   * - N6
+     - The plan's network table, read with the first factor at PWR, would
+       put A and A_N on top of all four stacks of PFAL's Y_N and of both
+       IPFAL networks.
+     - The cell files write the top factor first (PFAL Y_N as
+       ``B * A + B_N * A_N``, IPFAL Y_N as ``B_N * A + B * A_N``), and
+       networks.test top-1 checks every adiabatic schematic for a top
+       device on each input rail. The plan's table is not ours to edit.
+     - Fixed in the cells.
+
+Found sound in the same review: the device lists of the first PFAL XOR2
+against its schematic, MAJ3 as three series pairs (one strip a network and
+two input levels in either family), the four PFAL wire levels against M1.b
+and M1.e, 0.22 between the straps on Metal2, and the input-swap fault, which
+passes LVS and fails logic. Not looked at in it: any drawn or extracted
+layout, fanout 10, mismatch, 500 MHz, energy, characterisation cost and pin
+access in a routed block.

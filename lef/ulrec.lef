@@ -342,6 +342,347 @@ MACRO ulrec_mpfal_inv_1
   END
 END ulrec_mpfal_inv_1
 
+MACRO ulrec_pfal_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_pfal_xor2_1 0 0 ;
+  SIZE 8.16 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.5 2.015 0.76 2.175 ;
+        RECT 4.16 2.015 4.42 2.175 ;
+        RECT 0.55 2.015 4.37 2.175 ;
+        RECT 0.335 1.995 0.625 2.205 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.36 3.155 2.62 3.315 ;
+        RECT 4.76 3.155 5.02 3.315 ;
+        RECT 2.41 3.155 4.97 3.315 ;
+        RECT 4.175 2.835 4.465 3.045 ;
+        RECT 4.175 2.94 4.465 3.315 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.13 2.395 1.39 2.555 ;
+        RECT 5.39 2.395 5.65 2.555 ;
+        RECT 1.18 2.395 5.6 2.555 ;
+        RECT 1.295 2.415 1.585 2.625 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.73 2.775 1.99 2.935 ;
+        RECT 3.53 2.775 3.79 2.935 ;
+        RECT 1.78 2.775 3.74 2.935 ;
+        RECT 1.775 2.835 2.065 3.045 ;
+    END
+  END B_N
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.43 0.55 1.69 1.37 ;
+        RECT 4.46 0.55 4.72 1.37 ;
+        RECT 1.48 1.29 1.64 1.63 ;
+        RECT 4.51 1.29 4.67 1.63 ;
+        RECT 6.86 2.13 7.12 2.59 ;
+        RECT 6.91 1.73 7.07 2.21 ;
+        RECT 0 1.55 8.16 1.81 ;
+    END
+  END PWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.2 0.55 3.46 1.37 ;
+        RECT 5.72 0.55 5.98 1.37 ;
+        RECT 6.23 0.55 6.49 1.37 ;
+        RECT 6.23 2.13 6.49 2.59 ;
+        RECT 6.28 2.59 6.44 2.96 ;
+        RECT 6.28 2.8 7.27 2.96 ;
+        RECT 7.06 2.8 7.32 2.96 ;
+        RECT 5.85 0.55 6.36 1.37 ;
+        RECT 3.23 1.16 3.43 1.36 ;
+        RECT 3.185 1.155 3.475 1.365 ;
+        RECT 5.75 1.16 5.95 1.36 ;
+        RECT 5.705 1.155 5.995 1.365 ;
+        RECT 6.26 1.16 6.46 1.36 ;
+        RECT 6.215 1.155 6.505 1.365 ;
+        RECT 6.26 2.26 6.46 2.46 ;
+        RECT 3.215 1.155 3.505 1.365 ;
+      LAYER Metal2 ;
+        RECT 3.23 1.16 3.43 1.36 ;
+        RECT 5.75 1.16 5.95 1.36 ;
+        RECT 6.26 1.16 6.46 1.36 ;
+        RECT 3.185 1.155 6.505 1.365 ;
+        RECT 6.26 2.26 6.46 2.46 ;
+        RECT 6.255 1.155 6.465 2.505 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.17 0.55 0.43 1.37 ;
+        RECT 2.69 0.55 2.95 1.37 ;
+        RECT 7.49 0.55 7.75 1.37 ;
+        RECT 7.49 2.13 7.75 2.59 ;
+        RECT 7.54 2.51 7.7 3.3 ;
+        RECT 6.42 3.14 7.7 3.3 ;
+        RECT 6.37 3.14 6.63 3.3 ;
+        RECT 0.2 0.74 0.4 0.94 ;
+        RECT 0.155 0.735 0.445 0.945 ;
+        RECT 2.72 0.74 2.92 0.94 ;
+        RECT 2.675 0.735 2.965 0.945 ;
+        RECT 7.52 0.74 7.72 0.94 ;
+        RECT 7.475 0.735 7.765 0.945 ;
+        RECT 7.52 2.26 7.72 2.46 ;
+        RECT 0.375 0.695 0.585 0.985 ;
+      LAYER Metal2 ;
+        RECT 0.2 0.74 0.4 0.94 ;
+        RECT 2.72 0.74 2.92 0.94 ;
+        RECT 0.155 0.735 2.965 0.945 ;
+        RECT 7.52 0.74 7.72 0.94 ;
+        RECT 7.475 0.735 7.765 0.945 ;
+        RECT 2.715 0.105 2.925 0.945 ;
+        RECT 7.515 0.105 7.725 0.945 ;
+        RECT 2.715 0.105 7.725 0.315 ;
+        RECT 7.52 2.26 7.72 2.46 ;
+        RECT 7.515 0.735 7.725 2.505 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 8.16 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+        RECT 6.86 0.55 7.12 1.37 ;
+        RECT 6.91 -0.08 7.07 0.63 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.83 0.55 1.09 1.37 ;
+    LAYER Metal1 ;
+      RECT 2.03 0.55 2.29 1.37 ;
+    LAYER Metal1 ;
+      RECT 3.86 0.55 4.12 1.37 ;
+    LAYER Metal1 ;
+      RECT 5.06 0.55 5.32 1.37 ;
+  END
+END ulrec_pfal_xor2_1
+
+MACRO ulrec_ipfal_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ulrec_ipfal_xor2_1 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.755 0.825 1.015 0.985 ;
+        RECT 0.6 0.8 1.03 1.01 ;
+        RECT 0.785 0.805 0.985 1.005 ;
+        RECT 3.965 0.825 4.225 0.985 ;
+        RECT 3.95 0.8 4.38 1.01 ;
+        RECT 3.995 0.805 4.195 1.005 ;
+        RECT 0.815 0.735 1.105 0.945 ;
+      LAYER Metal2 ;
+        RECT 0.785 0.805 0.985 1.005 ;
+        RECT 3.995 0.805 4.195 1.005 ;
+        RECT 0.78 0.34 0.99 1.05 ;
+        RECT 3.99 0.34 4.2 1.05 ;
+        RECT 0.74 0.34 4.24 0.55 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.345 1.21 2.605 1.37 ;
+        RECT 4.475 1.21 4.735 1.37 ;
+        RECT 2.395 1.21 4.685 1.37 ;
+        RECT 4.655 1.155 4.945 1.365 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.805 0.825 2.065 0.985 ;
+        RECT 1.79 0.8 2.22 1.01 ;
+        RECT 1.835 0.805 2.035 1.005 ;
+        RECT 3.425 0.825 3.685 0.985 ;
+        RECT 3.27 0.8 3.7 1.01 ;
+        RECT 3.455 0.805 3.655 1.005 ;
+        RECT 1.775 1.155 2.065 1.365 ;
+        RECT 1.775 0.8 2.065 1.26 ;
+      LAYER Metal2 ;
+        RECT 1.835 0.805 2.035 1.005 ;
+        RECT 3.455 0.805 3.655 1.005 ;
+        RECT 1.79 0.8 3.7 1.01 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 0.44 1.555 0.6 ;
+        RECT 5.015 0.44 5.275 0.6 ;
+        RECT 1.345 0.44 5.225 0.6 ;
+        RECT 4.655 0.735 4.945 0.945 ;
+        RECT 4.655 0.44 4.945 0.84 ;
+    END
+  END B_N
+  PIN PWR
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.55 2.41 1.81 3.23 ;
+        RECT 4.22 2.41 4.48 3.23 ;
+        RECT 1.6 1.73 1.76 2.49 ;
+        RECT 4.27 1.73 4.43 2.49 ;
+        RECT 6.54 0.55 6.8 1.37 ;
+        RECT 6.59 1.29 6.75 1.63 ;
+        RECT 0 1.55 7.68 1.81 ;
+    END
+  END PWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.14 2.41 3.4 3.23 ;
+        RECT 5.3 2.41 5.56 3.23 ;
+        RECT 5.81 2.77 6.07 3.23 ;
+        RECT 5.81 0.55 6.07 1.37 ;
+        RECT 5.81 2.4 6.07 2.77 ;
+        RECT 5.86 2.4 7.04 2.56 ;
+        RECT 6.83 2.4 7.09 2.56 ;
+        RECT 5.43 2.415 5.94 3.23 ;
+        RECT 3.17 2.42 3.37 2.62 ;
+        RECT 3.125 2.415 3.415 2.625 ;
+        RECT 5.33 2.42 5.53 2.62 ;
+        RECT 5.285 2.415 5.575 2.625 ;
+        RECT 5.84 2.42 6.04 2.62 ;
+        RECT 5.795 2.415 6.085 2.625 ;
+        RECT 5.84 0.86 6.04 1.06 ;
+        RECT 3.255 2.375 3.465 2.665 ;
+      LAYER Metal2 ;
+        RECT 3.17 2.42 3.37 2.62 ;
+        RECT 5.33 2.42 5.53 2.62 ;
+        RECT 5.84 2.42 6.04 2.62 ;
+        RECT 3.125 2.415 6.085 2.625 ;
+        RECT 5.84 0.86 6.04 1.06 ;
+        RECT 5.835 0.815 6.045 2.625 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.47 2.41 0.73 3.23 ;
+        RECT 2.63 2.41 2.89 3.23 ;
+        RECT 7.27 2.77 7.53 3.23 ;
+        RECT 7.27 0.55 7.53 1.37 ;
+        RECT 7.32 2.06 7.48 2.85 ;
+        RECT 6.3 2.06 7.48 2.22 ;
+        RECT 6.25 2.06 6.51 2.22 ;
+        RECT 0.5 2.84 0.7 3.04 ;
+        RECT 0.455 2.835 0.745 3.045 ;
+        RECT 2.66 2.84 2.86 3.04 ;
+        RECT 2.615 2.835 2.905 3.045 ;
+        RECT 7.3 2.84 7.5 3.04 ;
+        RECT 7.255 2.835 7.545 3.045 ;
+        RECT 7.3 0.86 7.5 1.06 ;
+        RECT 0.375 2.795 0.585 3.085 ;
+      LAYER Metal2 ;
+        RECT 0.5 2.84 0.7 3.04 ;
+        RECT 2.66 2.84 2.86 3.04 ;
+        RECT 0.455 2.835 2.905 3.045 ;
+        RECT 7.3 2.84 7.5 3.04 ;
+        RECT 7.255 2.835 7.545 3.045 ;
+        RECT 2.655 2.835 2.865 3.675 ;
+        RECT 7.295 2.835 7.505 3.675 ;
+        RECT 2.655 3.465 7.505 3.675 ;
+        RECT 7.3 0.86 7.5 1.06 ;
+        RECT 7.295 0.815 7.505 3.045 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.68 4 ;
+        RECT 6.54 2.77 6.8 3.23 ;
+        RECT 6.59 3.15 6.75 3.86 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.04 2.41 1.3 3.23 ;
+    LAYER Metal1 ;
+      RECT 2.06 2.41 2.32 3.23 ;
+    LAYER Metal1 ;
+      RECT 3.71 2.41 3.97 3.23 ;
+    LAYER Metal1 ;
+      RECT 4.73 2.41 4.99 3.23 ;
+  END
+END ulrec_ipfal_xor2_1
+
 MACRO ulrec_tap_1
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -20,6 +20,7 @@ proc build {} {
     if {![file exists $script]} {
         error "no generator for cell '$cell' ($script)"
     }
+    set ulrec::network::drawing 1
     source $script
     if {$ulrec::layout::cell ne $cell} {
         error "$script drew '$ulrec::layout::cell', not '$cell'"

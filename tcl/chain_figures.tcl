@@ -1,6 +1,6 @@
 # Prints the figures of one chain run, or of the energy calibration bench, as
 # signoff's post step of the bench.
-# Usage: tclsh tcl/chain_figures.tcl FAMILY|static [RUN_FOLDER VDD FREQ FANOUT]
+# Usage: tclsh tcl/chain_figures.tcl FAMILY|GATE|static [RUN_FOLDER VDD FREQ FANOUT]
 #        tclsh tcl/chain_figures.tcl calibration [RUN_FOLDER VDD FREQ]
 # Without the settings, they come from signoff's SIGNOFF_DIR, SIGNOFF_VDD,
 # SIGNOFF_FREQ and SIGNOFF_FANOUT.
@@ -44,7 +44,7 @@ switch [expr {[llength $argv] - 1}] {
     }
 }
 if {[llength $settings] != [llength $names]} {
-    puts stderr "usage: tclsh tcl/chain_figures.tcl FAMILY \[RUN_FOLDER VDD FREQ FANOUT\]"
+    puts stderr "usage: tclsh tcl/chain_figures.tcl FAMILY|GATE|static \[RUN_FOLDER VDD FREQ FANOUT\]"
     puts stderr "       tclsh tcl/chain_figures.tcl calibration \[RUN_FOLDER VDD FREQ\]"
     exit 2
 }
@@ -69,6 +69,9 @@ if {[catch {
     } elseif {$family eq "static"} {
         set wave [ulrec::measure::read_data [file join $folder [dict get $ulrec::chain::static data]]]
         set figures [ulrec::chain::static_figures $wave $vdd $freq]
+    } elseif {$family in [ulrec::chain::gate_names]} {
+        set wave [ulrec::measure::read_data [file join $folder [ulrec::chain::get data]]]
+        set figures [ulrec::chain::gate_figures $family $wave $vdd $freq]
     } else {
         ulrec::chain::family $family
         set wave [ulrec::measure::read_data [file join $folder [ulrec::chain::get data]]]
@@ -78,7 +81,10 @@ if {[catch {
     fail $message
 }
 show $figures
-if {$family in {calibration static}} {
+
+# no energy row applies to the static and the gate chains, so their decks
+# carry no estimate
+if {$family in {calibration static} || $family in [ulrec::chain::gate_names]} {
     exit 0
 }
 

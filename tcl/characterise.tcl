@@ -38,7 +38,8 @@ if {[catch {
         if {![file exists [dict get $cell netlist]]} {
             error "no extracted netlist [dict get $cell netlist]: run signoff extract first"
         }
-        if {[dict get $cell kind] eq "stage"} {
+        if {[ulrec::char::is_stage $name]} {
+            dict set cell stage [ulrec::char::stage_of $name]
             dict set stages $name $cell
         } else {
             dict set statics $name $cell
@@ -49,10 +50,11 @@ if {[catch {
     set runs {}
     dict for {corner_name corner} $corners {
         dict for {name cell} $stages {
-            foreach state $ulrec::char::states {
-                set folder [file join $build char $corner_name $name a[join $state {}]]
-                write_file [file join $folder deck.sp] [ulrec::char::deck $name [dict get $cell family] \
-                    $corner [dict get $cell netlist] $state $generator]
+            set stage [dict get $cell stage]
+            foreach state [ulrec::char::states $stage] {
+                set folder [file join $build char $corner_name $name [ulrec::char::label $stage $state]]
+                write_file [file join $folder deck.sp] [ulrec::char::deck $stage $corner \
+                    [dict get $cell netlist] $state $generator]
                 ulrec::char::spiceinit $folder
                 lappend runs $folder
             }
@@ -80,15 +82,16 @@ if {[catch {
     dict for {corner_name corner} $corners {
         set groups {}
         dict for {name cell} $stages {
+            set stage [dict get $cell stage]
             set results [dict create]
-            foreach state $ulrec::char::states {
-                set folder [file join $build char $corner_name $name a[join $state {}]]
-                if {[catch {ulrec::char::results [ulrec::char::log_text $folder]} values]} {
+            foreach state [ulrec::char::states $stage] {
+                set folder [file join $build char $corner_name $name [ulrec::char::label $stage $state]]
+                if {[catch {ulrec::char::results [ulrec::char::log_text $folder] $stage $state} values]} {
                     error "$folder: $values"
                 }
                 dict set results $state $values
             }
-            lappend groups [ulrec::char::stage_cell $name [dict get $cell family] [dict get $cell area] $results]
+            lappend groups [ulrec::char::stage_cell $stage [dict get $cell area] $results]
         }
         set folder [file join $build char $corner_name static]
         if {[catch {ulrec::char::static_results [ulrec::char::log_text $folder] [dict keys $statics]} values]} {

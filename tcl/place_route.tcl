@@ -71,7 +71,8 @@ if {[catch {
     dict for {cell role} $roles {
         ulrec::load::check_pins $cell $role [lmap pin [[$db findMaster $cell] getMTerms] {$pin getName}]
     }
-    set broken [ulrec::load::check $instances $ports $roles]
+    set broken [concat [ulrec::load::check $instances $ports $roles] \
+        [ulrec::load::check_inputs $instances $roles]]
 } message]} {
     fail $message
 }

@@ -33,6 +33,10 @@ if {[catch {
     foreach family [ulrec::chain::family_names] {
         lappend files benches chain_${family}_wired.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl" 1]
     }
+    foreach gate [ulrec::chain::gate_names] {
+        lappend files benches chain_$gate.sp [ulrec::chain::gate_deck $gate "tclsh tcl/write_views.tcl"] \
+            benches chain_${gate}_wired.sp [ulrec::chain::gate_deck $gate "tclsh tcl/write_views.tcl" 1]
+    }
     foreach family {pfal ipfal} {
         lappend files benches chain_${family}_coupled.sp [ulrec::chain::deck $family "tclsh tcl/write_views.tcl" coupled]
     }

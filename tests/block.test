@@ -183,13 +183,21 @@ test block-34 {a garbled, headless or empty wire length report fails} -body {
         [catch {ulrec::block::wire_length "tool net total_wl #pins \n"} c] $c
 } -result {1 {block: unreadable line in the wire length report: drt: a 1.5um 2} 1 {block: the wire length report has no header} 1 {block: the wire length report names no net}}
 
+proc netlist_source {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 # Instances and port nets of a flat netlist of named connections, as the
 # load rule takes them
 proc netlist {name} {
     set path [file join $::cases blocks $name $name.v]
-    set in [open $path]
-    set text [read $in]
-    close $in
+    return [parse_netlist [netlist_source $path] $path]
+}
+
+proc parse_netlist {text path} {
     regsub -all {//[^\n]*} $text {} text
     if {![regexp {module\s+\w+\s*\(([^)]*)\)} $text -> header]} {
         error "no module header in $path"
@@ -315,3 +323,114 @@ test load-16 {a cell whose pins lack a port of its schematic fails} -body {
 test load-17 {a break of the load rule stops the script, naming instance, pin and net} -body {
     place_route loadpin ULREC_BLOCKS=[file join $cases blocks]
 } -result {1 {{place_route: load rule: pfal_2 pin Y on net y drives no top device of a stage on PWR3} {place_route: load rule: pfal_2 pin Y_N on net y_n drives no top device of a stage on PWR3}}}
+
+test block-35 {row 1 of the showcase packs as the script placed it, and its cells fit in 81 sites but not in 80} -body {
+    set row {{pfal_1 9 3.9} {pfal_5 9 3.9} {xor_1 9 20.7} {ipfal_3 9 37.5} {ixor_3 15 51.3} {mpfal_1 8 71.6} {mpfal_5 8 71.6}}
+    set limit [ulrec::block::tap_limit]
+    list [ulrec::block::pack_row 84 [ulrec::block::tap_sites 84 3 $limit] 3 $row] \
+        [llength [ulrec::block::pack_row 81 [ulrec::block::tap_sites 81 3 $limit] 3 $row]] \
+        [catch {ulrec::block::pack_row 80 [ulrec::block::tap_sites 80 3 $limit] 3 $row} a] $a
+} -result {{{pfal_1 3} {pfal_5 12} {xor_1 21} {ipfal_3 30} {ixor_3 43} {mpfal_1 58} {mpfal_5 66}} 7 1 {block: the cells of a row do not fit between its taps in 80 sites}}
+
+# Both sides of the load rule, with the roles of cells/ and, where a case
+# folder holds a schematic of the same name, of that folder
+proc both_rules {instances ports {folder ""}} {
+    set roles {}
+    foreach cell [lsort -unique [lmap entry $instances {lindex $entry 1}]] {
+        set path [file join $::root cells $cell.spice]
+        if {$folder ne "" && [file exists [file join $folder $cell.spice]]} {
+            set path [file join $folder $cell.spice]
+        }
+        dict set roles $cell [ulrec::load::role [ulrec::load::read_schematic $path]]
+    }
+    list [ulrec::load::check $instances $ports $roles] [ulrec::load::check_inputs $instances $roles]
+}
+
+# The showcase netlist with one piece of text replaced.  A piece that is not
+# there exactly once fails, so that no test runs on the netlist unchanged.
+proc showcase_with {from to} {
+    set path [file join $::root blocks showcase showcase.v]
+    set text [netlist_source $path]
+    set at [string first $from $text]
+    if {$at < 0 || [string first $from $text [expr {$at + 1}]] >= 0} {
+        error "showcase.v does not hold '$from' exactly once"
+    }
+    parse_netlist [string replace $text $at [expr {$at + [string length $from] - 1}] $to] $path
+}
+
+test load-18 {every input rail of the PFAL XOR2 gates a top device} -body {
+    set role [ulrec::load::role [ulrec::load::read_schematic [file join $root cells ulrec_pfal_xor2_1.spice]]]
+    list [dict get $role inputs] [dict get $role outputs] [dict get $role top]
+} -result {{A A_N B B_N} {Y Y_N} {A A_N B B_N}}
+
+test load-18b {every input rail of the IPFAL XOR2 gates a top device} -body {
+    set role [ulrec::load::role [ulrec::load::read_schematic [file join $root cells ulrec_ipfal_xor2_1.spice]]]
+    list [dict get $role inputs] [dict get $role outputs] [dict get $role top]
+} -result {{A A_N B B_N} {Y Y_N} {A A_N B B_N}}
+
+test load-19 {the showcase keeps both sides of the load rule, both XOR2 stages included} -body {
+    set path [file join $root blocks showcase showcase.v]
+    both_rules {*}[parse_netlist [netlist_source $path] $path]
+} -result {{} {}}
+
+test load-20 {an XOR2 output that drives only bottom devices of a next-phase cell breaks the rule} -body {
+    set folder [file join $cases blocks loadbottom]
+    list [dict get [ulrec::load::role [ulrec::load::read_schematic [file join $folder ulrec_topa_xor2_1.spice]]] top] \
+        [both_rules {*}[netlist loadbottom] $folder]
+} -result {{A A_N} {{{load rule: xor_3 pin Y on net y drives no top device of a stage on PWR0} {load rule: xor_3 pin Y_N on net y_n drives no top device of a stage on PWR0}} {}}}
+
+test load-20b {the same outputs on the top pins of that cell keep the rule, and the stage moved to its bottom pins breaks it} -body {
+    set folder [file join $cases blocks loadbottom]
+    set path [file join $folder loadbottom.v]
+    set text [string map {{.A(d3), .A_N(d3_n), .B(y), .B_N(y_n)} {.A(y), .A_N(y_n), .B(d3), .B_N(d3_n)}} [netlist_source $path]]
+    if {[string first {.A(y), .A_N(y_n)} $text] < 0} {
+        error "loadbottom.v has no load on d3 and y to swap"
+    }
+    both_rules {*}[parse_netlist $text $path] $folder
+} -result {{{load rule: pfal_3 pin Y on net d3 drives no top device of a stage on PWR0} {load rule: pfal_3 pin Y_N on net d3_n drives no top device of a stage on PWR0}} {}}
+
+test load-21 {an XOR2 A input from the chain's stage of its own phase passes the output rule and breaks the input rule} -body {
+    both_rules {*}[showcase_with {.A(pfal_d[2]), .A_N(pfal_d_n[2]), .B(} {.A(pfal_d[3]), .A_N(pfal_d_n[3]), .B(}]
+} -result {{} {{load rule: xor_3 pin A on net pfal_d[3] is driven by pfal_3 on PWR3, not by a stage on PWR2} {load rule: xor_3 pin A_N on net pfal_d_n[3] is driven by pfal_3 on PWR3, not by a stage on PWR2}}}
+
+test load-22 {an XOR2 A input from two phases back breaks the input rule} -body {
+    both_rules {*}[showcase_with {.A(pfal_d[2]), .A_N(pfal_d_n[2]), .B(} {.A(pfal_d[1]), .A_N(pfal_d_n[1]), .B(}]
+} -result {{} {{load rule: xor_3 pin A on net pfal_d[1] is driven by pfal_1 on PWR1, not by a stage on PWR2} {load rule: xor_3 pin A_N on net pfal_d_n[1] is driven by pfal_1 on PWR1, not by a stage on PWR2}}}
+
+test load-23 {an XOR2 stage on output pins with no next-phase load breaks the rule} -body {
+    both_rules {*}[showcase_with "  ulrec_pfal_inv_1 xor_4 (.A(xor_y), .A_N(xor_y_n), .PWR(PWR0), .Y(), .Y_N());\n" ""]
+} -result {{{load rule: xor_3 pin Y on net xor_y drives no top device of a stage on PWR0} {load rule: xor_3 pin Y_N on net xor_y_n drives no top device of a stage on PWR0}} {}}
+
+test load-23b {an IPFAL XOR2 A input from the chain's stage of its own phase passes the output rule and breaks the input rule} -body {
+    both_rules {*}[showcase_with {.A(ipfal_d[2]), .A_N(ipfal_d_n[2]), .B(} {.A(ipfal_d[3]), .A_N(ipfal_d_n[3]), .B(}]
+} -result {{} {{load rule: ixor_3 pin A on net ipfal_d[3] is driven by ipfal_3 on PWR1, not by a stage on PWR0} {load rule: ixor_3 pin A_N on net ipfal_d_n[3] is driven by ipfal_3 on PWR1, not by a stage on PWR0}}}
+
+test load-23c {an IPFAL XOR2 B input from the first inverter of its path breaks the input rule only, as the second is left open like a closing stage} -body {
+    both_rules {*}[showcase_with {.B(ixor_d[2]), .B_N(ixor_d_n[2])} {.B(ixor_d[1]), .B_N(ixor_d_n[1])}]
+} -result {{} {{load rule: ixor_3 pin B on net ixor_d[1] is driven by ixor_1 on PWR3, not by a stage on PWR0} {load rule: ixor_3 pin B_N on net ixor_d_n[1] is driven by ixor_1 on PWR3, not by a stage on PWR0}}}
+
+test load-23d {an IPFAL XOR2 stage on output pins with no next-phase load breaks the rule} -body {
+    both_rules {*}[showcase_with "  ulrec_ipfal_inv_1 ixor_4 (.A(ixor_y), .A_N(ixor_y_n), .PWR(PWR2), .Y(), .Y_N());\n" ""]
+} -result {{{load rule: ixor_3 pin Y on net ixor_y drives no top device of a stage on PWR2} {load rule: ixor_3 pin Y_N on net ixor_y_n drives no top device of a stage on PWR2}} {}}
+
+test load-24 {a static output and a block pin are free of the input rule} -body {
+    ulrec::load::check_inputs {
+        {t1 tie {PWR PWR1 Y c}}
+        {s1 stage {A a B c PWR PWR1 Y {}}}
+        {s2 stage {A a B c PWR PWR3 Y {}}}
+    } $roles
+} -result {}
+
+test load-25 {a garbled entry, a cell with no schematic read and an empty netlist fail the input rule} -body {
+    list [catch {ulrec::load::check_inputs {{s1 stage}} $roles} a] $a \
+        [catch {ulrec::load::check_inputs {{s1 other {A a}}} $roles} b] $b \
+        [catch {ulrec::load::check_inputs {} $roles} c] $c
+} -result {1 {load: netlist entry 's1 stage' is not {instance cell {pin net ...}}} 1 {load: no schematic read for other (s1)} 1 {load: the netlist holds no instance}}
+
+test load-26 {a change that the showcase netlist does not hold fails} -body {
+    showcase_with {.A(pfal_d[9])} {.A(pfal_d[2])}
+} -returnCodes error -result {showcase.v does not hold '.A(pfal_d[9])' exactly once}
+
+test load-27 {an XOR2 input from a stage of its own phase stops the script, naming both rails} -body {
+    place_route xorphase ULREC_BLOCKS=[file join $cases blocks]
+} -result {1 {{place_route: load rule: xor_3 pin A on net d3 is driven by pfal_3 on PWR3, not by a stage on PWR2} {place_route: load rule: xor_3 pin A_N on net d3_n is driven by pfal_3 on PWR3, not by a stage on PWR2}}}

@@ -10,18 +10,32 @@ proc read_text {path} {
     return $text
 }
 
-# ngspice output of a deck whose every figure is 1 (setup and hold 2)
-proc complete_output {} {
+# The inverter as the decks see it, and the ngspice output of one of its
+# decks whose every figure is 1 (setup and hold 2)
+set inverter [ulrec::char::stage case_inv pfal A {~A} A_N]
+
+proc complete_output {stage state} {
     set points [expr {[llength [ulrec::char::get transitions]] * [llength [ulrec::char::get loads]]}]
     set constraints [expr {[llength [ulrec::char::get clock_transitions]] * [llength [ulrec::char::get data_transitions]]}]
     set lines {"Doing analysis at TEMP = 25.000000" "leakage_idle = 1E-10" "leakage_active = 2E-10"}
+    foreach rail [dict get $stage rails] {
+        lappend lines "cap $rail = 1"
+    }
+    set pins [ulrec::char::racing $stage $state]
     for {set index 0} {$index < $points} {incr index} {
-        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same energy_stored input_cap input_n_cap pwr_cap} {
+        foreach name {recover_delay recover_slew energy_changed energy_same energy_stored pwr_cap} {
             lappend lines "$name $index = 1"
         }
+        foreach pin $pins {
+            foreach name {evaluate_delay evaluate_slew} {
+                lappend lines "$name $pin $index = 1"
+            }
+        }
     }
-    for {set index 0} {$index < $constraints} {incr index} {
-        lappend lines "setup $index = 2" "hold $index = 2"
+    foreach pin $pins {
+        for {set index 0} {$index < $constraints} {incr index} {
+            lappend lines "setup $pin $index = 2" "hold $pin $index = 2" "hold_kept $pin $index = 2"
+        }
     }
     join $lines \n
 }
@@ -51,29 +65,33 @@ test char-slowest-2 {side states with tables of different sizes fail} -body {
 } -returnCodes error -result {char: side states give tables of different sizes}
 
 test char-results-1 {a complete run is read} -body {
-    set results [ulrec::char::results [complete_output]]
-    list [dict get $results "setup 0"] [dict get $results leakage_active] [dict size $results]
-} -result [list 2 2E-10 [expr {2 + 10 * 20 + 2 * 9}]]
+    set results [ulrec::char::results [complete_output $inverter {0 1}] $inverter {0 1}]
+    list [dict get $results "setup A 0"] [dict get $results leakage_active] [dict size $results]
+} -result [list 2 2E-10 [expr {2 + 2 + 8 * 20 + 3}]]
 
 test char-results-2 {a measure that ngspice did not print fails} -body {
-    ulrec::char::results [string map {"recover_slew 7 = 1\n" ""} [complete_output]]
+    ulrec::char::results [string map {"recover_slew 7 = 1\n" ""} [complete_output $inverter {0 1}]] $inverter {0 1}
 } -returnCodes error -result {char: ngspice gave no recover_slew 7}
 
 test char-results-3 {a failed measure, printed empty, fails} -body {
-    ulrec::char::results [string map {"energy_same 3 = 1\n" "energy_same 3 = \n"} [complete_output]]
+    ulrec::char::results [string map {"energy_same 3 = 1\n" "energy_same 3 = \n"} [complete_output $inverter {0 1}]] $inverter {0 1}
 } -returnCodes error -result {char: ngspice gave '' for energy_same 3}
 
 test char-results-4 {a search that found no bound fails} -body {
-    ulrec::char::results [string map {"hold 4 = 2" "hold 4 = unbounded"} [complete_output]]
-} -returnCodes error -result {char: ngspice gave 'unbounded' for hold 4}
+    ulrec::char::results [string map {"hold_kept A 0 = 2" "hold_kept A 0 = unbounded"} [complete_output $inverter {0 1}]] $inverter {0 1}
+} -returnCodes error -result {char: ngspice gave 'unbounded' for hold_kept A 0}
 
 test char-results-5 {a figure printed twice fails} -body {
-    ulrec::char::results "[complete_output]\nsetup 0 = 3"
-} -returnCodes error -result {char: ngspice gave setup 0 twice}
+    ulrec::char::results "[complete_output $inverter {0 1}]\nsetup A 0 = 3" $inverter {0 1}
+} -returnCodes error -result {char: ngspice gave setup A 0 twice}
 
 test char-results-6 {a storage flag other than 0 or 1 fails} -body {
-    ulrec::char::results [string map {"energy_stored 2 = 1" "energy_stored 2 = 0.5"} [complete_output]]
+    ulrec::char::results [string map {"energy_stored 2 = 1" "energy_stored 2 = 0.5"} [complete_output $inverter {0 1}]] $inverter {0 1}
 } -returnCodes error -result {char: ngspice gave '0.5' for energy_stored 2}
+
+test char-results-7 {a figure of an input the cell does not have fails} -body {
+    ulrec::char::results "[complete_output $inverter {0 1}]\nsetup B 0 = 3" $inverter {0 1}
+} -returnCodes error -result {char: ngspice gave setup B 0, which the deck of case_inv in a01 does not measure}
 
 test char-static-1 {a static cell without its capacitance fails} -body {
     ulrec::char::static_results "static_leakage 0 = 1E-12\nstatic_leakage 1 = 2E-12\nstatic_cap 0 = 1E-16" {ulrec_fill_1 ulrec_tiehi_1}
@@ -104,7 +122,7 @@ test char-specify-1 {a specify point off the grid fails} -body {
 } -returnCodes error -result {char: the transition 2.5 of the specify point is not a grid value}
 
 # shares of the setup bench: 30 % of the value, or four steps of the search
-# (2 x 5.2 ns / 4096 = 2.54 ps at 1.5 ns on both pins), whichever is more
+# (2 x 2.7 ns / 2048 = 2.64 ps at 1.5 ns on both pins), whichever is more
 test char-bench-1 {setup and hold offsets, short by the share or by the floor} -body {
     set results {}
     foreach {kind value} {setup 0.5 setup -0.01 hold 0.5 hold 0.01} {
@@ -112,7 +130,7 @@ test char-bench-1 {setup and hold offsets, short by the share or by the floor} -
         lappend results [format %.5f [expr {$stated * 1e9}]] [format %.5f [expr {$short * 1e9}]]
     }
     set results
-} -result {-0.50000 -0.35000 0.01000 0.02016 0.50000 0.35000 0.01000 -0.00016}
+} -result {-0.50000 -0.35000 0.01000 0.02055 0.50000 0.35000 0.01000 -0.00055}
 
 test char-bench-2 {a bench trial with no verdict or a garbled one fails} -body {
     list [catch {ulrec::char::bench_results "bench A_setup_rise_stated = 1" {A_setup_rise_stated A_setup_rise_short}} first] $first \
@@ -121,12 +139,20 @@ test char-bench-2 {a bench trial with no verdict or a garbled one fails} -body {
 
 # The setup search lets the output that must stand move 45 % of the swing
 # (0.486 V at 1.08 V), inside signoff's half a swing and tighter than the
-# storage check's 0.54 V; hold judges the stored output alone
-test char-trial-1 {setup allows the standing output 45 % of the swing, hold none of it} -body {
-    lassign [ulrec::char::constraint_trial setup ipfal 1.08 {1 0} 1.5 0.1] text setup
-    lassign [ulrec::char::constraint_trial hold ipfal 1.08 {1 0} 1.5 0.1] text hold
-    list [regexp {moved lt 0\.486\)} $setup] [regexp {let moved = 0\n} $hold] [regexp {moved lt 0\.54\)} $setup]
-} -result {1 1 0}
+# storage check's 0.54 V; hold judges the stored output alone.  Both want the
+# stored output within 8 % of its rail (0.9936 V) at the end of the hold
+# quarter, 2 points inside signoff's 10 %.
+test char-trial-1 {setup allows the standing output 45 % of the swing, hold none of it, both want 8 % on the stored one} -body {
+    set stage [ulrec::char::stage case_inv ipfal A {~A} A_N]
+    lassign [ulrec::char::constraint_trial setup $stage 1.08 {1 0} A 1.5 0.1] text setup
+    lassign [ulrec::char::constraint_trial hold $stage 1.08 {1 0} A 1.5 0.1 kept] text hold
+    list [regexp {moved lt 0\.486\)} $setup] [regexp {let moved = 0\n} $hold] [regexp {moved lt 0\.54\)} $setup] \
+        [regexp {final lt 0\.0864\)} $setup] [regexp {final lt 0\.0864\)} $hold]
+} -result {1 1 0 1 1}
+
+test char-trial-2 {a history other than turned or kept fails} -body {
+    ulrec::char::constraint_trial hold $inverter 1.2 {0 1} A 1.5 1.5 later
+} -returnCodes error -result {char: unknown history 'later'}
 
 # The committed typical Liberty
 set typical_lib [ulrec::char::read_liberty [read_text [file join $root lib ulrec_typ_1p20V_25C.lib]]]
@@ -165,24 +191,27 @@ test hand-1 {PFAL PWR to Y rising at tt, 1.5 ns and 40 fF, against R C of the ch
 } -match glob -result {1 *}
 
 # Synthetic results with a figure for each side state: in {0 1} the delays
-# are 10 ns (evaluating) and 20 ns (recovering), setup 30 and hold 40 ns, the
-# cycle energy 50 pJ; in {1 0} each is 1 more
-proc synthetic_results {} {
+# are 10 ns (evaluating) and 20 ns (recovering), setup 30 and hold 40 ns (35
+# after a pulse of the kept data), the cycle energy 50 pJ; in {1 0} each is 1
+# more
+proc synthetic_results {stage} {
     set points [expr {[llength [ulrec::char::get transitions]] * [llength [ulrec::char::get loads]]}]
     set constraints [expr {[llength [ulrec::char::get clock_transitions]] * [llength [ulrec::char::get data_transitions]]}]
     set results [dict create]
     foreach state {{0 1} {1 0}} offset {0 1} {
-        set values [dict create leakage_idle 1e-10 leakage_active 2e-10]
+        set values [dict create leakage_idle 1e-10 leakage_active 2e-10 "cap A" 5e-15 "cap A_N" 5e-15]
         for {set index 0} {$index < $points} {incr index} {
-            foreach {name base scale} {evaluate_delay 10 1e-9 recover_delay 20 1e-9 evaluate_slew 60 1e-9 recover_slew 70 1e-9 \
-                    energy_changed 50 1e-12 energy_same 50 1e-12 input_cap 5 1e-15 input_n_cap 5 1e-15 pwr_cap 20 1e-15} {
+            foreach {name base scale} {recover_delay 20 1e-9 recover_slew 70 1e-9 \
+                    energy_changed 50 1e-12 energy_same 50 1e-12 pwr_cap 20 1e-15 \
+                    "evaluate_delay A" 10 1e-9 "evaluate_slew A" 60 1e-9} {
                 dict set values "$name $index" [expr {($base + $offset) * $scale}]
             }
             dict set values "energy_stored $index" 1
         }
         for {set index 0} {$index < $constraints} {incr index} {
-            dict set values "setup $index" [expr {(30 + $offset) * 1e-9}]
-            dict set values "hold $index" [expr {(40 + $offset) * 1e-9}]
+            dict set values "setup A $index" [expr {(30 + $offset) * 1e-9}]
+            dict set values "hold A $index" [expr {(40 + $offset) * 1e-9}]
+            dict set values "hold_kept A $index" [expr {(35 + $offset) * 1e-9}]
         }
         dict set results $state $values
     }
@@ -190,7 +219,8 @@ proc synthetic_results {} {
 }
 
 proc synthetic_cell {family} {
-    set text "library (nokit) \x7b\n[ulrec::char::stage_cell case_cell $family 10 [synthetic_results]]\x7d\n"
+    set stage [ulrec::char::stage case_cell $family A {~A} A_N]
+    set text "library (nokit) \x7b\n[ulrec::char::stage_cell $stage 10 [synthetic_results $stage]]\x7d\n"
     ulrec::char::read_liberty $text
 }
 
@@ -258,12 +288,14 @@ test energy-1b {the load energy is interpolated between grid loads, and a load p
 # cycles, read from the runs of the last characterisation
 proc losses {corner cell} {
     set lost {}
-    foreach state {a01 a10} {
+    set stage [ulrec::char::stage_of $cell]
+    foreach side [ulrec::char::states $stage] {
+        set state [ulrec::char::label $stage $side]
         set folder [file join $::root build char $corner $cell $state]
         if {![file exists [file join $folder run.log]]} {
             error "no characterisation run in $folder: run make characterise first"
         }
-        set results [ulrec::char::results [ulrec::char::log_text $folder]]
+        set results [ulrec::char::results [ulrec::char::log_text $folder] $stage $side]
         set points [expr {[llength [ulrec::char::get transitions]] * [llength [ulrec::char::get loads]]}]
         for {set index 0} {$index < $points} {incr index} {
             if {![dict get $results "energy_stored $index"]} {
@@ -276,7 +308,9 @@ proc losses {corner cell} {
     return $lost
 }
 
-foreach {name cell} {pfal ulrec_pfal_inv_1 ipfal ulrec_ipfal_inv_1 mpfal ulrec_mpfal_inv_1} {
+foreach cell [ulrec::library::names] {
+    if {![ulrec::char::is_stage $cell]} { continue }
+    set name [regsub {_inv$} [regsub {^ulrec_(.*)_1$} $cell {\1}] ""]
     foreach {tag corner} {typ typ_1p20V_25C slow slow_1p08V_125C} {
         test storage-$name-$tag "$cell holds its data in every energy cycle at $corner" -body {
             losses $corner $cell

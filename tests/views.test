@@ -107,12 +107,39 @@ test verilog-5 {an unknown cell fails} -body {
 } -returnCodes error -result {library: unknown cell 'ulrec_nand9_1'}
 
 test verilog-6 {an unknown family fails} -body {
-    ulrec::views::stage_model case_cell_1 qfal inv
+    ulrec::views::stage_model case_cell_1 qfal A A_N
 } -returnCodes error -result {views: case_cell_1 has unknown family 'qfal'}
 
-test verilog-7 {an unknown function fails} -body {
-    ulrec::views::stage_model case_cell_1 pfal nand2
-} -returnCodes error -result {views: case_cell_1 has unknown function 'nand2'}
+test verilog-7 {a stored value over a pin the cell does not have fails} -body {
+    ulrec::views::stage_model case_cell_1 pfal {A B} {A ^ C}
+} -returnCodes error -result {views: case_cell_1 stores 'A ^ C', which names 'C', no input rail (A, A_N, B, B_N)}
+
+test verilog-7b {a stored value with another operator fails} -body {
+    ulrec::views::stage_model case_cell_1 pfal {A B} {A + B}
+} -returnCodes error -result {views: case_cell_1 stores 'A + B', with an operator other than & | ^ ~ !}
+
+test verilog-7c {a stage with no inputs fails} -body {
+    ulrec::views::stage_model case_cell_1 pfal {} A
+} -returnCodes error -result {views: case_cell_1 has no inputs}
+
+# A network cell stores the function of its cell file over the true pins,
+# with its ports in the order of its schematic's subcircuit, VDD and VSS
+# aside
+test verilog-9 {PFAL XOR2 stores A ^ B on the rising PWR edge, ports in the subcircuit's order} -body {
+    set text [ulrec::views::verilog_cell ulrec_pfal_xor2_1]
+    set ports [ulrec::char::ports [file join [file dirname $cases] .. cells ulrec_pfal_xor2_1.spice] ulrec_pfal_xor2_1]
+    list [string match "module ulrec_pfal_xor2_1 ([join [lrange $ports 0 end-2] {, }]);*" $text] \
+        [string match "*always @(posedge PWR)\n    iq <= A ^ B;*" $text] \
+        [string match "*assign Y = iq & PWR;\n  assign Y_N = ~iq & PWR;*" $text] \
+        [regexp -all {input (A|A_N|B|B_N|PWR);} $text]
+} -result {1 1 1 5}
+
+test verilog-10 {IPFAL XOR2 stores A ^ B by voltage on the falling PWR edge and gates with OR} -body {
+    set text [ulrec::views::stage_model case_xor2 ipfal {A B} {A ^ B}]
+    list [string match "module case_xor2 (A, A_N, B, B_N, PWR, Y, Y_N);*" $text] \
+        [string match "*always @(negedge PWR)\n    iq <= A ^ B;*" $text] \
+        [string match "*assign Y = iq | PWR;\n  assign Y_N = ~iq | PWR;*" $text]
+} -result {1 1 1}
 
 test verilog-8 {every library cell is in the library file once} -body {
     set text [ulrec::views::verilog [ulrec::library::names]]

@@ -12,6 +12,7 @@ namespace eval ulrec::chain {
         seed            0x5b \
         settle          2 \
         judged          32 \
+        pair_order      2 \
         steps           200 \
         stages          5 \
         measured        3 \
@@ -127,10 +128,13 @@ proc ulrec::chain::check_stimulus {bits} {
 # Holds of stage k, one {bit mid start end level} a judged bit, in seconds.
 # The window starts window_start into the hold quarter.
 proc ulrec::chain::holds {freq stage} {
-    set bits [bits]
+    schedule $freq $stage [expected [bits] $stage]
+}
+
+# The same for any run, from the stage's level in every period
+proc ulrec::chain::schedule {freq stage levels} {
     set period [expr {1.0 / $freq}]
     set quarter [expr {$period / 4.0}]
-    set levels [expected $bits $stage]
     set holds {}
     for {set n [get settle]} {$n < [llength $levels]} {incr n} {
         set begin [expr {$n * $period + ($stage + 1) * $quarter}]
@@ -142,10 +146,11 @@ proc ulrec::chain::holds {freq stage} {
 }
 
 # Judged periods of stage 3, from the evaluation of the first judged bit
-proc ulrec::chain::energy_window {freq} {
+proc ulrec::chain::energy_window {freq {judged ""}} {
+    if {$judged eq ""} { set judged [get judged] }
     set period [expr {1.0 / $freq}]
     set start [expr {[get settle] * $period + [get measured] * $period / 4.0}]
-    return [list $start [expr {$start + [get judged] * $period}] [get judged]]
+    return [list $start [expr {$start + $judged * $period}] $judged]
 }
 
 # Share of the periods of an energy window in which stage 3 evaluates a value
@@ -253,6 +258,25 @@ proc ulrec::chain::wiring {value} {
     error "chain: unknown wiring '$value'"
 }
 
+# Stage 3's sense sources sit between its pins and the wires on both sides,
+# so that no wire current enters its balance or its energy.
+proc ulrec::chain::wire_lines {wiring nets} {
+    if {$wiring eq "plain"} {
+        return {}
+    }
+    set lines [list "* wire on every net between stages"]
+    foreach net $nets {
+        lappend lines "CW[string toupper $net] $net vss {wire}"
+    }
+    if {$wiring eq "coupled"} {
+        foreach {net partner} $nets {
+            lappend lines "CC[string toupper $net] $net $partner {coupling}"
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
 proc ulrec::chain::circuit {family {wired 0}} {
     set wiring [wiring $wired]
     set cell [dict get [family $family] cell]
@@ -310,20 +334,7 @@ proc ulrec::chain::circuit {family {wired 0}} {
         }
     }
     lappend lines ""
-    if {$wiring ne "plain"} {
-        # Stage 3's sense sources sit between its pins and the wires on both
-        # sides, so that no wire current enters its balance or its energy.
-        lappend lines "* wire on every net between stages"
-        foreach net [wire_nets] {
-            lappend lines "CW[string toupper $net] $net vss {wire}"
-        }
-        if {$wiring eq "coupled"} {
-            foreach {net partner} [wire_nets] {
-                lappend lines "CC[string toupper $net] $net $partner {coupling}"
-            }
-        }
-        lappend lines ""
-    }
+    lappend lines {*}[wire_lines $wiring [wire_nets]]
     lassign [levels $family] idle active
     lappend lines [ulrec::estimate::circuit $family $cell [string trim $idle "{}"] [string trim $active "{}"]]
     lappend lines ""
@@ -447,6 +458,349 @@ proc ulrec::chain::energy_terms {} {
         lappend terms v($node) i($source) $sign
     }
     return $terms
+}
+
+# Multi-input cells.  The cell under test is stage 3, each of its input pairs
+# comes through two inverters of its family from a stimulus of its own, and
+# stages 4 and 5 and the load are inverters as in the inverter chain.  An
+# input state holds input i's bit in bit i, counted from the highest, so
+# state 2 of XOR2 is A = 1, B = 0.  function gives Y by voltage.
+
+namespace eval ulrec::chain {
+    variable gates [dict create \
+        pfal_xor2  {family pfal  cell ulrec_pfal_xor2_1  inputs {a b} function {$a ^ $b}} \
+        ipfal_xor2 {family ipfal cell ulrec_ipfal_xor2_1 inputs {a b} function {$a ^ $b}} \
+    ]
+}
+
+proc ulrec::chain::gate {name} {
+    variable gates
+    if {![dict exists $gates $name]} {
+        error "chain: unknown gate '$name'"
+    }
+    return [dict get $gates $name]
+}
+
+proc ulrec::chain::gate_names {} {
+    variable gates
+    return [dict keys $gates]
+}
+
+# Input states, one a period.  The de Bruijn sequence of order pair_order
+# over the 2^inputs states is built from its Lyndon words in lexicographic
+# order.  The run holds its last settle states, then the whole sequence, then
+# its first pair_order - 1 states again, so that the judged periods hold every
+# word of the sequence, the one across its wrap-around included.
+proc ulrec::chain::input_states {inputs} {
+    set count [expr {1 << $inputs}]
+    set order [get pair_order]
+    set sequence {}
+    set word {-1}
+    while {[llength $word]} {
+        lset word end [expr {[lindex $word end] + 1}]
+        set length [llength $word]
+        if {$order % $length == 0} {
+            lappend sequence {*}$word
+        }
+        while {[llength $word] < $order} {
+            lappend word [lindex $word [expr {[llength $word] - $length}]]
+        }
+        while {[llength $word] && [lindex $word end] == $count - 1} {
+            set word [lrange $word 0 end-1]
+        }
+    }
+    set settle [get settle]
+    concat [lrange $sequence end-[expr {$settle - 1}] end] $sequence [lrange $sequence 0 [expr {$order - 2}]]
+}
+
+# Every run of pair_order consecutive states must occur among the judged
+# periods, so that each state is judged after each state before it
+proc ulrec::chain::check_pairs {states inputs} {
+    set count [expr {1 << $inputs}]
+    set order [get pair_order]
+    foreach state $states {
+        if {![string is integer -strict $state] || $state < 0 || $state >= $count} {
+            error "chain: '$state' is not an input state of $inputs inputs"
+        }
+    }
+    set seen [dict create]
+    for {set n [get settle]} {$n + $order <= [llength $states]} {incr n} {
+        dict set seen [lrange $states $n [expr {$n + $order - 1}]] 1
+    }
+    set missing {}
+    for {set code 0} {$code < $count ** $order} {incr code} {
+        set word {}
+        for {set digit 0} {$digit < $order} {incr digit} {
+            set word [linsert $word 0 [expr {($code / $count ** $digit) % $count}]]
+        }
+        if {![dict exists $seen $word]} {
+            lappend missing "{$word}"
+        }
+    }
+    if {[llength $missing]} {
+        error "chain: the judged periods never hold the input states [join $missing {, }] in a row"
+    }
+}
+
+proc ulrec::chain::input_bits {states inputs index} {
+    set shift [expr {$inputs - 1 - $index}]
+    lmap state $states {
+        expr {($state >> $shift) & 1}
+    }
+}
+
+# Judged stages of a gate chain: stages 1 and 2 of each input path (1a, 2a,
+# 1b, 2b), stage 3 and the load stages after it
+proc ulrec::chain::gate_stages {name} {
+    set stages {}
+    foreach input [dict get [gate $name] inputs] {
+        for {set stage 1} {$stage < [get measured]} {incr stage} {
+            lappend stages $stage$input
+        }
+    }
+    for {set stage [get measured]} {$stage <= [get stages]} {incr stage} {
+        lappend stages $stage
+    }
+    return $stages
+}
+
+# Voltage level of output Y of a judged stage for each input state.  Every
+# inverter inverts, so stage 2 of a path passes its input's bit to stage 3.
+proc ulrec::chain::gate_levels {name states label} {
+    set gate [gate $name]
+    set inputs [dict get $gate inputs]
+    if {![regexp {^(\d+)([a-z]*)$} $label -> stage path]} {
+        error "chain: '$label' names no stage"
+    }
+    if {$path ne ""} {
+        set index [lsearch -exact $inputs $path]
+        if {$index < 0} {
+            error "chain: $name has no input path $path"
+        }
+        return [lmap bit [input_bits $states [llength $inputs] $index] {
+            expr {$bit ^ ($stage % 2)}
+        }]
+    }
+    set function [list $inputs [list expr [dict get $gate function]]]
+    set columns [lmap input $inputs {
+        input_bits $states [llength $inputs] [lsearch -exact $inputs $input]
+    }]
+    set levels {}
+    for {set n 0} {$n < [llength $states]} {incr n} {
+        set level [apply $function {*}[lmap column $columns { lindex $column $n }]]
+        lappend levels [expr {$level ^ (($stage - [get measured]) % 2)}]
+    }
+    return $levels
+}
+
+proc ulrec::chain::gate_judged {name} {
+    expr {[llength [input_states [llength [dict get [gate $name] inputs]]]] - [get settle]}
+}
+
+proc ulrec::chain::gate_periods {name} {
+    expr {[get settle] + [gate_judged $name] + 1}
+}
+
+proc ulrec::chain::gate_terminals {name} {
+    set terminals {pwr3 vpc3 -1 vdd3 vvdd3 -1 vss3 vvss3 -1}
+    foreach input [dict get [gate $name] inputs] {
+        lappend terminals ${input}3 v${input}3 1 ${input}n3 v${input}n3 1
+    }
+    lappend terminals y3 vy3 1 yn3 vyn3 1
+    return $terminals
+}
+
+proc ulrec::chain::gate_energy_terms {name} {
+    set terms {}
+    foreach {node source sign} [gate_terminals $name] {
+        lappend terms v($node) i($source) $sign
+    }
+    return $terms
+}
+
+# Nets of a judged stage's outputs: y1a and yn1a for stage 1 of path a, y3
+# and yn3 for the pins of stage 3
+proc ulrec::chain::gate_outputs {label} {
+    list v(y$label) v(yn$label)
+}
+
+# Nets between stages as the next stage sees them
+proc ulrec::chain::gate_wire_nets {name} {
+    set nets {}
+    foreach label [gate_stages $name] {
+        set side [expr {$label eq [get measured] ? "x" : ""}]
+        lappend nets y$label$side yn$label$side
+    }
+    return $nets
+}
+
+proc ulrec::chain::gate_circuit {name {wired 0}} {
+    set wiring [wiring $wired]
+    set gate [gate $name]
+    set family [dict get $gate family]
+    set inverter [dict get [family $family] cell]
+    set inputs [dict get $gate inputs]
+    set states [input_states [llength $inputs]]
+    check_pairs $states [llength $inputs]
+    set last [get stages]
+    set measured [get measured]
+
+    set parameters ".param vdd=1.2 fanout=1 freq=100e6"
+    if {$wiring ne "plain"} {
+        append parameters " wire=[get wire]"
+    }
+    if {$wiring eq "coupled"} {
+        append parameters " coupling=[get coupling]"
+    }
+    set lines [list $parameters]
+    lappend lines ".param period={1/freq} quarter={0.25/freq} step={1/([get steps]*freq)}" ""
+    lappend lines "* power clocks: stage k on phase k mod 4, shared by the input paths, a load stage after the last"
+    for {set stage 1} {$stage <= $last + 1} {incr stage} {
+        set node [expr {$stage == $measured ? "pwr$stage" : "pc$stage"}]
+        lappend lines [clock_source VPC$stage $node $family [expr {$stage % 4}]]
+    }
+    lappend lines ""
+    lappend lines "* stimulus into stage 1 of each input path, phase 0"
+    foreach input $inputs {
+        set bits [input_bits $states [llength $inputs] [lsearch -exact $inputs $input]]
+        set upper [string toupper $input]
+        lappend lines [rail_source V${upper}0 y0$input $family $bits 1]
+        lappend lines [rail_source V${upper}N0 yn0$input $family $bits 0]
+    }
+    lappend lines ""
+    lappend lines "* supplies; stage 3 has its own"
+    lappend lines "VVDD vdd 0 {vdd}" "VVSS vss 0 0" "VVDD3 vdd3 0 {vdd}" "VVSS3 vss3 0 0" ""
+    lappend lines "* input paths"
+    foreach input $inputs {
+        for {set stage 1} {$stage < $measured} {incr stage} {
+            set previous [expr {$stage - 1}]
+            lappend lines "X$stage[string toupper $input] y$previous$input yn$previous$input pc$stage\
+                y$stage$input yn$stage$input vdd vss $inverter"
+        }
+    }
+    lappend lines ""
+    lappend lines "* stage 3; 0 V sources measure every signal terminal"
+    set pins {}
+    set previous [expr {$measured - 1}]
+    foreach input $inputs {
+        set upper [string toupper $input]
+        lappend lines "V$upper$measured y$previous$input $input$measured 0" \
+            "V${upper}N$measured yn$previous$input ${input}n$measured 0"
+        lappend pins $input$measured ${input}n$measured
+    }
+    lappend lines "X$measured [join $pins] pwr$measured y$measured yn$measured vdd$measured vss$measured [dict get $gate cell]"
+    lappend lines "VY$measured y${measured}x y$measured 0" "VYN$measured yn${measured}x yn$measured 0" ""
+    lappend lines "* stages 4 and 5 and the load stage after them"
+    for {set stage [expr {$measured + 1}]} {$stage <= $last + 1} {incr stage} {
+        set previous [expr {$stage - 1}]
+        set side [expr {$previous == $measured ? "x" : ""}]
+        lappend lines "X$stage y$previous$side yn$previous$side pc$stage y$stage yn$stage vdd vss $inverter m={fanout}"
+    }
+    lappend lines ""
+    lappend lines {*}[wire_lines $wiring [gate_wire_nets $name]]
+    lappend lines ".tran {step} {[gate_periods $name]*period} 0 {step}"
+    return [join $lines \n]
+}
+
+proc ulrec::chain::gate_columns {name} {
+    set columns {}
+    foreach {node source sign} [gate_terminals $name] {
+        lappend columns "v($node)" "i($source)"
+    }
+    foreach label [gate_stages $name] {
+        if {$label ne [get measured]} {
+            lappend columns {*}[gate_outputs $label]
+        }
+    }
+    return $columns
+}
+
+proc ulrec::chain::gate_deck {name command {wired 0}} {
+    set wiring [wiring $wired]
+    set gate [gate $name]
+    set cell [dict get $gate cell]
+    set inverter [dict get [family [dict get $gate family]] cell]
+    set inputs [llength [dict get $gate inputs]]
+    set stimulus "stimulus a de Bruijn sequence of order [get pair_order] over the [expr {1 << $inputs}] input states,\
+        [get settle] settling and [gate_judged $name] judged periods"
+    set chain "$cell as stage [get measured], each input pair from two stages of $inverter and three after it"
+    switch -- $wiring {
+        wired {
+            set head "* chain_${name}_wired: written by $command\n"
+            append head "* the wired chain: $chain, {wire} from every net between stages to vss; $stimulus\n"
+        }
+        coupled {
+            set head "* chain_${name}_coupled: written by $command\n"
+            append head "* the coupled chain: $chain, {wire} from every net between stages to vss and {coupling} between its two rails; $stimulus\n"
+        }
+        default {
+            set head "* chain_$name: written by $command\n"
+            append head "* $chain; $stimulus\n"
+        }
+    }
+    set control [list .control "set wr_singlescale" "set wr_vecnames" run \
+        "wrdata [get data] [join [gate_columns $name]]" .endc .end]
+    return "$head\n[gate_circuit $name $wired]\n\n[join $control \n]\n"
+}
+
+# Figures of a gate chain: those of the inverter chain without the estimate,
+# with every stage of every input path judged as well
+proc ulrec::chain::gate_figures {name data vdd freq} {
+    set family [dict get [gate $name] family]
+    set idle [dict get [family $family] idle]
+    set sense [sense $family]
+    set reference [expr {$idle eq "low" ? 0.0 : $vdd}]
+    set measured [get measured]
+    set last [get stages]
+    foreach column [gate_columns $name] {
+        ulrec::measure::column $data $column
+    }
+    set terms [gate_energy_terms $name]
+    check_balance $data $terms "into stage $measured"
+
+    set states [input_states [llength [dict get [gate $name] inputs]]]
+    check_pairs $states [llength [dict get [gate $name] inputs]]
+    set judged [dict create]
+    foreach label [gate_stages $name] {
+        set stage [scan $label %d]
+        dict set judged $label [ulrec::measure::holds $data \
+            [schedule $freq $stage [gate_levels $name $states $label]] \
+            [gate_outputs $label] $reference $sense $vdd]
+    }
+
+    set result [dict get $judged $measured]
+    set figures [dict create errors [dict get $result errors] \
+        hold_high_pct [dict get $result hold_high_pct] hold_low_pct [dict get $result hold_low_pct]]
+
+    # every terminal of stage 3, the inputs of every path included
+    lassign [energy_window $freq [gate_judged $name]] start end count
+    set parts [ulrec::measure::energy $data $terms $start $end]
+    dict set figures energy_fj [expr {1e15 * [dict get $parts total] / $count}]
+    dict set figures energy_pwr_fj [expr {1e15 * [dict get $parts i(vpc3)] / $count}]
+    dict set figures energy_ref_fj [expr {1e15 * [dict get $parts i(vvdd3)] / $count}]
+    set ports 0.0
+    foreach {voltage current sign} $terms {
+        if {$current ni {i(vpc3) i(vvdd3) i(vvss3)}} {
+            set ports [expr {$ports + [dict get $parts $current]}]
+        }
+    }
+    dict set figures energy_ports_fj [expr {1e15 * $ports / $count}]
+
+    # where a wrong value first appears
+    set all 0
+    dict for {label result} $judged {
+        if {$label ne $measured} {
+            dict set figures stage${label}_errors [dict get $result errors]
+        }
+        incr all [dict get $result errors]
+    }
+    dict set figures all_stage_errors $all
+
+    # the last stage, set up as a block output
+    set result [dict get $judged $last]
+    dict set figures stage${last}_hold_high_pct [dict get $result hold_high_pct]
+    dict set figures stage${last}_hold_low_pct [dict get $result hold_low_pct]
+    return $figures
 }
 
 # Static reference chain: five stages of the kit's inverter on the same bits,

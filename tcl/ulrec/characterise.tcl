@@ -5,22 +5,29 @@
 # ns, pF and pJ.
 
 # Transitions are 20 to 80 % of a straight ramp, so a ramp lasts a transition
-# over slew_share.  A constraint search starts from a window of the two ramps
-# plus search_margin on either side of the clock's mid point and halves it
-# search_steps times.  Precondition pulses run with fast ramps of
-# precondition_ramp and plateaus of precondition_plateau.
+# over slew_share.  Setup and hold are searched at one pair of transitions, the
+# 100 MHz trapezoid of the chain, once for each input pair and side state.  A
+# search starts from a window of half of each ramp plus search_margin on
+# either side of the clock's mid point and halves it search_steps times.
+# Precondition pulses run with fast ramps of precondition_ramp and plateaus
+# of precondition_plateau.  Before a measured delay the data move
+# idle_settle after PWR idles: after 0.3 ns the 40 fF outputs of the XOR2
+# layouts at the slow corner were still 29 % (PFAL) and 40 % (IPFAL) of the
+# swing from idle, and the IPFAL XOR2's other output evaluated.  A constraint
+# trial, on 1 fF, waits trial_settle.
 namespace eval ulrec::char {
     variable values [dict create \
         transitions       {0.1 1.5 15 60 250} \
         loads             {0.001 0.008 0.015 0.04} \
-        data_transitions  {0.1 1.5 250} \
-        clock_transitions {0.1 1.5 250} \
+        data_transitions  {1.5} \
+        clock_transitions {1.5} \
         specify_point     {transition 1.5 load 0.008 clock 1.5 data 1.5} \
         delay_threshold   0.5 \
         slew_low          0.2 \
         slew_high         0.8 \
         slew_share        0.6 \
         stored_share      0.1 \
+        search_stored_share 0.08 \
         glitch_share      0.5 \
         setup_glitch_share 0.45 \
         precondition_ramp    100e-12 \
@@ -28,8 +35,10 @@ namespace eval ulrec::char {
         plateau_least        3e-9 \
         quarter_least        1e-9 \
         settle               1e-9 \
+        idle_settle          2.5e-9 \
+        trial_settle         0.3e-9 \
         search_margin        200e-12 \
-        search_steps         12 \
+        search_steps         11 \
         bench_point          {clock 1.5 data 1.5} \
         short_share          0.3 \
         short_floor          4 \
@@ -37,7 +46,7 @@ namespace eval ulrec::char {
         options {noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15} \
     ]
 
-    # edge: the PWR edge on which a stage evaluates; moves: the level of A_N
+    # edge: the PWR edge on which a stage evaluates; moves: the stored value
     # at which Y follows PWR
     variable families [dict create \
         pfal  {idle low edge rise moves 1} \
@@ -45,8 +54,13 @@ namespace eval ulrec::char {
         ipfal {idle high edge fall moves 0} \
     ]
 
-    # side states of an inverter: the levels of A and A_N
-    variable states {{0 1} {1 0}}
+    # Searches of one input in one side state, by kind and history: setup
+    # after a pulse with the input turned over, and hold after that and after
+    # a pulse of the kept data, as signoff's hold test runs it.  MPFAL's node
+    # X keeps charge from the pulse, so the kept history is the later one
+    # there (slow corner, data leaving 100 ps after the edge: 0.907 V against
+    # 0.926 V at the end of the hold quarter).
+    variable searches {{setup turned} {hold turned} {hold kept}}
 }
 
 # BUILD_FOLDER and an optional count of parallel runs, for the scripts
@@ -79,6 +93,226 @@ proc ulrec::char::family {name} {
 
 proc ulrec::char::ramp {transition_ns} {
     expr {$transition_ns * 1e-9 / [get slew_share]}
+}
+
+# Half width of a constraint search, in s: the data can only race the clock
+# while one of the two ramps is still under way
+proc ulrec::char::search_window {clock data} {
+    expr {[ramp $clock] / 2 + [ramp $data] / 2 + [get search_margin]}
+}
+
+# Resolution of that search, in s
+proc ulrec::char::search_step {clock data} {
+    expr {2 * [search_window $clock $data] / 2 ** [get search_steps]}
+}
+
+# Stages
+
+# A stage as the decks and the Liberty see it: its true input pins, the value
+# it stores on the evaluating edge as a Verilog expression over them, and
+# the same value as Liberty's next_state.  Each input is a pair of rails,
+# the pin and its complement PIN_N.
+proc ulrec::char::stage {name family inputs function {next_state ""}} {
+    family $family
+    if {![llength $inputs]} {
+        error "char: $name has no inputs"
+    }
+    foreach pin $inputs {
+        if {![regexp {^[A-Z]$} $pin]} {
+            error "char: $name input '$pin' is not one capital letter"
+        }
+    }
+    foreach used [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+        if {$used ni $inputs} {
+            error "char: $name function '$function' names '$used', which is no input ([join $inputs {, }])"
+        }
+    }
+    if {![regexp {^[A-Z ()&|^~!]+$} $function]} {
+        error "char: $name function '$function' holds an operator other than & | ^ ~ !"
+    }
+    if {$next_state eq ""} {
+        set next_state [string map {~ !} $function]
+    }
+    set rails {}
+    foreach pin $inputs {
+        lappend rails $pin ${pin}_N
+    }
+    set stage [dict create name $name family $family inputs $inputs rails $rails \
+        function $function next_state $next_state]
+    foreach state [states $stage] {
+        stored $stage $state
+    }
+    return $stage
+}
+
+# The stage of a library cell: the inverter stores A_N, a network cell the
+# function of its cell file
+proc ulrec::char::stage_of {name} {
+    set cell [ulrec::library::cell $name]
+    switch -- [dict get $cell kind] {
+        stage {
+            if {[dict get $cell function] ne "inv"} {
+                error "char: $name has unknown function '[dict get $cell function]'"
+            }
+            return [stage $name [dict get $cell family] A {~A} A_N]
+        }
+        network {
+            return [stage $name [dict get $cell family] [ulrec::network::inputs $name] \
+                [ulrec::network::function $name]]
+        }
+    }
+    error "char: $name is no stage"
+}
+
+proc ulrec::char::is_stage {name} {
+    expr {[dict get [ulrec::library::cell $name] kind] in {stage network}}
+}
+
+# Side states: the levels of every rail, for each value of the true inputs
+# with the first input slowest
+proc ulrec::char::states {stage} {
+    set count [llength [dict get $stage inputs]]
+    set states {}
+    for {set number 0} {$number < 2 ** $count} {incr number} {
+        set state {}
+        for {set shift [expr {$count - 1}]} {$shift >= 0} {incr shift -1} {
+            set bit [expr {($number >> $shift) & 1}]
+            lappend state $bit [expr {!$bit}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# Values of the true inputs in a side state
+proc ulrec::char::bits {stage state} {
+    set inputs [dict get $stage inputs]
+    if {[llength $state] != 2 * [llength $inputs]} {
+        error "char: side state '$state' does not fit the rails [dict get $stage rails]"
+    }
+    set bits [dict create]
+    foreach pin $inputs {level complement} $state {
+        if {!($level in {0 1} && $complement in {0 1} && $level != $complement)} {
+            error "char: side state '$state' holds $pin and ${pin}_N at $level and $complement"
+        }
+        dict set bits $pin $level
+    }
+    return $bits
+}
+
+proc ulrec::char::evaluate {function bits} {
+    set text [string map {~ !} $function]
+    dict for {pin bit} $bits {
+        set text [regsub -all "\\m$pin\\M" $text $bit]
+    }
+    if {[catch {expr "($text) & 1"} result]} {
+        error "char: function '$function' does not evaluate: $result"
+    }
+    return $result
+}
+
+# The value a stage stores in a side state
+proc ulrec::char::stored {stage state} {
+    evaluate [dict get $stage function] [bits $stage $state]
+}
+
+# A side state with the rails of one input turned over
+proc ulrec::char::flip {stage state pin} {
+    set position [lsearch -exact [dict get $stage inputs] $pin]
+    if {$position < 0} {
+        error "char: [dict get $stage name] has no input $pin"
+    }
+    set first [expr {2 * $position}]
+    set second [expr {$first + 1}]
+    lset state $first [expr {![lindex $state $first]}]
+    lset state $second [expr {![lindex $state $second]}]
+    return $state
+}
+
+# An input races PWR in a side state when turning it over changes what the
+# stage stores; elsewhere the same output evaluates whenever it changes
+proc ulrec::char::sensitive {stage state pin} {
+    expr {[stored $stage $state] != [stored $stage [flip $stage $state $pin]]}
+}
+
+proc ulrec::char::racing {stage state} {
+    set pins {}
+    foreach pin [dict get $stage inputs] {
+        if {[sensitive $stage $state $pin]} {
+            lappend pins $pin
+        }
+    }
+    return $pins
+}
+
+# Inputs turned over for the precondition pulses before a measured delay,
+# in which the other output evaluates: each racing input, or where none
+# races (MAJ3 with every input at one level) the fewest inputs that change
+# what the stage stores.  Each entry is the pins joined, as in AB.
+proc ulrec::char::preconditions {stage state} {
+    set inputs [dict get $stage inputs]
+    set sets [lmap pin $inputs { list $pin }]
+    while {[llength $sets]} {
+        set found {}
+        foreach pins $sets {
+            set turned $state
+            foreach pin $pins {
+                set turned [flip $stage $turned $pin]
+            }
+            if {[stored $stage $turned] != [stored $stage $state]} {
+                lappend found [join $pins ""]
+            }
+        }
+        if {[llength $found]} {
+            return $found
+        }
+        set grown {}
+        foreach pins $sets {
+            foreach pin [lrange $inputs [expr {[lsearch -exact $inputs [lindex $pins end]] + 1}] end] {
+                lappend grown [concat $pins $pin]
+            }
+        }
+        set sets $grown
+    }
+    error "char: [dict get $stage name] stores the same value in every side state"
+}
+
+# A side state with the inputs of a precondition turned over
+proc ulrec::char::turned {stage state pins} {
+    foreach pin [split $pins ""] {
+        set state [flip $stage $state $pin]
+    }
+    return $state
+}
+
+# The state a deck's energy cycles start from: the first precondition
+proc ulrec::char::other {stage state} {
+    turned $stage $state [lindex [preconditions $stage $state] 0]
+}
+
+# The output that follows PWR in a side state, and the other one
+proc ulrec::char::moving {stage state} {
+    if {[stored $stage $state] == [dict get [family [dict get $stage family]] moves]} {
+        return {Y Y_N}
+    }
+    return {Y_N Y}
+}
+
+# Liberty's condition for a side state, and the name of its run folder
+proc ulrec::char::when {stage state} {
+    set terms {}
+    foreach rail [dict get $stage rails] level $state {
+        lappend terms [expr {$level ? $rail : "!$rail"}]
+    }
+    join $terms " & "
+}
+
+proc ulrec::char::label {stage state} {
+    set text ""
+    foreach pin [dict get $stage inputs] {level complement} $state {
+        append text [string tolower $pin] $level $complement
+    }
+    return $text
 }
 
 # Corners of the specification: name, process, vdd and temp of each
@@ -156,21 +390,31 @@ proc ulrec::char::level {bit vdd} {
     expr {$bit ? $vdd : 0}
 }
 
-# Timeline of one grid point of the delay sweep: a fast pulse in the other
-# state, the data moved while PWR idles, then one measured cycle whose
-# quarters each last a ramp (at least plateau_least)
+# Timeline of the evaluating edge of one grid point: a fast pulse in a
+# neighbouring state, the data moved idle_settle after PWR idles, and the
+# measured edge, whose quarter lasts a ramp (at least plateau_least)
 proc ulrec::char::delay_timeline {transition} {
     set fast [get precondition_ramp]
     set plateau [get precondition_plateau]
     set ramp [ramp $transition]
     set quarter [expr {max($ramp, [get plateau_least])}]
     set pulse 0.2e-9
-    set data [expr {$pulse + 2 * $fast + $plateau + 0.3e-9}]
+    set data [expr {$pulse + 2 * $fast + $plateau + [get idle_settle]}]
     set evaluate [expr {$data + $fast + 0.5e-9}]
-    set recover [expr {$evaluate + $ramp + $quarter}]
-    set stop [expr {$recover + $ramp + $quarter}]
+    set stop [expr {$evaluate + $ramp + $quarter}]
     dict create fast $fast plateau $plateau ramp $ramp quarter $quarter pulse $pulse \
-        data $data evaluate $evaluate recover $recover stop $stop
+        data $data evaluate $evaluate stop $stop
+}
+
+# Timeline of the recovering edge: from rest in the side state, a fast
+# evaluating edge, a hold of plateau_least and the measured edge
+proc ulrec::char::recover_timeline {transition} {
+    set fast [get precondition_ramp]
+    set ramp [ramp $transition]
+    set begin 0.2e-9
+    set recover [expr {$begin + $fast + [get plateau_least]}]
+    set stop [expr {$recover + $ramp + max($ramp, [get plateau_least])}]
+    dict create fast $fast ramp $ramp begin $begin recover $recover stop $stop
 }
 
 # Levels of PWR in a family: idle and active
@@ -181,23 +425,24 @@ proc ulrec::char::pwr_levels {family vdd} {
     return [list $vdd 0]
 }
 
-# The output that follows PWR in a side state, and the other one
-proc ulrec::char::moving {family state} {
-    lassign $state a a_n
-    if {$a_n == [dict get [family $family] moves]} {
-        return {Y Y_N}
-    }
-    return {Y_N Y}
-}
-
 proc ulrec::char::node {port} {
     string tolower $port
 }
 
-proc ulrec::char::header {cell family corner netlist ports generator state} {
+proc ulrec::char::rail_source {rail} {
+    return v[node $rail]
+}
+
+proc ulrec::char::header {stage corner netlist ports generator state} {
+    set cell [dict get $stage name]
+    set family [dict get $stage family]
     set process [dict get $corner process]
     set vdd [dict get $corner vdd]
-    set text "* $cell at [dict get $corner name], A=[lindex $state 0] A_N=[lindex $state 1]: written by $generator\n"
+    set levels {}
+    foreach rail [dict get $stage rails] level $state {
+        lappend levels $rail=$level
+    }
+    set text "* $cell at [dict get $corner name], [join $levels]: written by $generator\n"
     append text ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$process\n"
     append text ".temp [dict get $corner temp]\n"
     append text ".include \"[file normalize $netlist]\"\n"
@@ -207,7 +452,10 @@ proc ulrec::char::header {cell family corner netlist ports generator state} {
     }
     append text "xdut [join $nodes] $cell\n"
     append text "vvdd vdd 0 $vdd\nvvss vss 0 0\n"
-    append text "va a 0 pwl(0 0 1 0)\nva_n a_n 0 pwl(0 0 1 0)\nvpwr pwr 0 pwl(0 0 1 0)\n"
+    foreach rail [dict get $stage rails] {
+        append text "[rail_source $rail] [node $rail] 0 pwl(0 0 1 0)\n"
+    }
+    append text "vpwr pwr 0 pwl(0 0 1 0)\n"
     append text "cy y 0 1f\ncy_n y_n 0 1f\n"
 
     # loads of the energy points, coupled to the PWR of the next phase as a
@@ -216,7 +464,7 @@ proc ulrec::char::header {cell family corner netlist ports generator state} {
 
     # the stored state for the op of the active side state, where a
     # latch that fights its evaluation device is a solution too
-    lassign [moving $family $state] out other
+    lassign [moving $stage $state] out other
     lassign [pwr_levels $family $vdd] idle active
     append text ".nodeset v([node $out])=$active v([node $other])=$idle\n"
     append text ".option [get options]\n"
@@ -227,72 +475,138 @@ proc ulrec::char::alter {source points} {
     return "alter @$source\[pwl\] = \[ [join $points] \]\n"
 }
 
+# Every rail held at its level in a side state
+proc ulrec::char::hold_rails {stage vdd state} {
+    set text ""
+    foreach rail [dict get $stage rails] bit $state {
+        append text [alter [rail_source $rail] [list 0 [level $bit $vdd] 1 [level $bit $vdd]]]
+    }
+    return $text
+}
+
 # Power into the cell through each of its terminals: the sources, and with
 # loads the capacitors on the outputs, which carry no current in an op
-proc ulrec::char::power_vector {name {loads 1}} {
-    set text "let $name = -v(pwr)*i(vpwr) - v(vdd)*i(vvdd) - v(a)*i(va) - v(a_n)*i(va_n)"
+proc ulrec::char::power_vector {stage name {loads 1}} {
+    set text "let $name = -v(pwr)*i(vpwr) - v(vdd)*i(vvdd)"
+    foreach rail [dict get $stage rails] {
+        append text " - v([node $rail])*i([rail_source $rail])"
+    }
     if {$loads} {
         append text " - v(y)*(@cy\[i\] + @cx\[i\]) - v(y_n)*(@cy_n\[i\] + @cx_n\[i\])"
     }
     return "$text\n"
 }
 
-# One grid point of the delay sweep: delays and transitions of the moving
-# output on both PWR edges with the data held, as signoff drives them, and
-# the charges drawn by A and by PWR on the fast edges
-proc ulrec::char::delay_point {family vdd state index transition load} {
+# Charge over swing of every input rail with PWR idle and 1 fF on each
+# output: the deck starts with every input turned over and brings one input
+# pair at a time into the side state.  The first rail's figure is the coupled
+# load of the energy points (pin_cap).
+proc ulrec::char::capacitance_point {stage vdd state} {
+    set fast [get precondition_ramp]
+    set plateau [get precondition_plateau]
+    set family [dict get $stage family]
+    lassign [pwr_levels $family $vdd] idle active
+    set begin 0.2e-9
+    set spacing [expr {$fast + $plateau}]
+
+    set text "* capacitance of the input rails\n"
+    append text [alter vpwr [list 0 $idle 1 $idle]]
+    set windows {}
+    set position 0
+    foreach rail [dict get $stage rails] bit $state {
+        set time [expr {$begin + ($position / 2) * $spacing}]
+        append text [alter [rail_source $rail] [pwl [level [expr {!$bit}] $vdd] [list [list $time $fast [level $bit $vdd]]]]]
+        lappend windows $rail [expr {$time - 0.05e-9}] [expr {$time + $spacing - 0.05e-9}]
+        incr position
+    }
+    append text "alter cy = 1e-15\nalter cy_n = 1e-15\nalter cx = 0\nalter cx_n = 0\n"
+    set stop [expr {$begin + [llength [dict get $stage inputs]] * $spacing}]
+    append text "tran [format %.4g [expr {$fast / [get steps_per_ramp]}]] [format %.6g $stop]\n"
+    foreach {rail from to} $windows {
+        set name [node $rail]
+        append text "meas tran charge_$name integ i([rail_source $rail]) from=[format %.6g $from] to=[format %.6g $to]\n"
+        append text "let cap_$name = abs(charge_$name) / $vdd\n"
+        append text "echo \"cap $rail = \$&cap_$name\"\n"
+    }
+    append text "set pin_cap = \"\$&cap_[node [lindex [dict get $stage rails] 0]]\"\n"
+    append text "destroy all\n"
+    return $text
+}
+
+# Delay and transition of the output that follows PWR on the edge from
+# start, crossing each threshold in the sense of that edge
+proc ulrec::char::edge_measures {vdd out edge sense start ramp} {
+    set middle [expr {$start + $ramp * [get delay_threshold]}]
+    set text ""
+    foreach share [list [get delay_threshold] [get slew_low] [get slew_high]] tag {mid low high} {
+        set volts [expr {$share * $vdd}]
+        append text "meas tran ${edge}_$tag when v($out)=[format %.6g $volts] $sense=1 from=[format %.6g $start]\n"
+    }
+    append text "let ${edge}_delay = ${edge}_mid - [format %.9g $middle]\n"
+    if {$sense eq "rise"} {
+        append text "let ${edge}_slew = ${edge}_high - ${edge}_low\n"
+    } else {
+        append text "let ${edge}_slew = ${edge}_low - ${edge}_high\n"
+    }
+    return $text
+}
+
+# Evaluating edge of one grid point after a precondition pulse with one
+# precondition's inputs turned over, and the data held through the edge as
+# signoff drives them.  The inner nodes of a series network keep charge from
+# the pulse, so each precondition gives a figure of its own (flipping B
+# before A = B = 0 gave the PFAL XOR2 schematic 184.8 ps at 0.1 ns and 40 fF,
+# flipping A 173.3 ps) and the tables take the slowest.
+proc ulrec::char::delay_point {stage vdd state pin index transition load} {
     set t [delay_timeline $transition]
     dict with t {}
-    lassign [pwr_levels $family $vdd] idle active
-    lassign $state a a_n
-    set other [list [expr {!$a}] [expr {!$a_n}]]
-    set out [node [lindex [moving $family $state] 0]]
+    lassign [pwr_levels [dict get $stage family] $vdd] idle active
+    set other [turned $stage $state $pin]
+    set out [node [lindex [moving $stage $state] 0]]
 
-    set text "* point $index: transition $transition ns, load $load pF\n"
-    append text [alter va [pwl [level [lindex $other 0] $vdd] [list [list $data $fast [level $a $vdd]]]]]
-    append text [alter va_n [pwl [level [lindex $other 1] $vdd] [list [list $data $fast [level $a_n $vdd]]]]]
+    set text "* point $index after $pin: transition $transition ns, load $load pF\n"
+    foreach rail [dict get $stage rails] from $other to $state {
+        append text [alter [rail_source $rail] [pwl [level $from $vdd] [list [list $data $fast [level $to $vdd]]]]]
+    }
     append text [alter vpwr [pwl $idle [list \
         [list $pulse $fast $active] \
         [list [expr {$pulse + $fast + $plateau}] $fast $idle] \
-        [list $evaluate $ramp $active] \
-        [list $recover $ramp $idle]]]]
+        [list $evaluate $ramp $active]]]]
     append text "alter cy = [expr {$load * 1e-12}]\nalter cy_n = [expr {$load * 1e-12}]\nalter cx = 0\nalter cx_n = 0\n"
     set step [expr {min($ramp, $fast) / [get steps_per_ramp]}]
     set largest [expr {$ramp / [get steps_per_ramp]}]
     append text "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
-
-    # evaluate and recover edges: the moving output crosses each threshold
-    # in the sense of PWR
-    if {$active > $idle} { set senses {rise fall} } else { set senses {fall rise} }
-    set names {}
-    foreach edge {evaluate recover} sense $senses {
-        set start [dict get $t $edge]
-        set middle [expr {$start + $ramp * [get delay_threshold]}]
-        foreach share [list [get delay_threshold] [get slew_low] [get slew_high]] tag {mid low high} {
-            set volts [expr {$share * $vdd}]
-            append text "meas tran ${edge}_$tag when v($out)=[format %.6g $volts] $sense=1 from=[format %.6g $start]\n"
-        }
-        append text "let ${edge}_delay = ${edge}_mid - [format %.9g $middle]\n"
-        if {$sense eq "rise"} {
-            append text "let ${edge}_slew = ${edge}_high - ${edge}_low\n"
-        } else {
-            append text "let ${edge}_slew = ${edge}_low - ${edge}_high\n"
-        }
-        lappend names ${edge}_delay ${edge}_slew
+    append text [edge_measures $vdd $out evaluate [expr {$active > $idle ? "rise" : "fall"}] $evaluate $ramp]
+    foreach name {evaluate_delay evaluate_slew} {
+        append text "echo \"$name $pin $index = \$&$name\"\n"
     }
+    append text "destroy all\n"
+    return $text
+}
 
-    foreach source {va va_n} name {input_cap input_n_cap} {
-        append text "meas tran charge_$source integ i($source) from=[format %.6g [expr {$data - 0.1e-9}]] to=[format %.6g [expr {$evaluate - 0.05e-9}]]\n"
-        append text "let $name = abs(charge_$source) / $vdd\n"
-    }
-    append text "meas tran charge_pwr integ i(vpwr) from=[format %.6g [expr {$pulse - 0.05e-9}]] to=[format %.6g [expr {$pulse + $fast + $plateau}]]\n"
+# Recovering edge of one grid point, after a fast evaluating edge from rest
+# as signoff drives it, so that the slope of the evaluation does not colour
+# it: MPFAL's latch and node X are still moving after a slow one (1321 ps of
+# transition at 1.5 ns and 40 fF against 1233 ps in signoff's run).  The
+# fast edge also gives the charge drawn by PWR.
+proc ulrec::char::recover_point {stage vdd state index transition load} {
+    set t [recover_timeline $transition]
+    dict with t {}
+    lassign [pwr_levels [dict get $stage family] $vdd] idle active
+    set out [node [lindex [moving $stage $state] 0]]
+
+    set text "* recovering point $index: transition $transition ns, load $load pF\n"
+    append text [hold_rails $stage $vdd $state]
+    append text [alter vpwr [pwl $idle [list [list $begin $fast $active] [list $recover $ramp $idle]]]]
+    append text "alter cy = [expr {$load * 1e-12}]\nalter cy_n = [expr {$load * 1e-12}]\nalter cx = 0\nalter cx_n = 0\n"
+    set step [expr {min($ramp, $fast) / [get steps_per_ramp]}]
+    set largest [expr {$ramp / [get steps_per_ramp]}]
+    append text "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
+    append text [edge_measures $vdd $out recover [expr {$active > $idle ? "fall" : "rise"}] $recover $ramp]
+    append text "meas tran charge_pwr integ i(vpwr) from=[format %.6g [expr {$begin - 0.05e-9}]] to=[format %.6g [expr {$begin + $fast + [get precondition_plateau]}]]\n"
     append text "let pwr_cap = abs(charge_pwr) / $vdd\n"
-    lappend names input_cap input_n_cap pwr_cap
-    foreach name $names {
+    foreach name {recover_delay recover_slew pwr_cap} {
         append text "echo \"$name $index = \$&$name\"\n"
-    }
-    if {$index == 0} {
-        append text "set pin_cap = \"\$&input_cap\"\n"
     }
     append text "destroy all\n"
     return $text
@@ -304,34 +618,36 @@ proc ulrec::char::delay_point {family vdd state index transition load} {
 # counts.  Three cycles run: the other state, then this state twice, so the
 # second cycle changes the data and the third keeps it.  Each quarter lasts a
 # ramp, at least quarter_least.  Of the load, as much as the cell's own
-# input takes (pin_cap, read at point 0 of the deck) couples to the PWR of
+# input takes (pin_cap, from the capacitance point) couples to the PWR of
 # the next phase, which ramps a quarter later and pulls the output that did
 # not recover down, as a next stage does; the rest is wire to VSS.
 # energy_stored tells whether the stage held its data in both measured
 # cycles, which tests/liberty.test reads.
-proc ulrec::char::energy_point {family vdd state index transition load} {
+proc ulrec::char::energy_point {stage vdd state index transition load} {
     set ramp [ramp $transition]
     set quarter [expr {max($ramp, [get quarter_least])}]
-    lassign [pwr_levels $family $vdd] idle active
-    lassign $state a a_n
-    set other [list [expr {!$a}] [expr {!$a_n}]]
-    lassign [moving $family $state] out standing
+    lassign [pwr_levels [dict get $stage family] $vdd] idle active
+    set other [other $stage $state]
+    lassign [moving $stage $state] out standing
     set out [node $out]
     set standing [node $standing]
+    set rails [dict get $stage rails]
     set begin 0.2e-9
 
     set pwr {}
-    set inputs {{} {}}
+    set inputs [lrepeat [llength $rails] {}]
     set windows {}
     set holds {}
     foreach cycle {0 1 2} bits [list $other $state $state] {
         set evaluate [expr {$begin + $quarter + 4 * $quarter * $cycle}]
         lappend pwr [list $evaluate $ramp $active] [list [expr {$evaluate + 2 * $quarter}] $ramp $idle]
-        foreach position {0 1} {
-            if {[level [lindex $bits $position] $vdd] != $idle} {
+        set position 0
+        foreach bit $bits {
+            if {[level $bit $vdd] != $idle} {
                 lset inputs $position end+1 [list [expr {$evaluate - $quarter}] $ramp $active]
                 lset inputs $position end+1 [list [expr {$evaluate + $quarter}] $ramp $idle]
             }
+            incr position
         }
         lappend windows [expr {$evaluate - $quarter}] [expr {$evaluate + 3 * $quarter}]
         lappend holds [expr {$evaluate + 1.5 * $quarter}]
@@ -340,8 +656,9 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
     set farad [expr {$load * 1e-12}]
 
     set text "* energy point $index: transition $transition ns, load $load pF\n"
-    append text [alter va [pwl $idle [lindex $inputs 0]]]
-    append text [alter va_n [pwl $idle [lindex $inputs 1]]]
+    foreach rail $rails steps $inputs {
+        append text [alter [rail_source $rail] [pwl $idle $steps]]
+    }
     append text [alter vpwr [pwl $idle $pwr]]
     set next {}
     foreach step $pwr {
@@ -355,7 +672,7 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
     set step [expr {$ramp / [get steps_per_ramp] / 10}]
     set largest [expr {$ramp / [get steps_per_ramp]}]
     append text "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
-    append text [power_vector power]
+    append text [power_vector $stage power]
     foreach name {energy_changed energy_same} {from to} [lrange $windows 2 end] {
         append text "meas tran $name integ power from=[format %.9g $from] to=[format %.9g $to]\n"
         append text "echo \"$name $index = \$&$name\"\n"
@@ -377,29 +694,36 @@ proc ulrec::char::energy_point {family vdd state index transition load} {
     return $text
 }
 
-# One trial of a constraint: the PWR and load settings, then the text of a
-# run whose data move at offset $x (a shell variable, in s) from the mid point
-# of the evaluating edge and which sets the variable passed.  The data start
-# in the other state for the precondition pulse.  Returns the settings, the
-# trial and the half width of the search window.
-proc ulrec::char::constraint_trial {kind family vdd state clock data} {
+# One trial of a constraint of one input: the PWR, load and side settings,
+# then the text of a run whose input moves at offset $x (a shell variable, in
+# s) from the mid point of the evaluating edge and which sets the variable
+# passed.  The other inputs stay at their side state levels throughout.  The
+# precondition pulse runs with the input turned over (history turned) or, for
+# a hold, in the side state it must keep (history kept), as signoff's hold
+# test does.  Returns the settings, the trial and the half width of the
+# search window.
+proc ulrec::char::constraint_trial {kind stage vdd state pin clock data {history turned}} {
     set fast [get precondition_ramp]
     set plateau [get precondition_plateau]
     set clock_ramp [ramp $clock]
     set data_ramp [ramp $data]
-    set window [expr {$clock_ramp + $data_ramp + [get search_margin]}]
-    lassign [pwr_levels $family $vdd] idle active
-    lassign $state a a_n
-    set other [list [expr {!$a}] [expr {!$a_n}]]
-    lassign [moving $family $state] out standing
+    set window [search_window $clock $data]
+    lassign [pwr_levels [dict get $stage family] $vdd] idle active
+    set other [flip $stage $state $pin]
+    switch -- $history {
+        turned { set pulsed $other }
+        kept { set pulsed $state }
+        default { error "char: unknown history '$history'" }
+    }
+    lassign [moving $stage $state] out standing
     set out [node $out]
     set standing [node $standing]
 
     set pulse 0.2e-9
-    set first [expr {$pulse + 2 * $fast + $plateau + 0.3e-9}]
+    set first [expr {$pulse + 2 * $fast + $plateau + [get trial_settle]}]
     set middle [expr {$first + $fast + 0.3e-9 + $window + $data_ramp / 2 + $clock_ramp / 2}]
     set edge [expr {$middle - $clock_ramp / 2}]
-    set stop [expr {$middle + $window + $data_ramp / 2 + $clock_ramp / 2 + [get settle]}]
+    set stop [expr {max($middle + $window + $data_ramp / 2 + $clock_ramp / 2 + [get settle], $middle + 1.5 * $clock_ramp)}]
     set step [expr {min($clock_ramp, $data_ramp, $fast) / [get steps_per_ramp]}]
     set largest [expr {max($clock_ramp, $data_ramp) / [get steps_per_ramp]}]
 
@@ -412,10 +736,15 @@ proc ulrec::char::constraint_trial {kind family vdd state clock data} {
     } else {
         error "char: unknown constraint '$kind'"
     }
+    # The stored output must end within search_stored_share of its rail, 2
+    # points inside signoff's 10 %: MPFAL's stored output rises smoothly with
+    # the hold offset at the slow corner (0.960 V at 45 ps, 0.987 V at 50 ps),
+    # and a search at 10 % stated 47.5 ps where signoff still failed at 49.8 ps.
+    set share [get search_stored_share]
     if {$active > $idle} {
-        set pass "gt [format %.6g [expr {$vdd * (1 - [get stored_share])}]]"
+        set pass "gt [format %.6g [expr {$vdd * (1 - $share)}]]"
     } else {
-        set pass "lt [format %.6g [expr {$vdd * [get stored_share]}]]"
+        set pass "lt [format %.6g [expr {$vdd * $share}]]"
     }
 
     set text [alter vpwr [pwl $idle [list \
@@ -424,18 +753,31 @@ proc ulrec::char::constraint_trial {kind family vdd state clock data} {
         [list [expr {$middle - $clock_ramp / 2}] $clock_ramp $active]]]]
     set load [expr {[lindex [get loads] 0] * 1e-12}]
     append text "alter cy = $load\nalter cy_n = $load\nalter cx = 0\nalter cx_n = 0\n"
+    set moved [list $pin ${pin}_N]
+    foreach rail [dict get $stage rails] bit $state {
+        if {$rail ni $moved} {
+            append text [alter [rail_source $rail] [list 0 [level $bit $vdd] 1 [level $bit $vdd]]]
+        }
+    }
 
     # destroy leaves shell variables alone, so the search keeps its bounds there
     set trial "let start = [format %.9g [expr {$middle - $data_ramp / 2}]] + \$x\n"
     append trial "let finish = start + [format %.6g $data_ramp]\n"
-    foreach source {va va_n} position {0 1} {
-        set l0 [level [lindex $other $position] $vdd]
-        set l1 [level [lindex $before $position] $vdd]
-        set l2 [level [lindex $after $position] $vdd]
-        append trial "alter @$source\[pwl\] = \[ 0 $l0 [format %.6g $first] $l0 [format %.6g [expr {$first + $fast}]] $l1 \$&start $l1 \$&finish $l2 1 $l2 \]\n"
+    foreach rail [dict get $stage rails] l0 $pulsed l1 $before l2 $after {
+        if {$rail ni $moved} { continue }
+        set l0 [level $l0 $vdd]
+        set l1 [level $l1 $vdd]
+        set l2 [level $l2 $vdd]
+        append trial "alter @[rail_source $rail]\[pwl\] = \[ 0 $l0 [format %.6g $first] $l0 [format %.6g [expr {$first + $fast}]] $l1 \$&start $l1 \$&finish $l2 1 $l2 \]\n"
     }
     append trial "tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $largest]\n"
-    append trial "let final = v($out)\[length(v($out)) - 1\]\n"
+
+    # The stored output is judged at the end of the hold quarter after the
+    # edge (a quarter lasts a ramp), not at the end of the run: MPFAL's output
+    # creeps back to its rail after a late change, so a later reading passed
+    # trials that signoff, reading 3.3 ns after the edge, failed.
+    set judged [expr {$middle + 1.5 * $clock_ramp}]
+    append trial "meas tran final find v($out) at=[format %.9g $judged]\n"
 
     # In setup the output that must stand may move by setup_glitch_share of
     # the swing from its level when the edge starts, since data that arrive
@@ -460,22 +802,19 @@ proc ulrec::char::constraint_trial {kind family vdd state clock data} {
     return [list $text $trial $window]
 }
 
-# Constraint search at one pair of transitions.  setup: the data arrive in
-# the side state at offset x from the mid point of the evaluating edge, and
-# the moving output must end within stored_share of its active level;
-# passing x are the early ones.  hold: the data leave the side state at x,
-# and the moving output must keep that level; passing x are the late ones.
-proc ulrec::char::constraint_point {kind family vdd state index clock data} {
-    lassign [constraint_trial $kind $family $vdd $state $clock $data] text trial window
-    set text "* $kind point $index: clock $clock ns, data $data ns\n$text"
-
-    # setup passes early and fails late, hold the other way round
+# Bisection of a trial over the offset x in -window to window.  setup passes
+# early and fails late, hold the other way round; both ends are tried first,
+# and a window that holds no boundary prints "unbounded".  The stated value
+# is the last passing trial, so it lies on the safe side of the boundary.
+proc ulrec::char::search {kind tag trial window} {
     if {$kind eq "setup"} {
         set early 1
-    } else {
+    } elseif {$kind eq "hold"} {
         set early 0
+    } else {
+        error "char: unknown constraint '$kind'"
     }
-    append text "set low = [format %.6g [expr {-$window}]]\nset high = [format %.6g $window]\n"
+    set text "set low = [format %.6g [expr {-$window}]]\nset high = [format %.6g $window]\n"
     append text "set x = \$low\n$trial" "set low_passed = \$passed\n"
     append text "set x = \$high\n$trial" "set high_passed = \$passed\n"
     append text "if (\$low_passed eq $early) and (\$high_passed eq [expr {!$early}])\n"
@@ -491,22 +830,36 @@ proc ulrec::char::constraint_point {kind family vdd state index clock data} {
     } else {
         append text "  let result = \$high\n"
     }
-    append text "  echo \"$kind $index = \$&result\"\n"
-    append text "else\n  echo \"$kind $index = unbounded\"\nend\n"
+    append text "  echo \"$tag = \$&result\"\n"
+    append text "else\n  echo \"$tag = unbounded\"\nend\n"
     return $text
 }
 
+# Constraint search of one input at one pair of transitions.  setup: the
+# input arrives in the side state at offset x from the mid point of the
+# evaluating edge, and the moving output must end near its active level;
+# passing x are the early ones.  hold: the input leaves the side state at x,
+# and the moving output must keep that level; passing x are the late ones.
+proc ulrec::char::constraint_point {kind stage vdd state pin index clock data {history turned}} {
+    lassign [constraint_trial $kind $stage $vdd $state $pin $clock $data $history] text trial window
+    set text "* $kind of $pin after a pulse with history $history, point $index: clock $clock ns, data $data ns\n$text"
+    append text [search $kind "[result_name $kind $history] $pin $index" $trial $window]
+    return $text
+}
+
+proc ulrec::char::result_name {kind history} {
+    expr {$history eq "turned" ? $kind : "${kind}_$history"}
+}
+
 # Leakage with the data of the side state, PWR idle and PWR active
-proc ulrec::char::leakage_points {family vdd state} {
-    lassign [pwr_levels $family $vdd] idle active
-    lassign $state a a_n
+proc ulrec::char::leakage_points {stage vdd state} {
+    lassign [pwr_levels [dict get $stage family] $vdd] idle active
     set text ""
     foreach tag {idle active} level [list $idle $active] {
-        append text [alter va [list 0 [level $a $vdd] 1 [level $a $vdd]]]
-        append text [alter va_n [list 0 [level $a_n $vdd] 1 [level $a_n $vdd]]]
+        append text [hold_rails $stage $vdd $state]
         append text [alter vpwr [list 0 $level 1 $level]]
         append text "op\n"
-        append text [power_vector leakage 0]
+        append text [power_vector $stage leakage 0]
         append text "echo \"leakage_$tag = \$&leakage\"\n"
         append text "destroy all\n"
     }
@@ -514,48 +867,63 @@ proc ulrec::char::leakage_points {family vdd state} {
 }
 
 # The whole deck of one cell, corner and side state
-proc ulrec::char::deck {cell family corner netlist state generator} {
+proc ulrec::char::deck {stage corner netlist state generator} {
+    set cell [dict get $stage name]
     set vdd [dict get $corner vdd]
     set ports [ports $netlist $cell]
-    foreach port {A A_N PWR Y Y_N VDD VSS} {
+    foreach port [concat [dict get $stage rails] PWR Y Y_N VDD VSS] {
         if {$port ni $ports} {
             error "char: $cell has no port $port in $netlist"
         }
     }
-    set text [header $cell $family $corner $netlist $ports $generator $state]
+    set text [header $stage $corner $netlist $ports $generator $state]
     append text ".control\nsave all @cy\[i\] @cy_n\[i\] @cx\[i\] @cx_n\[i\]\n"
+    append text [capacitance_point $stage $vdd $state]
     set index 0
     foreach transition [get transitions] {
         foreach load [get loads] {
-            append text [delay_point $family $vdd $state $index $transition $load]
-            append text [energy_point $family $vdd $state $index $transition $load]
+            foreach pins [preconditions $stage $state] {
+                append text [delay_point $stage $vdd $state $pins $index $transition $load]
+            }
+            append text [recover_point $stage $vdd $state $index $transition $load]
+            append text [energy_point $stage $vdd $state $index $transition $load]
             incr index
         }
     }
-    foreach kind {setup hold} {
-        set index 0
-        foreach clock [get clock_transitions] {
-            foreach data [get data_transitions] {
-                append text [constraint_point $kind $family $vdd $state $index $clock $data]
-                incr index
+    variable searches
+    foreach pin [racing $stage $state] {
+        foreach search $searches {
+            lassign $search kind history
+            set index 0
+            foreach clock [get clock_transitions] {
+                foreach data [get data_transitions] {
+                    append text [constraint_point $kind $stage $vdd $state $pin $index $clock $data $history]
+                    incr index
+                }
             }
         }
     }
-    append text [leakage_points $family $vdd $state]
+    append text [leakage_points $stage $vdd $state]
     append text "quit\n.endc\n.end\n"
     return $text
 }
 
-# Results of a deck's run: every "name index = number" line and
-# "leakage_tag = number" line.  A line that starts like a result and holds
-# no finite number fails, as does any name that the deck should print and
-# did not.
-proc ulrec::char::results {output} {
+# Results of a deck's run: every "name index = number", "name PIN index =
+# number" (delays after each precondition, setup and hold of each input),
+# "cap RAIL = number" and "leakage_tag = number" line.  A line that
+# starts like a result and holds no finite number fails, as does a figure
+# printed twice, one the deck has no use for, and any the deck should print
+# and did not.
+proc ulrec::char::results {output stage state} {
     set found [dict create]
     foreach line [split $output \n] {
         set line [string trim $line]
-        if {[regexp {^((?:evaluate|recover)_(?:delay|slew)|energy_changed|energy_same|energy_stored|input_cap|input_n_cap|pwr_cap|setup|hold)\s+(\d+)\s*=\s*(.*)$} $line -> name index value]} {
+        if {[regexp {^(recover_delay|recover_slew|energy_changed|energy_same|energy_stored|pwr_cap)\s+(\d+)\s*=\s*(.*)$} $line -> name index value]} {
             set key "$name $index"
+        } elseif {[regexp {^(evaluate_delay|evaluate_slew|setup|hold|hold_kept)\s+(\S+)\s+(\d+)\s*=\s*(.*)$} $line -> name pin index value]} {
+            set key "$name $pin $index"
+        } elseif {[regexp {^cap\s+(\S+)\s*=\s*(.*)$} $line -> rail value]} {
+            set key "cap $rail"
         } elseif {[regexp {^(leakage_(?:idle|active))\s*=\s*(.*)$} $line -> name value]} {
             set key $name
         } else {
@@ -575,16 +943,34 @@ proc ulrec::char::results {output} {
     set constraints [expr {[llength [get clock_transitions]] * [llength [get data_transitions]]}]
     set expected {leakage_idle leakage_active}
     for {set index 0} {$index < $points} {incr index} {
-        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same energy_stored input_cap input_n_cap pwr_cap} {
+        foreach name {recover_delay recover_slew energy_changed energy_same energy_stored pwr_cap} {
             lappend expected "$name $index"
         }
+        foreach pins [preconditions $stage $state] {
+            foreach name {evaluate_delay evaluate_slew} {
+                lappend expected "$name $pins $index"
+            }
+        }
     }
-    for {set index 0} {$index < $constraints} {incr index} {
-        lappend expected "setup $index" "hold $index"
+    foreach rail [dict get $stage rails] {
+        lappend expected "cap $rail"
+    }
+    variable searches
+    foreach pin [racing $stage $state] {
+        foreach search $searches {
+            for {set index 0} {$index < $constraints} {incr index} {
+                lappend expected "[result_name {*}$search] $pin $index"
+            }
+        }
     }
     foreach key $expected {
         if {![dict exists $found $key]} {
             error "char: ngspice gave no $key"
+        }
+    }
+    foreach key [dict keys $found] {
+        if {$key ni $expected} {
+            error "char: ngspice gave $key, which the deck of [dict get $stage name] in [label $stage $state] does not measure"
         }
     }
     for {set index 0} {$index < $points} {incr index} {
@@ -744,36 +1130,137 @@ proc ulrec::char::zeros {rows} {
     return $result
 }
 
-# Tables of one output of a stage: the slowest side state in which it
-# follows PWR, in ns and pJ
-proc ulrec::char::output_tables {family results output} {
-    set picked [dict create]
-    foreach name {evaluate_delay evaluate_slew recover_delay recover_slew energy_changed energy_same} {
-        set scale [expr {[string match energy* $name] ? 1e12 : 1e9}]
-        set tables {}
-        dict for {state values} $results {
-            if {[lindex [moving $family $state] 0] eq $output} {
-                lappend tables [table $values $name [get transitions] [get loads] $scale]
-            }
+# Tables of one side state in ns and pJ: delays and transitions of the
+# slowest precondition, and the energy of a cycle with random data, which
+# change in half the cycles
+proc ulrec::char::state_tables {stage state values} {
+    set tables [dict create]
+    foreach name {evaluate_delay evaluate_slew} {
+        set candidates {}
+        foreach pins [preconditions $stage $state] {
+            lappend candidates [table $values "$name $pins" [get transitions] [get loads] 1e9]
         }
-        dict set picked $name [slowest $tables]
+        dict set tables $name [slowest $candidates]
     }
+    foreach name {recover_delay recover_slew} {
+        dict set tables $name [table $values $name [get transitions] [get loads] 1e9]
+    }
+    foreach name {energy_changed energy_same} {
+        dict set tables $name [table $values $name [get transitions] [get loads] 1e12]
+    }
+    dict set tables energy [average [list [dict get $tables energy_changed] [dict get $tables energy_same]]]
+    return $tables
+}
 
-    # random data change in half the cycles
-    set rows {}
-    foreach changed [dict get $picked energy_changed] same [dict get $picked energy_same] {
-        set row {}
-        foreach first $changed second $same {
-            lappend row [expr {($first + $second) / 2.0}]
-        }
-        lappend rows $row
+# Mean at each point over several tables
+proc ulrec::char::average {tables} {
+    if {![llength $tables]} {
+        error "char: no table to average"
     }
-    dict set picked energy $rows
+    set rows {}
+    foreach row [lindex $tables 0] {
+        lappend rows [lrepeat [llength $row] 0.0]
+    }
+    foreach table $tables {
+        if {[llength $table] != [llength $rows]} {
+            error "char: side states give tables of different sizes"
+        }
+        set sums {}
+        foreach row $rows other $table {
+            if {[llength $row] != [llength $other]} {
+                error "char: side states give tables of different sizes"
+            }
+            set sum {}
+            foreach value $row value2 $other {
+                lappend sum [expr {$value + $value2}]
+            }
+            lappend sums $sum
+        }
+        set rows $sums
+    }
+    set result {}
+    foreach row $rows {
+        set means {}
+        foreach value $row {
+            lappend means [expr {$value / double([llength $tables])}]
+        }
+        lappend result $means
+    }
+    return $result
+}
+
+# Side states in which an output follows PWR
+proc ulrec::char::moving_states {stage output} {
+    set found {}
+    foreach state [states $stage] {
+        if {[lindex [moving $stage $state] 0] eq $output} {
+            lappend found $state
+        }
+    }
+    if {![llength $found]} {
+        error "char: [dict get $stage name] has no side state in which $output follows PWR"
+    }
+    return $found
+}
+
+# Tables of one output: the delays and transitions of the slowest side state
+# in which it follows PWR, and the mean energy of those states
+proc ulrec::char::output_tables {stage results output} {
+    set picked [dict create]
+    set energies {}
+    foreach state [moving_states $stage $output] {
+        set tables [state_tables $stage $state [dict get $results $state]]
+        foreach name {evaluate_delay evaluate_slew recover_delay recover_slew} {
+            dict lappend picked $name [dict get $tables $name]
+        }
+        lappend energies [dict get $tables energy]
+    }
+    foreach name {evaluate_delay evaluate_slew recover_delay recover_slew} {
+        dict set picked $name [slowest [dict get $picked $name]]
+    }
+    dict set picked energy [average $energies]
     return $picked
 }
 
-proc ulrec::char::constraint_table {results state kind} {
-    table [dict get $results $state] $kind [get clock_transitions] [get data_transitions] 1e9
+# Side states behind one constraint table of a rail.  A rail rises into the
+# states where it is high and out of those where it is low, so setup of a
+# rising A is taken where A arrives at 1 and its hold where A leaves 0; A_N
+# rises where A falls.  Only states in which the input races PWR count.
+proc ulrec::char::constraint_states {stage rail kind sense} {
+    set pin [regsub {_N$} $rail ""]
+    if {$pin ni [dict get $stage inputs]} {
+        error "char: [dict get $stage name] has no input rail $rail"
+    }
+    set high [expr {($sense eq "rise") != ($rail ne $pin)}]
+    if {$kind eq "hold"} {
+        set high [expr {!$high}]
+    }
+    set found {}
+    foreach state [states $stage] {
+        if {[dict get [bits $stage $state] $pin] == $high && [sensitive $stage $state $pin]} {
+            lappend found $state
+        }
+    }
+    if {![llength $found]} {
+        error "char: [dict get $stage name] has no side state in which $rail races PWR"
+    }
+    return $found
+}
+
+# The latest constraint over those states and every history searched, in ns
+proc ulrec::char::constraint_table {stage results rail kind sense} {
+    variable searches
+    set pin [regsub {_N$} $rail ""]
+    set tables {}
+    foreach state [constraint_states $stage $rail $kind $sense] {
+        foreach search $searches {
+            lassign $search searched history
+            if {$searched ne $kind} { continue }
+            lappend tables [table [dict get $results $state] "[result_name $kind $history] $pin" \
+                [get clock_transitions] [get data_transitions] 1e9]
+        }
+    }
+    slowest $tables
 }
 
 proc ulrec::char::mean {values} {
@@ -785,9 +1272,12 @@ proc ulrec::char::mean {values} {
 
 # Liberty group of one stage.  The storage is an ff clocked on the evaluating
 # PWR edge, and the outputs are gated by PWR, so that signoff finds the race
-# between the data and that edge.
-proc ulrec::char::stage_cell {name family area results} {
-    set spec [family $family]
+# between the data and that edge.  An output that follows PWR in more than
+# one side state has an arc for each, with the state as its condition, and a
+# plain arc of the slowest.
+proc ulrec::char::stage_cell {stage area results} {
+    set name [dict get $stage name]
+    set spec [family [dict get $stage family]]
     if {[dict get $spec idle] eq "low"} {
         set clock PWR; set gate "&"; set suffix rising
         set evaluate rise; set recover fall
@@ -795,9 +1285,14 @@ proc ulrec::char::stage_cell {name family area results} {
         set clock !PWR; set gate "|"; set suffix falling
         set evaluate fall; set recover rise
     }
-    set vdd_states [dict keys $results]
-    if {[llength $vdd_states] != 2} {
-        error "char: $name needs two side states, has [llength $vdd_states]"
+    set states [states $stage]
+    foreach state $states {
+        if {![dict exists $results $state]} {
+            error "char: $name has no results in side state [label $stage $state]"
+        }
+    }
+    if {[dict size $results] != [llength $states]} {
+        error "char: $name has results of [dict size $results] side states, not [llength $states]"
     }
 
     set text "  cell ($name) {\n    area : [number $area];\n"
@@ -805,41 +1300,30 @@ proc ulrec::char::stage_cell {name family area results} {
     # leakage in each side state, PWR idle and active
     set leakages {}
     set groups ""
-    dict for {state values} $results {
-        lassign $state a a_n
+    foreach state $states {
         foreach tag {idle active} {
-            set watts [dict get $values leakage_$tag]
+            set watts [dict get $results $state leakage_$tag]
             set level [expr {($tag eq "active") == ([dict get $spec idle] eq "low")}]
-            set when [format "%sA & %sA_N & %sPWR" [expr {$a ? "" : "!"}] [expr {$a_n ? "" : "!"}] [expr {$level ? "" : "!"}]]
+            set when "[when $stage $state] & [expr {$level ? "" : "!"}]PWR"
             lappend leakages [expr {$watts * 1e12}]
             append groups "    leakage_power () {\n      value : [number [expr {$watts * 1e12}]];\n      when : \"$when\";\n    }\n"
         }
     }
     append text "    cell_leakage_power : [number [mean $leakages]];\n$groups"
-    append text "    ff (IQ, IQN) {\n      clocked_on : \"$clock\";\n      next_state : \"A_N\";\n    }\n"
+    append text "    ff (IQ, IQN) {\n      clocked_on : \"$clock\";\n      next_state : \"[dict get $stage next_state]\";\n    }\n"
 
-    # A rises into the state {1 0} and falls into {0 1}; A_N the other way
-    set into [dict create A [dict create rise {1 0} fall {0 1}] A_N [dict create rise {0 1} fall {1 0}]]
-    set points [llength [get loads]]
-    foreach pin {A A_N} key {input_cap input_n_cap} {
+    foreach rail [dict get $stage rails] {
         set charges {}
-        foreach state $vdd_states {
-            for {set index 0} {$index < $points} {incr index} {
-                lappend charges [dict get $results $state "$key $index"]
-            }
+        foreach state $states {
+            lappend charges [dict get $results $state "cap $rail"]
         }
-        append text "    pin ($pin) {\n      direction : input;\n"
+        append text "    pin ($rail) {\n      direction : input;\n"
         append text "      capacitance : [number [expr {[mean $charges] * 1e12}]];\n"
         foreach kind {setup hold} {
             append text "      timing () {\n        related_pin : \"PWR\";\n        timing_type : ${kind}_$suffix;\n"
             foreach sense {rise fall} {
-                set arrive [dict get $into $pin $sense]
-                if {$kind eq "setup"} {
-                    set state $arrive
-                } else {
-                    set state [list [expr {![lindex $arrive 0]}] [expr {![lindex $arrive 1]}]]
-                }
-                append text [table_text ${sense}_constraint constraint [constraint_table $results $state $kind] "        "]
+                append text [table_text ${sense}_constraint constraint \
+                    [constraint_table $stage $results $rail $kind $sense] "        "]
             }
             append text "      }\n"
         }
@@ -847,7 +1331,7 @@ proc ulrec::char::stage_cell {name family area results} {
     }
 
     set charges {}
-    foreach state $vdd_states {
+    foreach state $states {
         lappend charges [dict get $results $state "pwr_cap 0"]
     }
     append text "    pin (PWR) {\n      direction : input;\n      clock : true;\n"
@@ -855,15 +1339,28 @@ proc ulrec::char::stage_cell {name family area results} {
     append text "      max_transition : [number [lindex [get transitions] end]];\n    }\n"
 
     foreach output {Y Y_N} state_name {IQ IQN} {
-        set tables [output_tables $family $results $output]
+        set tables [output_tables $stage $results $output]
         append text "    pin ($output) {\n      direction : output;\n      function : \"($state_name $gate PWR)\";\n"
         append text "      max_capacitance : [number [lindex [get loads] end]];\n"
-        append text "      timing () {\n        related_pin : \"PWR\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n"
-        foreach edge [list $evaluate $recover] phase {evaluate recover} {
-            append text [table_text cell_$edge delay [dict get $tables ${phase}_delay] "        "]
-            append text [table_text ${edge}_transition delay [dict get $tables ${phase}_slew] "        "]
+        set arcs {}
+        set moving [moving_states $stage $output]
+        if {[llength $moving] > 1} {
+            foreach state $moving {
+                lappend arcs [when $stage $state] [state_tables $stage $state [dict get $results $state]]
+            }
         }
-        append text "      }\n"
+        lappend arcs "" $tables
+        foreach {when arc} $arcs {
+            append text "      timing () {\n        related_pin : \"PWR\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n"
+            if {$when ne ""} {
+                append text "        when : \"$when\";\n"
+            }
+            foreach edge [list $evaluate $recover] phase {evaluate recover} {
+                append text [table_text cell_$edge delay [dict get $arc ${phase}_delay] "        "]
+                append text [table_text ${edge}_transition delay [dict get $arc ${phase}_slew] "        "]
+            }
+            append text "      }\n"
+        }
         append text "      internal_power () {\n        related_pin : \"PWR\";\n"
         append text [table_text ${evaluate}_power energy [dict get $tables energy] "        "]
         append text [table_text ${recover}_power energy [zeros [dict get $tables energy]] "        "]
@@ -1008,15 +1505,37 @@ proc ulrec::char::attribute {group key} {
     dict get $group attributes $key
 }
 
-# The timing group of a pin with a related pin and a timing type
-proc ulrec::char::timing {library cell pin type} {
+# The timing group of a pin with a related pin, a timing type and a
+# condition; an empty condition picks the plain group
+proc ulrec::char::timing {library cell pin type {when ""}} {
     set pin_group [group [group $library cell $cell] pin $pin]
+    set found {}
     foreach timing [groups $pin_group timing] {
-        if {[attribute $timing related_pin] eq "PWR" && [attribute $timing timing_type] eq $type} {
-            return $timing
+        set condition [expr {[dict exists $timing attributes when] ? [dict get $timing attributes when] : ""}]
+        if {[attribute $timing related_pin] eq "PWR" && [attribute $timing timing_type] eq $type && $condition eq $when} {
+            lappend found $timing
         }
     }
-    error "char: $cell pin $pin has no $type timing against PWR"
+    set what [expr {$when eq "" ? "plain" : "'$when'"}]
+    if {![llength $found]} {
+        error "char: $cell pin $pin has no $what $type timing against PWR"
+    }
+    if {[llength $found] > 1} {
+        error "char: $cell pin $pin has [llength $found] $what $type timings against PWR"
+    }
+    lindex $found 0
+}
+
+# Conditions of the timing groups of a pin, the plain group as ""
+proc ulrec::char::conditions {library cell pin type} {
+    set pin_group [group [group $library cell $cell] pin $pin]
+    set found {}
+    foreach timing [groups $pin_group timing] {
+        if {[attribute $timing related_pin] eq "PWR" && [attribute $timing timing_type] eq $type} {
+            lappend found [expr {[dict exists $timing attributes when] ? [dict get $timing attributes when] : ""}]
+        }
+    }
+    return $found
 }
 
 # One entry of a table by the row and column of its template's indices
@@ -1028,6 +1547,21 @@ proc ulrec::char::entry {timing table row column} {
     lindex $rows $row $column
 }
 
+# One entry of a table at index values of its own template, so that a file
+# of another grid is read at the right point
+proc ulrec::char::entry_at {library timing table first second} {
+    set template_name [dict get [group $timing $table] name]
+    set templates [concat [groups $library lu_table_template $template_name] \
+        [groups $library power_lut_template $template_name]]
+    if {[llength $templates] != 1} {
+        error "char: the Liberty has no single template $template_name"
+    }
+    set template [lindex $templates 0]
+    set row [position $first [lindex [attribute $template index_1] 0] index_1]
+    set column [position $second [lindex [attribute $template index_2] 0] index_2]
+    entry $timing $table $row $column
+}
+
 proc ulrec::char::position {value grid name} {
     set index [lsearch -real $grid $value]
     if {$index < 0} {
@@ -1036,15 +1570,29 @@ proc ulrec::char::position {value grid name} {
     return $index
 }
 
+# Input rails of a stage in a Liberty file, in the file's order
+proc ulrec::char::input_rails {library cell} {
+    set rails {}
+    foreach pin [groups [group $library cell $cell] pin] {
+        if {[attribute $pin direction] eq "input" && [dict get $pin name] ne "PWR"} {
+            lappend rails [dict get $pin name]
+        }
+    }
+    if {![llength $rails]} {
+        error "char: $cell has no input rail in the Liberty"
+    }
+    return $rails
+}
+
 # Specify block of a stage from the typical Liberty, at the grid point
-# specify_point: delays of both outputs on both edges, and setup and hold of
-# both data pins for each data edge
+# specify_point: delays of both outputs on both edges from the plain arcs,
+# and setup and hold of every input rail for each data edge
 proc ulrec::char::specify {library cell family} {
     set point [get specify_point]
-    set row [position [dict get $point transition] [get transitions] transition]
-    set column [position [dict get $point load] [get loads] load]
-    set clock_row [position [dict get $point clock] [get clock_transitions] clock]
-    set data_column [position [dict get $point data] [get data_transitions] data]
+    set transition [dict get $point transition]
+    set load [dict get $point load]
+    set clock [dict get $point clock]
+    set data [dict get $point data]
     if {[dict get [family $family] edge] eq "rise"} {
         set edge posedge; set suffix rising
     } else {
@@ -1053,16 +1601,16 @@ proc ulrec::char::specify {library cell family} {
     set text "\n  specify\n"
     foreach output {Y Y_N} {
         set timing [timing $library $cell $output combinational]
-        set rise [entry $timing cell_rise $row $column]
-        set fall [entry $timing cell_fall $row $column]
+        set rise [entry_at $library $timing cell_rise $transition $load]
+        set fall [entry_at $library $timing cell_fall $transition $load]
         append text "    (PWR => $output) = ([number $rise], [number $fall]);\n"
     }
-    foreach pin {A A_N} {
+    foreach pin [input_rails $library $cell] {
         set setup [timing $library $cell $pin setup_$suffix]
         set hold [timing $library $cell $pin hold_$suffix]
         foreach sense {rise fall} data_edge {posedge negedge} {
-            set setup_value [entry $setup ${sense}_constraint $clock_row $data_column]
-            set hold_value [entry $hold ${sense}_constraint $clock_row $data_column]
+            set setup_value [entry_at $library $setup ${sense}_constraint $clock $data]
+            set hold_value [entry_at $library $hold ${sense}_constraint $clock $data]
             append text "    \$setuphold($edge PWR, $data_edge $pin, [number $setup_value], [number $hold_value], notifier);\n"
         }
     }
@@ -1077,8 +1625,7 @@ proc ulrec::char::bench_offsets {kind value clock data} {
     if {![string is double -strict $value]} {
         error "char: $kind value '$value' is not a number"
     }
-    set window [expr {[ramp $clock] + [ramp $data] + [get search_margin]}]
-    set step [expr {2 * $window / 2 ** [get search_steps]}]
+    set step [search_step $clock $data]
     set short [expr {max([get short_share] * abs($value * 1e-9), [get short_floor] * $step)}]
     set seconds [expr {$value * 1e-9}]
     switch -- $kind {
@@ -1088,16 +1635,83 @@ proc ulrec::char::bench_offsets {kind value clock data} {
     }
 }
 
-# Deck of the setup bench for one cell at one corner: each trial is a tag, a
-# constraint, the side state that the edge must store, the two transitions
-# and the offset of the data
-proc ulrec::char::bench_deck {cell family corner netlist trials generator} {
+# Trials of the setup bench for one stage: each stated setup and hold of
+# every input rail, at the stated offset and short of it, in every side
+# state and history behind its table.  A rail and its complement share their
+# trials.  Returns the trials, each {tag kind pin state clock data offset
+# history}, and the items, each {rail kind sense value short stated_tags
+# short_tags}.
+proc ulrec::char::bench_plan {stage library clock data} {
+    variable searches
+    set name [dict get $stage name]
+    set suffix [expr {[dict get [family [dict get $stage family]] edge] eq "rise" ? "rising" : "falling"}]
+    set trials [dict create]
+    set items {}
+    foreach rail [dict get $stage rails] {
+        set pin [regsub {_N$} $rail ""]
+        foreach kind {setup hold} {
+            set timing [timing $library $name $rail ${kind}_$suffix]
+            foreach sense {rise fall} {
+                set value [entry_at $library $timing ${sense}_constraint $clock $data]
+                lassign [bench_offsets $kind $value $clock $data] stated short
+                set tags {{} {}}
+                foreach state [constraint_states $stage $rail $kind $sense] {
+                    foreach search $searches {
+                        lassign $search searched history
+                        if {$searched ne $kind} { continue }
+                        foreach offset [list $stated $short] position {0 1} {
+                            set tag [format "%s_%s_%s_%s" $pin [result_name $kind $history] [label $stage $state] \
+                                [expr {$position ? "short" : "stated"}]]
+                            append tag _[string map {- m . p} [format %.4g [expr {$offset * 1e12}]]]
+                            dict set trials $tag [list $tag $kind $pin $state $clock $data $offset $history]
+                            lset tags $position end+1 $tag
+                        }
+                    }
+                }
+                set short_ns [expr {$kind eq "setup" ? -$short * 1e9 : $short * 1e9}]
+                lappend items [list $rail $kind $sense $value $short_ns {*}$tags]
+            }
+        }
+    }
+    return [list [dict values $trials] $items]
+}
+
+# Verdicts of the setup bench: a stated value must store in every side state
+# and history behind it, and the short one must fail in at least one
+proc ulrec::char::bench_verdicts {items results} {
+    set verdicts {}
+    foreach item $items {
+        lassign $item rail kind sense value short stated_tags short_tags
+        set stores 1
+        foreach tag $stated_tags {
+            if {![dict exists $results $tag]} {
+                error "char: no bench result $tag"
+            }
+            if {![dict get $results $tag]} { set stores 0 }
+        }
+        set fails 0
+        foreach tag $short_tags {
+            if {![dict exists $results $tag]} {
+                error "char: no bench result $tag"
+            }
+            if {![dict get $results $tag]} { set fails 1 }
+        }
+        lappend verdicts [list $rail $kind $sense $value $short $stores $fails]
+    }
+    return $verdicts
+}
+
+# Deck of the setup bench for one stage at one corner: each trial is a tag,
+# a constraint, the input that moves, the side state that the edge must
+# store, the two transitions, the offset of the data and the history
+proc ulrec::char::bench_deck {stage corner netlist trials generator} {
     set vdd [dict get $corner vdd]
-    set text [header $cell $family $corner $netlist [ports $netlist $cell] $generator {0 1}]
+    set cell [dict get $stage name]
+    set text [header $stage $corner $netlist [ports $netlist $cell] $generator [lindex [states $stage] 0]]
     append text ".control\n"
     foreach trial $trials {
-        lassign $trial tag kind state clock data offset
-        lassign [constraint_trial $kind $family $vdd $state $clock $data] settings body
+        lassign $trial tag kind pin state clock data offset history
+        lassign [constraint_trial $kind $stage $vdd $state $pin $clock $data $history] settings body
         append text "* $tag\n$settings" "set x = [format %.9g $offset]\n$body"
         append text "echo \"bench $tag = \$passed\"\n"
     }

@@ -138,19 +138,12 @@ proc ulrec::load::check_pins {cell role pins} {
     return [llength $pins]
 }
 
-# Outputs that break the load rule, as messages.  instances holds
-# {name cell pins}, with pins a dict of pin and net ("" where open); ports
-# holds the nets of the block's pins.  An output on no net, or on a net
-# that reaches nothing else, drives nothing and is left alone where every
-# output of its stage is open: that is how a pipeline's closing stage has
-# its outputs.  One open rail beside a rail that drives something is a
-# plain-loaded output and breaks the rule.
-proc ulrec::load::check {instances ports roles} {
+# Phase of every adiabatic instance, cell of every instance, and the
+# {instance pin} pairs on every net
+proc ulrec::load::index {instances roles} {
     if {![llength $instances]} {
         error "load: the netlist holds no instance"
     }
-
-    # phases and loads
     set phase {}
     set cells {}
     set pins_on {}
@@ -177,6 +170,18 @@ proc ulrec::load::check {instances ports roles} {
             if {$net ne ""} { dict lappend pins_on $net [list $name $pin] }
         }
     }
+    return [list $phase $cells $pins_on]
+}
+
+# Outputs that break the load rule, as messages.  instances holds
+# {name cell pins}, with pins a dict of pin and net ("" where open); ports
+# holds the nets of the block's pins.  An output on no net, or on a net
+# that reaches nothing else, drives nothing and is left alone where every
+# output of its stage is open: that is how a pipeline's closing stage has
+# its outputs.  One open rail beside a rail that drives something is a
+# plain-loaded output and breaks the rule.
+proc ulrec::load::check {instances ports roles} {
+    lassign [index $instances $roles] phase cells pins_on
 
     set broken {}
     foreach entry $instances {
@@ -222,3 +227,32 @@ proc ulrec::load::check {instances ports roles} {
     return $broken
 }
 
+# Inputs of adiabatic stages that an adiabatic output of any phase but the
+# one before drives, as messages.  The output rule misses such an input when
+# its driver also loads a proper next-phase stage, as a chain stage does when
+# a side path is tapped from it at the wrong point.  Block pins and static
+# outputs are free.
+proc ulrec::load::check_inputs {instances roles} {
+    lassign [index $instances $roles] phase cells pins_on
+    set phases [ulrec::template::get phases]
+
+    set broken {}
+    foreach entry $instances {
+        lassign $entry name cell pins
+        if {![dict exists $phase $name]} { continue }
+        set previous [expr {([dict get $phase $name] + $phases - 1) % $phases}]
+        foreach pin [dict get $roles $cell inputs] {
+            set net [expr {[dict exists $pins $pin] ? [dict get $pins $pin] : ""}]
+            if {$net eq ""} { continue }
+            foreach other [dict get $pins_on $net] {
+                lassign $other driver driver_pin
+                if {$driver eq $name || ![dict exists $phase $driver]
+                        || $driver_pin ni [dict get $roles [dict get $cells $driver] outputs]} { continue }
+                if {[dict get $phase $driver] != $previous} {
+                    lappend broken "load rule: $name pin $pin on net $net is driven by $driver on [ulrec::block::net_of_phase [dict get $phase $driver]], not by a stage on [ulrec::block::net_of_phase $previous]"
+                }
+            }
+        }
+    }
+    return $broken
+}

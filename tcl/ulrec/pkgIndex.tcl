@@ -2,6 +2,8 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir template.tcl]
     source [file join $dir geometry.tcl]
     source [file join $dir library.tcl]
+    source [file join $dir stage.tcl]
+    source [file join $dir network.tcl]
     source [file join $dir views.tcl]
     source [file join $dir limits.tcl]
     source [file join $dir measure.tcl]
@@ -15,7 +17,6 @@ package ifneeded ulrec 0.1 [list apply {{dir} {
     source [file join $dir study.tcl]
     if {[info commands magic::gencell] ne ""} {
         source [file join $dir layout.tcl]
-        source [file join $dir stage.tcl]
         source [file join $dir tap.tcl]
         source [file join $dir tie.tcl]
     }

@@ -4,6 +4,10 @@
 # diffusion grows, the levels of the two crossover wires and the width of the
 # left node's riser; pins gives the tracks of the Y and Y_N landings,
 # and input the width and span of the input pads and the level of their cut.
+# network_placement names the stage placements whose strip of four and strip
+# of two the halves of a network stage take; network_straps gives the Metal2
+# track of each output strap,
+# and network_detour the Metal2 row on which a strap passes the other output.
 # tie_placement gives, for each tie cell, its diode-connected device with the
 # level of its gate contact, the output device, and the output pin with its
 # logic value and track.
@@ -28,6 +32,8 @@ namespace eval ulrec::template {
         signal_high     3.34 \
         wire_width      0.16 \
         m1_space        0.18 \
+        m2_space        0.21 \
+        m1_min_area     0.09 \
         poly_space      0.18 \
         poly_active_space 0.07 \
         active_space    0.21 \
@@ -73,6 +79,15 @@ namespace eval ulrec::template {
                 output L_LO value 0 pin 2
             }
         } \
+        network_placement {
+            pfal  {four pfal two pfal}
+            ipfal {four ipfal two ipfal}
+        } \
+        network_straps {
+            pfal  {Y 3 Y_N 2}
+            ipfal {Y 6 Y_N 7}
+        } \
+        network_detour  {pfal 0.21 ipfal 3.57} \
         stage_placement {
             pfal {
                 four  {type nmos anchor 0.48 dir 1 cross 0}

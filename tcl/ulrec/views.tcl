@@ -127,20 +127,37 @@ proc ulrec::views::lef {records} {
 
 # Storage model of a stage: the latch takes the data on the evaluating PWR
 # edge and the outputs follow it only while PWR holds (pins named by voltage).
-proc ulrec::views::stage_model {name family function {specify ""}} {
-    switch -- $function {
-        inv { set data A_N; set inputs {A A_N} }
-        default { error "views: $name has unknown function '$function'" }
-    }
+# inputs are the true pins, each with its complement rail, and data the
+# stored value as a Verilog expression over the rails.
+proc ulrec::views::stage_model {name family inputs data {specify ""}} {
     switch -- $family {
         pfal - mpfal { set edge posedge; set gate "&" }
         ipfal { set edge negedge; set gate "|" }
         default { error "views: $name has unknown family '$family'" }
     }
-    set ports [concat $inputs PWR Y Y_N]
+    if {![llength $inputs]} {
+        error "views: $name has no inputs"
+    }
+    set rails {}
+    foreach pin $inputs {
+        lappend rails $pin ${pin}_N
+    }
+    set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $data]
+    if {![llength $names]} {
+        error "views: $name stores '$data', which names no input"
+    }
+    foreach rail $names {
+        if {$rail ni $rails} {
+            error "views: $name stores '$data', which names '$rail', no input rail ([join $rails {, }])"
+        }
+    }
+    if {![regexp {^[A-Z_ ()&|^~!]+$} $data]} {
+        error "views: $name stores '$data', with an operator other than & | ^ ~ !"
+    }
+    set ports [concat $rails PWR Y Y_N]
     set text "module $name ([join $ports {, }]);\n"
-    foreach input $inputs {
-        append text "  input $input;\n"
+    foreach rail $rails {
+        append text "  input $rail;\n"
     }
     append text "  input PWR;\n  output Y;\n  output Y_N;\n  reg iq;\n"
     if {$specify ne ""} {
@@ -156,16 +173,28 @@ proc ulrec::views::stage_model {name family function {specify ""}} {
     return $text
 }
 
-# With the typical Liberty read, a stage gets its specify block from it
+# With the typical Liberty read, a stage gets its specify block from it.  The
+# inverter stores A_N, a network cell the function of its cell file over the
+# true pins.
 proc ulrec::views::verilog_cell {name {library ""}} {
     set cell [ulrec::library::cell $name]
     switch -- [dict get $cell kind] {
-        stage {
+        stage - network {
+            if {[dict get $cell kind] eq "stage"} {
+                if {[dict get $cell function] ne "inv"} {
+                    error "views: $name has unknown function '[dict get $cell function]'"
+                }
+                set inputs A
+                set data A_N
+            } else {
+                set inputs [ulrec::network::inputs $name]
+                set data [ulrec::network::function $name]
+            }
             set specify ""
             if {$library ne ""} {
                 set specify [ulrec::char::specify $library $name [dict get $cell family]]
             }
-            return [stage_model $name [dict get $cell family] [dict get $cell function] $specify]
+            return [stage_model $name [dict get $cell family] $inputs $data $specify]
         }
         tap - fill {
             return "module $name (PWR);\n  input PWR;\nendmodule\n"

@@ -36,8 +36,10 @@ wall time of each stage (characterisation and the setup bench among them,
 on `JOBS=2` ngspice runs at a time), with that of signoff's spec, arcs,
 liberty and logic checks. The spec check runs the 36
 chain runs, 24 runs of the wired chain (PFAL and IPFAL at both corners, three
-temperatures and 2 and 5 fF of wire, at fanout 1), 20 mismatch samples of the
-chain at the cold slow corner and the energy calibration bench.
+temperatures and 2 and 5 fF of wire, at fanout 1), 24 runs of the XOR2
+chains (PFAL and IPFAL at both corners, -40 and 125 C and both fanouts, and
+with 5 fF of wire at fanout 1), 20 mismatch samples of the chain at the cold
+slow corner and the energy calibration bench.
 
 ## Tools
 
@@ -60,8 +62,8 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 
 | path | content |
 |---|---|
-| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, the energy estimate and its calibration bench, row and tap arithmetic of the block flow, its load rule, the characteriser with its Liberty writer and reader, the studies, the SPEF reader of the wire study and the datasheet writer |
-| `tcl/ulrec/cells/` | one generator call per cell |
+| `tcl/ulrec/` | Tcl package: row template, drawing layer, stage, network, tap, fill and tie generators, LEF and Verilog writers, chain bench and its figures, the energy estimate and its calibration bench, row and tap arithmetic of the block flow, its load rule, the characteriser with its Liberty writer and reader, the studies, the SPEF reader of the wire study and the datasheet writer |
+| `tcl/ulrec/cells/` | one generator call per cell; a network cell's file also states its function and networks (`doc/template.md`, Network stages) |
 | `cells/` | schematics, written directly as SPICE subcircuits |
 | `lef/`, `verilog/` | committed views, written by `tcl/write_views.tcl` |
 | `lib/` | committed Liberty of each corner, written by `tcl/characterise.tcl` |
@@ -70,4 +72,4 @@ not met (`ulrec-stretch:` rows). No release is cut while it holds a row.
 | `scripts/` | machine setup, and the KLayout script that streams a block to GDS |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite (`tests/all.tcl`), test inputs in `tests/cases/`, planted faults in `tests/faults/`, and `tests/misses`, the cases that fail today and stay in the suite |
-| `doc/` | row template, cell sizes, the chain bench and its results, the energy estimate (`doc/energy.md`), the cell datasheets and the inverters' redesign for the slow corner (`doc/cells/`), the studies (`doc/studies/`), the showcase block (`doc/blocks.md`), and the design review table |
+| `doc/` | row template, cell sizes, the chain bench and its results, the energy estimate (`doc/energy.md`), the cell datasheets and the inverters' redesign for the slow corner and the XOR2 sizing (`doc/cells/`), the studies (`doc/studies/`), the showcase block (`doc/blocks.md`), and the design review table |

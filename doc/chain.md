@@ -122,6 +122,119 @@ The estimate does not count the wire, so energy_ratio is not judged here.
 `chain_mpfal_wired.sp` is the same deck for MPFAL, run by the
 energy-versus-frequency study only, since MPFAL has no wired rows.
 
+## XOR2 chain
+
+The release-2 XOR2 cells run as stage 3 of a chain of their own, written by
+the same Tcl into `chain_pfal_xor2.sp` and `chain_ipfal_xor2.sp`. A cell with
+two input pairs needs two drivers, so each pair comes through its own stages 1
+and 2, which are the family's inverter fed by a stimulus of its own. Every
+input of the XOR2 then sees the drive and load of a pipeline. Stage 4 is one
+inverter per output pair at `m={fanout}`, and stage 5 and the load stage are
+as in the inverter chain, so stage 5 is again set up as a block output.
+
+| stage | cell | PWR source | phase | inputs | scale |
+|---|---|---|---|---|---|
+| stimulus | | VA0, VAN0, VB0, VBN0 | 0 | | |
+| 1a, 1b | the family's inverter | VPC1 | 1 | stimulus of A, of B | 1 |
+| 2a, 2b | the family's inverter | VPC2 | 2 | stage 1a, stage 1b | 1 |
+| 3, measured | ulrec_pfal_xor2_1, ulrec_ipfal_xor2_1 | VPC3 | 3 | stage 2a on A and A_N, stage 2b on B and B_N, through VA3, VAN3, VB3 and VBN3 | 1 |
+| 4 | the family's inverter | VPC4 | 0 | stage 3, through VY3 and VYN3 | `m={fanout}` |
+| 5 | the family's inverter | VPC5 | 1 | stage 4 | `m={fanout}` |
+| load | the family's inverter | VPC6 | 2 | stage 5 | `m={fanout}` |
+
+The two paths share their power clocks, which are ideal sources. Nets carry
+the stage and path in their names, so `y1a` and `yn1a` are the outputs of
+stage 1 of path A, and stage 3's pins are `a3`, `an3`, `b3`, `bn3`, `y3` and
+`yn3`. Stage 3 is instantiated in the cells' port order, A A_N B B_N PWR Y
+Y_N VDD VSS, and both families compute Y = A ^ B by voltage.
+
+### Stimulus
+
+A stale output shows only in the hold after a particular state, so every
+input state must be judged after every state, itself included. An input
+state is a number from 0 to 3 with A in its high bit, so state 2 is A = 1 and
+B = 0. The stimulus walks the de Bruijn sequence of order 2 over the four
+states, 0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3, in which each of the 16 ordered pairs
+occurs once when the sequence is read around its end. The run sets the last
+two states of the sequence in front of it as the settling periods, and its
+first state once more behind it, so that the pair across the wrap-around
+(3 then 0) is judged as well:
+
+    3 3 | 0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0
+
+That is 2 settling and 17 judged periods, and the run is 20 periods, the last
+one for stage 5's final hold. `ulrec::chain::input_states` builds the
+sequence from `settle` and `pair_order` of the chain's values, and the deck
+writer refuses a sequence in which any ordered pair is missing from the
+judged periods. A pair counts only when both of its states are judged, so
+dropping the repeated first state loses the pair 3 then 0 and is refused.
+
+Each rail's source pulses in the periods where its input asks for it, as in
+the inverter chain. Stage 1 of a path inverts its input and stage 2 restores
+it, so stage 3 holds A ^ B of the state of its period, stage 4 its complement
+and stage 5 A ^ B again. For the states 0 1 2 3, for example, stage 1a holds
+1 1 0 0, stage 2b holds 0 1 0 1, stage 3 holds 0 1 1 0 and stage 4 holds
+1 0 0 1.
+
+### Figures
+
+The post step is `tclsh tcl/chain_figures.tcl pfal_xor2` (or `ipfal_xor2`),
+and the figures are those of the inverter chain with three changes. The energy
+sums v times i over all nine terminals of stage 3, B and B_N included, over
+the 17 judged periods. Every stage of both input paths is judged as stage 3
+is, each against its own level, and printed as stage1a_errors,
+stage2a_errors, stage1b_errors and stage2b_errors next to stage4_errors and
+stage5_errors. all_stage_errors adds the seven stages. No energy row applies
+to the XOR2, so its decks carry no estimate replica and no sweeps, and no
+estimate_fj or energy_ratio is printed.
+
+The specification's rows (pfal_xor2_errors, _hold_high, _hold_low,
+_all_errors and their IPFAL twins) run at -40 and 125 C, fanout 1 and 10 and
+100 MHz, on the inverters' limits. A driver whose rail gates only lower
+devices of the XOR2 loses its own data, which shows in that path's errors.
+
+### Wired XOR2 chain
+
+`chain_pfal_xor2_wired.sp` and `chain_ipfal_xor2_wired.sp` put a capacitor of
+`{wire}` from each rail of every net between stages to `vss`, fourteen in
+all: the outputs of stages 1a, 2a, 1b and 2b, stage 3's outputs beyond its
+0 V sources (`y3x` and `yn3x`), and the outputs of stages 4 and 5. Their rows
+run at 5 fF, fanout 1, -40 and 125 C. A unit test holds every capacitor of
+the committed decks to `{wire}` on one of the fourteen nets.
+
+### Run time and schematic trials
+
+One XOR2 chain run takes 4.0 s alone on one core (`taskset -c 2 ngspice -b
+run.sp`) with the schematic XOR2 and the extracted inverters, at ss, -40 C,
+fanout 1 and at tt, 27 C, fanout 10, in both families. The inverter chain with
+its estimate takes 6.7 s on the same core and netlists.
+
+The first sizing trials ran copies of the plain and wired decks, with
+signoff's model lines for each corner, on schematic XOR2 netlists (no
+parasitics) and the extracted inverters, at 100 MHz. Each entry gives stage
+3's hold levels, true over complementary, in %. Every run kept every bit of
+every stage except where errors are given, and stage 5 held at least 96.0 %
+and at most 2.5 % in every run of the table that kept its data.
+
+| variant | ss, -40 C, fanout 1 | ss, -40 C, fanout 1, 5 fF | ss, -40 C, fanout 10 | tt, 27 C, worst of four |
+|---|---|---|---|---|
+| PFAL, evaluation 0.96/0.22 | 72.3 / 19.1 | 49.6 / 48.6 | 80.3 / 5.5 | 100.2 / 0.5 |
+| PFAL, evaluation 0.96/0.25 | 79.6 / 10.5 | 51.4 / 46.8 | 80.4 / 5.6 | 100.2 / 0.5 |
+| PFAL, evaluation 0.96/0.35 | 86.4 / 4.8 | 53.8 / 44.3 | 79.5 / 6.7 | 100.1 / 0.5 |
+| PFAL, evaluation 0.96/0.22, latch NMOS 0.96/0.25 | 100.1 / 0.1 | 1 error, 3 in all stages, 0.5 / 100.6 | 85.7 / 1.3 | 100.1 / 0.6 |
+| IPFAL, evaluation 0.6/0.13 | 100.0 / 0.4 | 100.0 / 1.6 | 100.5 / 2.6 | 100.1 / 1.6 |
+| IPFAL, evaluation 1.2/0.25 | 100.0 / 0.6 | 99.5 / 9.0 | 100.5 / 2.5 | 100.1 / 1.3 |
+
+IPFAL's XOR2 (latch NMOS 0.96/0.35 on PWR, latch PMOS 0.6/0.13 on VDD) met
+the hold limits in every run, at every evaluation width tried (0.6, 0.96 and
+1.2 um at L = 0.13 and 0.25 um), and the narrowest devices held best with
+wire. PFAL's kept its data but not its levels at ss, -40 C, and wider pairs
+(two to four fingers of 0.96 um) held worse. Its worst hold is always the
+change from state 0 to state 2, where the stale Y_N still sits at about
+0.45 V as stage 3 evaluates and the latch resolves only at the start of hold.
+The trials say nothing about the laid-out cells, whose parasitics the chain
+rows will judge.
+
 ## Study benches
 
 Two more decks are written by the same Tcl for the studies (`make study`,

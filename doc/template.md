@@ -117,7 +117,7 @@ the index of the power clock net on its PWR pin.
 
 A top device is a transistor with its drain or source on PWR whose gate is an
 input pin. In the inverters these are the evaluation devices, so A and A_N are
-both top pins. A cell counts as adiabatic when its schematic has a PWR port
+both top pins; in the XOR2 cells each rail gates one top device. A cell counts as adiabatic when its schematic has a PWR port
 and a device with its drain or source on it. In the ties, the tap and the
 fill the PWR line only passes through, so they are not adiabatic and the tie
 outputs are free of the rule.
@@ -140,7 +140,11 @@ The flow checks only the one that the rule asks for.
 The placement script checks the rule on the netlist before placement. It
 reads each cell's top pins from its schematic, `cells/CELL.spice`, not from a
 list of its own, and stops on a schematic it cannot read or on an adiabatic
-cell with no top pin.
+cell with no top pin. It also checks the inputs the other way round: an
+input of an adiabatic stage must be driven by a stage of the phase before,
+a block pin or a static output. A multi-input cell can take one input from
+the wrong point of a chain whose stage still drives a proper next stage,
+which the output rule alone does not see.
 
 ## Stage layout
 
@@ -274,6 +278,133 @@ track 2), on a strip of two under 0.43, on an IPFAL strip of two whose
 joining wire would leave the signal band (over 0.73), and on a placement
 with crossovers in both or neither strip.
 
+## Network stages
+
+Release-2 cells are drawn by `tcl/ulrec/network.tcl` from a cell file that
+states the cell in the terms a designer reads it in: the function, the true
+input pins, the two evaluation networks and the device sizes. For the PFAL
+XOR2:
+
+```tcl
+ulrec::network::stage ulrec_pfal_xor2_1 pfal {
+    function {A ^ B}
+    inputs {A B}
+    y   {A * B_N + A_N * B}
+    y_n {B * A + B_N * A_N}
+    ...
+}
+```
+
+A network runs from PWR to its output. `*` puts devices in series, with the
+first factor at PWR (the top device), and `+` puts them in parallel;
+parentheses nest. A factor may carry its own length (`B_N/0.25`), and every
+other evaluation device takes `l_eval`. The function is a Verilog
+expression over the true pins, kept apart from the networks so that a wrong
+network shows in the logic check and the chain instead of being copied into
+the Verilog. The schematic in cells/ is written as a subcircuit of its own,
+so a wrong expression also shows in LVS.
+
+| key | meaning |
+|---|---|
+| sites, x0 | cell width and the first contact's centre |
+| w_unit | width of a top device for each device of its chain (a pair takes twice w_unit) |
+| w_low | width of every lower device |
+| l_eval | length of the evaluation devices without one of their own |
+| w_latch, l_latch | latch devices of the evaluation half |
+| w_two, l_two | latch devices of the other half |
+| pitch_latch | contact pitch of the latch |
+
+### Device order
+
+Each network is a graph whose nodes are PWR, the output and the inner
+nodes of its series chains, and whose edges are the devices. A strip of
+diffusion is a walk through that graph that uses each device once, so the
+generator takes an Euler path, from the output where it has odd degree or
+every node has even degree, else from an odd node. Where the graph has more
+than two nodes of odd degree no single walk exists, and the strip is broken
+into as few walks as the odd nodes allow, with a gap of Act.b between them.
+The XOR2 networks are cycles through PWR and the output, so each is one
+strip with the output at both ends:
+
+| strip | contacts and gates, left to right |
+|---|---|
+| Y_N (PFAL) | Y_N, A, n, B, PWR, B_N, n, A_N, Y_N |
+| Y (PFAL) | Y, B_N, n, A, PWR, A_N, n, B, Y |
+
+Every input rail gates a top device here: A and A_N in the Y network, B and
+B_N in the Y_N network. The generator does not reorder series factors,
+because the order is what decides which rail has the top device, and
+tests/networks.test checks every adiabatic schematic for a top device on
+each input rail. An inner node keeps its contact, since the kit's device
+generator draws one, and an inner node that a walk meets twice stops the
+generator, since nothing would join its two contacts.
+
+The top device of a chain of depth d (the longest chain of devices from
+PWR to the output through it) is d times `w_unit` wide, so that a pair
+draws about the current of one device of `w_unit`, and a chain whose top
+device would pass the evaluation region (0.96 for NMOS, 1.24 for PMOS)
+stops the generator. That is the limit on series depth in this template.
+Lower devices take `w_low`: the charge left on an inner node flows into the
+output whenever its lower device conducts alone, so they are kept narrow
+(doc/cells/xor2.md, Sizing). A device narrower than its strip's tallest
+takes a contact pitch of 0.44 plus its length, so that its gate keeps Gat.d
+from the taller diffusion across the contact.
+
+### Placement
+
+The evaluation half holds, from the left, the Y_N strip, the Y strip and the
+latch of the evaluation half, each on its own diffusion. The latch of the
+other half sits over it on the same gate lines. The latch is kept at the
+end because every input gates one device in each strip, so every input wire
+crosses between the strips, and a latch there would put its pads and
+crossovers in their way. Each half takes the strip placement of a stage
+family (`network_placement` in the template): PFAL the PFAL inverter's, with
+the crossovers in the PMOS half, and IPFAL the IPFAL inverter's, with the
+crossovers in the PMOS half too, below its latch.
+
+| net | how it is joined |
+|---|---|
+| Y, Y_N | a Metal2 strap over each run of the net's contacts on its track (PFAL Y 3, Y_N 2; IPFAL Y 6, Y_N 7), and a Metal2 link at the latch up or down to the other half's latch |
+| the strap that passes the other output's contacts | drops to a detour row (PFAL y = 0.21, IPFAL y = 3.57, over the rail) between its runs, since beside the other strap its coupling acts against the latch |
+| PWR | each PWR contact rises on Metal1 to the PWR line |
+| latch source | Metal1 to its rail |
+| inputs | each gate crosses into the other half and ends in a poly contact on its input's wire |
+
+The input wires run on Metal1 in the half opposite the networks, from 0.18
+past the PWR line to the edge of the signal band, less half a landing. An
+input takes the span from its leftmost to its rightmost gate, and inputs
+whose spans overlap take different levels (interval colouring, leftmost
+span first). For the PFAL XOR2 all four spans overlap, and the four levels
+lie 0.38 apart from y = 2.095 to 3.235. The NMOS half of IPFAL holds only
+two levels (0.52 and 1.29), so two inputs whose spans nest are joined on
+Metal2: both land their gates on a row of Via1 landings at y = 0.905
+between the two wires, the inner one runs on Metal2 along that row, and the
+outer one drops to a Metal2 row at 0.445, clear of the inner one's vias
+because its gates lie outside the inner span. A Via1 landing is as long as
+the Metal1 minimum area asks (0.43) and grows away from its neighbour.
+
+Every pin is a Via1 landing (0.29 by 0.21) where a Metal2 column crosses a
+pin track, on its wire or on a stub from it as wide as the landing, found by
+a search that keeps M1.b from the Metal1 of every other net. An output pin
+sits on one of its contacts at the strap's track. A strap's Via1 takes its
+Metal1 end caps sideways, or up and down where sideways comes too near
+another net.
+
+### Limits of the generator
+
+The generator stops with a message on a garbled expression, a name that is
+no input rail of the cell, a chain too deep for the region, more input
+levels than the half holds when no two inputs nest for Metal2, an inner
+node with two contacts, a pin or strap landing with no room, and a strip
+that passes the cell width.
+
+The three inverters stay on `inverter`. Drawn by this generator, with the
+networks `A_N + A_N` and `A + A`, the PFAL inverter needs 11 sites against
+its 9, because the latch sits on its own diffusion at the end instead of
+sharing its output contacts with the evaluation devices in the middle, and
+every chain, wired and mismatch figure of release 1 was measured on the
+9-site layout.
+
 ## Cells
 
 | cell | sites | width | area (um2) | against sg13g2_inv_1 (5.44 um2) |
@@ -281,6 +412,8 @@ with crossovers in both or neither strip.
 | ulrec_pfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
 | ulrec_ipfal_inv_1 | 9 | 4.32 | 16.33 | 3.00 |
 | ulrec_mpfal_inv_1 | 8 | 3.84 | 14.52 | 2.67 |
+| ulrec_pfal_xor2_1 | 17 | 8.16 | 30.85 | 5.67 (2.12 against sg13g2_xor2_1, 14.52 um2) |
+| ulrec_ipfal_xor2_1 | 16 | 7.68 | 29.03 | 5.34 (2.00 against sg13g2_xor2_1) |
 | ulrec_tap_1 | 3 | 1.44 | 5.44 | 1.00 |
 | ulrec_tiehi_1, ulrec_tielo_1 | 3 | 1.44 | 5.44 | 1.00 |
 | ulrec_fill_1, ulrec_fill_2, ulrec_fill_4 | 1, 2, 4 | 0.48, 0.96, 1.92 | 1.81, 3.63, 7.26 | |
@@ -301,6 +434,8 @@ Device widths and lengths, in um:
 | ulrec_pfal_inv_1 | 1.92 NMOS (2 x 0.96), L = 0.22 | 0.96 NMOS, L = 0.13 | 0.60 PMOS, L = 0.13 | |
 | ulrec_ipfal_inv_1 | 2.40 PMOS (2 x 1.20), L = 0.13 | 0.60 PMOS, L = 0.13 | 0.96 NMOS, L = 0.35 | |
 | ulrec_mpfal_inv_1 | 0.45 NMOS, L = 0.13 | 0.30 NMOS, L = 0.13 | 0.30 PMOS, L = 0.13 | 0.55 NMOS, L = 0.13 |
+| ulrec_pfal_xor2_1 | four series pairs of NMOS, 0.96 on top of 0.48, L = 0.22 | 0.96 NMOS, L = 0.25 | 0.60 PMOS, L = 0.18 | |
+| ulrec_ipfal_xor2_1 | four series pairs of PMOS, 0.96 on top of 0.48, L = 0.13 | 0.60 PMOS, L = 0.13 | 0.96 NMOS, L = 0.35 | |
 
 The circuits are those of "Improving the positive feedback adiabatic logic
 family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
@@ -323,3 +458,7 @@ family" (Section 2, Fig. 1 for PFAL; Section 3, Fig. 4 for IPFAL) and of
 | VDD and VSS in a block | followpins | followpins joined by Metal2 stripes up the first tap column | The rows' rails are separate lines, and the NWells of rows 0 and 1 and of rows 2 and 3 are separate wells; the stripes join them. |
 | straps of a phase | joined at the block's edge into one pin | one row, so one strap, per phase, whose end at the left edge is the pin; the script refuses other row counts | No spine that joins the straps of several rows is drawn yet, and the showcase needs none. |
 | input pins | on the pin tracks | pads 0.21 wide, from y = 2.45 to 3.085 (PFAL, MPFAL) or 0.44 to 0.99 (IPFAL) | A pad 0.21 wide has to be that long to reach the Metal1 minimum area; the Via1 landing sits on track 7 or track 2 inside it. |
+| series widths | widths grow with the depth of the stack | the top device grows with the depth, the lower devices take `w_low` (0.48 in both XOR2 cells) | The charge on an inner node flows into the output whenever the lower device conducts alone; in the chain, wider pairs held less (doc/cells/xor2.md, Sizing). |
+| network placement | one strip a network | the two networks' strips side by side and the latch at the end, each on its own diffusion | Every input gates a device in each network, so its wire crosses from one strip to the other; a latch between them would stand in every wire's way. |
+| IPFAL input wires | Metal1 | two on Metal1 and two, whose spans nest, on Metal2 in the NMOS half | The NMOS half holds two Metal1 levels between the VSS rail and the PWR line, and the IPFAL XOR2 needs four. |
+| inverters on the network generator | where their figures stay within the limits | not moved | The generator puts the latch on its own diffusion, which takes the PFAL inverter from 9 to 11 sites, and every release-1 figure was measured on the 9-site layout. |
