@@ -183,6 +183,7 @@ trials. Its figures, each from the run named in the last column:
 | characterisation of three inverters and both XOR2 cells, two corners, 2 cores | 147.8 s (293 s of runs) | C |
 | the same on the XOR2 layouts | 162.4 s | D |
 | setup bench, all five cells, two corners, 2 cores | 10.8 s | E |
+| characterise stage of CI, the same five cells, 2 cores | 175.8 s | G |
 
 | run | what |
 |---|---|
@@ -193,6 +194,7 @@ trials. Its figures, each from the run named in the last column:
 | D | the same on the layout build |
 | E | `taskset -c 4,5 tclsh tcl/setup_bench.tcl BUILD 2` on the layout build |
 | F | `signoff run signoff/ulrec.toml --only arcs,liberty,logic` in a copy of the tree whose lib/ holds run D's Liberty, with the Verilog written from it |
+| G | `env HOME= CI=true taskset -c 0,1 bash .ci/run` in a clean clone of commit 2411d99 (whole CI 771 s, spec 433.6 s inside signoff) |
 
 MAJ3 on the same scheme has 3 pairs and 8 states at two corners in both
 families, 96 pairs and states, of which the 48 where the other two inputs

@@ -45,8 +45,11 @@ this page.
 | tt, -40 C | 0, 100.1 / 0.1, 0 | 0, 100.7 / 1.6, 0 | 0, 100.1 / 0.1, 0 |
 | tt, 125 C | 0, 100.1 / 0.1, 0 | 0, 101.4 / 1.7, 0 | 0, 100.1 / 0.1, 0 |
 
-Energy per cycle of stage 3 at tt, 27 C is not a row; at tt, -40 C and
-fanout 1 the same runs read 2.88 fJ (PFAL) and 1.56 fJ (IPFAL).
+Energy per cycle of stage 3 is not a row for these cells. At tt, 27 C and
+100 MHz (the same command with `--corner typ_1p20V_25C --at temp=27`) it
+reads 2.76 fJ at fanout 1 and 18.1 fJ at fanout 10 for PFAL, and 1.46 and
+6.48 fJ for IPFAL, against 1.21 and 10.9 fJ for the PFAL inverter and 0.96
+and 4.82 fJ for the IPFAL one (doc/studies/energy_frequency.md).
 
 ## Sizing
 
