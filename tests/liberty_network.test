@@ -312,7 +312,7 @@ test net-hand-1 {the XOR2 schematic's A capacitance against the gate area} -body
         error "no capacitance of A in: [string range $output end-300 end]"
     }
     set ratio [expr {$measured / $hand}]
-    list [expr {$ratio > 0.75 && $ratio < 1.33}] [format "%.2f fF against %.2f fF by hand" [expr {$measured * 1e15}] [expr {$hand * 1e15}]]
+    list [expr {$ratio > 0.75 && $ratio < 1.33}] [format "%.2f fF against %.2f fF from the gate oxide" [expr {$measured * 1e15}] [expr {$hand * 1e15}]]
 } -match glob -result {1 *}
 
 foreach folder [lsort -unique $scratch_folders] {

@@ -443,9 +443,10 @@ proc ulrec::chain::figures {family data vdd freq} {
     return $figures
 }
 
-# Energy of each terminal and their total, per judged period, in J
-proc ulrec::chain::period_energy {data terms freq} {
-    lassign [energy_window $freq] start end count
+# Energy of each terminal and their total, per judged period, in J; judged
+# is the count of judged periods where it is not the inverter chain's
+proc ulrec::chain::period_energy {data terms freq {judged ""}} {
+    lassign [energy_window $freq $judged] start end count
     set parts [ulrec::measure::energy $data $terms $start $end]
     dict map {name value} $parts {
         expr {$value / $count}
@@ -464,13 +465,12 @@ proc ulrec::chain::energy_terms {} {
 # comes through two inverters of its family from a stimulus of its own, and
 # stages 4 and 5 and the load are inverters as in the inverter chain.  An
 # input state holds input i's bit in bit i, counted from the highest, so
-# state 2 of XOR2 is A = 1, B = 0.  function gives Y by voltage.
+# state 2 of XOR2 is A = 1, B = 0.  The family, the inputs and the function
+# (Y by voltage) come from the cell's description, so the chain judges the
+# cell against the function its views are written from.
 
 namespace eval ulrec::chain {
-    variable gates [dict create \
-        pfal_xor2  {family pfal  cell ulrec_pfal_xor2_1  inputs {a b} function {$a ^ $b}} \
-        ipfal_xor2 {family ipfal cell ulrec_ipfal_xor2_1 inputs {a b} function {$a ^ $b}} \
-    ]
+    variable gates [dict create pfal_xor2 ulrec_pfal_xor2_1 ipfal_xor2 ulrec_ipfal_xor2_1]
 }
 
 proc ulrec::chain::gate {name} {
@@ -478,7 +478,9 @@ proc ulrec::chain::gate {name} {
     if {![dict exists $gates $name]} {
         error "chain: unknown gate '$name'"
     }
-    return [dict get $gates $name]
+    set cell [dict get $gates $name]
+    return [dict create family [dict get [ulrec::library::cell $cell] family] cell $cell \
+        inputs [string tolower [ulrec::network::inputs $cell]] function [ulrec::network::function $cell]]
 }
 
 proc ulrec::chain::gate_names {} {
@@ -581,13 +583,16 @@ proc ulrec::chain::gate_levels {name states label} {
             expr {$bit ^ ($stage % 2)}
         }]
     }
-    set function [list $inputs [list expr [dict get $gate function]]]
     set columns [lmap input $inputs {
         input_bits $states [llength $inputs] [lsearch -exact $inputs $input]
     }]
     set levels {}
     for {set n 0} {$n < [llength $states]} {incr n} {
-        set level [apply $function {*}[lmap column $columns { lindex $column $n }]]
+        set assignment [dict create]
+        foreach input $inputs column $columns {
+            dict set assignment [string toupper $input] [lindex $column $n]
+        }
+        set level [ulrec::network::value [dict get $gate function] $assignment]
         lappend levels [expr {$level ^ (($stage - [get measured]) % 2)}]
     }
     return $levels
@@ -773,18 +778,17 @@ proc ulrec::chain::gate_figures {name data vdd freq} {
         hold_high_pct [dict get $result hold_high_pct] hold_low_pct [dict get $result hold_low_pct]]
 
     # every terminal of stage 3, the inputs of every path included
-    lassign [energy_window $freq [gate_judged $name]] start end count
-    set parts [ulrec::measure::energy $data $terms $start $end]
-    dict set figures energy_fj [expr {1e15 * [dict get $parts total] / $count}]
-    dict set figures energy_pwr_fj [expr {1e15 * [dict get $parts i(vpc3)] / $count}]
-    dict set figures energy_ref_fj [expr {1e15 * [dict get $parts i(vvdd3)] / $count}]
+    set parts [period_energy $data $terms $freq [gate_judged $name]]
+    dict set figures energy_fj [expr {1e15 * [dict get $parts total]}]
+    dict set figures energy_pwr_fj [expr {1e15 * [dict get $parts i(vpc3)]}]
+    dict set figures energy_ref_fj [expr {1e15 * [dict get $parts i(vvdd3)]}]
     set ports 0.0
     foreach {voltage current sign} $terms {
         if {$current ni {i(vpc3) i(vvdd3) i(vvss3)}} {
             set ports [expr {$ports + [dict get $parts $current]}]
         }
     }
-    dict set figures energy_ports_fj [expr {1e15 * $ports / $count}]
+    dict set figures energy_ports_fj [expr {1e15 * $ports}]
 
     # where a wrong value first appears
     set all 0

@@ -181,7 +181,9 @@ and stage 5 A ^ B again. For the states 0 1 2 3, for example, stage 1a holds
 The post step is `tclsh tcl/chain_figures.tcl pfal_xor2` (or `ipfal_xor2`),
 and the figures are those of the inverter chain with three changes. The energy
 sums v times i over all nine terminals of stage 3, B and B_N included, over
-the 17 judged periods. Every stage of both input paths is judged as stage 3
+the 17 judged periods, through the inverter chain's own `period_energy`. Stage
+3 is judged against the function of the cell file, the one its Verilog and
+Liberty are written from. Every stage of both input paths is judged as stage 3
 is, each against its own level, and printed as stage1a_errors,
 stage2a_errors, stage1b_errors and stage2b_errors next to stage4_errors and
 stage5_errors. all_stage_errors adds the seven stages. No energy row applies

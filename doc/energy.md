@@ -221,8 +221,8 @@ them within 2 % and 5 %.
 ## Planted fault
 
 `tests/faults/energy_evaluate_only.patch` makes `ulrec::chain::period_energy`
-integrate each judged period over its evaluate quarter only. Two [[fault]]
-entries hold it. In `signoff sim` runs of a patched copy of the project, at
+integrate each judged period over its evaluate quarter only, in the inverter
+chains and the XOR2 chains alike. Two [[fault]] entries hold it. In `signoff sim` runs of a patched copy of the project, at
 typical process and 100 MHz, the figures were these. On the calibration bench the ratio reads 25.0, because the
 evaluate quarter holds the 1/2 C VDD^2 that the capacitor takes and gives back
 later, and the port case reads 0.49. On the PFAL chain at typical process the
