@@ -721,7 +721,8 @@ what was done:
    * - C8
      - The PWR capacitance is taken at 1 fF and under-states the clock
        driver's load.
-     - doc/liberty.md gives the charge at 8 and 40 fF.
+     - doc/liberty.md says that PWR also charges the load of the output
+       that evaluates.
      - Open, as the Liberty's pin capacitance is the cell's own.
    * - C9
      - A time precision of 10 ps rounded the specify values, and no notifier

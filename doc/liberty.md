@@ -109,6 +109,11 @@ a10b10 for XOR2), which sweeps the whole grid with `alter`:
    slow corner were still 29 % (PFAL) and 40 % (IPFAL) of the swing away from
    idle when the data moved, and the IPFAL XOR2 then evaluated its other
    output.
+   Every delay, transition and energy table is taken with the same load on
+   both outputs, and holds for equal loads only: with a lighter load on the
+   other output the IPFAL cells evaluate later than the tables state, so a
+   block whose two rails of a pair carry unequal loads must be checked by
+   simulation.
 3. **Recovering delay and transition.** From rest in the side state, a fast
    evaluating edge, a hold of 3 ns and the measured edge, as signoff drives
    it. After a slow evaluation MPFAL's latch and node X are still moving, and
@@ -364,9 +369,10 @@ wrong output misses by nanoseconds.
   leaves the other one part way up (PFAL's Y_N settles at 0.35 V, 29 % of
   the swing, at typical), which the Liberty's function does not show. Data
   must stay until PWR recovers, or return to idle as the pipeline does.
-- The PWR pin capacitance is taken with 1 fF on each output (25.2 fF for
-  PFAL at typical). PWR also charges the load, so the same edge draws 32.2
-  fF with 8 fF on each output and 64.6 fF with 40 fF.
+- The PWR pin capacitance is taken with 1 fF on each output: 12.21 fF for
+  ulrec_pfal_inv_1 in the typical Liberty committed at 2411d99 and 12.11 fF
+  in the slow one. PWR also charges the load of the output that evaluates,
+  so a power-clock driver sees that load on top of the pin's capacitance.
 - Constraints are stated at PWR and data transitions of 1.5 ns only, so a
   timing tool applies them at every transition. They do depend on it: the
   full grid of the 9-site PFAL at typical (committed Liberty at 652899a)
